@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 CONFIG := signoff/rufel.toml
 
-.PHONY: all build rtl model test own-tests signoff pending loop lock-plot dtc-full clean
+.PHONY: all build rtl model test own-tests logic-bench signoff pending loop lock-plot dtc-full clean
 
 all: build
 
@@ -24,8 +24,16 @@ own-tests: build
 	tclsh tests/test_edges.tcl
 	tclsh tests/test_inl.tcl
 	tclsh tests/test_count.tcl
+	tclsh tests/test_loop.tcl
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
+
+# The logic's bench (signoff bench `logic`, no corners): the unit benches and the reset test
+# (unit_failures, reset_unknown), then the closed-loop bench around the event model of the
+# analog blocks (tests/logic/closed: a line a case, then failures = N).
+logic-bench:
+	$(MAKE) -s -C rtl test
+	$(MAKE) -s -C tests/logic/closed bench
 
 # The open items, printed on every run; then the whole sign-off (SIGNOFF OPEN exits 0 only
 # while every failure is on that list).

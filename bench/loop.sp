@@ -2,20 +2,36 @@ RUFEL closed loop on transistors, logic co-simulated (loop bench)
 * The whole analog top (rufel_analog: every block as transistors, every logic bit through a
 * codebuf) with rufel_logic co-simulated by d_cosim under Icarus. scripts/loop.tcl writes the
 * lines above this body: signoff's header (models, corner parameters), the cells' netlist, the
-* level files, the run's parameters (.param tref0 tgate ten trst) and the model line of the logic
-* (its .vvp compiled with this run's presets), and fills in @TSTOP@ and @TSAVE@ (the end of
-* the run and the start of the window that power is read on). Run it through that script.
+* level files, the run's parameters (.param ten trst), the preset voltages (.ic) and the model
+* line of the logic (its .vvp compiled with this run's presets), and fills in the @...@ fields.
+* Run it through that script.
+*
+* One run in two parts. The lead-in (reference off) runs the chain from power-up with the
+* preset codes to @TLEAD@ s and stops; the detector's DTC edges and the DCO's in-loop period
+* so far are written out and scripts/loopmeas.tcl (`place`) computes where the reference goes:
+* its period FCW times the DCO's period (so the loop starts with no frequency error) and its
+* first edge a stated time before a DTC edge predicted from the last measured one. The
+* sourced answer alters the two sources that the reference's expression reads and sets the
+* window the measurements read (tsave, tend); the run resumes from where it stopped (d_cosim
+* keeps its state over the pause) and goes on to @TEND@ s, a little past tend (ngspice 45
+* pauses at one `stop` only).
 .param mm=0
 
 * ---- supply: the corner's vdd; the analog blocks' power is read from this source ----
 Vdd vdd 0 {vdd}
 
-* ---- reference: 250 MHz from a 50 ohm source, a clipped sine with about 20 ps edges (a
-* crystal oscillator's squarer); its rising edges (mid-swing) at tref0 + k*4 ns. A smooth
-* source: a pulse's corners are breakpoints, and at those the co-simulation's bridges stalled
-* ngspice (timestep too small). It is off (0 V) before tgate; set at a low point of the
-* sine (tref0 - 1 ns + k*4 ns), where it is within 1e-10 of 0 V, it starts without a step. ----
-Bref refs 0 V = time < tgate ? 0 : {vdd}/2*(1 + tanh(12*sin(2*3.141592653589793*250e6*(time - tref0))))
+* ---- reference: from a 50 ohm source, a clipped sine with about 20 ps edges (a crystal
+* oscillator's squarer); its rising edges (mid-swing) at tr0 + k*trp, with tr0 = v(ntr0) and
+* trp = v(ntrp) in ns, set by `alter` after the lead-in. A smooth source: a pulse's corners are
+* breakpoints, and at those the co-simulation's bridges stalled ngspice (timestep too small).
+* It is 0 V until a quarter period before tr0, a low point of the sine (within 1e-10 of 0 V),
+* so it starts without a step; with tr0 at 1e6 ns it stays off through the lead-in. Under uic
+* the two nodes start at their values (.ic), not at 0 V, where the expression has no value. ----
+Vtr0 ntr0 0 1e6
+Vtrp ntrp 0 4
+.ic v(ntr0)=1e6 v(ntrp)=4
+Bref refs 0 V = time*1e9 < v(ntr0) - v(ntrp)/4 ? 0 :
++ {vdd}/2*(1 + tanh(12*sin(2*3.141592653589793*(time*1e9 - v(ntr0))/v(ntrp))))
 Rref refs ref_in 50
 
 * ---- start: the chip's enable (a preset start: the oscillator runs from ten) and the
@@ -31,6 +47,20 @@ Xana vdd 0 ref_in clk_out en_pin bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5
 + p0 p1 p2 p3 p4 s0 s1 s2 s3 df0 df1 df2 df3 fcnt_en ref_clk div_r late
 + jc0 jc1 jc2 jc3 jc4 jc5 jc6 jc7 jc8 jc9 jc10 jc11 rufel_analog
 Cload clk_out 0 50f
+
+* ---- next stages of the detector's outputs, as on the detector's bench: the logic's clock
+* root on ref_clk (an 8-fin inverter, 2 fF of wire), a flop's input on late (a 2-fin inverter,
+* 0.5 fF). They are the logic's: their own supply, outside the analog power. ----
+Vdl vdl 0 {vdd}
+.ic v(vdl)=@VDD@
+Nc1n ckr ref_clk 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+Nc1p ckr ref_clk vdl vdl pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+Cclk ref_clk 0 {2f*cscale}
+Cckr ckr 0 {cwire}
+Nl1n lts late 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl1p lts late vdl vdl pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Clate late 0 {0.5f*cscale}
+Clts lts 0 {cwire}
 
 * ---- the logic: analog to digital at vdd/2, the logic, digital to analog with real edges.
 * XSPICE defaults to 1 ns of delay: every delay is set. ----
@@ -52,27 +82,43 @@ Adac [o_bd5 o_bd4 o_bd3 o_bd2 o_bd1 o_bd0 o_fn7 o_fn6 o_fn5 o_fn4 o_fn3 o_fn2 o_
 
 * Start from power-up (uic): the supplies and the preset codes are there at t = 0.
 * XSPICE lowers trtol to 1 for its A devices; here they are bridges and the logic, so the
-* analog truncation error keeps its usual bound. The maximum step (set by the script): 4 ps (50 steps a
-* DCO cycle) for the held run; 2 ps for the loop run, where 4 ps stopped ngspice with
-* "timestep too small" at a reference edge.
+* analog truncation error keeps its usual bound. The maximum step @TMAX@ s: scripts/loop.tcl
+* (TR_STEP) says why.
 .option xtrtol=7
 .save v(ref_clk) v(xana.dtc_out) v(div_r) v(xana.ck_div) v(late) v(p0) v(p1) v(p2) v(p3) v(p4)
 + i(vdd) v(fn0) v(fn1) v(fn2) v(fn3) v(fn4) v(fn5) v(fn6) v(fn7)
-.tran 1p @TSTOP@ 0 @TMAX@ uic
+.tran 1p @TEND@ 0 @TMAX@ uic
 
 .control
 set num_threads=1
+* ---- the lead-in: reference off ----
+stop when time > @TLEAD@
 run
+* the DTC edges and the DCO's clock so far, and where the reference goes (place.cir alters
+* vtr0 and vtrp and sets tr0_ns, trp_ns, tsave, tend and loop_placed; it is written only by a
+* placement that succeeded, and a missing file stops ngspice with exit code 1)
+wrdata lead.dat v(xana.dtc_out) v(xana.ck_div)
+shell @PLACE@
+source place.cir
+if $?loop_placed
+  echo loop_placed: reference first edge $&tr0_ns ns period $&trp_ns ns
+else
+  echo loop_place_failed
+  quit 1
+end
+* ---- the loop: TR_CYCLES reference cycles ----
+resume
 rusage totiter tranpoints time
 * the detector's two inputs, for the edge measurements
 wrdata loop_edges.dat v(ref_clk) v(xana.dtc_out)
-* supply power over the window the lock error is read on
-meas tran iavg_loop avg i(vdd) from=@TSAVE@ to=@TSTOP@
+* supply power over the window the error is read on
+meas tran iavg_loop avg i(vdd) from=$&tsave to=$&tend
 let loop_power_mw = -iavg_loop*@VDD@*1e3
 print loop_power_mw
 * the divider's count and the detector's decisions
 wrdata loop_count.dat v(xana.ck_div) v(div_r) v(p0) v(p1) v(p2) v(p3) v(p4) v(late)
-* the fine code, for the lock-transient plot
+* the fine code at the logic's pins, for the direction of its moves and the lock plot
 wrdata loop_fn.dat v(fn7) v(fn6) v(fn5) v(fn4) v(fn3) v(fn2) v(fn1) v(fn0)
+echo loop_done
 .endc
 .end

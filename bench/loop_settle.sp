@@ -72,8 +72,8 @@ Nrlp rl ref_clk vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
 Nrln rl ref_clk 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
 Nllp ll late vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Nlln ll late 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
-crl ref_clk 0 2f
-cll late 0 0.5f
+crl ref_clk 0 {2f*cscale}
+cll late 0 {0.5f*cscale}
 cxl xl 0 {cwire}
 crl2 rl 0 {cwire}
 cll2 ll 0 {cwire}

@@ -1,5 +1,6 @@
 # RUFEL behavioural model: the Verilog-A DCO (OpenVAF) and the behavioural blocks that d_cosim
-# co-simulates (Verilator), built into build/, and the logic's Icarus image for the loop decks
+# co-simulates (Verilator), built into build/: the model bench's core (loop_core, bench/model.sp)
+# and the seed's blocks (div_beh, pgdtc_beh, bbpd_beh, pg_beh), and the logic's Icarus image for the loop decks
 # (build/rtl/rufel_cosim.vvp, by rtl/Makefile's own recipe). `make` builds them; `make test`
 # runs the model's short tests (tests/model); `make loop` the behavioural loop's two cases;
 # `make clean` removes build/.
@@ -15,15 +16,17 @@ W_div_beh   := 6 1
 W_pgdtc_beh := 10 1
 W_bbpd_beh  := 2 2
 W_pg_beh    := 11 20
-BLOCKS      := div_beh pgdtc_beh bbpd_beh pg_beh
+W_loop_core := 16 16
+BLOCKS      := div_beh pgdtc_beh bbpd_beh pg_beh loop_core
 
 all: $(B)/dco_va.osdi $(BLOCKS:%=$(B)/%.so) logic
 
 # The logic as d_cosim runs it in bench/loop_beh.sp (Icarus), by rtl/Makefile's recipe: LOAD = 0,
+# RATIO_LAT = 0 (div_beh has the transistor divider's latency 0),
 # the presets as the registers' reset values (FCW 20.3125, band 29, integrator 131.6888 codes,
 # ACQUIRE 3/2 and 3/32 codes for 60 updates, TRACK 3/32 and 3/64 codes). Always rebuilt: its
 # parameters are not in any file that make could compare.
-LOGIC_P := -Prufel_cosim.LOAD=0 -Prufel_cosim.FCW=1331200 -Prufel_cosim.BAND=29 \
+LOGIC_P := -Prufel_cosim.LOAD=0 -Prufel_cosim.RATIO_LAT=0 -Prufel_cosim.FCW=1331200 -Prufel_cosim.BAND=29 \
   -Prufel_cosim.PRESET_INT=138085719 -Prufel_cosim.ACQ_BETA=1572864 \
   -Prufel_cosim.ACQ_ALPHA=98304 -Prufel_cosim.TRK_BETA=98304 -Prufel_cosim.TRK_ALPHA=49152 \
   -Prufel_cosim.ACQ_CYCLES=60

@@ -1,17 +1,23 @@
 # RUFEL logic: build, lint, tests and the co-simulation objects for ngspice's d_cosim.
 #
 #   make test      Verilator lint (-Wall), Yosys read_slang elaboration, the self-checking
-#                  Icarus bench, the Icarus reset test, the preset form's Icarus bench, and
-#                  the ngspice co-simulation smoke decks under Icarus (loader and preset
-#                  forms) and under Verilator. Prints "unit_failures = N" and exits
-#                  non-zero on any failure or on a step that could not run.
+#                  Icarus bench, the Icarus reset test, the preset form's Icarus bench, the
+#                  unit benches of the band search, the LMS, the lock detector, the gear
+#                  shift and the sequencer, and the LMS pairing through the whole logic
+#                  (tests/logic/tb_rufel_{band,lms,lockdet,gear,seq,pair}.sv; seqrst: the
+#                  sequencer bench's cold start from reset), and the
+#                  ngspice co-simulation smoke decks under Icarus (loader and preset forms)
+#                  and under Verilator. Prints "unit_failures = N" and exits non-zero on any
+#                  failure or on a step that could not run.
 #   make vvp       $(BUILD)/rufel_cosim.vvp: the compiled Icarus design that d_cosim runs
 #                  with simulation="ivlng" sim_args=["rufel_cosim.vvp" +plusargs...]
 #                  (ngspice's ivlng.so, ivlng.vpi and libvvp.so come with ngspice).
 #   make vlib      $(BUILD)/vl/rufel_cosim.so: the same design as a Verilator library, built
 #                  by ngspice's vlnggen script; d_cosim simulation="./rufel_cosim.so".
 #                  Presets are build parameters here (VL_PRESET), not plusargs.
-#   make lint | synth-check | tb | reset | preset | cosim | cosim-preset | cosim-vl
+#   make lint | synth-check | tb | reset | preset | band | lms | lockdet | gear | seq | pair |
+#        seqrst |
+#        cosim | cosim-preset | cosim-vl
 #                  single steps (cosim-preset: the preset form's smoke deck under ngspice)
 #
 # The wrapper's preset form (LOAD = 0: the values are the registers' reset values and the
@@ -34,32 +40,53 @@ NGSPICE  ?= ngspice
 
 # package first, top levels last
 LOGIC_SRC := rufel_pkg.sv rufel_sync2.sv rufel_hs_src.sv rufel_hs_dst.sv rufel_regs.sv \
-             rufel_seq.sv rufel_pi.sv rufel_divctl.sv rufel_logic.sv
+             rufel_jcnt.sv rufel_band.sv rufel_bscale.sv rufel_lms.sv rufel_lockdet.sv \
+             rufel_seq.sv rufel_gear.sv rufel_pi.sv rufel_divctl.sv rufel_logic.sv
 COSIM_SRC := $(LOGIC_SRC) rufel_cosim.sv
 
 IVFLAGS := -g2012 -Wall
 
 # Presets of the Verilator library, the same as the smoke deck's plusargs: FCW 20.3125,
-# band 17, integrator 100.0, g 1.2, ACQUIRE integral gain 1 code (decimal register values).
-VL_PRESET ?= -GFCW=1331200 -GBAND=17 -GPRESET_INT=104857600 -GG=19661 -GACQ_ALPHA=1048576
+# band 17, integrator 100.0, g 1.2, ACQUIRE gains 0.75 code (proportional: the deck's expected
+# fn; written since the reset value is the gear shift's 64 codes) and 1 code (integral)
+# (decimal register values).
+VL_PRESET ?= -GFCW=1331200 -GBAND=17 -GPRESET_INT=104857600 -GG=19661 -GACQ_BETA=786432 \
+             -GACQ_ALPHA=1048576
 
 # The preset form's two test builds (tests/logic/tb_rufel_preset.sv), values in the register
 # formats. a: decimal values, CTRL at its default (run + preset): FCW 22.618 (22 + 0x9E37/2^16),
 # band 43, integrator 100.5, g 1.2, ACQUIRE gains 2 and 1/4 code for 5 updates, TRACK gains
-# 1/2 and 1/16. b: sized hex literals, values the register clamps act on and a start without
-# preset in TRACK: FCW 30.25 (clamped to 24.25), g 2.0 (clamped to 1.35), band 5, CTRL run
-# alone (integrator from mid-scale 128.0), ACQ_CYCLES 0, TRACK gains 3 and 1/4 code.
+# 1/2 and 1/16. b: sized hex literals, values the register clamps act on and a preset start
+# in TRACK: FCW 30.25 (clamped to 24.25), g 2.0 (clamped to 1.35), band 5, integrator 160.0,
+# CTRL run + preset given as a literal, ACQ_CYCLES 0, TRACK gains 3 and 1/4 code.
 PRESET_A := FCW=1482295 BAND=43 PRESET_INT=105381888 G=19661 ACQ_BETA=2097152 \
             ACQ_ALPHA=262144 TRK_BETA=524288 TRK_ALPHA=65536 ACQ_CYCLES=5
 PRESET_B := FCW=32'h001E4000 BAND=32'h05 PRESET_INT=32'h0A000000 G=32'h00008000 \
             ACQ_BETA=32'h00100000 ACQ_ALPHA=32'h00010000 TRK_BETA=32'h00300000 \
-            TRK_ALPHA=32'h00040000 ACQ_CYCLES=32'h0 CTRL=32'h1
+            TRK_ALPHA=32'h00040000 ACQ_CYCLES=32'h0 CTRL=32'h5
 # The preset form's smoke deck: the values of VL_PRESET below.
-PRESET_SMOKE := FCW=1331200 BAND=17 PRESET_INT=104857600 G=19661 ACQ_ALPHA=1048576
+PRESET_SMOKE := FCW=1331200 BAND=17 PRESET_INT=104857600 G=19661 ACQ_BETA=786432 \
+                ACQ_ALPHA=1048576
 # -P flags for the wrapper and the bench, which get the same values
 preset_p = -P rufel_cosim.LOAD=0 $(foreach v,$(1),-P "rufel_cosim.$(v)" -P "tb_rufel_preset.$(v)")
 
-.PHONY: all vvp vlib lint synth-check tb reset preset cosim cosim-preset cosim-vl test clean
+.PHONY: all vvp vlib lint synth-check tb reset preset band lms lockdet gear seq pair seqrst cosim \
+        cosim-preset \
+        cosim-vl test clean
+
+# unit benches: name, top-level sources
+UNITS := band lms lockdet gear seq pair seqrst
+band_SRC    := rufel_pkg.sv rufel_jcnt.sv rufel_band.sv
+lms_SRC     := rufel_pkg.sv rufel_lms.sv
+lockdet_SRC := rufel_lockdet.sv
+gear_SRC    := rufel_pkg.sv rufel_gear.sv
+seq_SRC     := $(LOGIC_SRC)
+pair_SRC    := $(LOGIC_SRC)
+
+# seqrst: the sequencer bench built for the cold start from reset
+$(BUILD)/unit_seqrst.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_seq.sv | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s tb_rufel_seq -P tb_rufel_seq.RST_CASE=1 -o $@ $(LOGIC_SRC) \
+	  $(TESTS)/tb_rufel_seq.sv
 
 all: vvp
 
@@ -141,6 +168,14 @@ preset: $(BUILD)/preset_a.vvp $(BUILD)/preset_b.vvp
 	  grep -q '^failures = 0$$' $(BUILD)/preset_$$c.log || exit 1; \
 	done
 
+# The unit benches: each log must end with no failure.
+$(BUILD)/unit_%.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_%.sv | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s tb_rufel_$* -o $@ $($*_SRC) $(TESTS)/tb_rufel_$*.sv
+
+$(UNITS): %: $(BUILD)/unit_%.vvp
+	timeout 600 $(VVP) -n $(BUILD)/unit_$*.vvp | tee $(BUILD)/$*.log
+	grep -q '^failures = 0$$' $(BUILD)/$*.log
+
 # A missing .vvp makes d_cosim wait for ever, hence the dependency and the time-out.
 cosim: $(BUILD)/rufel_cosim.vvp $(BUILD)/.spiceinit
 	cd $(BUILD) && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD) timeout 300 \
@@ -169,9 +204,10 @@ cosim-vl: $(BUILD)/vl/rufel_cosim.so
 # unknown output bits; it is not printed if one of those logs lacks it.
 test: | $(BUILD)
 	@rm -f $(BUILD)/tb.log $(BUILD)/reset.log $(BUILD)/preset_a.log $(BUILD)/preset_b.log \
-	  $(BUILD)/cosim.log $(BUILD)/cosim_preset.log $(BUILD)/vl/cosim.log; \
+	  $(BUILD)/cosim.log $(BUILD)/cosim_preset.log $(BUILD)/vl/cosim.log \
+	  $(foreach u,$(UNITS),$(BUILD)/$(u).log); \
 	steps=0; bad=0; total=0; \
-	for s in lint synth-check tb reset preset cosim cosim-preset cosim-vl; do \
+	for s in lint synth-check tb reset preset $(UNITS) cosim cosim-preset cosim-vl; do \
 	  steps=$$((steps + 1)); \
 	  if $(MAKE) --no-print-directory $$s > $(BUILD)/step_$$s.log 2>&1; then \
 	    echo "step $$s: pass"; \
@@ -194,6 +230,10 @@ test: | $(BUILD)
 	  n=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(BUILD)/preset_$$c.log 2>/dev/null); \
 	  total=$$((total + $${n:-1})); \
 	done; \
+	for u in $(UNITS); do \
+	  n=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(BUILD)/$$u.log 2>/dev/null); \
+	  total=$$((total + $${n:-1})); \
+	done; \
 	n=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(BUILD)/cosim.log 2>/dev/null); \
 	total=$$((total + $${n:-1})); \
 	n=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(BUILD)/cosim_preset.log 2>/dev/null); \
@@ -202,7 +242,8 @@ test: | $(BUILD)
 	total=$$((total + $${n:-1})); \
 	total=$$((total + bad)); \
 	grep -h -E '^[a-z_]+: [0-9]+ passed, [0-9]+ failed$$' $(BUILD)/tb.log $(BUILD)/reset.log \
-	  $(BUILD)/preset_a.log $(BUILD)/preset_b.log 2>/dev/null | sed 's/^/  /'; \
+	  $(BUILD)/preset_a.log $(BUILD)/preset_b.log \
+	  $(foreach u,$(UNITS),$(BUILD)/$(u).log) 2>/dev/null | sed 's/^/  /'; \
 	echo "unit_failures = $$total"; \
 	echo "rtl: $$((steps - bad)) passed, $$bad failed"; \
 	test $$total -eq 0

@@ -18,11 +18,14 @@
 // LOAD = 1 (default): a register loader. After rst_n is released (two rising edges of
 // clk_ref), one register is written a reference cycle, in this order, each only if its value
 // differs from its reset value: FCW, BAND, PRESET_INT, G, ACQ_BETA, ACQ_ALPHA, TRK_BETA,
-// TRK_ALPHA, ACQ_CYCLES, then CTRL (default run + preset). Under Icarus (not in a Verilator
-// build) a plusarg in d_cosim's sim_args overrides a parameter, in hex, in the register's
-// format:
+// TRK_ALPHA, ACQ_CYCLES, LMS_CFG, LOCK_CFG, SEQ_CFG, FINE_CFG, then CTRL (default run + preset; 0x31,
+// run + lms_en + irq_en, is the cold start). Under Icarus (not in a Verilator build) a
+// plusarg in d_cosim's sim_args overrides a parameter, in hex, in the register's format:
 //   +rufel_fcw= +rufel_band= +rufel_preset_int= +rufel_g= +rufel_acq_beta= +rufel_acq_alpha=
-//   +rufel_trk_beta= +rufel_trk_alpha= +rufel_acq_cycles= +rufel_ctrl=
+//   +rufel_trk_beta= +rufel_trk_alpha= +rufel_acq_cycles= +rufel_lms_cfg= +rufel_lock_cfg=
+//   +rufel_seq_cfg= +rufel_fine_cfg= +rufel_ctrl=
+// LMS_CFG, LOCK_CFG, SEQ_CFG and FINE_CFG default to their reset values, which leave the
+// preset start as in version 1.
 // While the registers load, bd and fn already show BAND and PRESET_INT (see rufel_seq).
 // Counting rising edges of clk_ref from the first one after rst_n rises as edge 1, with W
 // registers to write before CTRL: the writes are taken on edges 4 .. 3 + W, CTRL on edge
@@ -34,7 +37,9 @@
 // port is idle. A plusarg can't change a reset value: under Icarus a +rufel_ plusarg stops
 // the simulation with $fatal rather than be ignored (under d_cosim that stops the Verilog
 // side alone: ngspice runs on with the outputs frozen, prints the FATAL line and exits 0,
-// so a bench reads its log). With run set in CTRL (default run + preset):
+// so a bench reads its log). CTRL with run but no preset (e.g. 0x31) makes reset start the
+// cold start (BIAS, then the band search on jc; rufel_pkg's header); with run + preset (the
+// default):
 //   while rst_n is low and after: bd = BAND, fn = PRESET_INT's integer part (the preset
 //     fine code; mid-scale 128 if CTRL has run without preset), ratio = FCW's integer part,
 //     s = 5 and df = 8 (code 88), dco_en = bias_en = 0, the FCW and G of the parameters in
@@ -67,6 +72,10 @@ module rufel_cosim
     parameter logic [31:0] TRK_BETA   = {4'h0, RST_TRK_BETA},
     parameter logic [31:0] TRK_ALPHA  = {4'h0, RST_TRK_ALPHA},
     parameter logic [31:0] ACQ_CYCLES = {16'h0, RST_ACQ_CYCLES},
+    parameter logic [31:0] LMS_CFG    = RST_LMS_CFG,
+    parameter logic [31:0] LOCK_CFG   = RST_LOCK_CFG,
+    parameter logic [31:0] SEQ_CFG    = RST_SEQ_CFG,
+    parameter logic [31:0] FINE_CFG   = {22'h0, RST_FINE_REF},
     parameter logic [31:0] CTRL       = 32'h0000_0005,  // run + preset
     parameter int LOAD      = 1,  // 1: the register loader; 0: the values are reset values
     parameter int RATIO_LAT = 1,
@@ -88,7 +97,7 @@ module rufel_cosim
 
   generate
     if (LOAD != 0) begin : g_load
-      localparam int NE = 10;  // table entries
+      localparam int NE = 14;  // table entries
 
       // ---- the table: addresses, values (parameters, then plusargs), reset values ----
       logic [4:0]    tab_addr[NE];
@@ -110,7 +119,11 @@ module rufel_cosim
         tab_addr[6] = A_TRK_BETA;   tab_val[6] = TRK_BETA;   tab_rst[6] = {4'h0, RST_TRK_BETA};
         tab_addr[7] = A_TRK_ALPHA;  tab_val[7] = TRK_ALPHA;  tab_rst[7] = {4'h0, RST_TRK_ALPHA};
         tab_addr[8] = A_ACQ_CYCLES; tab_val[8] = ACQ_CYCLES; tab_rst[8] = {16'h0, RST_ACQ_CYCLES};
-        tab_addr[9] = A_CTRL;       tab_val[9] = CTRL;       tab_rst[9] = {26'h0, RST_CTRL};
+        tab_addr[9] = A_LMS_CFG;    tab_val[9] = LMS_CFG;    tab_rst[9] = RST_LMS_CFG;
+        tab_addr[10] = A_LOCK_CFG;  tab_val[10] = LOCK_CFG;  tab_rst[10] = RST_LOCK_CFG;
+        tab_addr[11] = A_SEQ_CFG;   tab_val[11] = SEQ_CFG;   tab_rst[11] = RST_SEQ_CFG;
+        tab_addr[12] = A_FINE_CFG;  tab_val[12] = FINE_CFG;  tab_rst[12] = {22'h0, RST_FINE_REF};
+        tab_addr[13] = A_CTRL;      tab_val[13] = CTRL;      tab_rst[13] = {26'h0, RST_CTRL};
 `ifndef VERILATOR
         // Plusargs: Icarus only (a library from vlnggen is given no command line, and a
         // Verilator model stops on $value$plusargs without one).
@@ -124,7 +137,11 @@ module rufel_cosim
         if ($value$plusargs("rufel_trk_beta=%h", pa))   tab_val[6] = pa;
         if ($value$plusargs("rufel_trk_alpha=%h", pa))  tab_val[7] = pa;
         if ($value$plusargs("rufel_acq_cycles=%h", pa)) tab_val[8] = pa;
-        if ($value$plusargs("rufel_ctrl=%h", pa))       tab_val[9] = pa;
+        if ($value$plusargs("rufel_lms_cfg=%h", pa))    tab_val[9] = pa;
+        if ($value$plusargs("rufel_lock_cfg=%h", pa))   tab_val[10] = pa;
+        if ($value$plusargs("rufel_seq_cfg=%h", pa))    tab_val[11] = pa;
+        if ($value$plusargs("rufel_fine_cfg=%h", pa))   tab_val[12] = pa;
+        if ($value$plusargs("rufel_ctrl=%h", pa))       tab_val[13] = pa;
 `endif
         for (int i = 0; i < NE; i++) init_pending[i] = (tab_val[i] != tab_rst[i]);
       end
@@ -207,7 +224,11 @@ module rufel_cosim
       .ACQ_ALPHA_RST  (PRE ? ACQ_ALPHA[IW-1:0]   : RST_ACQ_ALPHA),
       .TRK_BETA_RST   (PRE ? TRK_BETA[IW-1:0]    : RST_TRK_BETA),
       .TRK_ALPHA_RST  (PRE ? TRK_ALPHA[IW-1:0]   : RST_TRK_ALPHA),
-      .ACQ_CYCLES_RST (PRE ? ACQ_CYCLES[15:0]    : RST_ACQ_CYCLES)
+      .ACQ_CYCLES_RST (PRE ? ACQ_CYCLES[15:0]    : RST_ACQ_CYCLES),
+      .LMS_CFG_RST    (PRE ? LMS_CFG             : RST_LMS_CFG),
+      .LOCK_CFG_RST   (PRE ? LOCK_CFG            : RST_LOCK_CFG),
+      .SEQ_CFG_RST    (PRE ? SEQ_CFG             : RST_SEQ_CFG),
+      .FINE_REF_RST   (PRE ? FINE_CFG[9:0]       : RST_FINE_REF)
   ) u_logic (
       .clk_ref(clk_ref),
       .clk_div(clk_div),

@@ -25,8 +25,11 @@
 // D = RATIO_LAT + 1 - CODE_LAT steps ahead of the code (D = 1 by default: the ratio leaves
 // with the new carry, the code with the previous step's acc). A negative D delays the
 // ratio instead.
+// acc_out leaves with s and df: the acc (Q0.16) of the code they carry, for the LMS's
+// pairing on the clk_ref side (rufel_lms).
 // Reset: acc = 0, rq = 0, ratio = RATIO_RST (the FCW's integer part: no carry), code 88
-// (s = 5, df = 8); the delay lines hold acc 0 and RATIO_RST. The first falling edge after
+// (s = 5, df = 8), acc_out 1/2 (code 88's acc at g = 1); the delay lines hold acc 0 and
+// RATIO_RST. The first falling edge after
 // the release takes the first step from acc = 0.
 `timescale 1ns / 1ps
 
@@ -43,7 +46,8 @@ module rufel_divctl
     input  logic [GW-1:0] g,         // Q2.14, from the handshake
     output logic [4:0]    ratio,
     output logic [3:0]    s,
-    output logic [3:0]    df
+    output logic [3:0]    df,
+    output logic [15:0]   acc_out
 );
 
   localparam int D  = RATIO_LAT + 1 - CODE_LAT;
@@ -133,11 +137,13 @@ module rufel_divctl
       ratio <= RATIO_RST;
       s     <= 4'(CODE_MID / 16);
       df    <= 4'(CODE_MID % 16);
+      acc_out <= 16'h8000;
     end else begin
       rq    <= x_fx[XFB-1:0];
       ratio <= ratio_sel;
       s     <= code[7:4];
       df    <= code[3:0];
+      acc_out <= acc_code;
     end
   end
 

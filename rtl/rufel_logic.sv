@@ -20,16 +20,22 @@
 //   G_RST are clamped as a write would be, and the reset values of everything that follows
 //   the registers are taken from them: bd = BAND_RST, the FCW and g on both sides of the
 //   handshake, the ratio (FCW_RST's integer part), and the integrator (PRESET_INT_RST, or
-//   mid-scale 128.0 if CTRL_RST has run without preset). With run = 1 in CTRL_RST the loop
-//   is started at reset (rufel_seq): counting edges from the first one after rst_n rises as
-//   edge 1, each domain's synchroniser releases after its edge 2; rising edge 3 of clk_ref
+//   mid-scale 128.0 if CTRL_RST has run without preset). With run and preset in CTRL_RST
+//   the loop is started at reset (rufel_seq); with run alone, reset starts the cold start
+//   in BIAS (bd = 32, fn = 128, dco_en and bias_en from right after the first edge).
+//   Preset: counting edges from the first one after rst_n rises as edge 1, each domain's
+//   synchroniser releases after its edge 2; rising edge 3 of clk_ref
 //   takes the first PI update (fn may change right after it) and dco_en and bias_en rise
 //   right after it; falling edge 3 of clk_div takes the first MASH step from acc = 0 with
 //   the FCW and g of reset (ratio, s, df change right after it).
-// Not built yet, ports in place and tied to safe values: the cold-start sequencer (BIAS, band
-// search on jc, CALIBRATE), the LMS loop on g, the lock and loss-of-lock detector, relock.
-//   fcnt_en = 0 (counter gated off), lock = 0, irq = 0; lost, band_fail, cal_fail read 0;
-//   dco_en = bias_en = CTRL.run; jc is not used.
+// The start-up contract (cold start, preset start, relock, status, irq): rufel_pkg's header.
+// Blocks: rufel_regs (registers, IRQ), rufel_seq (states, gears), rufel_band (band search,
+//   owns bd and fcnt_en) fed by rufel_jcnt (jc synchronisers and increment), rufel_gear (the
+//   PI gains' shift from ACQUIRE to TRACK after a cold start), rufel_pi (loop filter), rufel_lms (DTC gain, fed by rufel_divctl's acc_out across the clocks with the
+//   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), and rufel_divctl (clk_div).
+// The preset start (CTRL run + preset) behaves as in version 1, cycle for cycle, on every
+// pin: bd, fn, ratio, s, df, dco_en, bias_en; fcnt_en stays 0; lock may rise once the lock
+// detector has seen its quiet windows after ACQUIRE; irq only with irq_en.
 `timescale 1ns / 1ps
 
 module rufel_logic
@@ -37,6 +43,7 @@ module rufel_logic
 #(
     parameter int RATIO_LAT = 1,                 // see rufel_divctl
     parameter int CODE_LAT  = 1,                 // see rufel_divctl
+    parameter int PAIR_LAT  = CODE_LAT + 2,      // see rufel_lms and rufel_pkg's header
     parameter logic [GW-1:0] G_MIN = G_MIN_Q,    // g clamps, Q2.14 (0.75)
     parameter logic [GW-1:0] G_MAX = G_MAX_Q,    // (1.35)
     // register reset values, in the register formats (rufel_pkg header)
@@ -51,15 +58,15 @@ module rufel_logic
     parameter logic [IW-1:0] TRK_ALPHA_RST  = RST_TRK_ALPHA,
     parameter logic [15:0]   ACQ_CYCLES_RST = RST_ACQ_CYCLES,
     parameter logic [31:0]   LMS_CFG_RST    = RST_LMS_CFG,
-    parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG
+    parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
+    parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
+    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
     input  logic        rst_n,
     input  logic        late,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [11:0] jc,          // fcnt's Johnson count: for the band search (later)
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [11:0] jc,          // fcnt's Johnson count, for the band search
     input  logic [4:0]  addr,
     input  logic [31:0] wdata,
     input  logic        wr,
@@ -100,27 +107,59 @@ module rufel_logic
 
   // ---- registers ----
   logic [5:0]    ctrl;
-  logic [20:0]   fcw;
+  logic [20:0]   fcw, fcw_eff;
   logic [5:0]    band;
   logic [IW-1:0] preset_int, acq_beta, acq_alpha, trk_beta, trk_alpha;
   logic [GW-1:0] g_reg, g_work;
   logic [15:0]   acq_cycles;
-  logic [10:0]   status;
+  logic [31:0]   lms_cfg, seq_cfg;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]   lock_cfg;       // its fields: rufel_pkg header (the bits between read 0 use)
+  logic          srch_busy;      // for benches
+  logic          ld_verdict;     // for benches
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic          fcw_wr;
+  logic [9:0]    fine_ref, kf;
+  logic [11:0]   bs_r;
+  logic          fine_on, kf_ok;
+  logic [7:0]    fine_code;
+  logic [IW-1:0] beta_trk, pi_load_val;
+  logic [24:0]   status;
   logic [IW-1:0] integ;
   logic [3:0]    state;
   logic          gear, load, update, rail_lo, rail_hi;
+  logic          pre_run, shift_go, shift_busy;
+  logic [3:0]    gear_k;
+  logic [IW-1:0] gear_beta, gear_alpha;
   logic [IW-1:0] load_val;
+  logic          lost, band_fail, cal_fail, lms_hold, cal_tmp;
+  logic          ev_lock, ev_loss, ev_band, ev_cal;
+  // band search
+  logic [4:0]    inc;
+  logic          go_cold, go_relock, srch_stop, use_reg, park;
+  logic          srch_done, srch_fail, slope_ok;
+  logic [5:0]    found;
+  logic [9:0]    c_found, slope;
+  // lock detector
+  logic          ld_clear, ld_en, quiet_ok, loud_ok;
+  // LMS
+  logic          lms_load, lms_run, lms_mean_en, lms_clamp;
+  logic [4:0]    mu_now;
+  logic          lms_slew, lms_wait;
+  logic          shift_coarse;   // the gear shift runs with beta above the TRACK value
+  logic [15:0]   acc_div;
 
-  // Not built yet (see header): read as 0.
-  logic lost, band_fail, cal_fail;
-  assign lost      = 1'b0;
-  assign band_fail = 1'b0;
-  assign cal_fail  = 1'b0;
-  assign lock      = 1'b0;
-  assign irq       = 1'b0;
-  assign fcnt_en   = 1'b0;
+  logic rail, fine_meas, gear_clear;   // port expressions as named nets
+  assign rail       = rail_lo || rail_hi;
+  assign gear_clear = (state == ST_RESET);
+  assign fine_meas = (fine_ref != 10'd0);
 
-  assign status = {gear, rail_hi, rail_lo, cal_fail, band_fail, lost, lock, state};
+  // STATUS[10]: TRACK gains in use; [14]: gear shift running; [19:16]: its stage; [15]: the
+  // LMS slews; [24:20]: the LMS's mu shift in use
+  logic trk_gains;
+  assign trk_gains = pre_run ? gear : (gear && !shift_busy);
+  assign status = {mu_now, gear_k, lms_slew, shift_busy, cal_tmp, slope_ok, lms_hold, trk_gains, rail_hi,
+                   rail_lo, cal_fail, band_fail, lost, lock, state};
 
   rufel_regs #(
       .G_MIN         (G_MIN),
@@ -136,7 +175,9 @@ module rufel_logic
       .TRK_ALPHA_RST (TRK_ALPHA_RST),
       .ACQ_CYCLES_RST(ACQ_CYCLES_RST),
       .LMS_CFG_RST   (LMS_CFG_RST),
-      .LOCK_CFG_RST  (LOCK_CFG_RST)
+      .LOCK_CFG_RST  (LOCK_CFG_RST),
+      .SEQ_CFG_RST   (SEQ_CFG_RST),
+      .FINE_REF_RST  (FINE_REF_RST)
   ) u_regs (
       .clk       (clk_ref),
       .rst_n     (rst_ref_n),
@@ -154,53 +195,221 @@ module rufel_logic
       .trk_beta  (trk_beta),
       .trk_alpha (trk_alpha),
       .acq_cycles(acq_cycles),
+      .lms_cfg   (lms_cfg),
+      .lock_cfg  (lock_cfg),
+      .seq_cfg   (seq_cfg),
+      .fine_ref  (fine_ref),
+      .fcw_wr    (fcw_wr),
+      .ev        ({ev_cal, ev_band, ev_loss, ev_lock}),
+      .irq       (irq),
       .status    (status),
       .rb_bd     (bd),
       .rb_fn     (fn),
       .rb_int    (integ),
-      .rb_g      (g_work)
+      .rb_g      (g_work),
+      .rb_found  (found),
+      .rb_count  (c_found),
+      .rb_slope  (slope),
+      .rb_kf     (kf),
+      .rb_r      (bs_r)
   );
 
-  // ---- clk_ref domain: start, gears, PI ----
+  // ---- clk_ref domain: sequencer ----
   rufel_seq #(
       .CTRL_RST      (CTRL_RST),
-      .BAND_RST      (BAND_RST),
-      .G_RST         (G_R),
       .ACQ_CYCLES_RST(ACQ_CYCLES_RST)
   ) u_seq (
-      .clk       (clk_ref),
-      .rst_n     (rst_ref_n),
-      .run       (ctrl[C_RUN]),
-      .hold      (ctrl[C_HOLD]),
-      .preset    (ctrl[C_PRESET]),
-      .band      (band),
-      .preset_int(preset_int),
-      .g_reg     (g_reg),
-      .acq_cycles(acq_cycles),
-      .state     (state),
-      .gear      (gear),
-      .load      (load),
-      .load_val  (load_val),
-      .update    (update),
-      .bd        (bd),
-      .g_work    (g_work),
-      .dco_en    (dco_en),
-      .bias_en   (bias_en)
+      .clk        (clk_ref),
+      .rst_n      (rst_ref_n),
+      .run        (ctrl[C_RUN]),
+      .hold       (ctrl[C_HOLD]),
+      .preset     (ctrl[C_PRESET]),
+      .force_band (ctrl[C_FORCE_BAND]),
+      .lms_en     (ctrl[C_LMS_EN]),
+      .fcw        (fcw),
+      .fcw_wr     (fcw_wr),
+      .preset_int (preset_int),
+      .acq_cycles (acq_cycles),
+      .lms_cfg    (lms_cfg),
+      .seq_cfg    (seq_cfg),
+      .srch_done  (srch_done),
+      .srch_fail  (srch_fail),
+      .slope_ok   (slope_ok),
+      .go_cold    (go_cold),
+      .go_relock  (go_relock),
+      .srch_stop  (srch_stop),
+      .use_reg    (use_reg),
+      .park       (park),
+      .quiet_ok   (quiet_ok),
+      .loud_ok    (loud_ok),
+      .ld_clear   (ld_clear),
+      .ld_en      (ld_en),
+      .rail       (rail),
+      .state      (state),
+      .gear       (gear),
+      .pre_run    (pre_run),
+      .shift_go   (shift_go),
+      .shift_busy (shift_busy),
+      .load       (load),
+      .load_val   (load_val),
+      .update     (update),
+      .lms_clamp  (lms_clamp),
+      .lms_slew   (lms_slew),
+      .lms_wait   (lms_wait),
+      .shift_coarse(shift_coarse),
+      .lms_load   (lms_load),
+      .lms_run    (lms_run),
+      .lms_mean_en(lms_mean_en),
+      .fcw_eff    (fcw_eff),
+      .dco_en     (dco_en),
+      .bias_en    (bias_en),
+      .lock       (lock),
+      .lost       (lost),
+      .band_fail  (band_fail),
+      .cal_fail   (cal_fail),
+      .lms_hold   (lms_hold),
+      .cal_tmp    (cal_tmp),
+      .ev_lock    (ev_lock),
+      .ev_loss    (ev_loss),
+      .ev_band    (ev_band),
+      .ev_cal     (ev_cal)
   );
+
+  // ---- band search on the DCO counter ----
+  rufel_jcnt u_jcnt (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .jc   (jc),
+      .inc  (inc)
+  );
+
+  rufel_band #(.BAND_RST(BAND_RST)) u_band (
+      .clk      (clk_ref),
+      .rst_n    (rst_ref_n),
+      .use_reg  (use_reg),
+      .band     (band),
+      .park     (park),
+      .go_cold  (go_cold),
+      .go_relock(go_relock),
+      .stop     (srch_stop),
+      .fcw      (fcw),
+      .settle   (seq_cfg[11:8]),
+      .inc      (inc),
+      .fine_meas(fine_meas),
+      .fine_on  (fine_on),
+      .fine_code(fine_code),
+      .kf       (kf),
+      .kf_ok    (kf_ok),
+      .bd       (bd),
+      .fcnt_en  (fcnt_en),
+      .busy     (srch_busy),
+      .done     (srch_done),
+      .fail     (srch_fail),
+      .slope_ok (slope_ok),
+      .found    (found),
+      .c_found  (c_found),
+      .slope    (slope)
+  );
+
+  // ---- TRACK proportional gain per band (R6) ----
+  logic bs_start;   // a cold search's end (not the relock's)
+  assign bs_start = srch_done && (state == ST_BAND_SEARCH);
+
+  rufel_bscale u_bscale (
+      .clk     (clk_ref),
+      .rst_n   (rst_ref_n),
+      .start   (bs_start),
+      .kf_ok   (kf_ok),
+      .kf      (kf),
+      .fine_ref(fine_ref),
+      .trk_beta(trk_beta),
+      .beta_trk(beta_trk),
+      .r       (bs_r)
+  );
+
+  // ---- gear shift (cold start, relock) ----
+  rufel_gear u_gear (
+      .clk      (clk_ref),
+      .rst_n    (rst_ref_n),
+      .start    (shift_go),
+      .clear    (gear_clear),
+      .update   (update),
+      .late     (late),
+      .acq_beta (acq_beta),
+      .acq_alpha(acq_alpha),
+      .beta_trk (beta_trk),
+      .trk_alpha(trk_alpha),
+      .len      (seq_cfg[15:12]),
+      .beta     (gear_beta),
+      .alpha    (gear_alpha),
+      .k        (gear_k),
+      .busy     (shift_busy)
+  );
+
+  assign shift_coarse = shift_busy && (gear_beta != beta_trk);
+
+  // ---- loop filter ----
+  // the search's fine windows load their fine code (rufel_band), else the sequencer's value
+  assign pi_load_val = fine_on ? {fine_code, 20'h0} : load_val;
 
   rufel_pi #(.INT_RST(INT_R)) u_pi (
       .clk     (clk_ref),
       .rst_n   (rst_ref_n),
       .load    (load),
-      .load_val(load_val),
+      .load_val(pi_load_val),
       .update  (update),
       .late    (late),
-      .beta    (gear ? trk_beta : acq_beta),
-      .alpha   (gear ? trk_alpha : acq_alpha),
+      .beta    (pre_run ? (gear ? beta_trk : acq_beta) : gear_beta),
+      .alpha   (pre_run ? (gear ? trk_alpha : acq_alpha) : gear_alpha),
       .fn      (fn),
       .integ   (integ),
       .rail_lo (rail_lo),
       .rail_hi (rail_hi)
+  );
+
+  // ---- lock detector ----
+  rufel_lockdet u_lock (
+      .clk     (clk_ref),
+      .rst_n   (rst_ref_n),
+      .clear   (ld_clear),
+      .en      (ld_en),
+      .late    (late),
+      .rail    (rail),
+      .q_s     (lock_cfg[5:0]),
+      .q_t     (lock_cfg[21:16]),
+      .l_s     (lock_cfg[13:8]),
+      .l_t     (lock_cfg[29:24]),
+      .n_lock  (seq_cfg[27:24]),
+      .n_loss  (seq_cfg[31:28]),
+      .quiet_ok(quiet_ok),
+      .loud_ok (loud_ok),
+      .verdict (ld_verdict)
+  );
+
+  // ---- DTC gain LMS ----
+  rufel_lms #(
+      .PAIR_LAT(PAIR_LAT),
+      .G_MIN   (G_MIN),
+      .G_MAX   (G_MAX),
+      .G_RST   (G_R)
+  ) u_lms (
+      .clk     (clk_ref),
+      .rst_n   (rst_ref_n),
+      .acc_div (acc_div),
+      .late    (late),
+      .load    (lms_load),
+      .g_load  (g_reg),
+      .run     (lms_run),
+      .mean_en (lms_mean_en),
+      .slew_wait(lms_wait),
+      .mu0_sh  (lms_cfg[4:0]),
+      .len_sh  (lms_cfg[7:5]),
+      .muf_sh  (lms_cfg[12:8]),
+      .mean_sh (lms_cfg[19:16]),
+      .g       (g_work),
+      .at_clamp(lms_clamp),
+      .mu_now  (mu_now),
+      .slew    (lms_slew)
   );
 
   // ---- clk_ref -> clk_div: FCW and g through the handshake ----
@@ -211,7 +420,7 @@ module rufel_logic
   rufel_hs_src #(.W(HW), .RST_VAL({FCW_R, G_R})) u_hs_src (
       .clk      (clk_ref),
       .rst_n    (rst_ref_n),
-      .d        ({fcw, g_work}),
+      .d        ({fcw_eff, g_work}),
       .ack_async(hs_ack),
       .req      (hs_req),
       .q        (hs_src_q)
@@ -238,7 +447,8 @@ module rufel_logic
       .g      (hs_dst_q[GW-1:0]),
       .ratio  (ratio),
       .s      (s),
-      .df     (df)
+      .df     (df),
+      .acc_out(acc_div)
   );
 
 endmodule

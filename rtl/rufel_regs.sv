@@ -1,6 +1,10 @@
 // RUFEL register block (clk_ref domain). The address map is in the header of rufel_pkg.
 // Writes take wdata on the rising edge of clk_ref when wr = 1, with the FCW integer part
 // clamped to 16..24 and g to G_MIN..G_MAX; rdata is a combinational read of addr.
+// fcw_wr is high for the cycle after an FCW write (the sequencer's relock request). The IRQ
+// register's flags are set by the event pulses (ev[3:0]: lock rose, lock lost, band_fail,
+// cal_fail) and cleared by writing 1 (an event on the same edge wins); irq = CTRL.irq_en and
+// any flag, registered.
 // The reset values are parameters (*_RST, defaults the RST_* constants of rufel_pkg); FCW_RST
 // and G_RST go through the same clamps as a write, so a register never holds what a write
 // could not give it.
@@ -23,7 +27,9 @@ module rufel_regs
     parameter logic [IW-1:0] TRK_ALPHA_RST  = RST_TRK_ALPHA,
     parameter logic [15:0]   ACQ_CYCLES_RST = RST_ACQ_CYCLES,
     parameter logic [31:0]   LMS_CFG_RST    = RST_LMS_CFG,
-    parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG
+    parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
+    parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
+    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -42,15 +48,28 @@ module rufel_regs
     output logic [IW-1:0] trk_beta,
     output logic [IW-1:0] trk_alpha,
     output logic [15:0]   acq_cycles,
+    output logic [31:0]   lms_cfg,
+    output logic [31:0]   lock_cfg,
+    output logic [31:0]   seq_cfg,
+    output logic [9:0]    fine_ref,
+    output logic          fcw_wr,
+    // events, irq
+    input  logic [3:0]    ev,
+    output logic          irq,
     // status and readback
-    input  logic [10:0]   status,
+    input  logic [24:0]   status,
+    input  logic [5:0]    rb_found,
+    input  logic [9:0]    rb_count,
+    input  logic [9:0]    rb_slope,
+    input  logic [9:0]    rb_kf,
+    input  logic [11:0]   rb_r,
     input  logic [5:0]    rb_bd,
     input  logic [7:0]    rb_fn,
     input  logic [IW-1:0] rb_int,
     input  logic [GW-1:0] rb_g
 );
 
-  logic [31:0] lms_cfg, lock_cfg;
+  logic [3:0] irq_f;
 
   // Reset values of FCW and g after the write-side clamps.
   localparam logic [4:0] FCW_INT_R = (FCW_RST[20:16] < FCW_INT_MIN) ? FCW_INT_MIN
@@ -81,7 +100,16 @@ module rufel_regs
       acq_cycles <= ACQ_CYCLES_RST;
       lms_cfg    <= LMS_CFG_RST;
       lock_cfg   <= LOCK_CFG_RST;
-    end else if (wr) begin
+      seq_cfg    <= SEQ_CFG_RST;
+      fine_ref   <= FINE_REF_RST;
+      fcw_wr     <= 1'b0;
+      irq_f      <= 4'h0;
+      irq        <= 1'b0;
+    end else begin
+      fcw_wr <= wr && (addr == A_FCW);
+      irq_f  <= (irq_f & ~((wr && (addr == A_IRQ)) ? wdata[3:0] : 4'h0)) | ev;
+      irq    <= ctrl[C_IRQ_EN] && (|irq_f);
+      if (wr) begin
       case (addr)
         A_CTRL:       ctrl       <= wdata[5:0];
         A_FCW:        fcw        <= {w_int, wdata[15:0]};
@@ -95,8 +123,11 @@ module rufel_regs
         A_ACQ_CYCLES: acq_cycles <= wdata[15:0];
         A_LMS_CFG:    lms_cfg    <= wdata;
         A_LOCK_CFG:   lock_cfg   <= wdata;
-        default: ;  // RO or unmapped: ignored
+        A_SEQ_CFG:    seq_cfg    <= wdata;
+        A_FINE_CFG:   fine_ref   <= wdata[9:0];
+        default: ;  // RO, W1C or unmapped: ignored here
       endcase
+      end
     end
   end
 
@@ -116,10 +147,16 @@ module rufel_regs
       A_ACQ_CYCLES: rdata = {16'h0, acq_cycles};
       A_LMS_CFG:    rdata = lms_cfg;
       A_LOCK_CFG:   rdata = lock_cfg;
-      A_STATUS:     rdata = {21'h0, status};
+      A_SEQ_CFG:    rdata = seq_cfg;
+      A_IRQ:        rdata = {28'h0, irq_f};
+      A_FINE_CFG:   rdata = {22'h0, fine_ref};
+      A_STATUS:     rdata = {7'h0, status};
       A_RB_CODES:   rdata = {16'h0, rb_fn, 2'b00, rb_bd};
       A_RB_INT:     rdata = {4'h0, rb_int};
       A_RB_G:       rdata = {16'h0, rb_g};
+      A_RB_SEARCH:  rdata = {6'h0, rb_count, 10'h0, rb_found};
+      A_RB_SLOPE:   rdata = {22'h0, rb_slope};
+      A_RB_FINE:    rdata = {4'h0, rb_r, 6'h0, rb_kf};
       default:      rdata = 32'h0;
     endcase
   end

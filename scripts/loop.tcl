@@ -1,7 +1,12 @@
 # Loop bench (signoff bench `loop`): the closed loop at this corner, in the specification's
 # two-run form, since the whole transistor loop costs over an hour a corner here (README, CPU).
 #
-#   tclsh scripts/loop.tcl          under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)
+#   tclsh scripts/loop.tcl ?-cycles 10? ?-settle 1?
+#        under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
+#        SIGNOFF_VDD, SIGNOFF_CWIRE)
+#
+# -cycles and -settle 0 (no settling run) give a shorter run of the same decks while designing;
+# such a run prints no lock figure and exits 1.
 #
 # 1. The transistor DCO at this corner (scripts/dco_fit.tcl): the band and fine code of the
 #    channel, and Hz per fine LSB there. They preset both runs and fit the settling run's
@@ -12,19 +17,37 @@
 #    80 reference cycles. It gives lock_err_ps (peak |time error| at the detector over the last
 #    32 reference cycles), settle_ns and init_err_ps.
 # 3. The transistor run: every analog block as transistors (rufel_analog, every logic bit
-#    through a codebuf), the logic co-simulated. A held run (no loop action) gives the DCO's
-#    frequency there and the DTC edges; the loop run then starts in lock (codes of step 1, the
-#    fine code corrected in situ) with its reference's first edge TR_ERR ahead of a DTC edge,
-#    and runs TR_CYCLES reference cycles. It shows the right count (tr_count_errors: divider
-#    intervals that differ from the ratio that the logic gave) and corrections of the right
-#    sign (tr_sign_errors: detector decisions against the sign of the measured error), and
-#    gives power_mw (analog supply over those cycles) and the CPU a point.
-# Any simulation error, a missing file, a loop that lost its edges, or a transistor run with a
-# count error, a wrong-sign decision or fewer than MIN_JUDGED judged decisions ends it with
-# exit 1 (no lock figure).
+#    through a codebuf), the logic co-simulated, in one ngspice run (bench/loop.sp). Its
+#    lead-in (reference off, the preset codes: fine = the preset, an integer code) runs the
+#    chain from power-up and stops at TLEAD; scripts/loopmeas.tcl (`place`) then measures the
+#    DCO's period in the loop and the DTC edges so far, and sets the reference, in the same
+#    run: its period FCW times that DCO period (the loop starts with no frequency error; the
+#    channel is the DCO's in-loop frequency at the preset code, within about 0.3 % of the
+#    nominal one) and its first edge TR_ERR before the next DTC edge, predicted from the last
+#    one; the run resumes and goes on for TR_CYCLES reference cycles. Figures: the start error
+#    (tr_init_err_ps, within START_TOL of TR_ERR), the peak |error| over the cycles (tr_err_ps,
+#    at most the lock limit), the count (tr_count_errors: divider intervals that differ from
+#    the ratio that the logic gave), the sign of each decision (tr_sign_errors: against the
+#    sign of the measured error, on errors of SIGN_MARGIN or more), the direction of the
+#    fine code's moves (tr_dir_errors: every update of the code at the logic's pins against the
+#    loop filter's law from the decisions read at the detector, loopmeas::pi_law, and each
+#    move of two codes or more at the pins and in the DCO's period, loopmeas::fine_moves),
+#    power_mw (analog supply over the cycles) and the CPU a point.
+# 4. The model against the transistor run (after both runs): scripts/model.tcl characterises
+#    the blocks at this corner and runs its behavioural loop from the transistor run's start
+#    (band, FCW, gains, integrator, the DCO period of the lead-in, the measured start error):
+#    agree_pct, the largest difference of the two error courses over the cycles as a
+#    percentage of that step.
+# The two runs go on side by side; the first failure of either ends the bench (the other is
+# stopped) with exit 1 and no lock figure: any simulation error, a missing file, a loop that
+# lost its edges, a start off its aim, a peak error over the lock limit, a count error, a
+# wrong-sign decision, a wrong-direction move, fewer than MIN_JUDGED sign-judged decisions or
+# MIN_MOVES judged DCO moves, or an update not judged. A model comparison that fails ends it
+# with exit 1 too.
 
 set root [pwd]
 source [file join $root scripts edges.tcl]
+source [file join $root scripts loopmeas.tcl]
 source [file join $root scripts dco_fit.tcl]
 source [file join $root scripts loop_beh.tcl]
 
@@ -37,24 +60,33 @@ set netlist [need_env SIGNOFF_NETLIST]
 set dir     [need_env SIGNOFF_DIR]
 set corner  [need_env SIGNOFF_CORNER]
 set vdd     [need_env SIGNOFF_VDD]
+need_env SIGNOFF_CWIRE
 
 # ---- the channel and the runs ----
 set FCW        20.3125       ;# 5.078125 GHz: a fractional channel (acc steps of 5/16)
 set FREF       250e6
 set TREF       4e-9
 set TR_CYCLES  10            ;# the transistor run: ten reference cycles
-set TR_ERR     10e-12        ;# its initial phase error (the reference leads the DTC edge)
+set TR_ERR     7e-12         ;# its phase step: the reference leads the DTC edge by this
+set START_TOL  1e-12         ;# the start error must be within this of TR_ERR
+set LOCK_LIMIT 10e-12        ;# the specification's lock limit: the peak |error| over the cycles
 set TEN        1e-12         ;# the chip enable: the oscillator runs from power-up, the bias is preset
 set TRST       0.3e-9        ;# the logic's reset is released
-set PRE_STOP   19.5e-9       ;# the held run: long enough for four DTC edges
-set START_EDGE 3             ;# the DTC edge (from 0) the reference is placed at: the
-                             ;# modulator and the DTC code pipeline are full by then
-set SIGN_MARGIN 3e-12        ;# decisions on errors smaller than this are not judged
-set MIN_JUDGED 5             ;# judged decisions the transistor run must show (of TR_CYCLES)
-set HELD_TREF0 1.2345e-9     ;# the held run's reference phase (any)
-set TR_STEP    2e-12         ;# the maximum step of both transistor runs: at 4 ps (3.987 ps too)
-                             ;# ngspice stopped with "timestep too small" at reference edges
-set START_TOL  2e-12         ;# the loop run's start error must be within this of TR_ERR
+set TLEAD      27e-9         ;# the lead-in: at tt the modulator's first code reaches the DTC
+                             ;# edge at 21.7 ns and the first whole interval, the one
+                             ;# loopmeas::place checks, ends at 25.7 ns
+set SIGN_MARGIN 3e-12        ;# decisions on errors smaller than this are not judged by sign
+set MIN_JUDGED 5             ;# sign-judged decisions the transistor run must show
+set MIN_MOVES  1             ;# judged DCO moves (fine-code moves of two codes or more)
+set FIRST_UPDATE 2           ;# the logic's first PI update: on its third reference edge
+                             ;# (rtl/rufel_cosim.sv, LOAD = 0), index 2 from the first
+set LATE_LEAD  50e-12        ;# late is read this long before the reference edge that samples it
+set FN_SETTLE  0.3e-9        ;# the fine code and the DCO are read this long after that edge
+set TR_STEP    3.9e-12       ;# the transistor run's maximum step: 50 steps a DCO cycle at
+                             ;# 5.08 GHz. With the logic's card at 1 ps, 4 and 3.987 ps had
+                             ;# stopped ngspice at reference edges, and at 3.9 ps the logic
+                             ;# was rewound; with 5 ps and irreversible = 1 (write_deck) the
+                             ;# tt run went through with none
 # band to start the search from at each corner (the DCO bench's band for the channel)
 array set BAND_GUESS {tt 45 ss 58 ff 18}
 # the logic's gains (fine codes a decision; register formats in rtl/rufel_pkg.sv)
@@ -62,6 +94,16 @@ set G          1.0
 set ACQ_BETA   1.5
 set ACQ_ALPHA  [expr {3.0 / 32}]
 set ACQ_CYCLES 1000          ;# ACQUIRE all through these short runs
+
+array set OPT {-cycles 10 -settle 1}
+if {[llength $argv] % 2} { error "loop: options come in pairs" }
+foreach {k v} $argv {
+    if {![info exists OPT($k)]} { error "loop: unknown option $k" }
+    if {![string is integer -strict $v] || $v < 0} { error "loop: $k '$v' is not a count" }
+    set OPT($k) $v
+}
+set TR_CYCLES $OPT(-cycles)
+if {$TR_CYCLES < 3} { error "loop: -cycles $TR_CYCLES: at least 3" }
 
 proc q {value frac bits} {
     # fixed point: round(value * 2^frac), checked to fit the register
@@ -112,205 +154,332 @@ proc iref_ic {} {
     return $lines
 }
 
-proc write_deck {path vvp tref0 tgate tstop tsave tmax} {
+# The transistor run's deck: bench/loop.sp after the lines this script writes (header, netlist,
+# level files, parameters, preset voltages, the logic's card), its @...@ fields filled.
+# The logic's card: a delay longer than the largest step and irreversible = 1, as in the
+# settling run (model/beh_cores.sp says why): the logic is advanced last over each step and
+# never cuts one short, which at 4 ps steps stopped ngspice at reference edges with 1 ps.
+proc write_deck {path vvp tlead tend tmax place} {
     global root header netlist TEN TRST vdd IREF_IC
     set fh [open [file join $root bench loop.sp] r]; set body [read $fh]; close $fh
-    set body [string map [list @TSTOP@ $tstop @TSAVE@ $tsave @VDD@ $vdd @TMAX@ $tmax] $body]
+    foreach key {@TLEAD@ @TEND@ @TMAX@ @VDD@ @PLACE@} {
+        if {[string first $key $body] < 0} { error "loop: bench/loop.sp has no $key to fill" }
+    }
+    set body [string map [list @TLEAD@ $tlead @TEND@ $tend @VDD@ $vdd @TMAX@ $tmax @PLACE@ $place] $body]
     set lines [split $body \n]
     set out [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\""]
     foreach level {divider fcnt pg rufel_analog} {
         lappend out ".include \"[file join $root analog $level.sp]\""
     }
-    lappend out ".param tref0=$tref0 tgate=$tgate ten=$TEN trst=$TRST" {*}$IREF_IC
-    lappend out ".model rufel_logic d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$vvp\"\]"
+    lappend out ".param ten=$TEN trst=$TRST" {*}$IREF_IC
+    lappend out ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5p irreversible=1 sim_args=\[\"$vvp\"\]"
     set fh [open $path w]
     puts $fh [join [concat $out [lrange $lines 1 end]] \n]
     close $fh
 }
 
-proc run_ngspice {deck log} {
-    catch {exec ngspice -b $deck > $log 2>@1}
+# The detector's reference buffer delay: the source's mid-swing rising edge to ref_clk's, in a
+# short deck of the detector alone with the loop deck's reference source and next-stage loads
+# and the same maximum step (its second edge, 4 ns after the supplies are up).
+proc tbuf_measure {tmax} {
+    global header netlist dir vdd
+    set path [file join $dir tbuf.sp]
+    set fh [open $path w]
+    puts $fh "RUFEL loop: the detector's reference buffer delay\n.include \"$header\"\n.include \"$netlist\""
+    puts $fh ".param mm=0
+Vdd vdd 0 pwl(0 0 100p {vdd})
+Vdl vdl 0 pwl(0 0 100p {vdd})
+Bref refs 0 V = time < 0.5n ? 0 : {vdd}/2*(1 + tanh(12*sin(2*3.141592653589793*250e6*(time - 1.5n))))
+Rref refs ref_in 50
+* dtc_out low through the DTC's output inverter pair
+Nd1n d1 vdd 0 0 nmos_rvt l=20n nfin=2
+Nd1p d1 vdd vdl vdl pmos_rvt l=20n nfin=2
+Nd2n dtc_out d1 0 0 nmos_rvt l=20n nfin=4
+Nd2p dtc_out d1 vdl vdl pmos_rvt l=20n nfin=4
+Cd1 d1 0 {cwire}
+Cdtc dtc_out 0 {cwire}
+Xbbpd vdd 0 ref_in dtc_out ref_clk late bbpd
+Nc1n ckr ref_clk 0 0 nmos_rvt l=20n nfin=8
+Nc1p ckr ref_clk vdl vdl pmos_rvt l=20n nfin=8
+Cclk ref_clk 0 {2f*cscale}
+Cckr ckr 0 {cwire}
+Nl1n lts late 0 0 nmos_rvt l=20n nfin=2
+Nl1p lts late vdl vdl pmos_rvt l=20n nfin=2
+Clate late 0 {0.5f*cscale}
+Clts lts 0 {cwire}
+.tran 1p 6n 0 $tmax uic
+.meas tran tbuf_rc when v(ref_clk)='vdd/2' rise=2
+.end"
+    close $fh
+    set log [file join $dir tbuf.log]
+    catch {exec ngspice -b $path > $log 2>@1}
     set fh [open $log r]; set text [read $fh]; close $fh
-    foreach pattern {{FATAL} {(?m)^\s*Error.*} {(?m)^ERROR.*} {simulation\(s\) aborted} {Timestep too small} {(?m)^Fatal.*}} {
-        if {[regexp $pattern $text line]} { error "loop: ngspice failed ($log): [string range $line 0 120]" }
+    if {[regexp {(?m)^\s*(Error|ERROR|Fatal).*|Timestep too small|aborted} $text line]} {
+        error "loop: the buffer-delay run failed ($log): $line"
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
-        error "loop: ngspice did not finish the transient ($log)"
+    if {![regexp {tbuf_rc\s*=\s*([0-9.eE+-]+)} $text -> t] || ![string is double -strict $t]} {
+        error "loop: the buffer-delay run gave no ref_clk edge ($log)"
     }
-    if {![regexp {Transient timepoints = (\d+)} $text -> points]} { error "loop: no point count in $log" }
-    return [list $cpu $points $text]
+    set tb [expr {$t - 5.5e-9}]
+    if {$tb <= 0 || $tb > 100e-12} { error "loop: a reference buffer delay of [expr {$tb * 1e12}] ps" }
+    return $tb
 }
 
-# the value of a waveform at time t (linear between samples)
-proc value_at {times values t} {
-    set i [lsearch -sorted -real -bisect $times $t]
-    if {$i < 0 || $i >= [llength $times] - 1} { error "loop: time $t is outside the run" }
-    set t0 [lindex $times $i]; set t1 [lindex $times $i+1]
-    set v0 [lindex $values $i]; set v1 [lindex $values $i+1]
-    expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}
+# Every process below pid (its children, theirs, ...), pid first.
+proc proc_tree {pid} {
+    set all [list $pid]
+    if {![catch {exec pgrep -P $pid} kids]} {
+        foreach k [split [string trim $kids] \n] { lappend all {*}[proc_tree $k] }
+    }
+    return $all
+}
+
+# Stop a run this script started, with everything it started.
+proc stop_run {name} {
+    global RUN
+    if {![info exists RUN($name,pid)] || [info exists RUN($name,status)]} return
+    set pids [proc_tree $RUN($name,pid)]
+    catch {exec kill -TERM {*}$pids}
+    set RUN($name,status) stopped
+}
+
+# The first failure ends the bench: stop whatever runs, say why, exit 1.
+proc fail {msg} {
+    stop_run settle
+    stop_run tr
+    puts "loop: $msg"
+    exit 1
+}
+
+# A run in the background, its output to a file (no pipe: a pipe's end inherited by the other
+# run's processes would hold its end-of-file back until they end); RUN(name,status) is set when
+# it ends: ok, or the exit status.
+proc start_run {name cmd log} {
+    global RUN
+    set rc "$log.rc"
+    file delete -force $rc
+    set RUN($name,log) $log
+    set RUN($name,rc) $rc
+    set q [join [lmap w $cmd {format '%s' $w}] { }]
+    set RUN($name,pid) [exec sh -c "$q > '$log' 2>&1; echo \$? > '$rc.tmp'; mv '$rc.tmp' '$rc'" &]
+}
+proc poll_runs {} {
+    global RUN
+    foreach name {settle tr} {
+        if {![info exists RUN($name,pid)] || [info exists RUN($name,status)]} continue
+        if {[file exists $RUN($name,rc)]} {
+            set fh [open $RUN($name,rc)]; set code [string trim [read $fh]]; close $fh
+            set RUN($name,status) [expr {$code eq "0" ? "ok" : "exit status $code"}]
+        }
+    }
+    after 2000 poll_runs
+}
+proc run_output {name} {
+    global RUN
+    set fh [open $RUN($name,log)]; set text [read $fh]; close $fh
+    return $text
 }
 
 cd $dir
 
 # ---- 1: the DCO at this corner ----
 set ftarget [expr {$FCW * $FREF}]
-lassign [dco_fit::preset $ftarget $BAND_GUESS($corner)] band fine kdco f0 c0
+if {[catch {dco_fit::preset $ftarget $BAND_GUESS($corner)} fit]} { fail $fit }
+lassign $fit band fine kdco f0 c0
 puts "dco_band = $band"
 puts "dco_fine = [format %.3f $fine]"
 puts "kdco_mhz = [format %.4f [expr {$kdco / 1e6}]]"
 
 # ---- 2: the settling run, alongside ----
 set f_preset [expr {$f0 - $kdco * ($fine - $c0)}]
-set settle [open "|tclsh [file join $root scripts loop_settle.tcl] -band $band -fine $fine -f0 $f_preset -kdco $kdco 2>@1" r]
+if {$OPT(-settle)} {
+    start_run settle [list tclsh [file join $root scripts loop_settle.tcl] -band $band -fine $fine \
+                          -f0 $f_preset -kdco $kdco] [file join $dir settle.out]
+}
 
 # ---- 3: the transistor run ----
-set IREF_IC [iref_ic]
-# 3a. held (CTRL run + preset + hold), the reference from the start: the DTC edges of the
-# free-running chain, the DCO's frequency with the loop's own loads, the detector's buffer
-# delay and the CPU a point. The same 2 ps maximum step as the loop run, so that the
-# integration's own slowing of the ring is the same in both.
-set vvp [compile_logic [file join $dir held_rtl] 7 $band $fine]
-write_deck [file join $dir held.sp] $vvp $HELD_TREF0 -1 $PRE_STOP [expr {$PRE_STOP / 2}] $TR_STEP
-lassign [run_ngspice [file join $dir held.sp] [file join $dir held.log]] cpu0 pts0
-file rename -force [file join $dir loop_edges.dat] [file join $dir held_edges.dat]
-set d [edges::read_wrdata [file join $dir held_edges.dat] 2]
-set dtc_held [edges::crossings [dict get $d time] [dict get $d col2] [expr {$vdd / 2}] rise]
-set dtc_held [lmap t $dtc_held {expr {$t > 2e-9 ? $t : [continue]}}]
-if {[llength $dtc_held] <= $START_EDGE} { error "loop: the held run gave [llength $dtc_held] DTC edges" }
-puts "held_points = $pts0"
-puts "held_cpu_s = $cpu0"
-puts "ms_per_point = [format %.2f [expr {1e3 * $cpu0 / $pts0}]]"
+# The preset fine code: the fitted one rounded, so that the integrator starts on a whole code
+# (dither residue 0) and the DCO's period in the lead-in is the loop's at its start.
+set fine_tr [expr {int(round($fine))}]
+if {[catch {
+    set IREF_IC [iref_ic]
+    set tbuf [tbuf_measure $TR_STEP]
+    set vvp [compile_logic [file join $dir loop_rtl] 5 $band $fine_tr]
+} msg]} { fail $msg }
+puts "tr_fine = $fine_tr"
+puts "tr_tbuf_ps = [format %.2f [expr {$tbuf * 1e12}]]"
+# the end of the transient: the placed first edge comes at most 1.3 reference periods after
+# the lead-in (loopmeas::place), the period within 1 % of 4 ns; place.cir's tend, 0.15 of a
+# period after the last reference edge, ends the measurements (ngspice stops at one `stop`
+# only: a second one set after the lead-in did not stop it here, so the transient runs to this)
+set tend [expr {$TLEAD + ($TR_CYCLES + 1.5) * $TREF * 1.01}]
+set place "tclsh [file join $root scripts loopmeas.tcl] place lead.dat place.cir fcw=$FCW aim=$TR_ERR tbuf=$tbuf tlead=$TLEAD vdd=$vdd cycles=$TR_CYCLES"
+write_deck [file join $dir loop.sp] $vvp $TLEAD $tend $TR_STEP $place
+foreach f {place.cir lead.dat loop_edges.dat loop_count.dat loop_fn.dat} { file delete -force [file join $dir $f] }
+start_run tr [list ngspice -b [file join $dir loop.sp]] [file join $dir loop.log]
 
-# 3b. in situ: the DCO's frequency in the held run and its mean fine code there; the loop run's
-# fine code is corrected by the fitted Hz per LSB so that it starts at the channel's frequency
-# (f(code) = f_held - kdco * (code - fn_held)).
-set c [edges::read_wrdata [file join $dir loop_count.dat] 8]
-set ck [edges::crossings [dict get $c time] [dict get $c col1] [expr {$vdd / 2}] rise]
-set ck [lmap t $ck {expr {$t > 2e-9 ? $t : [continue]}}]
-if {[llength $ck] < 20} { error "loop: the held run gave [llength $ck] DCO edges" }
-set f_held [expr {([llength $ck] - 1) / ([lindex $ck end] - [lindex $ck 0])}]
-set f [edges::read_wrdata [file join $dir loop_fn.dat] 8]
-set fn_sum 0.0; set fn_n 0
-set ft [dict get $f time]
-for {set i 0} {$i < [llength $ft]} {incr i} {
-    if {[lindex $ft $i] < 2e-9} continue
-    set code 0
-    for {set b 0} {$b < 8} {incr b} {
-        if {[lindex [dict get $f col[expr {$b + 1}]] $i] > $vdd / 2} { incr code [expr {1 << (7 - $b)}] }
+# The transistor run's figures, from its files; any failure is an error.
+proc tr_figures {} {
+    global dir vdd TR_CYCLES TR_ERR START_TOL LOCK_LIMIT SIGN_MARGIN MIN_JUDGED MIN_MOVES
+    global LATE_LEAD FN_SETTLE corner FIRST_UPDATE fine_tr ACQ_ALPHA ACQ_BETA
+    set log [file join $dir loop.log]
+    set fh [open $log r]; set text [read $fh]; close $fh
+    foreach pattern {{FATAL} {(?m)^\s*Error.*} {(?m)^ERROR.*} {simulation\(s\) aborted}
+                     {Timestep too small} {(?m)^Fatal.*} {loop_place_failed} {no such vector}} {
+        if {[regexp $pattern $text line]} { error "ngspice failed ($log): [string range $line 0 120]" }
     }
-    set fn_sum [expr {$fn_sum + $code}]; incr fn_n
-}
-set fn_held [expr {$fn_sum / $fn_n}]
-set fine_run [expr {$fn_held + ($f_held - $ftarget) / $kdco}]
-puts "held_dco_ghz = [format %.6f [expr {$f_held / 1e9}]]"
-puts "held_fine = [format %.3f $fn_held]"
-puts "tr_fine = [format %.3f $fine_run]"
-
-# 3c. the loop run. Its reference is off until a quarter period before its first rising edge
-# (the clipped sine's low point), so the chain runs undisturbed until then: the clock-reference
-# side of the logic stays in reset with the preset codes (fn = the preset's integer part) and
-# the divider side runs the modulator. That first edge reaches the detector TR_ERR before DTC
-# edge START_EDGE, predicted from the held run with the frequency moved to that integer code;
-# the source's mid-swing edges lead ref_clk by the detector's buffer delay, which the held
-# run measures (its reference has tref0 = HELD_TREF0). If the chain started up otherwise than
-# in the held run (the divider's first counts from power-up), the start error shows it; the
-# run is then repeated once with the reference placed on the DTC edge that this run gave,
-# which is the same in the repeat, since nothing before the reference depends on it.
-set d0 [edges::crossings [dict get $d time] [dict get $d col1] [expr {$vdd / 2}] rise]
-set d0 [lmap t $d0 {expr {$t > 0.5e-9 ? $t : [continue]}}]
-if {[llength $d0] < 1} { error "loop: the held run gave no reference edge" }
-set tbuf [expr {fmod([lindex $d0 0] - $HELD_TREF0, $TREF)}]
-set f_pre [expr {$f_held - $kdco * (floor($fine_run) - $fn_held)}]
-set t_dtc [expr {[lindex $dtc_held $START_EDGE] * $f_held / $f_pre}]
-set vvp [compile_logic [file join $dir loop_rtl] 5 $band $fine_run]
-set half [expr {$vdd / 2}]
-set cpu_tr 0.0
-for {set attempt 1} {1} {incr attempt} {
-    set tref_edge [expr {$t_dtc - $TR_ERR}]
-    set tref0 [expr {$tref_edge - $tbuf}]
-    set tstop [expr {$tref_edge + ($TR_CYCLES + 0.6) * $TREF}]
-    write_deck [file join $dir loop.sp] $vvp $tref0 [expr {$tref0 - $TREF / 4}] $tstop \
-        [expr {$tref_edge - 0.1 * $TREF}] $TR_STEP
-    lassign [run_ngspice [file join $dir loop.sp] [file join $dir loop.log]] cpu1 pts1 text
-    set cpu_tr [expr {$cpu_tr + $cpu1}]
+    # the placement that ngspice sourced (its log says so), read at full precision
+    if {![regexp {(?m)^loop_placed: } $text]} { error "the run did not place its reference ($log)" }
+    set fh [open [file join $dir place.cir] r]; set pl [read $fh]; close $fh
+    if {![regexp {(?m)^let tr0_ns = (\S+)$} $pl -> tr0] || ![regexp {(?m)^let trp_ns = (\S+)$} $pl -> trp]
+        || ![string is double -strict $tr0] || ![string is double -strict $trp]} {
+        error "can't read the placement in [file join $dir place.cir]"
+    }
+    if {![regexp {(?m)^loop_done} $text]} { error "the run did not finish its measurements ($log)" }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} { error "no CPU time in $log" }
+    if {![regexp {Transient timepoints = (\d+)} $text -> points]} { error "no point count in $log" }
+    if {![regexp {loop_power_mw\s*=\s*([0-9.eE+-]+)} $text -> power]} { error "no power in $log" }
+    set tref [expr {$trp * 1e-9}]
+    set half [expr {$vdd / 2.0}]
+    puts "tr_fref_mhz = [format %.4f [expr {1e-6 / $tref}]]"
+    # the reference edges of the run: from a quarter period before the first to the last
     set d [edges::read_wrdata [file join $dir loop_edges.dat] 2]
-    set ref [edges::crossings [dict get $d time] [dict get $d col1] $half rise]
-    set dtc [edges::crossings [dict get $d time] [dict get $d col2] $half rise]
-    set ref [lmap t $ref {expr {$t >= $tref_edge - $TREF / 4 && $t < $tstop - $TREF / 2 ? $t : [continue]}}]
-    if {[llength $ref] < $TR_CYCLES} { error "loop: the loop run gave [llength $ref] reference edges, not $TR_CYCLES" }
-    # the start error (this run's DTC edge nearest its first reference edge) and that edge
-    set e0 [lindex [edges::pair_errors [lrange $ref 0 0] $dtc $TREF] 0 1]
-    set t_near [expr {[lindex $ref 0] + $e0}]
-    puts [format "loop run %d: start error %.2f ps (aimed at %.2f ps), DTC edge %.4f ns" \
-              $attempt [expr {$e0 * 1e12}] [expr {$TR_ERR * 1e12}] [expr {$t_near * 1e9}]]
-    if {abs($e0 - $TR_ERR) <= $START_TOL} break
-    if {$attempt >= 2} { error "loop: the loop run did not start within [expr {$START_TOL * 1e12}] ps of its aimed error" }
-    if {$t_near < $tref_edge - $TREF / 4} { error "loop: the DTC edge nearest the first reference edge comes before the reference starts" }
-    set t_dtc $t_near
-}
-puts "tr_attempts = $attempt"
-
-# 3d. figures
-set pairs [edges::pair_errors $ref $dtc $TREF]
-if {[llength $pairs] < $TR_CYCLES} { error "loop: the transistor run compared [llength $pairs] edges, not $TR_CYCLES" }
-set fh [open [file join $dir tr_errors.txt] w]
-puts $fh "# transistor run, corner $corner: reference edge from the first compared one (ns), time error t_dtc - t_ref (ps)"
-foreach p $pairs {
-    puts $fh [format "%.4f %.3f" [expr {([lindex $p 0] - [lindex $pairs 0 0]) * 1e9}] [expr {[lindex $p 1] * 1e12}]]
-}
-close $fh
-# count: the ratio on p at div_r's rising edge k sets the interval from edge k to edge k+1
-# (the divider bench's latency 0; the logic is built with RATIO_LAT = 0 to match)
-set c [edges::read_wrdata [file join $dir loop_count.dat] 8]
-set ct [dict get $c time]
-set ck [edges::crossings $ct [dict get $c col1] $half rise]
-set dv [edges::crossings $ct [dict get $c col2] $half rise]
-# the intervals of the loop run: from the divider edge before the first reference edge on
-# (the counts before it are the divider's start from power-up, before any loop action)
-set dv [lmap t $dv {expr {$t > $tref_edge - $TREF ? $t : [continue]}}]
-set count_err 0; set counted 0
-for {set k 0} {$k + 1 < [llength $dv]} {incr k} {
-    set n 0
-    for {set b 0} {$b < 5} {incr b} {
-        if {[value_at $ct [dict get $c col[expr {3 + $b}]] [lindex $dv $k]] > $half} { incr n [expr {1 << $b}] }
+    set tfirst [lindex [loopmeas::rises [dict get $d time] [dict get $d col1] $half [expr {$tr0 * 1e-9}]] 0]
+    if {$tfirst eq ""} { error "the run gave no reference edge" }
+    set pairs [loopmeas::edge_errors [file join $dir loop_edges.dat] $half $tref \
+                   [expr {$tfirst - $tref / 4}] [expr {$tfirst + ($TR_CYCLES + 0.1) * $tref}]]
+    if {[llength $pairs] != $TR_CYCLES + 1} {
+        error "the run compared [llength $pairs] reference edges, not [expr {$TR_CYCLES + 1}]"
     }
-    set a [lindex $dv $k]; set z [lindex $dv $k+1]
-    set cycles [llength [lmap t $ck {expr {$t > $a && $t <= $z ? $t : [continue]}}]]
-    incr counted
-    if {$cycles != $n} { incr count_err; puts "count: interval $k has $cycles DCO cycles, ratio $n" }
+    set fh [open [file join $dir tr_errors.txt] w]
+    puts $fh "# transistor run, corner $corner: reference edge from the first one (ns), time error t_dtc - t_ref (ps)"
+    foreach p $pairs {
+        puts $fh [format "%.4f %.3f" [expr {([lindex $p 0] - $tfirst) * 1e9}] [expr {[lindex $p 1] * 1e12}]]
+    }
+    close $fh
+    set e0 [lindex $pairs 0 1]
+    set peak [edges::peak_last $pairs [llength $pairs]]
+    # for the model's comparison: the errors (ps), the start, the DCO's in-loop period
+    global TR_RESULT FCW
+    set TR_RESULT [dict create errors_ps [lmap p $pairs {expr {1e12 * [lindex $p 1]}}] \
+                       step_ps [expr {1e12 * $e0}] tdco [expr {$tref / $FCW}]]
+    set c [edges::read_wrdata [file join $dir loop_count.dat] 8]
+    set ct [dict get $c time]
+    # counts from the divider edge before the first reference edge (those before it are the
+    # divider's start from power-up, before any loop action)
+    lassign [loopmeas::count_errors $ct [dict get $c col1] [dict get $c col2] \
+                 [list [dict get $c col3] [dict get $c col4] [dict get $c col5] [dict get $c col6] [dict get $c col7]] \
+                 $half [expr {$tfirst - $tref}]] counted count_err notes
+    foreach n $notes { puts "count: $n" }
+    set dec [loopmeas::decisions $pairs $ct [dict get $c col8] $half $LATE_LEAD]
+    lassign [loopmeas::sign_errors $pairs $dec $SIGN_MARGIN] judged sign_err
+    set f [edges::read_wrdata [file join $dir loop_fn.dat] 8]
+    set bits {}
+    for {set b 1} {$b <= 8} {incr b} { lappend bits [dict get $f col$b] }
+    set dco [loopmeas::rises $ct [dict get $c col1] $half [expr {$tfirst - $tref}]]
+    lassign [loopmeas::fine_moves $pairs $dec [dict get $f time] $bits $dco $half $LATE_LEAD $FN_SETTLE] \
+        moves dir_code dir_dco notes
+    foreach n $notes { puts "direction: $n" }
+    # every update against the loop filter's law (ACQUIRE gains all through these cycles)
+    lassign [loopmeas::pi_law $pairs $dec [dict get $f time] $bits $half $LATE_LEAD $FN_SETTLE \
+                 $fine_tr $ACQ_ALPHA $ACQ_BETA $FIRST_UPDATE] law_judged law_wrong notes
+    foreach n $notes { puts "law: $n" }
+    puts "tr_init_err_ps = [format %.2f [expr {1e12 * $e0}]]"
+    puts "tr_err_ps = [format %.2f [expr {1e12 * $peak}]]"
+    puts "tr_last_err_ps = [format %.2f [expr {1e12 * [lindex $pairs end 1]}]]"
+    puts "tr_errors_ps = [join [lmap p $pairs {format %.2f [expr {1e12 * [lindex $p 1]}]}] { }]"
+    puts "tr_decisions = [join $dec {}]"
+    puts "tr_count_errors = $count_err"
+    puts "tr_counted = $counted"
+    puts "tr_sign_errors = $sign_err"
+    puts "tr_sign_judged = $judged"
+    set dir_err [expr {$dir_code + $dir_dco + $law_wrong}]
+    puts "tr_dir_errors = $dir_err"
+    puts "tr_law_errors = $law_wrong"
+    puts "tr_law_judged = $law_judged"
+    puts "tr_dir_code_errors = $dir_code"
+    puts "tr_dir_dco_errors = $dir_dco"
+    puts "tr_moves_judged = $moves"
+    puts "power_mw = [format %.3f $power]"
+    # co-simulation rewinds (settle::rewinds): the logic's card is set so that there are none
+    puts "tr_cosim_rewinds = [expr {[regexp -all {XSPICE time is behind vtime} $text] + [regexp -all {output scheduled with impossible delay} $text]}]"
+    puts "tr_points = $points"
+    puts "tr_cpu_s = $cpu"
+    puts "ms_per_point = [format %.2f [expr {1e3 * $cpu / $points}]]"
+    flush stdout
+    if {abs($e0 - $TR_ERR) > $START_TOL} {
+        error [format "the run started %.2f ps off its aimed %.2f ps (more than %.1f ps)" \
+                   [expr {1e12 * ($e0 - $TR_ERR)}] [expr {1e12 * $TR_ERR}] [expr {1e12 * $START_TOL}]]
+    }
+    if {$peak > $LOCK_LIMIT} {
+        error [format "the error reached %.2f ps in the ten cycles, over the %.0f ps lock limit" [expr {1e12 * $peak}] [expr {1e12 * $LOCK_LIMIT}]]
+    }
+    if {$counted < 5} { error "only $counted divider intervals were counted" }
+    if {$count_err > 0 || $sign_err > 0 || $dir_err > 0} {
+        error "the transistor run showed $count_err count errors, $sign_err wrong signs and $dir_err wrong-direction moves"
+    }
+    if {$judged < $MIN_JUDGED || $moves < $MIN_MOVES || $law_judged != $TR_CYCLES + 1 - $FIRST_UPDATE} {
+        error "the transistor run judged $judged decisions by sign (at least $MIN_JUDGED needed), $moves DCO moves (at least $MIN_MOVES) and $law_judged updates (of [expr {$TR_CYCLES + 1 - $FIRST_UPDATE}])"
+    }
 }
-if {$counted < 5} { error "loop: only $counted divider intervals were counted" }
-# sign: the decision on reference edge m is on `late` at the next rising edge of ref_clk
-set sign_err 0; set judged 0
-set lt [dict get $c col8]
-for {set m 0} {$m + 1 < [llength $pairs]} {incr m} {
-    set e [lindex $pairs $m 1]
-    if {abs($e) < $SIGN_MARGIN} continue
-    set late [expr {[value_at $ct $lt [expr {[lindex $pairs $m+1 0] - 50e-12}]] > $half}]
-    incr judged
-    if {$late != ($e > 0)} { incr sign_err }
+
+# ---- wait: the first failure of either run ends the bench ----
+poll_runs
+set tr_done 0
+while {1} {
+    if {!$tr_done && [info exists RUN(tr,status)]} {
+        set tr_done 1
+        if {$RUN(tr,status) ne "ok"} { fail "the transistor run failed ($RUN(tr,status)); see [file join $dir loop.log]" }
+        if {[catch tr_figures msg]} { fail "$msg: no lock figure" }
+    }
+    if {$OPT(-settle) && [info exists RUN(settle,status)] && $RUN(settle,status) ne "ok"} {
+        puts -nonewline [run_output settle]
+        fail "the settling run failed ($RUN(settle,status))"
+    }
+    if {$tr_done && (!$OPT(-settle) || [info exists RUN(settle,status)])} break
+    vwait RUN
 }
-if {![regexp {loop_power_mw\s*=\s*([0-9.eE+-]+)} $text -> power]} { error "loop: no power in the log" }
-puts "tr_init_err_ps = [format %.2f [expr {1e12 * [lindex $pairs 0 1]}]]"
-puts "tr_err_ps = [format %.2f [expr {1e12 * [edges::peak_last $pairs [llength $pairs]]}]]"
-puts "tr_last_err_ps = [format %.2f [expr {1e12 * [lindex $pairs end 1]}]]"
-puts "tr_count_errors = $count_err"
-puts "tr_counted = $counted"
-puts "tr_sign_errors = $sign_err"
-puts "tr_sign_judged = $judged"
-puts "power_mw = [format %.3f $power]"
-puts "tr_points = $pts1"
-puts "tr_cpu_s = $cpu1"
-puts "tr_cpu_all_s = $cpu_tr"
 
 # ---- 2, collected: the settling run's figures ----
-set out [read $settle]
-if {[catch {close $settle} msg]} { error "loop: the settling run failed: $msg\n$out" }
-puts -nonewline $out
-if {![regexp {settle_lock_err_ps\s*=\s*([0-9.eE+-]+)} $out -> lock_err]} { error "loop: the settling run printed no lock error" }
-# the two-run form holds only if the ten cycles on transistors show the right count and
-# corrections of the right sign
-if {$count_err > 0 || $sign_err > 0 || $judged < $MIN_JUDGED} {
-    error "loop: the transistor run showed $count_err count errors and $sign_err wrong signs of $judged judged decisions (at least $MIN_JUDGED needed): no lock figure"
+if {!$OPT(-settle) || $TR_CYCLES != 10} {
+    puts "loop: a shortened run (-cycles $TR_CYCLES -settle $OPT(-settle)): no lock figure"
+    exit 1
 }
+set out [run_output settle]
+puts -nonewline $out
+if {![regexp {settle_lock_err_ps\s*=\s*([0-9.eE+-]+)} $out -> lock_err]} { fail "the settling run printed no lock error" }
 puts "lock_err_ps = $lock_err"
+flush stdout
+
+# ---- 4: the model against the transistor run, on the same phase step ----
+# The model bench's characterisation at this corner (scripts/model.tcl: short transistor runs
+# of the DCO, DTC and detector through this netlist, two ngspice processes, after both runs
+# above have ended) and its behavioural loop started as the transistor run was: the same band,
+# FCW, gains and integrator (the preset fine code), its DCO scaled to the DCO period measured
+# in the transistor run's lead-in, and the same start error. agree_pct: the largest difference
+# of the two error courses over the cycles as a percentage of that step.
+if {[catch {
+    source [file join $root scripts model.tcl]
+    set cwire [need_env SIGNOFF_CWIRE]
+    set t0 [clock seconds]
+    file mkdir [file join $dir model_char]
+    set fitted [model::characterise [file join $dir model_char] $header $netlist $vdd $cwire]
+    set start [dict create band $band fcw $FCW g $G acq_beta $ACQ_BETA acq_alpha $ACQ_ALPHA \
+                   acq_cycles $ACQ_CYCLES]
+    # the model's reference is 250 MHz: its DCO is set to 1/(FCW*250 MHz), which puts it in
+    # the transistor run's place, whose reference was FCW times its DCO's period (the same
+    # ratio, no frequency error; the time axis 0.24 % apart at tt)
+    set merr [model::phase_step $fitted $start $fine_tr [expr {$TREF / $FCW}] \
+                  [dict get $TR_RESULT step_ps] $TR_CYCLES [file join $dir model_step]]
+    set agree [loopmeas::agreement [dict get $TR_RESULT errors_ps] $merr [dict get $TR_RESULT step_ps]]
+    set fh [open [file join $dir model_errors.txt] w]
+    puts $fh "# model from the transistor run's start, corner $corner: reference edge, time error (ps)"
+    set k 0
+    foreach e $merr { puts $fh [format "%d %.3f" $k $e]; incr k }
+    close $fh
+} msg]} { fail "the model comparison failed: $msg" }
+puts "model_errors_ps = [join [lmap e $merr {format %.2f $e}] { }]"
+puts "model_step_cpu_s = [format %.1f [dict get $model::last_phase_step cpu_s]]"
+puts "model_dco_err_ppm = [format %.1f [dict get $model::last_phase_step dco_err_ppm]]"
+puts "model_compare_wall_s = [expr {[clock seconds] - $t0}]"
+puts "agree_pct = [format %.1f $agree]"

@@ -13,8 +13,9 @@
 # fine codes (LSB) a reference cycle; -integ_err offsets the preset integrator from the
 # model's fine code for the FCW (a frequency error); -tdref is the first guess of the
 # reference delay (19 to 23 ns).
-# The default gains lock a 40 ps preset error in 80 cycles: a TRACK step of 3/32 code moves
-# the DTC edge 0.076 ps a decision at 5.08 GHz (1.03 MHz a code), the plan's tracking step.
+# This script's own default gains (the options above, not the logic's register defaults) lock a
+# 40 ps preset error in 80 cycles: a TRACK step of 3/32 code moves the DTC edge 0.076 ps a
+# decision at 5.08 GHz (1.03 MHz a code).
 #
 # Timeline (bench/loop_beh.sp): the DCO runs from 0.1 ns, rst_n rises at 2 ns, the clk_div
 # domain takes the modulator's first step on the third falling edge of div_r after that

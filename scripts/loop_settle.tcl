@@ -30,8 +30,9 @@
 # Steps:
 # 1. Preset voltages: iref's operating point at this corner, and vbp's start corrected for
 #    the kick it takes when the run starts (settle::preset_ic): the run's .ic lines.
-# 2. The logic's image (rtl/Makefile's vvp recipe, LOAD = 0) with FCW, band, preset fine code,
-#    g and the ACQUIRE gains as reset values.
+# 2. The logic's image (rtl/Makefile's vvp recipe, LOAD = 0, RATIO_LAT = 0 as in the
+#    transistor run: both dividers have latency 0) with FCW, band, preset fine code, g and the
+#    ACQUIRE gains as reset values.
 # 3. Set-up runs to just past the start edge (reference edge 2, whose decision the first PI
 #    update takes). Each gives the DCO's mean period over edges 25..85 (before the loop moves
 #    the fine code, which is then the preset's integer part) and the start edge's time error.
@@ -276,7 +277,10 @@ proc settle::main {argv} {
     lassign [preset_ic $run $opt(-header) $opt(-netlist) $opt(-tmax)] ic cpu_setup
 
     # ---- 2: the logic ----
-    set vvp [loopbeh::build_logic [file join $run rtl] [list \
+    # RATIO_LAT 0: the behavioural divider (model/div_beh.v) counts the ratio sampled at the
+    # edge that starts the interval, as the transistor divider does (latency 0); the transistor
+    # run builds the same logic
+    set vvp [loopbeh::build_logic [file join $run rtl] [list RATIO_LAT 0 \
         FCW [scan [loopbeh::fcw_hex $opt(-fcw)] %x] BAND $opt(-band) \
         PRESET_INT [scan [loopbeh::q20 $opt(-fine)] %x] \
         G [expr {round($opt(-g) * 16384.0)}] \

@@ -1,6 +1,8 @@
-# Tests of the loop's edge-time measurements (scripts/edges.tcl). Exit 1 on any failure.
+# Tests of the loop's edge-time measurements (scripts/edges.tcl, and loopmeas::edge_errors,
+# which reads the loop bench's v(ref_clk) v(dtc_out) file). Exit 1 on any failure.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts edges.tcl]
+source [file join $here .. scripts loopmeas.tcl]
 set failures 0
 proc check {name ok} {
     global failures
@@ -60,6 +62,30 @@ check "wrdata second vector is column 4" [near [lindex [dict get $d col2] 2] 0.7
 check "missing file fails" [fails {edges::read_wrdata [file join $here cases no_such.dat] 2}]
 check "garbled file fails" [fails {edges::read_wrdata [file join $here cases edges_garbled.dat] 2}]
 check "wrong column count fails" [fails {edges::read_wrdata $f 3}]
+
+# The loop bench's edge file: v(ref_clk) first, v(dtc_out) second. Made-up edges with unequal
+# errors, +6 ps (DTC after the reference) and -3 ps, in both column orders: read as the bench
+# reads it, the file with the columns the other way round gives the opposite signs, so a
+# measurement that took the columns the wrong way round fails both cases.
+set ok_rd [expr {![catch {loopmeas::edge_errors [file join $here cases edges_ref_dtc.dat] 0.35 4e-9 9e-9 16e-9} rd]}]
+check "ref, dtc columns: read" $ok_rd
+if {$ok_rd} {
+    check "ref, dtc columns: two edges" [expr {[llength $rd] == 2}]
+    check "ref, dtc columns: +6 ps first" [near [lindex $rd 0 1] 6e-12 1e-15]
+    check "ref, dtc columns: -3 ps second" [near [lindex $rd 1 1] -3e-12 1e-15]
+    check "ref, dtc columns: the first reference edge at 10 ns" [near [lindex $rd 0 0] 10e-9 1e-15]
+}
+set ok_dr [expr {![catch {loopmeas::edge_errors [file join $here cases edges_dtc_ref.dat] 0.35 4e-9 9e-9 16e-9} dr]}]
+check "dtc, ref columns: read" $ok_dr
+if {$ok_dr} {
+    check "dtc, ref columns read as ref, dtc: -6 ps first" [near [lindex $dr 0 1] -6e-12 1e-15]
+    check "dtc, ref columns read as ref, dtc: +3 ps second" [near [lindex $dr 1 1] 3e-12 1e-15]
+    check "dtc, ref columns: the first 'reference' edge at 10.006 ns" [near [lindex $dr 0 0] 10.006e-9 1e-15]
+}
+check "edge file: a window with no reference edge fails" \
+    [fails {loopmeas::edge_errors [file join $here cases edges_ref_dtc.dat] 0.35 4e-9 20e-9 30e-9}]
+check "edge file: missing fails" [fails {loopmeas::edge_errors [file join $here cases no_such.dat] 0.35 4e-9 0 1}]
+check "edge file: garbled fails" [fails {loopmeas::edge_errors [file join $here cases edges_garbled.dat] 0.35 4e-9 0 1}]
 
 puts "failures = $failures"
 exit [expr {$failures > 0}]

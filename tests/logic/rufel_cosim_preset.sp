@@ -2,7 +2,7 @@ RUFEL logic co-simulation smoke deck: rufel_cosim in its preset form (LOAD = 0) 
 * Run from the folder that holds rufel_cosim_preset.vvp (rtl/Makefile, target cosim-preset),
 * built with iverilog -P rufel_cosim.LOAD=0 and the presets FCW 20.3125, band 17, integrator
 * 100.0, g 1.2, ACQUIRE integral gain 1 code (CTRL at its default, run + preset; ACQUIRE
-* proportional gain at its reset value, 0.75 code). The circuit is rufel_cosim_net.inc:
+* proportional gain 0.75 code, written by PRESET_SMOKE in rtl/Makefile). The circuit is rufel_cosim_net.inc:
 * rising ref_clk edges at 1 + 4k ns, falling div_r edges about 2.34 + 4.0625k ns, rst_n up
 * at 10 ns, late 0 up to 60 ns. Counting edges from the first after rst_n rises (ref_clk
 * 13, 17, 21 ns; div_r falling 10.47, 14.53, 18.59, 22.65 ns), the wrapper's header puts

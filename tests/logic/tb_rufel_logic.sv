@@ -329,7 +329,7 @@ module tb_rufel_logic;
     rreg(A_ACQ_CYCLES, r0, r4); check(r0 == 32'd128, "ACQ_CYCLES reset");
     rreg(A_STATUS, r0, r4);     check(r0[3:0] == ST_RESET && r0[10:4] == 7'h0, "STATUS reset");
     check(dco_en0 == 1'b0 && bias_en0 == 1'b0, "dco_en, bias_en 0 when not running");
-    check(fcnt_en0 == 1'b0 && lock0 == 1'b0 && irq0 == 1'b0, "fcnt_en, lock, irq tied 0");
+    check(fcnt_en0 == 1'b0 && lock0 == 1'b0 && irq0 == 1'b0, "fcnt_en, lock, irq 0 when not running");
     check(ratio0 == 5'd20 && s0 == 4'd9 && df0 == 4'd8, "FCW 20.0, acc 0, g 1: ratio 20, code 152");
 
     // ---- 2. write clamps and plain read-back ----
@@ -354,6 +354,12 @@ module tb_rufel_logic;
     check(r0 == 32'hA5A5_5A5A, "LMS_CFG stored");
     wreg(A_LOCK_CFG, 32'h1234_5678); rreg(A_LOCK_CFG, r0, r4);
     check(r0 == 32'h1234_5678, "LOCK_CFG stored");
+    wreg(A_SEQ_CFG, 32'h8765_4321); rreg(A_SEQ_CFG, r0, r4);
+    check(r0 == 32'h8765_4321, "SEQ_CFG stored");
+    wreg(A_LMS_CFG, RST_LMS_CFG);
+    wreg(A_LOCK_CFG, RST_LOCK_CFG);
+    wreg(A_SEQ_CFG, RST_SEQ_CFG);
+    rreg(A_IRQ, r0, r4);        check(r0 == 32'h0, "IRQ reset 0");
     rreg(5'h1F, r0, r4);        check(r0 == 32'h0, "unmapped reads 0");
 
     // ---- 3. MASH-1: ratio and acc from acc = 0, FCW 20.3125 and 20.25 ----
@@ -637,14 +643,22 @@ module tb_rufel_logic;
     rreg(A_STATUS, r0, r4);
     check(r0[8] == 1'b1 && r0[9] == 1'b0, "STATUS rail_lo");
 
-    // ---- 12. plain start (no preset) and ACQ_CYCLES = 0 ----
+    // ---- 12. preset start with ACQ_CYCLES = 0; a start without preset is a cold start ----
     wreg(A_CTRL, 32'h0);
     wreg(A_ACQ_CYCLES, 32'd0);
-    wreg(A_CTRL, 32'h1);                // run, no preset
+    wreg(A_CTRL, 32'h5);                // run + preset
     @(posedge clk_ref);
     #0.1;
-    check(dut0.u_seq.state == ST_TRACK, "ACQ_CYCLES 0: starts in TRACK");
-    check(fn0 == 8'd128 && real'(dut0.u_pi.integ) / 1048576.0 == 128.0, "no preset: mid-scale 128.0");
+    check(dut0.u_seq.state == ST_TRACK, "ACQ_CYCLES 0: the preset start goes to TRACK");
+    check(fn0 == 8'd100 && real'(dut0.u_pi.integ) / 1048576.0 == 100.5, "preset: 100.5");
+    wreg(A_CTRL, 32'h0);
+    wreg(A_CTRL, 32'h1);                // run, no preset: the cold start
+    @(posedge clk_ref);
+    #0.1;
+    check(dut0.u_seq.state == ST_BIAS, "run without preset: BIAS");
+    check(fn0 == 8'd128 && real'(dut0.u_pi.integ) / 1048576.0 == 128.0 && bd0 == 6'd32,
+          $sformatf("cold start: fn %0d bd %0d (128, 32)", fn0, bd0));
+    check(dco_en0 && bias_en0 && !fcnt_en0, "BIAS: dco_en, bias_en 1, fcnt_en 0");
     wreg(A_CTRL, 32'h0);
     @(posedge clk_ref);
     #0.1;

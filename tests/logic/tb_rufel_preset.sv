@@ -16,8 +16,10 @@
 //     reset; from edge 3 ratio, s and df follow a model of the MASH-1 and the DTC code with
 //     its requantiser, from acc = 0, with the preset FCW and G after the register clamps;
 //   - no output bit is x or z at any check once each clock has given two edges;
-//   - fcnt_en, lock and irq stay 0; each value is unchanged just before the next edge of
-//     its clock.
+//   - fcnt_en and irq stay 0; lock stays 0 for the first ACQ_CYCLES + 80 updates (the lock
+//     detector's first two windows after ACQUIRE) and, under the bench's pseudo-random
+//     decisions (quiet windows), is 1 from 16 edges later on; each value is unchanged just
+//     before the next edge of its clock.
 // The presets must differ from the plain reset values (a build that lost its -P values
 // fails) and equal the wrapper's. Prints "reset_unknown = N" (output bits x or z at a check),
 // "failures = N" and "preset_a: N passed, N failed" (CASE = 0) or "preset_b: ..." (CASE = 1).
@@ -157,6 +159,7 @@ module tb_rufel_preset
   // ------------------------------------------------------------------ edge-by-edge checks
   bit on = 1'b0;     // rst_n high and checking
   int kref = 0, kdiv = 0;
+  int lock_seen = 0;   // edges with lock = 1 in the present run
   int fn_e2 = -1, fn_e3 = -1;
   real i_e2 = -1.0;
 
@@ -185,7 +188,12 @@ module tb_rufel_preset
         check(rufel_cosim.u_logic.u_seq.gear == (m_upd >= int'(ACQ_CYCLES[15:0])),
               $sformatf("ref edge %0d: gear %b after %0d updates", kref,
                         rufel_cosim.u_logic.u_seq.gear, m_upd));
-        check(!o_fcnt_en && !o_lock && !o_irq, $sformatf("ref edge %0d: fcnt_en, lock, irq", kref));
+        // the lock detector starts when ACQUIRE ends; its first verdict needs 64 decisions
+        // and lock two quiet windows (SEQ_CFG default): never before 80 TRACK updates
+        check(!o_fcnt_en && !o_irq, $sformatf("ref edge %0d: fcnt_en, irq", kref));
+        check(!o_lock || (m_upd >= int'(ACQ_CYCLES[15:0]) + 80),
+              $sformatf("ref edge %0d: lock %b after %0d updates", kref, o_lock, m_upd));
+        if (o_lock) lock_seen++;
         if (kref == 2) begin
           fn_e2 = int'(o_fn);
           i_e2  = real'(rufel_cosim.u_logic.u_pi.integ) / 1048576.0;
@@ -235,6 +243,7 @@ module tb_rufel_preset
     fn_e2 = -1;
     fn_e3 = -1;
     i_e2 = -1.0;
+    lock_seen = 0;
     rst_n = 1'b1;
     on = 1'b1;
     repeat (n) @(negedge clk_ref);
@@ -242,6 +251,10 @@ module tb_rufel_preset
     check(fn_e2 == FN0_E && i_e2 == q20({4'h0, INT0_Q}),
           $sformatf("%s: after edge 2 fn %0d, integrator %f: still the preset", tag, fn_e2, i_e2));
     check(fn_e3 != FN0_E, $sformatf("%s: edge 3 (the first update) moved fn from %0d", tag, fn_e3));
+    // random decisions are quiet windows: lock rises within 16 edges of the 80th update
+    if (RUN_E && !HOLD_E && n - 2 > int'(ACQ_CYCLES[15:0]) + 96)
+      check(lock_seen > 0 && lock_seen >= n - 4 - (int'(ACQ_CYCLES[15:0]) + 96),
+            $sformatf("%s: lock seen on %0d edges", tag, lock_seen));
     check(kref >= n - 1 && m_upd == kref - 2 && kdiv > kref - 10,
           $sformatf("%s: %0d updates over %0d edges, %0d div edges", tag, m_upd, kref, kdiv));
     $display("info: %s: %0d rising clk_ref edges, %0d falling clk_div edges, %0d PI updates, %0d failures",

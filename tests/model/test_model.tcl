@@ -230,10 +230,10 @@ if {[catch {run_deck dco $body 6n {v(ackd) v(bckd) v(cckd) v(dckd) v(eckd)}} d]}
 
 # ---------------------------------------------------------------- divider (model/div_beh.v)
 # DCO at 5.0788 GHz (T = 196.90 ps); rising edges n = 1, 2, ... at about 0.159 ns + (n-1)*T.
-# div_r rises on edge 1 (first count), then after 20 (the ratio in reset) and then the ratio
-# sampled one div_r edge earlier: edges 1, 21, 36, 51, 66, 81, 106 ... with p = 15 -> 25 at
-# 11.4 ns (between the div_r edges at DCO edges 51 and 66): edge 66 samples 25, so the
-# interval 66 -> 81 is still 15 and 81 -> 106 is 25.
+# Latency 0 (the transistor divider's): div_r rises on edge 1 (first count) and each div_r
+# edge samples the ratio for the interval that it starts: edges 1, 16, 31, 46, 61, 86, 111 ...
+# with p = 15 -> 25 at 11.4 ns (between the div_r edges at DCO edges 46 and 61, 9.02 and
+# 11.97 ns): edge 61 samples 25, so the interval 46 -> 61 is 15 and 61 -> 86 is 25.
 set body "ven en 0 pwl(0 0 0.1n 0 0.12n 0.7)\n[dco_inst a 29 131 en]\n"
 append body "[code_pwl p 5 {0 15 11.4e-9 25}]\nxdiv vdd 0 ackd p0 p1 p2 p3 p4 divr div_beh\n"
 if {[catch {run_deck div $body 28n {v(ackd) v(divr)}} d]} {
@@ -251,13 +251,13 @@ if {[catch {run_deck div $body 28n {v(ackd) v(divr)}} d]} {
     check "divider: every div_r edge 1..6 ps after a DCO edge" $aligned
     set n {}
     foreach a [lrange $dr 0 end-1] b [lrange $dr 1 end] { lappend n [expr {round(($b - $a) / $T)}] }
-    check "divider: intervals 20 15 15 15 15 25 25 ... ($n)" \
-        [expr {[lrange $n 0 6] eq {20 15 15 15 15 25 25}}]
+    check "divider: intervals 15 15 15 15 25 25 ... ($n)" \
+        [expr {[lrange $n 0 5] eq {15 15 15 15 25 25}}]
     set k 0
     while {[lindex $dr $k] < 11.4e-9} { incr k }
-    set ok [expr {[near [expr {[lindex $dr $k+1] - [lindex $dr $k]}] [expr {15 * $T}] 2e-12]
-                  && [near [expr {[lindex $dr $k+2] - [lindex $dr $k+1]}] [expr {25 * $T}] 2e-12]}]
-    check "divider: a ratio sampled on edge k sets the interval k+1 -> k+2" $ok
+    set ok [expr {[near [expr {[lindex $dr $k] - [lindex $dr $k-1]}] [expr {15 * $T}] 2e-12]
+                  && [near [expr {[lindex $dr $k+1] - [lindex $dr $k]}] [expr {25 * $T}] 2e-12]}]
+    check "divider: a ratio sampled on edge k sets the interval k -> k+1 (latency 0)" $ok
     set hi [expr {[lindex $df 2] - [lindex $dr 2]}]
     check [format "divider: div_r high for 3 DCO cycles (%.2f T)" [expr {$hi / $T}]] [near $hi [expr {3 * $T}] 2e-12]
 }

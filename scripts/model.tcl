@@ -1,0 +1,645 @@
+# Model bench (signoff bench `model`): characterise the blocks at this corner, fit the
+# behavioural loop, run it, and print its figures.
+#
+#   tclsh scripts/model.tcl        under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+#                                  SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_CWIRE)
+#
+# For the loop bench's model/transistor comparison, source this file and call
+#
+#   model::phase_step fitted start integrator tdco step_ps cycles ?dir?
+#
+#   fitted      the dict that model::characterise returns at this corner (about 450 s of CPU
+#               at tt, 5 minutes on two threads), or model::fitted_from with given numbers:
+#               DCO law, DTC law, detector threshold and delay
+#   start       dict of the logic's presets: band, fcw (and optionally g 1.0, acq_beta 1.5,
+#               acq_alpha 0.09375, acq_cycles 1000, trk_beta, trk_alpha: fine codes a decision)
+#   integrator  the integrator's preset (fine codes; its integer part is the fine code before
+#               the loop starts)
+#   tdco        the DCO period (s) at that band and fine code, measured in the transistor
+#               run's lead-in: the model's DCO is scaled to it (and checked in a set-up run)
+#   step_ps     the phase step: reference edge 0 comes step_ps before the DTC edge (the time
+#               error t(dtc_out) - t(ref_clk) at the detector's pins starts at +step_ps)
+#   cycles      reference cycles after edge 0
+#   dir         run folder (default: $SIGNOFF_DIR/phase_step)
+#
+# It returns the time errors (ps) of reference edges 0..cycles, the first one the step. The
+# reference starts on the first DTC edge after 22 ns (the modulator and the code pipeline are
+# running by then); the logic (LOAD = 0, RATIO_LAT = 0) holds its clock-reference side in reset
+# until the reference comes, so its first PI update is on reference edge 2 (rtl/rufel_cosim.sv),
+# as in the transistor run.
+#
+# The bench itself (model::main):
+# 1. Characterisation (scripts/model_char.tcl, two ngspice processes at once): the transistor
+#    DCO's band centres and Hz a fine code, the DTC's delay at codes 0, 175 and 88 at the
+#    channel's period (gain, offset from div_r's clock edge, INL), the detector's threshold
+#    and output delay. The fits are printed with their numbers.
+# 2. bandwidth_mhz: the tracking loop linearised (scripts/model_meas.tcl, meas::bandwidth) at
+#    the bands of the lowest and highest channels (4.0 and 6.0 GHz), the worse of the two.
+# 3. The behavioural loop (bench/model.sp; model::loop_figures), two runs at a time:
+#    cold start at FCW 20 + 1/128 (cold_lock_us), cold start at 20.3125 then a 5 % FCW step
+#    (relock_us), preset start in TRACK at 20 + 1/128 with the LMS and this corner's DTC INL
+#    (spur_dbc). A run whose loop never reports lock prints no figure for its row.
+# Figures: fit_* (the fitted numbers), bw_* and bandwidth_mhz, cold_lock_us, relock_us,
+# spur_dbc (spur_fund_dbc, spur_worst_mhz), *_cpu_s, bench_wall_s.
+# CPU at tt on this machine (shared): characterisation about 450 s, the loop runs about 340 s;
+# about 10 minutes of wall time with two ngspice processes.
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable FREF 250e6
+    variable TMAX 4e-12          ;# the model deck's largest step (the DCO is pre-warped for it)
+    variable HEDGE 0.25e-12      ;# the largest step at a rising crossing of the DCO clock
+}
+source [file join $model::root scripts model_char.tcl]
+source [file join $model::root scripts model_meas.tcl]
+
+# ---- the fitted numbers ----
+
+# A fitted dict from given numbers: dco {per_b0 per_b1 per_b2 kper0 kper1 f_ref} (the period
+# law, char::fit_dco), dtc {d0_ps kg inl}, skew_ps, late_ps, d_div_ps, vdd, cwire.
+proc model::fitted_from {dco dtc skew_ps late_ps d_div_ps vdd cwire} {
+    foreach k {per_b0 per_b1 per_b2 kper0 kper1 f_ref} {
+        if {![dict exists $dco $k]} { error "model: the DCO law lacks $k" }
+    }
+    foreach k {d0_ps kg inl} {
+        if {![dict exists $dtc $k]} { error "model: the DTC law lacks $k" }
+    }
+    if {[llength [dict get $dtc inl]] != 5} { error "model: the DTC's INL needs 5 values (codes 0 44 88 132 175)" }
+    dict create dco $dco dtc $dtc skew_ps $skew_ps late_ps $late_ps d_div_ps $d_div_ps \
+        vdd $vdd cwire $cwire
+}
+
+# ---- the logic ----
+
+# Q-format register value: round(x * 2^frac), checked to fit bits.
+proc model::q {x frac bits} {
+    set v [expr {wide(round($x * (wide(1) << $frac)))}]
+    if {$v < 0 || $v >= (wide(1) << $bits)} { error "model: $x does not fit Q.$frac in $bits bits" }
+    return $v
+}
+
+# The logic's image (rtl/Makefile's vvp recipe), LOAD = 0 (presets as reset values) and
+# RATIO_LAT = 0 (the divider's latency 0); params as rufel_cosim's parameters.
+proc model::build_logic {dir params} {
+    variable root
+    set vvp [file join $dir rufel_cosim.vvp]
+    file mkdir $dir
+    file delete -force $vvp
+    set flags "-g2012 -Wall -Prufel_cosim.LOAD=0 -Prufel_cosim.RATIO_LAT=0"
+    foreach {k v} $params { append flags " -Prufel_cosim.$k=$v" }
+    if {[catch {exec make -s -C [file join $root rtl] vvp BUILD=$dir IVFLAGS=$flags 2>@1} out]} {
+        error "model: building the logic failed: $out"
+    }
+    if {![file exists $vvp]} { error "model: no $vvp after the build" }
+    return $vvp
+}
+
+# The presets of a start dict as rufel_cosim parameters.
+proc model::logic_params {start integrator} {
+    set s [dict merge {g 1.0 acq_beta 1.5 acq_alpha 0.09375 acq_cycles 1000
+                       trk_beta 0.09375 trk_alpha 0.046875 ctrl 5} $start]
+    foreach k {band fcw} { if {![dict exists $s $k]} { error "model: the start lacks $k" } }
+    dict with s {
+        list CTRL $ctrl FCW [q $fcw 16 32] BAND $band PRESET_INT [q $integrator 20 32] \
+            G [q $g 14 32] ACQ_BETA [q $acq_beta 20 32] ACQ_ALPHA [q $acq_alpha 20 32] \
+            TRK_BETA [q $trk_beta 20 32] TRK_ALPHA [q $trk_alpha 20 32] ACQ_CYCLES $acq_cycles
+    }
+}
+
+# ---- the loop deck ----
+
+# bench/model.sp filled: the fitted DCO (f_b0 scaled by fscale), the core's card, the logic.
+# opts: tstop, nref, log, ref_after, ref_lead, tref0 (s or ps as named), en (DCO enable lines).
+proc model::deck {fitted vvp opts} {
+    variable root
+    variable TMAX
+    variable HEDGE
+    variable FREF
+    set o [dict merge [dict create fscale 1.0 nref 0 ref_after_ps 0 ref_lead_ps 10 \
+                           tref0_ps 20000 en "ven en_s 0 pwl(0 0 0.1n 0 0.12n {vdd})\nren en_s en 100"] $opts]
+    foreach k {tstop log} { if {![dict exists $o $k]} { error "model::deck: $k is needed" } }
+    set dco [dict get $fitted dco]
+    set dtc [dict get $fitted dtc]
+    # the period law; fscale scales the frequency (every period over fscale)
+    set fs [dict get $o fscale]
+    set card [format ".model dco_fit dco_va per_b0=%.10e per_b1=%.10e per_b2=%.10e kper0=%.10e kper1=%.10e hwarp=%g hedge=%g xedge=0.05" \
+                  [expr {[dict get $dco per_b0] / $fs}] [expr {[dict get $dco per_b1] / $fs}] \
+                  [expr {[dict get $dco per_b2] / $fs}] [expr {[dict get $dco kper0] / $fs}] \
+                  [expr {[dict get $dco kper1] / $fs}] $TMAX $HEDGE]
+    set args [list +tin_ps=[expr {1.0 + $TMAX * 1e12 / 2}] +tout_ps=5 \
+                  +d_div=[dict get $fitted d_div_ps] +d0=[dict get $dtc d0_ps] \
+                  +kg=[dict get $dtc kg]]
+    set i 0
+    foreach v [dict get $dtc inl] { lappend args +inl$i=$v; incr i }
+    lappend args +tref0=[dict get $o tref0_ps] +tref=[expr {1e12 / $FREF}] \
+        +nref=[dict get $o nref] +skew=[dict get $fitted skew_ps] \
+        +d_late=[dict get $fitted late_ps] +ref_after=[dict get $o ref_after_ps] \
+        +ref_lead=[dict get $o ref_lead_ps] +log:[dict get $o log]
+    set sa [join [lmap a $args {format {"%s"} $a}] " "]
+    set core ".model core_m d_cosim simulation=\"[file join $root model build loop_core.so]\" delay=5e-12 irreversible=3\n+ sim_args=\[$sa\]"
+    set logic ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[\"$vvp\"\]"
+    set fh [open [file join $root bench model.sp]]; set t [read $fh]; close $fh
+    set map [list @VDD@ [dict get $fitted vdd] @CWIRE@ [dict get $fitted cwire] \
+                 @EN@ [dict get $o en] @DCO@ $card @CORE@ $core @LOGIC@ $logic \
+                 @OSDI@ [file join $root model build dco_va.osdi] @TMAX@ $TMAX \
+                 @TSTOP@ [dict get $o tstop]]
+    foreach {k v} $map {
+        if {[string first $k $t] < 0} { error "model::deck: bench/model.sp has no $k" }
+    }
+    set t [string map $map $t]
+    if {[regexp {@[A-Z]+@} $t left]} { error "model::deck: $left left in the deck" }
+    return $t
+}
+
+# Run a model deck in dir; returns {records cpu_s}. Fails on an ngspice error, a rewound
+# co-simulated block, a missing record file or a run that stopped short.
+proc model::run {dir tag text logfile} {
+    set sp [file join $dir $tag.sp]
+    set log [file join $dir $tag.log]
+    set fh [open $sp w]; puts $fh $text; close $fh
+    file delete -force $logfile
+    set init ""
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
+        set init "SPICE_USERINIT_DIR='$dir' "
+    }
+    set cmd "cd '$dir' && ${init}timeout 1800 ngspice -b '$sp' > '$log' 2>&1; s=\$?; times; exit \$s"
+    if {[catch {exec sh -c $cmd} out]} { error "model: ngspice failed ($tag), see $log: $out" }
+    check_log $log
+    set lines [split [string trim $out] \n]
+    if {![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines end] -> um us sm ss]} {
+        error "model: can't read the CPU time from '$out'"
+    }
+    list [meas::read_records $logfile] [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+proc model::check_log {log} {
+    set fh [open $log]; set text [read $fh]; close $fh
+    foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M} {Simulation interrupted} {d_cosim failed}
+                {Cannot open} {Timestep too small} {doAnalyses: } {simulation\(s\) aborted}
+                {XSPICE time is behind vtime} {impossible delay} {time reversal}} {
+        if {[regexp $re $text hit]} { error "model: '$hit' in $log" }
+    }
+    if {![regexp {No\. of Data Rows : (\d+)} $text]} { error "model: the run in $log did not finish" }
+}
+
+# The DCO's mean period (s) over the divider edges between t0 and t1 (ps) of a record dict.
+proc model::dco_period {rec t0 t1} {
+    set pts {}
+    foreach d [dict get $rec D] {
+        lassign $d n t
+        if {$t >= $t0 && $t <= $t1} { lappend pts $d }
+    }
+    if {[llength $pts] < 3} { error "model: fewer than 3 divider edges between $t0 and $t1 ps" }
+    lassign [char::lsq [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] - per
+    expr {$per * 1e-12}
+}
+
+# ---- the phase step (the loop bench's comparison; header above) ----
+proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""}} {
+    variable FREF
+    if {$dir eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} { error "model::phase_step: no run folder" }
+        set dir [file join $::env(SIGNOFF_DIR) phase_step]
+    }
+    file mkdir $dir
+    foreach {v what} [list $tdco tdco $step_ps step_ps $cycles cycles $integrator integrator] {
+        if {![string is double -strict $v]} { error "model::phase_step: $what '$v' is not a number" }
+    }
+    if {$tdco < 1e-10 || $tdco > 5e-10} { error "model::phase_step: tdco $tdco s is no DCO period" }
+    if {$step_ps <= -100 || $step_ps >= 100} { error "model::phase_step: step $step_ps ps outside +-100 ps" }
+    if {$cycles < 1 || $cycles > 400} { error "model::phase_step: cycles $cycles outside 1..400" }
+    set band [dict get $start band]
+    set vvp [build_logic [file join $dir rtl] [logic_params $start $integrator]]
+    # the DCO law scaled so that the preset's integer code runs at tdco
+    set fn [expr {floor($integrator)}]
+    set fscale [expr {1.0 / ($tdco * [char::dco_f [dict get $fitted dco] $band $fn])}]
+    # set-up: no reference, to 21 ns; the DCO's period there, before the loop starts
+    set log [file join $dir setup.rec]
+    lassign [run $dir setup [deck $fitted $vvp [dict create fscale $fscale tstop 21n log $log]] $log] rec cpu0
+    set per [dco_period $rec 3000 21000]
+    set fscale [expr {$fscale * $per / $tdco}]
+    # the run
+    set log [file join $dir run.rec]
+    set tstop [format %.4gn [expr {22 + 4.0 * ($cycles + 2) + 1}]]
+    lassign [run $dir run [deck $fitted $vvp [dict create fscale $fscale tstop $tstop \
+        log $log nref [expr {$cycles + 1}] ref_after_ps 22000 ref_lead_ps $step_ps]] $log] rec cpu1
+    set per2 [dco_period $rec 3000 21000]
+    set errs [meas::errors $rec]
+    if {[llength $errs] < $cycles + 1} { error "model::phase_step: [llength $errs] reference edges, not [expr {$cycles + 1}]" }
+    variable last_phase_step
+    set last_phase_step [dict create cpu_s [expr {$cpu0 + $cpu1}] dco_err_ppm [expr {($per2 / $tdco - 1) * 1e6}]]
+    lrange $errs 0 $cycles
+}
+
+# ---- characterisation (step 1) ----
+
+# The channels the bench uses: the spur's near-integer channel (cold start and spur), a
+# fractional one for the relock run, and the lowest and highest for the bandwidth.
+namespace eval model {
+    variable FCW_SPUR   [expr {20 + 1.0 / 128}]
+    variable FCW_RELOCK 20.3125
+    variable FCW_LO     16.0
+    variable FCW_HI     24.0
+    variable DTC_CODES  {0 175 88}
+    variable DCO_BANDS1 {32 48 63}
+}
+
+# The band whose centre is nearest to frequency f by a fitted law (0..63).
+proc model::band_for {law f} {
+    set best 0; set bd 1e30
+    for {set b 0} {$b < 64} {incr b} {
+        set d [expr {abs(log([char::dco_f $law $b 128] / $f))}]
+        if {$d < $bd} { set bd $d; set best $b }
+    }
+    return $best
+}
+
+# Short transistor runs at this corner and the fits; returns the fitted dict, printing every
+# fitted number. dir: the run folder.
+proc model::characterise {dir header netlist vdd cwire} {
+    variable FREF
+    variable FCW_SPUR
+    variable FCW_LO
+    variable FCW_HI
+    variable DTC_CODES
+    variable DCO_BANDS1
+    set tdtc [expr {1.0 / ($FCW_SPUR * $FREF)}]
+    # the DTC (the longest run) on one thread, the DCO and the detector on the other
+    set tmax [expr {$vdd > 0.72 ? 1.5e-12 : 2.5e-12}]
+    set hdtc [char::start $dir dtc [char::deck model_dtc.sp $header $netlist [list \
+        @TDCO@ [format %.6e $tdtc] @NRAT@ 20 @CODES@ [char::dtc_code_lines $DTC_CODES $tdtc $vdd 2 20] \
+        @CODELIST@ $DTC_CODES @TMAX@ $tmax] pg]]
+    set logs [char::run_decks $dir [list \
+        dco1 [char::deck model_dco.sp $header $netlist [list @BANDS@ $DCO_BANDS1 \
+                  @FINES@ [lrepeat [llength $DCO_BANDS1] 128]]] \
+        bbpd [char::deck model_bbpd.sp $header $netlist {}]] 1]
+    set pts [char::points [dict get $logs dco1] dco_point]
+    set law [char::fit_dco $pts [expr {$FCW_SPUR * $FREF}] 1]
+    # the channels' bands: centre (if not measured) and fine 176 for Hz a code
+    set bands {}; set fines {}
+    foreach fcw [list $FCW_LO $FCW_SPUR $FCW_HI] {
+        set b [band_for $law [expr {$fcw * $FREF}]]
+        if {$b ni $DCO_BANDS1 && $b ni $bands} { lappend bands $b; lappend fines 128 }
+        lappend bands $b; lappend fines 176
+    }
+    set logs2 [char::run_decks $dir [list dco2 [char::deck model_dco.sp $header $netlist \
+        [list @BANDS@ $bands @FINES@ $fines]]] 1]
+    lappend pts {*}[char::points [dict get $logs2 dco2] dco_point]
+    set law [char::fit_dco $pts [expr {$FCW_SPUR * $FREF}]]
+    set blog [dict get $logs bbpd]
+    set skew [char::value $blog bbpd_skew_ps]
+    set late [char::value $blog bbpd_late_ps]
+    set dlog [char::finish $hdtc]
+    set tck [expr {[char::value $dlog dtc_tdco_ps]}]
+    if {abs($tck / $tdtc - 1) > 1e-3} { error "model: the DTC deck's clock ran at [expr {$tck * 1e12}] ps, not [expr {$tdtc * 1e12}]" }
+    set dtc [char::fit_dtc [char::points $dlog dtc_point] $tck]
+    set ddiv [char::value $dlog dtc_div_ps]
+    # the DCO points against the law
+    set worst 0.0
+    foreach p $pts {
+        lassign $p b f hz
+        set e [expr {[char::dco_f $law $b $f] / $hz - 1}]
+        if {abs($e) > abs($worst)} { set worst $e }
+        puts [format "dco_point: band %d fine %d %.4f GHz, law %+.3f %%" $b $f [expr {$hz / 1e9}] [expr {$e * 100}]]
+    }
+    foreach p [char::points $dlog dtc_point] {
+        lassign $p c d
+        puts [format "dtc_point: code %d delay %.2f ps" $c $d]
+    }
+    dict with law {
+        puts "# DCO law (transistor DCO, this corner): f(b, fine) = 1/(Tc(b) + kT(b)*(fine - 128)), Tc(b) = per_b0 + per_b1*b + per_b2*b^2, kT(b) = kper0 + kper1*b"
+        puts [format "fit_per_b0_ps = %.4f" [expr {$per_b0 * 1e12}]]
+        puts [format "fit_per_b1_ps = %.5f" [expr {$per_b1 * 1e12}]]
+        puts [format "fit_per_b2_fs = %.5f" [expr {$per_b2 * 1e15}]]
+        puts [format "fit_kper0_fs = %.5f" [expr {$kper0 * 1e15}]]
+        puts [format "fit_kper1_fs = %.6f" [expr {$kper1 * 1e15}]]
+    }
+    puts [format "fit_kdco_spur_band_mhz = %.4f" [expr {[char::dco_kdco $law [band_for $law [expr {$FCW_SPUR * $FREF}]]] / 1e6}]]
+    puts [format "fit_dco_worst_pct = %.3f" [expr {$worst * 100}]]
+    puts "# DTC law (transistor pg, DTC and bias, this corner): D(c) = d0 - kg*c*Tdco/128 + inl(c), from E12"
+    puts [format "fit_dtc_d0_ps = %.2f" [dict get $dtc d0_ps]]
+    puts [format "fit_dtc_kg = %.5f" [dict get $dtc kg]]
+    puts [format "fit_dtc_step_ps = %.4f" [dict get $dtc step_ps]]
+    puts [format "fit_dtc_inl_pp_ps = %.3f" [dict get $dtc inl_pp_ps]]
+    puts "# inl at codes 0 44 88 132 175 (ps): [lmap v [dict get $dtc inl] {format %.3f $v}]"
+    puts [format "fit_bbpd_skew_ps = %.3f" $skew]
+    puts [format "fit_bbpd_late_ps = %.2f" $late]
+    puts [format "fit_div_ps = %.2f" $ddiv]
+    if {abs($worst) > 0.003} { error "model: the DCO law misses a measured point by [format %.2f [expr {$worst * 100}]] %" }
+    fitted_from $law $dtc $skew $late $ddiv $vdd $cwire
+}
+
+# ---- the loop runs (step 3) ----
+
+namespace eval model {
+    variable TREF0 5e-9          ;# the reference's first edge in the cold-start runs
+    variable CTRL_EDGE 4         ;# the edge that takes CTRL (FCW and FINE_CFG before it)
+    # the detector-input jitter for the bandwidth (ps rms), an estimate: the plan's budget
+    # terms, no .noise run behind them yet (the DCO's accumulated jitter over one reference
+    # period at the plan's FoM of -160 dBc at 4 mW and 5 GHz; DTC and PG; detector and
+    # reference). A lower sigma gives a higher bandwidth, so the estimate leans that way.
+    variable SIGMA_TERMS {dco_4ns 0.32 dtc_pg 0.5 bbpd_ref 0.4}
+}
+
+# The tracking gains at a channel, as the chip has them after a cold start (review case R6,
+# rtl/rufel_bscale.sv): the registers keep their reset values (TRK_BETA, TRK_ALPHA, read from
+# rtl/rufel_pkg.sv), the chip team writes FINE_REF, the band search's fine-step count kf
+# (fine 0 less fine 255 over 32 reference cycles, in Johnson steps of 2 DCO cycles) where
+# TRK_BETA was set: FINE_REF = 14, the typical DCO's kf at the band of 5.0 GHz (9.2 at 4.0 GHz
+# and 20.8 at 6.0 GHz; model bench at tt, 2026-12-20). The logic then tracks with
+#   r        = FINE_REF/kf          (Q4.8, truncated)
+#   beta_trk = TRK_BETA * r         (fine codes a decision)
+# with kf the count this corner's DCO gives at the channel's band (the fitted law, rounded
+# to a whole count). Returns a dict: trk_beta trk_alpha fine_ref kf r beta_trk kdco f0 band
+# (kdco: this corner's fitted Hz a code there, which the loop then has).
+namespace eval model { variable FINE_REF 14 }
+proc model::reg_reset {name} {
+    variable root
+    set fh [open [file join $root rtl rufel_pkg.sv]]; set t [read $fh]; close $fh
+    set re [string map [list NAME $name] {RST_NAME\s*=\s*28'h([0-9A-Fa-f_]+)}]
+    if {![regexp $re $t -> hex]} {
+        error "model: no RST_$name in rtl/rufel_pkg.sv"
+    }
+    expr {[scan [string map {_ ""} $hex] %x] / 1048576.0}
+}
+proc model::track_gains {fitted fcw} {
+    variable FREF
+    variable FINE_REF
+    set law [dict get $fitted dco]
+    set f0 [expr {$fcw * $FREF}]
+    set b [band_for $law $f0]
+    set kd [char::dco_kdco $law $b]
+    set kf [expr {round(([char::dco_f $law $b 0] - [char::dco_f $law $b 255]) * 16 / $FREF)}]
+    if {$kf < 1} { error "model: the fine step counts $kf at band $b" }
+    set r [expr {min(4095, int(256.0 * $FINE_REF / $kf)) / 256.0}]
+    set tb [reg_reset TRK_BETA]
+    dict create trk_beta $tb trk_alpha [reg_reset TRK_ALPHA] fine_ref $FINE_REF kf $kf r $r \
+        beta_trk [expr {$tb * $r}] kdco $kd f0 $f0 band $b
+}
+
+# rufel_logic and the writer (model/model_cosim.sv) under Icarus, from rtl/Makefile's source
+# list; returns the image.
+proc model::build_writer {dir} {
+    variable root
+    set fh [open [file join $root rtl Makefile]]; set mk [read $fh]; close $fh
+    if {![regexp {LOGIC_SRC\s*:=\s*((?:[^\n]*\\\n)*[^\n]*)} $mk -> src]} { error "model: no LOGIC_SRC in rtl/Makefile" }
+    set src [regexp -all -inline {\S+\.sv} $src]
+    if {[llength $src] < 3} { error "model: rtl/Makefile's LOGIC_SRC lists [llength $src] files" }
+    file mkdir $dir
+    set vvp [file join $dir model_cosim.vvp]
+    file delete -force $vvp
+    set files [lmap f $src {file join $root rtl $f}]
+    lappend files [file join $root model model_cosim.sv]
+    if {[catch {exec iverilog -g2012 -s model_cosim -o $vvp {*}$files 2>@1} out]} {
+        error "model: building the logic failed: $out"
+    }
+    return $vvp
+}
+
+# A register write for the writer: +wrN:CYCLE:ADDR:DATA.
+proc model::wr {n cycle addr data} { format "+wr%d:%d:%02x:%08x" $n $cycle $addr $data }
+
+# A cold start at fcw to tstop (s), as the start-up contract (rtl/rufel_pkg.sv) has a chip
+# team write it: FCW, FINE_CFG, CTRL = 0x31 (then more writes {cycle addr data ...} if
+# given). Returns {deck-text record-file}.
+proc model::cold_deck {fitted dir tag fcw tstop {more {}}} {
+    variable FREF
+    variable TREF0
+    variable CTRL_EDGE
+    variable TMAX
+    variable FINE_REF
+    set vvp [build_writer [file join $dir $tag.rtl]]
+    # FCW, FINE_CFG, then CTRL = run + lms_en + irq_en; every other register at its reset
+    set w [list [wr 0 2 2 [q $fcw 16 32]] [wr 1 3 15 $FINE_REF] [wr 2 $CTRL_EDGE 1 0x31]]
+    set n 3
+    foreach {c a d} $more { lappend w [wr $n $c $a $d]; incr n }
+    set sa [join [lmap a [concat [list $vvp] $w] {format {"%s"} $a}] " "]
+    set log [file join $dir $tag.rec]
+    set text [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log \
+        nref [expr {int(($tstop - $TREF0) * $FREF) + 1}] tref0_ps [expr {$TREF0 * 1e12}] \
+        en "rdcoen dco_en en 100"]]
+    # the writer in place of rufel_cosim
+    set text [regsub {\.model rufel_logic d_cosim [^\n]*\n\+ sim_args=\[[^\n]*\]} $text \
+        ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[$sa\]"]
+    list $text $log
+}
+
+# Time (ps) of reference edge n, counted from the first after rst_n rises as 1.
+proc model::edge_time {n} {
+    variable TREF0
+    variable FREF
+    expr {($TREF0 + ($n - 1) / $FREF) * 1e12}
+}
+
+# Run model decks {tag {text log} ...} two at a time; returns {tag {records cpu_s} ...}.
+proc model::run_decks {dir decks} {
+    set out {}
+    set running {}
+    set queue $decks
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $char::jobs && [llength $queue]} {
+            set queue [lassign $queue tag tl]
+            lassign $tl text log
+            file delete -force $log
+            lappend running [list $tag $log [char::start $dir $tag $text]]
+        }
+        set running [lassign $running first]
+        lassign $first tag log h
+        char::finish $h
+        check_log [file join $dir $tag.log]
+        lappend out $tag [list [meas::read_records $log] $char::cpu_of($tag)]
+    }
+    return $out
+}
+
+proc model::env {name} {
+    if {![info exists ::env($name)]} { error "model: $name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+
+# The preset fine code (fractional) that runs the fitted DCO at f in band b.
+proc model::fine_for {law b f} {
+    dict with law {
+        set kt [expr {$kper0 + $kper1 * $b}]
+        expr {128.0 + (1.0 / $f - ($per_b0 + $per_b1 * $b + $per_b2 * $b * $b)) / $kt}
+    }
+}
+
+# A preset start at fcw (rufel_cosim, LOAD = 0, CTRL run + preset + lms_en): band and
+# integrator from the fitted law, g preset to the DTC's fitted gain (1/kg), ACQUIRE for
+# acq_cycles with the reset ACQUIRE gains, then TRACK with the gain the chip has at this
+# channel after a cold start (model::track_gains) and the LMS; the reference's edge 0 lead_ps before the first DTC edge after 22 ns; nref edges.
+# Returns {deck-text record-file}.
+proc model::preset_deck {fitted dir tag fcw nref lead_ps acq_cycles} {
+    variable FREF
+    set law [dict get $fitted dco]
+    set f0 [expr {$fcw * $FREF}]
+    set b [band_for $law $f0]
+    set fine [fine_for $law $b $f0]
+    if {$fine < 1 || $fine > 254} { error "model: the preset fine code $fine at band $b is outside the fine range" }
+    set tg [track_gains $fitted $fcw]
+    set g [expr {1.0 / [dict get $fitted dtc kg]}]
+    # TRACK with the gain the chip has after a cold start at this channel (beta_trk)
+    set vvp [build_logic [file join $dir $tag.rtl] [logic_params [dict create band $b fcw $fcw \
+        g $g acq_beta [reg_reset ACQ_BETA] acq_alpha [reg_reset ACQ_ALPHA] acq_cycles $acq_cycles \
+        trk_beta [dict get $tg beta_trk] trk_alpha [dict get $tg trk_alpha] ctrl 21] $fine]]
+    set log [file join $dir $tag.rec]
+    set tstop [expr {22e-9 + ($nref + 1.5) / $FREF}]
+    list [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log nref $nref \
+              ref_after_ps 22000 ref_lead_ps $lead_ps]] $log
+}
+
+# Step 3: the behavioural loop's runs, two at a time; prints their figures, returns their CPU
+# (s). A run whose lock flag never rises prints no figure for its row (the row then fails);
+# the others still print theirs.
+#   spur    preset start at FCW 20 + 1/128, 2 ps from lock, in TRACK from the start (ACQ_CYCLES
+#           0: the ACQUIRE gear leaves a frequency error that TRACK takes hundreds of cycles
+#           to absorb), LMS on with g preset to the DTC's
+#           fitted gain and this corner's DTC INL in the model: the DCO's phase over the last
+#           two modulator periods (256 reference cycles) of SPUR_CYCLES -> spur_dbc
+#   cold    cold start (model/model_cosim.sv writes FCW, FINE_CFG, CTRL = 0x31) at FCW
+#           20 + 1/128, to COLD_SPAN after the CTRL edge -> cold_lock_us
+#   relock  cold start at FCW 20.3125, then FCW x 1.05 written at edge RL_EDGE (3.8 us; the
+#           cold start must have locked by then), to RELOCK_SPAN after it -> relock_us
+namespace eval model {
+    variable SPUR_CYCLES 420
+    variable RL_EDGE 950
+    # how long the cold and relock runs go on after the CTRL write and the FCW write: past
+    # the rows' limits (4 and 1 us), so that a slower lock still gives its time
+    variable COLD_SPAN 5.0e-6
+    variable RELOCK_SPAN 2.0e-6
+}
+proc model::loop_figures {fitted dir} {
+    variable FREF
+    variable FCW_SPUR
+    variable FCW_RELOCK
+    variable SPUR_CYCLES
+    variable RL_EDGE
+    variable CTRL_EDGE
+    variable COLD_SPAN
+    variable RELOCK_SPAN
+    set t_ctrl [edge_time $CTRL_EDGE]
+    set fcw2 [expr {$FCW_RELOCK * 1.05}]
+    set decks [list \
+        cold [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
+        relock [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
+                    [list $RL_EDGE 2 [q $fcw2 16 32]]] \
+        spur [preset_deck $fitted $dir spur $FCW_SPUR $SPUR_CYCLES 2 0]]
+    puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold);\
+          cold start at FCW $FCW_RELOCK, FCW [format %.6f $fcw2] written at edge $RL_EDGE (relock);\
+          preset start at FCW [format %.6f $FCW_SPUR], $SPUR_CYCLES reference cycles (spur)"
+    set res [run_decks $dir $decks]
+    set cpu 0.0
+    foreach t {cold relock spur} {
+        set cpu [expr {$cpu + [lindex [dict get $res $t] 1]}]
+        puts [format "%s_cpu_s = %.1f" $t [lindex [dict get $res $t] 1]]
+    }
+    # cold start
+    set rec [lindex [dict get $res cold] 0]
+    if {[catch {meas::lock_time $rec $t_ctrl} lk]} {
+        puts "# cold: $lk (run to [expr {$COLD_SPAN * 1e6}] us after the CTRL edge): no cold_lock_us"
+    } else {
+        puts "# cold: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge (cold run)"
+        puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
+    }
+    # relock: the relock write's edge to the lock flag
+    set rec [lindex [dict get $res relock] 0]
+    set before 0
+    foreach l [dict get $rec L] { if {[lindex $l 1] == 1 && [lindex $l 0] < [edge_time $RL_EDGE]} { set before 1 } }
+    puts "# relock: the cold start before the write [expr {$before ? {locked} : {had not locked}}]"
+    if {!$before} {
+        puts "# relock: no relock_us (a relock is timed from lock)"
+    } elseif {[catch {meas::lock_time $rec [edge_time $RL_EDGE]} lk]} {
+        puts "# relock: $lk (run to [expr {$RELOCK_SPAN * 1e6}] us after the write): no relock_us"
+    } else {
+        puts [format "relock_us = %.3f" [expr {$lk / 1e6}]]
+    }
+    # spur: the last two modulator periods of the preset run
+    set rec [lindex [dict get $res spur] 0]
+    set d [dict get $rec D]
+    set per [expr {int(round(1.0 / ($FCW_SPUR - floor($FCW_SPUR))))}]
+    set win [expr {2 * $per + 1}]
+    if {[llength $d] < $win} { error "model: the spur run gave [llength $d] divider edges" }
+    set e [meas::errors $rec]
+    set tail [lrange $e end-[expr {2 * $per - 1}] end]
+    set pk 0.0
+    foreach x $tail { if {abs($x) > $pk} { set pk [expr {abs($x)}] } }
+    puts [format "spur_track_peak_err_ps = %.2f" $pk]
+    if {$pk > 10} {
+        puts "# spur: the preset run is not in lock over its last two modulator periods (peak error above 10 ps): no spur_dbc"
+    } else {
+        lassign [meas::spur [dict create D [lrange $d end-[expr {$win - 1}] end]] $FCW_SPUR $FREF] sw sf s1
+        puts [format "spur_fund_dbc = %.2f" $s1]
+        puts [format "spur_worst_mhz = %.4f" [expr {$sf / 1e6}]]
+        puts [format "spur_dbc = %.2f" $sw]
+    }
+    return $cpu
+}
+
+proc model::main {} {
+    variable FREF
+    variable FCW_SPUR
+    variable FCW_RELOCK
+    variable FCW_LO
+    variable FCW_HI
+    variable SIGMA_TERMS
+    set header  [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set dir     [env SIGNOFF_DIR]
+    set corner  [env SIGNOFF_CORNER]
+    set vdd     [env SIGNOFF_VDD]
+    # the corner's wire load: signoff's SIGNOFF_CWIRE, else the header's .param line
+    if {[info exists ::env(SIGNOFF_CWIRE)]} {
+        set cwire $::env(SIGNOFF_CWIRE)
+    } else {
+        set fh [open $header]; set h [read $fh]; close $fh
+        if {![regexp -line {^\.param\s+cwire\s*=\s*(\S+)} $h -> cwire]} { error "model: no cwire for this corner" }
+    }
+    foreach f {model/build/dco_va.osdi model/build/loop_core.so bench/model.sp model/model_cosim.sv} {
+        if {![file readable [file join $model::root $f]]} { error "model: missing $f (make -C model)" }
+    }
+    file mkdir $dir
+    set t_start [clock seconds]
+
+    # ---- 1: characterisation and fits ----
+    puts "# run: characterisation at $corner (transistor DCO, DTC with pg and bias, detector)"
+    set fitted [characterise $dir $header $netlist $vdd $cwire]
+    set cpu_char $char::cpu
+    puts [format "char_cpu_s = %.1f" $cpu_char]
+
+    # ---- 2: bandwidth, linearised tracking loop at the lowest and highest channels ----
+    set s2 0.0
+    foreach {n v} $SIGMA_TERMS { set s2 [expr {$s2 + $v * $v}] }
+    set sigma [expr {sqrt($s2) * 1e-12}]
+    puts "# run: linearised tracking loop (no simulation): fitted Hz a code at the channel's band, the TRACK gains after a cold start (TRK_BETA*FINE_REF/kf, TRK_ALPHA), detector gain sqrt(2/pi)/sigma"
+    puts "# detector-input jitter estimate (ps rms): $SIGMA_TERMS, rss [format %.3f [expr {$sigma * 1e12}]]"
+    set bws {}
+    foreach {name fcw} [list lo $FCW_LO hi $FCW_HI] {
+        set tg [track_gains $fitted $fcw]
+        dict with tg {
+            set bw [meas::bandwidth $kdco $f0 $beta_trk $trk_alpha $sigma $FREF]
+            puts [format "bw_%s_band = %d" $name $band]
+            puts [format "bw_%s_kdco_mhz = %.4f" $name [expr {$kdco / 1e6}]]
+            puts [format "bw_%s_kf = %d" $name $kf]
+            puts [format "bw_%s_beta_trk = %.6f" $name $beta_trk]
+            puts [format "bw_%s_step_ps = %.4f" $name [expr {$beta_trk * $kdco / ($FREF * $f0) * 1e12}]]
+            puts [format "bw_%s_mhz = %.3f" $name [expr {$bw / 1e6}]]
+        }
+        lappend bws $name $bw
+    }
+    lassign [meas::worst $bws] wname wbw
+    puts "# bandwidth: the worse of the two channels ($wname)"
+    puts [format "bandwidth_mhz = %.3f" [expr {$wbw / 1e6}]]
+
+    # ---- 3: the behavioural loop ----
+    set cpu_runs [loop_figures $fitted $dir]
+    puts [format "model_cpu_s = %.1f" $cpu_runs]
+    puts [format "bench_wall_s = %d" [expr {[clock seconds] - $t_start}]]
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} rc]} { puts stderr "model: $rc"; exit 1 }
+    exit $rc
+}

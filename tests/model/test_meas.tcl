@@ -1,0 +1,128 @@
+# Tests of the model bench's measurements and fits (scripts/model_meas.tcl, model_char.tcl):
+# signals with known answers, tight enough to catch a factor of 2 or a swapped sign; a worst
+# picked from unequal values in both orders; missing or garbled inputs that must fail.
+# Prints "N passed, M failed"; exit 1 on any failure. No simulation.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root scripts model_char.tcl]
+source [file join $root scripts model_meas.tcl]
+source [file join $here harness.tcl]
+set cases [file join $root tests cases]
+set pi [expr {acos(-1)}]
+
+# ---------------------------------------------------------------- records
+set rec [meas::read_records [file join $cases model_rec_good.txt]]
+check "records: 3 R, 3 D, 2 L" [expr {[llength [dict get $rec R]] == 3 && [llength [dict get $rec D]] == 3
+                                      && [llength [dict get $rec L]] == 2}]
+set e [meas::errors $rec]
+check "errors: t_dtc - t_ref = 10.5, 8.25, -5 ps (sign: DTC after the reference is positive)" \
+    [expr {[near [lindex $e 0] 10.5 1e-9] && [near [lindex $e 1] 8.25 1e-9] && [near [lindex $e 2] -5 1e-9]}]
+foreach f {model_rec_short.txt model_rec_nan.txt model_rec_unknown.txt model_rec_empty.txt missing.txt} {
+    check "records: $f fails" [fails {meas::read_records [file join $cases $f]}]
+}
+check "errors: a missing reference edge fails" \
+    [fails {meas::errors [meas::read_records [file join $cases model_rec_gap.txt]]}]
+
+# ---------------------------------------------------------------- lock time
+set r [dict create L {{0 0} {1500 1} {1700 0} {2500 1}}]
+check "lock: the last rise that stays high, 2500 - 1000 ps" [near [meas::lock_time $r 1000] 1500 1e-9]
+check "lock: a flag that fell again fails" [fails {meas::lock_time [dict create L {{0 0} {1500 1} {1700 0}}] 1000}]
+check "lock: a flag that never rose fails" [fails {meas::lock_time [dict create L {{0 0}}] 1000}]
+check "lock: a rise before t0 that stays high fails (no rise after t0)" \
+    [fails {meas::lock_time [dict create L {{0 0} {500 1}}] 1000}]
+
+# ---------------------------------------------------------------- spur
+# DCO at 5 GHz, FCW 20 + 1/128: divider edges every ~20 DCO cycles; time error
+# x_k = A1*sin(2*pi*k/128) + A3*cos(2*pi*3k/128) + a frequency error. Known:
+# dBc = 20*log10(pi*f0*A).
+proc synth {A1 A3 ppm} {
+    set T [expr {1 / 5e9 * (1 + $ppm * 1e-6)}]
+    set D {}
+    set n 0
+    set pi [expr {acos(-1)}]
+    for {set k 0} {$k < 512} {incr k} {
+        set x [expr {$A1 * sin(2 * $pi * $k / 128.0) + $A3 * cos(2 * $pi * 3 * $k / 128.0)}]
+        lappend D [list $n [expr {($n * $T + $x) * 1e12}]]
+        incr n [expr {($k % 128) == 0 ? 21 : 20}]
+    }
+    dict create D $D
+}
+set exp1 [expr {20 * log10($pi * 5e9 * 0.5e-12)}]
+lassign [meas::spur [synth 0.5e-12 0 30] [expr {20 + 1.0 / 128}] 250e6] w fw s1
+check [format "spur: 0.5 ps at fm gives %.2f dBc (%.2f expected)" $s1 $exp1] [near $s1 $exp1 0.2]
+check "spur: worst is the fundamental at 1.953 MHz" [expr {[near $w $s1 1e-9] && [near $fw 1953125 1]}]
+lassign [meas::spur [synth 1.0e-12 0 0] [expr {20 + 1.0 / 128}] 250e6] w2
+check [format "spur: twice the amplitude, +6.02 dB (%.2f)" [expr {$w2 - $w}]] [near [expr {$w2 - $w}] 6.02 0.1]
+lassign [meas::spur [synth 0.2e-12 0.4e-12 0] [expr {20 + 1.0 / 128}] 250e6] w3 f3 s13
+check [format "spur: the larger third harmonic is the worst (%.2f dBc at %.3f MHz)" $w3 [expr {$f3 / 1e6}]] \
+    [expr {[near $w3 [expr {20 * log10($pi * 5e9 * 0.4e-12)}] 0.2] && [near $f3 [expr {3 * 1953125}] 1]}]
+lassign [meas::spur [synth 0.4e-12 0.2e-12 0] [expr {20 + 1.0 / 128}] 250e6] w4 f4
+check "spur: the other order, the fundamental is the worst" [near $f4 1953125 1]
+lassign [meas::spur [synth 0 0 50] [expr {20 + 1.0 / 128}] 250e6] w5
+check [format "spur: a frequency error alone is no spur (%.1f dBc)" $w5] [expr {$w5 < -100}]
+check "spur: an integer channel fails" [fails {meas::spur [synth 0.5e-12 0 0] 20.0 250e6}]
+check "spur: fewer edges than a modulator period fail" \
+    [fails {meas::spur [dict create D [lrange [dict get [synth 0 0 0] D] 0 100]] [expr {20 + 1.0 / 128}] 250e6}]
+
+# ---------------------------------------------------------------- bandwidth
+# Loop gain G = Kbb*kt*beta = 0.01, proportional only: |L| ~ G/(w*Tref) at low frequency, so
+# the -3 dB point is near G*fref/(2*pi) = 397.9 kHz (404 kHz with the discrete loop).
+set sig 1e-12; set f0 5e9
+set kd [expr {0.01 / (sqrt(2 / $pi) / $sig / (250e6 * $f0))}]
+set bw [meas::bandwidth $kd $f0 1.0 0 $sig 250e6]
+check [format "bandwidth: G = 0.01 gives %.1f kHz (397.9 kHz, within 3 %%)" [expr {$bw / 1e3}]] \
+    [near $bw 397887 12000]
+set bw2 [meas::bandwidth $kd $f0 1.0 0 [expr {2 * $sig}] 250e6]
+check [format "bandwidth: twice the jitter, half the bandwidth (%.3f)" [expr {$bw2 / $bw}]] [near [expr {$bw2 / $bw}] 0.5 0.02]
+set bw3 [meas::bandwidth [expr {2 * $kd}] $f0 1.0 0 $sig 250e6]
+check [format "bandwidth: twice the Hz a code, twice the bandwidth (%.3f)" [expr {$bw3 / $bw}]] [near [expr {$bw3 / $bw}] 2.0 0.08]
+check "bandwidth: a negative gain fails" [fails {meas::bandwidth $kd $f0 -1.0 0 $sig 250e6}]
+check "bandwidth: a missing jitter fails" [fails {meas::bandwidth $kd $f0 1.0 0 "" 250e6}]
+
+# ---------------------------------------------------------------- worst
+check "worst: {a 3.1 b 4.2} picks b" [expr {[meas::worst {a 3.1 b 4.2}] eq {b 4.2}}]
+check "worst: {b 4.2 a 3.1} picks b" [expr {[meas::worst {b 4.2 a 3.1}] eq {b 4.2}}]
+check "worst: negative values, the larger (-2 over -5)" [expr {[meas::worst {x -5 y -2}] eq {y -2}}]
+check "worst: an empty list fails" [fails {meas::worst {}}]
+check "worst: a garbled value fails" [fails {meas::worst {a 3.1 b x}}]
+
+# ---------------------------------------------------------------- fits
+lassign [char::lsq2 {0 1 2 3 4} {1 2 5 10 17}] a b c
+check "lsq2: y = 1 + x^2" [expr {[near $a 1 1e-9] && [near $b 0 1e-9] && [near $c 1 1e-9]}]
+# DTC at Tdco = 200 ps: D = 660 - 1.1*c*1.5625 + bow; the bow 0.3 ps at code 88 (0 at the ends)
+set pts {}
+foreach cc {0 88 175} bow {0 0.3 0} { lappend pts [list $cc [expr {660 - 1.1 * $cc * 1.5625 + $bow}]] }
+set f [char::fit_dtc $pts 200e-12]
+check [format "fit_dtc: kg = 1.1 within 0.2 %% (%.4f)" [dict get $f kg]] [near [dict get $f kg] 1.1 0.0022]
+check [format "fit_dtc: INL pp 0.3 ps (%.3f)" [dict get $f inl_pp_ps]] [near [dict get $f inl_pp_ps] 0.3 0.01]
+set inl [dict get $f inl]
+check "fit_dtc: the bow peaks at code 88, its ends below (sign kept)" \
+    [expr {[lindex $inl 2] > [lindex $inl 0] && [lindex $inl 2] > [lindex $inl 4] && [lindex $inl 2] > 0}]
+check "fit_dtc: a delay that rises with the code fails" \
+    [fails {char::fit_dtc {{0 400} {88 500} {175 600}} 200e-12}]
+check "fit_dtc: without code 175 fails" [fails {char::fit_dtc {{0 660} {44 600} {88 560}} 200e-12}]
+# DCO period law: Tc = 400 ps - 4 ps*b + 0.02 ps*b^2, kT = 0.035 ps - 0.0001 ps*b a code
+proc dco_true {b f} {
+    expr {1.0 / ((400 - 4.0 * $b + 0.02 * $b * $b) * 1e-12 + (0.035 - 0.0001 * $b) * 1e-12 * ($f - 128))}
+}
+set pts {}
+foreach b {10 30 50} { lappend pts [list $b 128 [dco_true $b 128]] [list $b 176 [dco_true $b 176]] }
+set law [char::fit_dco $pts 5e9]
+check [format "fit_dco: per_b1 -4 ps a band (%.5f)" [expr {[dict get $law per_b1] * 1e12}]] \
+    [near [dict get $law per_b1] -4e-12 1e-16]
+check [format "fit_dco: kper0 0.035 ps, kper1 -0.0001 ps (%.5f %.6f)" [expr {[dict get $law kper0] * 1e12}] [expr {[dict get $law kper1] * 1e12}]] \
+    [expr {[near [dict get $law kper0] 0.035e-12 1e-17] && [near [dict get $law kper1] -0.0001e-12 1e-18]}]
+check "fit_dco: the law's frequency at band 40 fine 60 within 10 ppm" \
+    [near [char::dco_f $law 40 60] [dco_true 40 60] [expr {1e-5 * [dco_true 40 60]}]]
+set kd [char::dco_kdco $law 30]
+set kd_true [expr {([dco_true 30 127] - [dco_true 30 129]) / 2}]
+check [format "fit_dco: Hz a code at band 30, %.4f MHz (%.4f), positive: a higher code is slower" [expr {$kd / 1e6}] [expr {$kd_true / 1e6}]] \
+    [expr {$kd > 0 && [near $kd $kd_true [expr {0.002 * $kd_true}]]}]
+check "fit_dco: a fine code that raises the frequency fails" \
+    [fails {char::fit_dco {{10 128 4e9} {30 128 5e9} {30 176 5.1e9}} 5e9}]
+check "fit_dco: one band's centre alone fails" [fails {char::fit_dco {{30 128 5e9} {30 176 4.9e9}} 5e9}]
+check "points: a garbled printed line fails" [fails {char::points "dco_point = 3 128 nan" dco_point}]
+check "value: a missing figure fails" [fails {char::value "x = 1" bbpd_skew_ps}]
+
+puts "test_meas: $passed passed, $failed failed"
+if {$failed} { exit 1 }

@@ -28,6 +28,68 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **$fatal under d_cosim stops only the Verilog side.** ngspice runs on with frozen outputs and
   exits 0. Fix: a bench checks its log for FATAL (the wrapper's header says so).
 
+- **Cold start never locked: ACQUIRE gains below the band search's residue.** With 0.75 and
+  1/32 code the loop slipped cycles at up to 1.2 % off (about 70 decisions a slip) and TRACK's
+  3/32 and 3/2048 code could not pull it in either; the lock detector rightly refused (closed-loop
+  bench, every cold case timed out). Fix: ACQUIRE 64 and 8 codes, then a stepped gear shift
+  (rufel_gear: beta and alpha halved a stage, stage 0 left on balanced decisions, hold and
+  back-off rules, an alpha-only tail) to TRACK 1/16 and 1/512 code. LOCKED waits for the shift's
+  end; the re-acquire after a calibration move cut to 32 cycles.
+- **DTC gain LMS too noisy and too slow.** A constant mu of 2^-8 in CALIBRATE moved g at most
+  2^-10 an update and left 0.68 % rms of noise: g was 0.3 to 1.9 % off at lock, and a right g
+  beyond a clamp was never reached (no cal_fail, and a lock claimed with +-30 ps of residue);
+  closed-loop bench, 19 failed checks. Fix: a mu gear in rufel_lms (slew at 2^-6 ended by the
+  first block of 16 updates that moves g back, then mu about 1/(4n) down to 2^-14, back to the
+  slew on three strong one-way blocks); CALIBRATE ending in the slew sets cal_fail; no LOCKED
+  while the LMS slews. Two other slew-end tests (a count of signs, the block sum against its
+  reach) read a balance with g 25 to 40 % off and were dropped. Left: 2 failed checks, both g at
+  the lock flag outside 0.25 %, a statistical bound (rufel_pkg header, "LMS noise").
+- **Lock detector's quiet-window counter wrapped.** A 4-bit count wrapped at 15, so the quiet
+  flag dropped after 15 quiet windows (25 % quiet on coin flips). Found by tb_rufel_lockdet;
+  fix: a 5-bit compare.
+- **Icarus 13 evaluated a port expression with a package constant as 0** (the per-band gain
+  scaling never started). Found by tb_rufel_seq; fix: every port expression became a named net.
+- **Icarus dispatched nothing from a string case statement** ("VVP ERROR: %cmp/u operand width
+  mismatch") in the closed-loop bench. Fix: an if chain; a log with "VVP ERROR" counts as a
+  failed case.
+- **The event model's band law was one step high above band 31** (band 63 at 10.88 GHz, the
+  31 -> 32 step 7.8 %). The closed-loop bench's measure case caught it; fix in the law.
+- **`solve` is a SystemVerilog keyword, and a ternary between two $sformatf strings came out
+  empty in Icarus 13.** Fix: renamed; if/else.
+
+## Closed-loop logic bench
+- **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
+  2.3 % elsewhere: 12 % least overlap against the DCO bench's 59 %. Cause: where a binary bank's
+  step error gathers was assumed. Fix: the load is a sum of units and the period KT*C^P, solved
+  for four DCO bench figures; the measure case checks two others (2.096 band steps of fine range,
+  60.2 % least overlap).
+- **Preset case tied to register defaults.** When the ACQUIRE integral gain's default became 8
+  codes, the case's 4-code proportional gain left the loop 2.7 % off the channel. Fix: the case
+  writes both ACQUIRE gains.
+- **C1 phases not spread.** Delaying the DCO's start changed the band search's counts, and the
+  ACQUIRE start phases left a 1.7 ns gap. Fix: the reference is stepped as ACQUIRE begins, and
+  the phase reached is checked.
+
+## Model bench
+- **A 4 ps step made the d_cosim blocks rewind** (XSPICE time behind the co-simulation's time).
+  Fix: the cards' delay 5 ps, longer than the step.
+- **adc_bridge saw DCO edges up to a step late**, with 3 ps jumps after every digital event. Fix:
+  the Verilog-A DCO bounds the step to 0.25 ps at its clock's rising crossing ($bound_step).
+- **The band law ln f(b) fitted the band centres only to 0.45 %.** Fix: a period law, 1/f
+  quadratic in band and linear in fine; fit error below 0.16 % at tt and ss.
+- **The two-gear logic could not hand over from ACQUIRE to TRACK**: the model's cold start never
+  locked. Fixed in the logic by the gear shift (Logic, above).
+- **No circuit slip found yet that moves a model row reliably.** A doubled fine-DAC unit is
+  cancelled by the logic's per-band gain scaling (bandwidth does not move); a CG1 sized for K = 5
+  (fitted DTC gain ratio 1.59) still locked in 3.1 us with the spur at -54 dBc, which suggests g
+  settled near 0.63, below its clamp, without cal_fail (read from the error course, not from a
+  readback: open, signoff/pending); a CG0 unit at 8 fins moved the spur only to -40 dBc. The
+  [[fault]] in a circuit that must move a model row is open.
+- **The spur run at tt printed no figure** in the last run: it starts in TRACK from the fitted
+  DCO law's fine code, and after the DCO fit moved to bands 32, 48 and 63 (needed at ss) it ended
+  15.5 ps off lock, so the bench withholds the spur (an earlier tt run on bands 24, 40, 56 gave
+  -44.10 dBc). Open: start it with some ACQUIRE cycles or run it longer.
+
 ## Phase detector, output buffer
 - **StrongARM stall.** When dtc_out rose during evaluation near the threshold, the falling
   output lost its path to ground once its input transistor turned off and stuck at 0.33 V.
@@ -154,6 +216,21 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **Values lost between runs.** Vectors made with `let` after a run were hidden by the next run,
   so the preset runs reused a stale fine code. Fix: values that outlive a run are elements of
   vectors made before the first run.
+
+- **Code drivers for the carries (review R13): tried, not kept.** Each DCO code bit through two
+  codebufs at equal fan-out (1-4-16-72n/40p fine, 1-6-40-230n/290p band) and a dummy switch
+  padding every bit of a group to one load (400 fine, 3300 band switch fins). Outside CI on
+  2026-12-20: the fine carries' arrivals matched (0.07 / 0.04 ps of edge at ss for 128 -> 127 and
+  64 -> 63), but the band carry 31 -> 32 moved the edge 4.86 ps at ss (bd5 about 3 ps ahead of the
+  other bits: the drivers' rise and fall balance moves +-3 ps over the corners); with ideal 1 ps
+  edges a fine carry 128 -> 127 still moved the edge about 1.2 ps at tt (the DAC's own switching
+  charge and floating plates); after a band change the edge still moved 0.2 to 0.5 ps a period
+  2 ns later; at ff some DCO bench runs stopped at the first time point ("timestep too small",
+  node en) with the drivers in, which rshunt, gmin, source steps and capacitor pads did not cure;
+  and the DCO bench took over 90 minutes at tt (its time limit; each run about 3 times slower).
+  The drivers were taken out again: R13 stays open (signoff/pending), with these causes as its
+  next steps (matched bit delays rather than equal fan-out, the DAC's switch charge, the band
+  bank's floating plates).
 
 ## Settling run
 - **Timestep too small just before a breakpoint.** Round 1 or 2 ps maximum steps landed a time
