@@ -3,8 +3,10 @@ RUFEL design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and
 the plan; each finding below is a failing case that they worked through, with its fix. A second
-reading of the plan added the cases C1 to C4. The last column says which test or run covers the
-case now, or which part will, and is on the pending list until then.
+reading of the plan added the cases C1 to C4, and a reading of the first loop on transistors
+(its netlists, benches, loop scripts, logic and tests, with short single-block runs at the
+crossings) added R10 to R15, L1 to L5, X1 and X2. The last column says which test or run covers
+the case now, or which part will, and is on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +75,11 @@ case now, or which part will, and is on the pending list until then.
        (linearised loop with 1 ps rms at the detector, rufel_pkg header "Gears"); the fastest
        fine step (2.26 MHz a code, ss) gives 5.5 MHz without the per-band scaling (FINE_CFG,
        tb_rufel_band 7b, tb_rufel_seq R6). The model bench's bandwidth at every corner, bottom and
-       top bands, is its row (signoff/pending while it misses).
+       top bands, is its row (signoff/pending while it misses). Relock at the slowest fine step
+       (closed-loop bench case relock_slow: the event model's fine step at 0.4 and 0.25 of
+       typical, FINE_CFG set, 8 start phases): both TRACK gains scaled by FINE_REF/kf; 162 to 242
+       cycles at 0.4, 194 to 244 at 0.25 with 4 of 16 over 250 (before: 13 of 32 over). Open at
+       0.25 (a listed miss of the logic bench).
    * - R7
      - misses the spur
      - 1 % gain error and 1.5 ps INL on the same tone add to -33 dBc.
@@ -161,6 +167,10 @@ case now, or which part will, and is on the pending list until then.
      - End bands tested explicitly: band_fail, the end band held, state FAILED, no lock.
      - tb_rufel_band case 5, tb_rufel_seq case F; closed-loop bench case L4 (target above the
        top band and below the bottom one: passes).
+       A calibration that can't succeed: closed-loop bench cases calfail (right g above the upper
+       clamp and at 0.6) and calfail_low (right g 0.63, from g 1.0 and 0.80): cal_fail set and
+       held, FAILED, g read back at the clamp, no lock (pass; calfail_low fails when the lower
+       clamp stops setting its flag, tried on a copy).
    * - L5
      - false lock and loss
      - 8 of 64 decisions of imbalance is one standard deviation of a random walk: loss flagged
@@ -170,3 +180,74 @@ case now, or which part will, and is on the pending list until then.
        loss.
      - tb_rufel_lockdet (no loss over 200k noisy decisions or coin flips; loss 88 decisions
        after a 5 % jump with the loop held); closed-loop bench case L5 (passes).
+   * - R10
+     - lock figure not earned
+     - The ten-cycle transistor run judged only each decision's sign: an inverted fine path ran
+       the error from +10 to about +31 ps with every decision "right", and a DTC code paired with
+       the wrong residue passed too; the start could be 12 ps.
+     - Judge the fine code's move after each decision and every filter update, bound the peak
+       error by the lock limit, start well inside it.
+     - loop bench, transistor run: a +7 ps step started within 1 ps; exit 1 (no lock figure) on a
+       peak |error| over 10 ps in the ten cycles, a wrong-sign decision (errors of 3 ps or more,
+       at least 5 judged), a fine-code move of two codes or more against its decision (at the
+       logic's pins and in the DCO's period over the next cycle), or an update off the loop
+       filter's law (loopmeas::pi_law, every update); tests/test_loop.tcl on made-up edge files
+       (an inverted DAC, a sign flipped, both orders). CI run of commit 478bbc0 on a clean clone:
+       tt 0 errors of 6 signs, 1 move and 9 updates (peak 6.84 ps); ss 0 of 8, 2 and 9 (peak
+       8.89 ps); ff no run (signoff/pending).
+   * - R11
+     - settling run is not the chip
+     - The behavioural divider had one cycle of pipeline and the settling run built the logic with
+       RATIO_LAT 1, the transistor run with 0; the PG cards were typical at every corner.
+     - Behavioural blocks with the corner's latency and delays; both runs build the same logic.
+     - The behavioural divider has latency 0 (model/div_beh.v) and the settling run builds the
+       logic with RATIO_LAT 0, as the transistor run; the model bench's core takes its delays from
+       the corner's own DTC and detector runs. Open: the settling run's PG card still carries
+       typical delays (signoff/pending, pg_beh_corner).
+   * - R12
+     - bench loads
+     - ref_clk and late left the transistor deck into a bare bridge.
+     - The same next-stage loads in every deck.
+     - bench/loop.sp and bench/loop_settle.sp: ref_clk into an 8-fin inverter and 2 fF*cscale, late
+       into a 2-fin inverter and 0.5 fF*cscale on their own supply, as bench/bbpd.sp; the model
+       bench's characterisation decks alike.
+   * - R13
+     - phase kick at carries
+     - One codebuf (rated for 16 loads) drives fn7's 384 switch fins and bd5's 3264: at ss, band
+       58, fine 128 -> 127 lands fn7 78 ps after fn0 and moves the DCO edge 4.8 ps.
+     - Drivers sized with each bit's weight, or bit delays matched.
+     - Open (signoff/pending, review_R13): drivers at equal fan-out with padded loads were tried
+       and taken out (band carry 4.86 ps at ss, a fine carry still moves the edge about 1.2 ps
+       through the DAC's own switching, no convergence at ff, DCO bench over its 90 minutes);
+       doc/failures.md, DCO.
+   * - R14
+     - tests that can't fail
+     - tests/test_edges.tcl passed with the reference and DTC columns swapped.
+     - A case with unequal columns in both orders.
+     - tests/test_edges.tcl: +6 / -3 ps edges in both column orders through loopmeas::edge_errors;
+       with the measurement's columns swapped (a copy) 6 checks fail.
+   * - R15
+     - CI over budget
+     - .ci/run took 85 minutes on 8 cores; the loop bench alone about 3 core-hours (held run, loop
+       run, a repeat at ss, runs going on after a failure).
+     - One transistor run that places its own reference, no repeat, stop at the first failure,
+       the step the co-simulation cards allow.
+     - loop bench: one transistor run a corner, its reference placed in the same run after a
+       27 ns lead-in (stop, shell, alter, resume), 3.9 ps steps with the logic card at 5 ps and
+       irreversible = 1; either run's failure stops the other. README, "Minutes a bench and
+       corner": .ci/run on a clean clone of commit 478bbc0 took 47 minutes on 8 cores, the loop
+       bench 37.7 minutes at tt and 37.0 at ss.
+   * - X1
+     - DTC fails at a crossing
+     - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136
+       and codes 152 and 175 cross before in_dtc.
+     - A bias whose current and C*Vth track over temperature, or a code centre and clamps inside
+       what the crossings allow.
+     - Open (signoff/pending, review_X1 and crossings).
+   * - X2
+     - unsupported datasheet rows
+     - The divider and fcnt are called right at the top-band clock from 7.5 and 9 GHz runs, while
+       the top band is 10.6 GHz at tt and 16.2 GHz at ff.
+     - Bench clocks from the corner's measured band range, or the band search bounded to what
+       they count.
+     - Open (signoff/pending, review_X2).

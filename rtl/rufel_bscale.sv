@@ -1,4 +1,4 @@
-// RUFEL proportional gain scaling per band (clk_ref domain, rising edge), review case R6.
+// RUFEL TRACK gain scaling per band (clk_ref domain, rising edge), review case R6.
 //
 // The DCO's fine step grows with the band (as f^2 for a capacitor bank), so a fixed TRACK
 // proportional gain moves the edge more per decision in the top bands than in the bottom
@@ -7,10 +7,19 @@
 // The chip team writes FINE_REF: the kf at which TRK_BETA was set. Then
 //
 //   r = FINE_REF / kf   (Q4.8, by a 12-step restoring division, saturated at 4095/256)
-//   beta_trk = TRK_BETA * r                                  (clamped to the 28-bit field)
+//   beta_trk  = TRK_BETA  * r                                (each clamped to the 28-bit field)
+//   alpha_trk = TRK_ALPHA * r
 //
-// so that beta_trk * (fine step) is the same in every band. FINE_REF = 0 (its reset value),
-// or no kf from the last cold start, leaves beta_trk = TRK_BETA (version 1's behaviour).
+// so that both TRACK gains times the fine step (Hz a decision) are the same in every band:
+// the TRACK loop's bandwidth and damping (beta/alpha) are those of the fine step FINE_REF
+// stands for. Scaling TRK_BETA alone also moved the gear shift's end (rufel_gear ends once
+// ACQ_ALPHA >> k <= the TRACK alpha): at r = 4, two tail stages more (18 updates each), and
+// the relock after a 5 % FCW write took over 250 cycles in 13 of 32 starts at fine steps of
+// 0.4 and 0.25 of typical (closed-loop bench, case relock_slow); with alpha scaled, 4 of 32,
+// all at 0.25. The ACQUIRE gains are not scaled: scaled by r they overshoot the fine range
+// at 0.25 of the typical step (85 MHz in all) and the integrator sits at a rail (worse: 18 of
+// 32). FINE_REF = 0 (its reset value), or no kf from the last cold start, leaves both gains
+// as written (version 1's behaviour).
 // start: a new kf (the search's done pulse); the division runs 13 edges after it, and
 // beta_trk = TRK_BETA until it ends. kf's count resolution is one count in kf (0.7 to 2.3
 // MHz a code over 255 codes at 5 GHz is 11 to 38 counts: 9 to 3 % of r).
@@ -27,7 +36,9 @@ module rufel_bscale
     input  logic [9:0]    kf,
     input  logic [9:0]    fine_ref,
     input  logic [IW-1:0] trk_beta,
+    input  logic [IW-1:0] trk_alpha,
     output logic [IW-1:0] beta_trk,
+    output logic [IW-1:0] alpha_trk,
     output logic [11:0]   r
 );
 
@@ -69,16 +80,20 @@ module rufel_bscale
   assign sat = ({fine_ref, 8'h00} >= ({8'h00, kf} << 12));
 
   logic [11:0]    r_use;
-  logic [IW+11:0] prod;
-  logic [IW+3:0]  scaled;
-  assign r_use  = sat ? 12'hFFF : r;
-  assign prod   = {12'h000, trk_beta} * {{IW{1'b0}}, r_use};
-  assign scaled = prod[IW+11:8];   // r is Q4.8: the bits below 8 are dropped
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [7:0] prod_lo;
-  assign prod_lo = prod[7:0];
-  /* verilator lint_on UNUSEDSIGNAL */
-  assign beta_trk = (!valid || fine_ref == 10'd0) ? trk_beta
-                  : (|scaled[IW+3:IW]) ? {IW{1'b1}} : scaled[IW-1:0];
+  assign r_use = sat ? 12'hFFF : r;
+
+  // x * r (Q4.8: the bits below 8 dropped), clamped to the field
+  function automatic logic [IW-1:0] scale(input logic [IW-1:0] x, input logic [11:0] rr);
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [IW+11:0] prod;   // its bits below 8 are dropped (r is Q4.8)
+    /* verilator lint_on UNUSEDSIGNAL */
+    prod = {12'h000, x} * {{IW{1'b0}}, rr};
+    return (|prod[IW+11:IW+8]) ? {IW{1'b1}} : prod[IW+7:8];
+  endfunction
+
+  logic use_r;
+  assign use_r     = valid && (fine_ref != 10'd0);
+  assign beta_trk  = use_r ? scale(trk_beta, r_use)  : trk_beta;
+  assign alpha_trk = use_r ? scale(trk_alpha, r_use) : trk_alpha;
 
 endmodule

@@ -123,7 +123,7 @@ module rufel_logic
   logic [11:0]   bs_r;
   logic          fine_on, kf_ok;
   logic [7:0]    fine_code;
-  logic [IW-1:0] beta_trk, pi_load_val;
+  logic [IW-1:0] beta_trk, alpha_trk, pi_load_val;   // TRACK gains per band (rufel_bscale)
   logic [24:0]   status;
   logic [IW-1:0] integ;
   logic [3:0]    state;
@@ -311,7 +311,7 @@ module rufel_logic
       .slope    (slope)
   );
 
-  // ---- TRACK proportional gain per band (R6) ----
+  // ---- TRACK gains per band (R6): TRK_BETA and TRK_ALPHA times FINE_REF/kf ----
   logic bs_start;   // a cold search's end (not the relock's)
   assign bs_start = srch_done && (state == ST_BAND_SEARCH);
 
@@ -322,9 +322,11 @@ module rufel_logic
       .kf_ok   (kf_ok),
       .kf      (kf),
       .fine_ref(fine_ref),
-      .trk_beta(trk_beta),
-      .beta_trk(beta_trk),
-      .r       (bs_r)
+      .trk_beta (trk_beta),
+      .trk_alpha(trk_alpha),
+      .beta_trk (beta_trk),
+      .alpha_trk(alpha_trk),
+      .r        (bs_r)
   );
 
   // ---- gear shift (cold start, relock) ----
@@ -338,7 +340,7 @@ module rufel_logic
       .acq_beta (acq_beta),
       .acq_alpha(acq_alpha),
       .beta_trk (beta_trk),
-      .trk_alpha(trk_alpha),
+      .trk_alpha(alpha_trk),
       .len      (seq_cfg[15:12]),
       .beta     (gear_beta),
       .alpha    (gear_alpha),
@@ -360,7 +362,7 @@ module rufel_logic
       .update  (update),
       .late    (late),
       .beta    (pre_run ? (gear ? beta_trk : acq_beta) : gear_beta),
-      .alpha   (pre_run ? (gear ? trk_alpha : acq_alpha) : gear_alpha),
+      .alpha   (pre_run ? (gear ? alpha_trk : acq_alpha) : gear_alpha),
       .fn      (fn),
       .integ   (integ),
       .rail_lo (rail_lo),

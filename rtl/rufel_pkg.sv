@@ -64,10 +64,12 @@
 //                                     [0] lock rose, [1] lock lost, [2] band_fail,
 //                                     [3] cal_fail
 // 0x0F  FINE_CFG    RW   0x00000000   [9:0] FINE_REF: the fine step (count at fine 0 minus
-//                                     count at fine 255, 32 cycles) for which TRK_BETA is
-//                                     set; not 0: the cold search measures the band's
-//                                     fine step (74 edges more) and the TRACK
-//                                     proportional gain is TRK_BETA*FINE_REF/kf (R6)
+//                                     count at fine 255, 32 cycles) for which TRK_BETA and
+//                                     TRK_ALPHA are set; not 0: the cold search measures
+//                                     the band's fine step (74 edges more) and the TRACK
+//                                     gains are TRK_BETA*FINE_REF/kf and
+//                                     TRK_ALPHA*FINE_REF/kf (R6; the gear shift ends on
+//                                     them)
 // 0x10  STATUS      RO   -            [3:0] state (below), [4] lock, [5] lost, [6] band_fail,
 //                                     [7] cal_fail, [8] rail_lo, [9] rail_hi (integrator
 //                                     clipped at 0 or at 255.99 on its last update),
@@ -158,7 +160,7 @@
 //     tt, 1.32 MHz a code at 5.08 GHz: d = 0.065 ps, 3.45 MHz at sigma 1 ps;
 //     tt, 1.84 MHz a code at 6.0 GHz: d = 0.077 ps, 3.95 MHz;
 //     2.26 MHz a code at 5.08 GHz (the fastest corner): d = 0.111 ps, 5.5 MHz, over the
-//     plan's 4 MHz: FINE_CFG (per-band scaling of TRK_BETA, R6) brings it back.
+//     plan's 4 MHz: FINE_CFG (per-band scaling of both TRACK gains, R6) brings it back.
 //   Why the shift: a bang-bang loop holds a frequency error only while its proportional
 //   step exceeds it (beta > error in codes), and its integrator slews alpha a decision. The
 //   band search leaves up to half a band step, about 1.2 % (45 ps a reference cycle, 45
@@ -184,7 +186,14 @@
 //   cycles, 90 % within 208, 224 and 336, over 250 in 4.9, 7.1 and 33 % of the starts;
 //   no start failed to lock. The relock budget (250) is met typically, not at every
 //   start phase; at the slowest fine step the ACQUIRE gains move the edge 0.55 of the
-//   typical's ps a decision (FINE_CFG scales TRK_BETA only, not the ACQUIRE gains).
+//   typical's ps a decision (FINE_CFG scales the TRACK gains, not the ACQUIRE gains).
+//   Closed-loop bench, case relock_slow (event model, fine step 0.4 and 0.25 of typical,
+//   FINE_CFG set, the channel 0.5 % off its band, 8 start phases and 2 offsets at each):
+//   with TRK_BETA alone scaled, 13 of 32 relocks over 250 cycles (the gear shift ended on
+//   the unscaled TRK_ALPHA: log2(r) tail stages of 18 updates more); with TRK_ALPHA scaled
+//   too, 4 of 32 (all at 0.25; 0.4: 162 to 242 cycles). ACQUIRE gains scaled by r as well
+//   (tried, not kept): 18 of 32, the integrator at a rail (the scaled step exceeds the
+//   85 MHz fine range at 0.25).
 // LMS noise (rufel_lms; review cases L1, R7). Sign-data LMS g <- g - mu*e*x, e = +-1 the
 //   decision, x = acc - mean. Near the right g the residue leaves a time error eps*T0*x
 //   (eps = g/g_right - 1, T0 the DCO period) and E[e|x] = Kbb*eps*T0*x, Kbb =

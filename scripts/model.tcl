@@ -37,8 +37,9 @@
 #    the bands of the lowest and highest channels (4.0 and 6.0 GHz), the worse of the two.
 # 3. The behavioural loop (bench/model.sp; model::loop_figures), two runs at a time:
 #    cold start at FCW 20 + 1/128 (cold_lock_us), cold start at 20.3125 then a 5 % FCW step
-#    (relock_us), preset start in TRACK at 20 + 1/128 with the LMS and this corner's DTC INL
-#    (spur_dbc). A run whose loop never reports lock prints no figure for its row.
+#    (relock_us); the spur (spur_dbc) from the cold run's last two modulator periods, after its
+#    own calibration, with this corner's DTC INL in the model. A run whose loop never reports
+#    lock prints no figure for its row.
 # Figures: fit_* (the fitted numbers), bw_* and bandwidth_mhz, cold_lock_us, relock_us,
 # spur_dbc (spur_fund_dbc, spur_worst_mhz), *_cpu_s, bench_wall_s.
 # CPU at tt on this machine (shared): characterisation about 450 s, the loop runs about 340 s;
@@ -493,28 +494,25 @@ proc model::preset_deck {fitted dir tag fcw nref lead_ps acq_cycles} {
 # Step 3: the behavioural loop's runs, two at a time; prints their figures, returns their CPU
 # (s). A run whose lock flag never rises prints no figure for its row (the row then fails);
 # the others still print theirs.
-#   spur    preset start at FCW 20 + 1/128, 2 ps from lock, in TRACK from the start (ACQ_CYCLES
-#           0: the ACQUIRE gear leaves a frequency error that TRACK takes hundreds of cycles
-#           to absorb), LMS on with g preset to the DTC's
-#           fitted gain and this corner's DTC INL in the model: the DCO's phase over the last
-#           two modulator periods (256 reference cycles) of SPUR_CYCLES -> spur_dbc
 #   cold    cold start (model/model_cosim.sv writes FCW, FINE_CFG, CTRL = 0x31) at FCW
-#           20 + 1/128, to COLD_SPAN after the CTRL edge -> cold_lock_us
+#           20 + 1/128, to COLD_SPAN after the CTRL edge -> cold_lock_us; then, from the same
+#           run, the spur after the chip's own calibration (band search, CALIBRATE on the
+#           temporary fraction, g kept, this corner's DTC INL in the model): the DCO's phase
+#           over the run's last two modulator periods (256 reference cycles), which must start
+#           after the lock flag's rise and hold the time error within 10 ps -> spur_dbc
 #   relock  cold start at FCW 20.3125, then FCW x 1.05 written at edge RL_EDGE (3.8 us; the
 #           cold start must have locked by then), to RELOCK_SPAN after it -> relock_us
 namespace eval model {
-    variable SPUR_CYCLES 420
     variable RL_EDGE 950
     # how long the cold and relock runs go on after the CTRL write and the FCW write: past
     # the rows' limits (4 and 1 us), so that a slower lock still gives its time
-    variable COLD_SPAN 5.0e-6
+    variable COLD_SPAN 5.5e-6
     variable RELOCK_SPAN 2.0e-6
 }
 proc model::loop_figures {fitted dir} {
     variable FREF
     variable FCW_SPUR
     variable FCW_RELOCK
-    variable SPUR_CYCLES
     variable RL_EDGE
     variable CTRL_EDGE
     variable COLD_SPAN
@@ -524,22 +522,24 @@ proc model::loop_figures {fitted dir} {
     set decks [list \
         cold [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
         relock [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
-                    [list $RL_EDGE 2 [q $fcw2 16 32]]] \
-        spur [preset_deck $fitted $dir spur $FCW_SPUR $SPUR_CYCLES 2 0]]
+                    [list $RL_EDGE 2 [q $fcw2 16 32]]]]
     puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold);\
           cold start at FCW $FCW_RELOCK, FCW [format %.6f $fcw2] written at edge $RL_EDGE (relock);\
-          preset start at FCW [format %.6f $FCW_SPUR], $SPUR_CYCLES reference cycles (spur)"
+          the spur from the cold run's last two modulator periods"
     set res [run_decks $dir $decks]
     set cpu 0.0
-    foreach t {cold relock spur} {
+    foreach t {cold relock} {
         set cpu [expr {$cpu + [lindex [dict get $res $t] 1]}]
         puts [format "%s_cpu_s = %.1f" $t [lindex [dict get $res $t] 1]]
     }
     # cold start
     set rec [lindex [dict get $res cold] 0]
+    set cold_ok 0
     if {[catch {meas::lock_time $rec $t_ctrl} lk]} {
         puts "# cold: $lk (run to [expr {$COLD_SPAN * 1e6}] us after the CTRL edge): no cold_lock_us"
     } else {
+        set cold_ok 1
+        set t_lock [expr {$t_ctrl + $lk}]
         puts "# cold: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge (cold run)"
         puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
     }
@@ -555,24 +555,25 @@ proc model::loop_figures {fitted dir} {
     } else {
         puts [format "relock_us = %.3f" [expr {$lk / 1e6}]]
     }
-    # spur: the last two modulator periods of the preset run
-    set rec [lindex [dict get $res spur] 0]
-    set d [dict get $rec D]
+    # spur: the cold run's last two modulator periods, after its lock flag rose
+    set rec [lindex [dict get $res cold] 0]
     set per [expr {int(round(1.0 / ($FCW_SPUR - floor($FCW_SPUR))))}]
-    set win [expr {2 * $per + 1}]
-    if {[llength $d] < $win} { error "model: the spur run gave [llength $d] divider edges" }
-    set e [meas::errors $rec]
-    set tail [lrange $e end-[expr {2 * $per - 1}] end]
-    set pk 0.0
-    foreach x $tail { if {abs($x) > $pk} { set pk [expr {abs($x)}] } }
-    puts [format "spur_track_peak_err_ps = %.2f" $pk]
-    if {$pk > 10} {
-        puts "# spur: the preset run is not in lock over its last two modulator periods (peak error above 10 ps): no spur_dbc"
+    if {!$cold_ok} {
+        puts "# spur: the cold run did not lock: no spur_dbc"
+    } elseif {[catch {meas::lock_window $rec 2 $per $t_lock} win]} {
+        puts "# spur: $win: no spur_dbc"
     } else {
-        lassign [meas::spur [dict create D [lrange $d end-[expr {$win - 1}] end]] $FCW_SPUR $FREF] sw sf s1
-        puts [format "spur_fund_dbc = %.2f" $s1]
-        puts [format "spur_worst_mhz = %.4f" [expr {$sf / 1e6}]]
-        puts [format "spur_dbc = %.2f" $sw]
+        lassign $win d pk
+        puts [format "spur_track_peak_err_ps = %.2f" $pk]
+        if {$pk > 10} {
+            puts "# spur: the cold run is not in lock over its last two modulator periods (peak error above 10 ps): no spur_dbc"
+        } else {
+            lassign [meas::spur [dict create D $d] $FCW_SPUR $FREF] sw sf s1
+            puts "# spur: from the cold run (after its own calibration), the last [expr {2 * $per}] reference cycles"
+            puts [format "spur_fund_dbc = %.2f" $s1]
+            puts [format "spur_worst_mhz = %.4f" [expr {$sf / 1e6}]]
+            puts [format "spur_dbc = %.2f" $sw]
+        }
     }
     return $cpu
 }

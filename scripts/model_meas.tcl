@@ -6,6 +6,11 @@
 #   meas::lock_time rec t0       ps from t0 to the lock flag's last rise, when it stays high
 #                                to the end of the run; fails if it never rose after t0 or
 #                                fell again
+#   meas::lock_window rec nper per t_from   the last nper modulator periods (per reference
+#                                cycles each) of a run: {D edges peak_ps}, the last nper*per+1
+#                                divider edges and the peak |time error| over the last
+#                                nper*per reference edges; fails if the window starts before
+#                                t_from (ps) or the run is too short
 #   meas::spur rec fcw fref      the fractional spurs of the DCO's phase from the divider
 #                                edges' times: {dbc_worst fm_hz_worst dbc_fundamental}
 #   meas::bandwidth kdco f0 beta alpha sigma fref   -3 dB frequency (Hz) of the linearised
@@ -67,6 +72,26 @@ proc meas::lock_time {rec t0} {
     }
     if {$rise eq "" || $level != 1} { error "meas: the lock flag did not rise after $t0 ps and stay high" }
     expr {$rise - $t0}
+}
+
+proc meas::lock_window {rec nper per t_from} {
+    set nd [expr {$nper * $per + 1}]
+    set nr [expr {$nper * $per}]
+    set d [dict get $rec D]
+    set r [dict get $rec R]
+    if {[llength $d] < $nd || [llength $r] < $nr} {
+        error "meas: [llength $d] divider and [llength $r] reference edges, fewer than the window's $nd and $nr"
+    }
+    set d [lrange $d end-[expr {$nd - 1}] end]
+    set r [lrange $r end-[expr {$nr - 1}] end]
+    set first [expr {min([lindex $d 0 1], [lindex $r 0 1])}]
+    if {$first < $t_from} { error "meas: the window starts at $first ps, before $t_from ps" }
+    set pk 0.0
+    foreach x $r {
+        lassign $x k tr td
+        if {abs($td - $tr) > $pk} { set pk [expr {abs($td - $tr)}] }
+    }
+    list $d $pk
 }
 
 # Fractional spurs. At divider edge k (DCO edge n_k, time t_k) the DCO's time error is

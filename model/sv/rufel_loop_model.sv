@@ -35,7 +35,9 @@
 //   Phase: a real accumulator, phi(t) = phi_c + f*(t - t_c), re-based whenever f changes;
 //   edge n is the time phi reaches n. dco_en = 0 stops it; it starts at phase dco_phase0.
 //   fscale moves the whole law (review case R2: -40 %, +40 %); fjump is a step of the
-//   oscillator alone (loss-of-lock case).
+//   oscillator alone (loss-of-lock case); fstep scales the fine step about fine 128
+//   (f(b, n) = law at 128 + fstep*(n - 128)): the ff corner's fine step, 0.31 to 0.69 MHz a
+//   code against 1.32 at tt (the ngspice model bench), is fstep 0.25 to 0.5.
 // Divider (divider bench: latency 0 cycles): the ratio sampled at div_r's rising edge k sets
 //   the interval from edge k to edge k+1. div_r stays high 3 DCO cycles (this model's choice;
 //   the divider rows ask at least 1.9 high and 4 low).
@@ -104,6 +106,7 @@ module rufel_loop_model (
   // ---------------------------------------------------------------- knobs (the bench sets)
   real    fscale     = 1.0;
   real    fjump      = 1.0;
+  real    fstep      = 1.0;        // the fine step's scale about fine 128 (slow-corner cases)
   real    kdtc       = KDTC_TT;
   real    thr_ps     = THR_TT;
   real    sig_ps     = 1.0;
@@ -127,7 +130,7 @@ module rufel_loop_model (
   endfunction
 
   function automatic real f_of(input integer b, input integer fine);
-    return fscale * fjump * 1.0e12 / t_of(b, real'(fine));
+    return fscale * fjump * 1.0e12 / t_of(b, 128.0 + fstep * real'(fine - 128));
   endfunction
 
   // fine-128 frequency of band b, with the knobs

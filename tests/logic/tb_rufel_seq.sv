@@ -36,7 +36,8 @@
 //      a preset start with lms_en stays in TRACK without lock while it slews, and locks
 //      once it is released;
 //   R6. FINE_CFG 40: the search also counts the band at fine 0 and 255; kf against the
-//      model, r = 40/kf and the TRACK proportional gain TRK_BETA*r, lock within 1000;
+//      model, r = 40/kf and the TRACK gains TRK_BETA*r and TRK_ALPHA*r (the gear shift ends on
+//      the scaled ones), lock within 1000;
 //   H. force_band: a cold start with no search (fcnt_en never 1), bd = BAND, lock.
 //   S. a gear shift made long (stages of 15 updates, TRK_ALPHA 1/1024): after a relock,
 //      lock only once the shift has ended; in every case lock never rises while the shift
@@ -267,6 +268,7 @@ module tb_rufel_seq
           "A: ACQUIRE, CALIBRATE, then LOCKED");
     check(!fcnt_outside, "A: fcnt_en only in BAND_SEARCH");
     check(dut.beta_trk == dut.trk_beta, "A: FINE_CFG 0: the TRACK proportional gain unscaled");
+    check(dut.alpha_trk == dut.trk_alpha, "A: FINE_CFG 0: the TRACK integral gain unscaled");
     nb = nearest_band(20.3125);
     check(int'(bd) == nb, $sformatf("A: band %0d (nearest %0d)", bd, nb));
     rreg(A_STATUS, r);
@@ -440,7 +442,7 @@ module tb_rufel_seq
     wreg(A_CTRL, 32'h0);
     wreg(A_ACQ_CYCLES, 32'(RST_ACQ_CYCLES));
 
-    // ---- R6. the TRACK proportional gain scaled by the measured fine step ----
+    // ---- R6. the TRACK gains scaled by the measured fine step ----
     wreg(A_CTRL, 32'h0);
     wreg(A_FINE_CFG, 32'd40);
     cold_start(32'h0014_5000, 32'h31);
@@ -448,16 +450,22 @@ module tb_rufel_seq
     check(got <= 1000 && lock, $sformatf("R6: cold start with the fine step: LOCKED in %0d", got));
     rreg(A_RB_FINE, r);
     begin : r6
-      real kexp, rexp, bexp;
+      real kexp, rexp, bexp, aexp;
       kexp = f_of(int'(bd), 128) * 0.0004 * 255.0 * 64.0;
       rexp = 40.0 / real'(r[9:0]);
       bexp = real'(dut.trk_beta) * real'(r[27:16]) / 256.0;
+      aexp = real'(dut.trk_alpha) * real'(r[27:16]) / 256.0;
       check(real'(r[9:0]) > kexp - 1.5 && real'(r[9:0]) < kexp + 1.5,
             $sformatf("R6: kf %0d (model %.2f)", r[9:0], kexp));
       check(real'(r[27:16]) / 256.0 <= rexp && real'(r[27:16]) / 256.0 > rexp - 1.0 / 256.0,
             $sformatf("R6: r %.5f = 40/kf %.5f, floored to 1/256", real'(r[27:16]) / 256.0, rexp));
       check(real'(dut.beta_trk) <= bexp && real'(dut.beta_trk) > bexp - 1.0,
             $sformatf("R6: beta_trk %0d = TRK_BETA*r %.1f", dut.beta_trk, bexp));
+      // the TRACK integral gain scaled with it, and the gear shift ends on the scaled one
+      check(real'(dut.alpha_trk) <= aexp && real'(dut.alpha_trk) > aexp - 1.0,
+            $sformatf("R6: alpha_trk %0d = TRK_ALPHA*r %.1f", dut.alpha_trk, aexp));
+      check(dut.u_gear.trk_alpha == dut.alpha_trk && dut.u_gear.beta_trk == dut.beta_trk,
+            "R6: the gear shift's TRACK gains are the scaled ones");
       $display("info: R6: band %0d, kf %0d (model %.2f), r %.4f, TRACK beta %.4f -> %.4f codes; LOCKED at %0d",
                bd, r[9:0], kexp, real'(r[27:16]) / 256.0, real'(dut.trk_beta) / 1048576.0,
                real'(dut.beta_trk) / 1048576.0, got);

@@ -31,6 +31,27 @@ check "lock: a flag that never rose fails" [fails {meas::lock_time [dict create 
 check "lock: a rise before t0 that stays high fails (no rise after t0)" \
     [fails {meas::lock_time [dict create L {{0 0} {500 1}}] 1000}]
 
+# ---------------------------------------------------------------- lock window
+# 10 reference edges 4000 ps apart (errors 20, -15, 3, -2.5, 1, -1, 0.5, 2, -3, 1.5 ps) and 11
+# divider edges; a window of two periods of 3 cycles is the last 6 reference edges and the
+# last 7 divider edges.
+set R {}; set D {}
+set errs {20 -15 3 -2.5 1 -1 0.5 2 -3 1.5}
+for {set k 0} {$k < 10} {incr k} {
+    lappend R [list $k [expr {1000 + 4000 * $k}] [expr {1000 + 4000 * $k + [lindex $errs $k]}] 0]
+}
+for {set k 0} {$k < 11} {incr k} { lappend D [list [expr {20 * $k}] [expr {900 + 4000 * $k}]] }
+set wr [dict create R $R D $D L {}]
+lassign [meas::lock_window $wr 2 3 0] wd wpk
+check "lock window: the last 7 divider edges (from edge 80 at 16900 ps)" \
+    [expr {[llength $wd] == 7 && [lindex $wd 0 0] == 80 && [near [lindex $wd 0 1] 16900 1e-9]}]
+check [format "lock window: peak |error| of the last 6 reference edges, 3 ps (%.2f)" $wpk] [near $wpk 3 1e-9]
+lassign [meas::lock_window $wr 3 3 0] wd9 wpk9
+check [format "lock window: three periods reach back to edge 1 (-15 ps): peak 15 ps (%.2f)" $wpk9] [near $wpk9 15 1e-9]
+check "lock window: a window that starts before t_from fails" [fails {meas::lock_window $wr 2 3 20000}]
+check "lock window: a window that starts after t_from passes" [expr {![fails {meas::lock_window $wr 2 3 16000}]}]
+check "lock window: too few edges fails" [fails {meas::lock_window $wr 4 3 0}]
+
 # ---------------------------------------------------------------- spur
 # DCO at 5 GHz, FCW 20 + 1/128: divider edges every ~20 DCO cycles; time error
 # x_k = A1*sin(2*pi*k/128) + A3*cos(2*pi*3k/128) + a frequency error. Known:

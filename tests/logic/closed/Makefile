@@ -29,7 +29,8 @@ $(error could not read LOGIC_SRC from $(RTL)/Makefile)
 endif
 
 SRC   := $(addprefix $(RTL)/,$(LOGIC_SRC)) $(ROOT)/model/sv/rufel_loop_model.sv tb_closed.sv
-CASES := measure preset cold relock L1 L2 L3 R2 R2ends L4 L5 C1 C3 R5 calfail
+CASES := measure preset cold relock L1 L2 L3 R2 R2ends L4 L5 C1 C3 R5 calfail relock_slow \
+         calfail_low
 
 .PHONY: bench case clean
 

@@ -6,6 +6,7 @@ task automatic setup_model(input real kd, input real fs, input int sd);
   m.kdtc       = kd;
   m.fscale     = fs;
   m.fjump      = 1.0;
+  m.fstep      = 1.0;
   m.seed       = sd;
   m.sig_ps     = 1.0;
   m.thr_ps     = -0.37;
@@ -419,6 +420,115 @@ task automatic case_preset();
   end
 endtask
 
+// relock_slow (R6 at the slowest fine step): the model's fine step scaled to the ff corner's
+// (fstep 0.4 and 0.25 of typical: 0.58 and 0.36 MHz a code at 5.3 GHz, against 0.31 to 0.69
+// from the ngspice model bench at ff). FINE_CFG written as the start-up contract allows, with
+// FINE_REF the typical kf of the relock's band (the law at fstep 1: what a chip team sets
+// TRK_BETA for). Relock to 21.328125 with the channel 0.5 % above or below its band's
+// fine-128 frequency (the frequency error the re-acquire pulls in: 20 ps a reference cycle,
+// about 45 and 75 codes), fscale chosen so; the cold start before it at the fine-128
+// frequency of the band nearest 5 % below (FCW to 2^-16; the step is +5.1 % and +6.1 %);
+// the relock's ACQUIRE aimed at eight phases (-1750 + 500*k ps, as case C1). Each
+// relock within RELOCK_MAX (250) cycles, then relock_to's checks; the cold start within
+// COLD_MAX. Prints the cycles of each.
+localparam real SLOW_OFF = 0.005;   // the relock channel's offset from its band's centre
+task automatic case_relock_slow();
+  real fstep[2], offs[2], bests[2], fcw0s[2], aim, f1, g, best, kft;
+  int  b0, b1, fref, n;
+  fstep[0] = 0.4;
+  fstep[1] = 0.25;
+  offs[0]  = -SLOW_OFF;
+  offs[1]  = SLOW_OFF;
+  f1 = 21.328125 * 250.0e6;
+  // fscale for each offset: the relock channel at offs[j] from the fine-128 frequency of its
+  // nearest band; the cold channel at the fine-128 frequency of the band nearest f1/1.05
+  for (int j = 0; j < 2; j++) begin
+    setup_model(KD_TT, 1.0, 141);
+    b1 = band_nearest(f1);
+    bests[j] = f1 / (m.fc_of(b1) * (1.0 + offs[j]));
+    setup_model(KD_TT, bests[j], 141);
+    b0 = band_nearest(f1 / 1.05);
+    fcw0s[j] = $floor(m.fc_of(b0) / 250.0e6 * 65536.0 + 0.5) / 65536.0;
+  end
+  n = 0;
+  for (int i = 0; i < 2; i++)
+    for (int j = 0; j < 2; j++)
+      for (int k = 0; k < 8; k++) begin
+        aim = -1750.0 + 500.0 * k;
+        n++;
+        best = bests[j];
+        begin_sub($sformatf("fstep%.2f,off%+.1f%%,aim%+0dps", fstep[i], offs[j] * 100.0,
+                            int'(aim)));
+        check(best > 0.0 && band_nearest(f1) >= 0, "no fscale for the case's channels");
+        if (best > 0.0) begin
+          setup_model(KD_TT, best, 141 + n);
+          b1  = band_nearest(f1);
+          kft = (m.f_of(b1, 0) - m.f_of(b1, 255)) * 64.0e-9;   // typical kf, fstep 1
+          fref = int'(kft + 0.5);
+          m.fstep = fstep[i];
+          m.retune();
+          $display("info %s/%s: fscale %.5f, band %0d, channel %+.3f %% off, fine step %.3f %s",
+                   case_name, sub, best, b1, 100.0 * (f1 / m.fc_of(b1) - 1.0),
+                   m.fine_lsb(b1, 128) / 1.0e6,
+                   $sformatf("MHz a code, FINE_REF %0d (kf %.1f here)", fref,
+                             (m.f_of(b1, 0) - m.f_of(b1, 255)) * 64.0e-9));
+          wreg(A_FINE_CFG, 32'(fref));
+          $display("info %s/%s: cold channel FCW %.6f, step %+.2f %%", case_name, sub,
+                   fcw0s[j], 100.0 * (21.328125 / fcw0s[j] - 1.0));
+          cold_judged(fcw0s[j], 0.0, g);
+          if (g > 0.0) begin
+            acq_aim(aim);
+            relock_to(21.328125, g, "relock to FCW 21.328125");
+            c1_phase("relock", aim);
+          end else
+            check(0, "relock not run: no lock from the cold start to start it from");
+          acq_off();
+        end
+        judge_flags("relock_slow", 0);
+      end
+endtask
+
+// calfail_low (L4): a DTC that needs g = 0.63, below the lower clamp (0.75; the ngspice model
+// bench's DTC with CG1 sized wrong, gain ratio 1.59). From g = 1.0 and from g = 0.80: cal_fail
+// within 3*COLD_MAX cycles and held, g read back at the lower clamp (0.75 within one LSB),
+// no lock at any time, STATUS never unknown, the state FAILED (no hang in CALIBRATE).
+task automatic case_calfail_low();
+  real g, g0s[2];
+  bit  flagged, quiet;
+  g0s[0] = 0.0;    // the register's reset value, 1.0
+  g0s[1] = 0.80;
+  for (int i = 0; i < 2; i++) begin
+    setup_model(1.0 / 0.63, 1.0, 161 + i);
+    begin_sub($sformatf("g_needed=0.63,g0=%.2f", g0s[i] > 0.0 ? g0s[i] : 1.0));
+    start_cold(20.3125, g0s[i]);
+    flagged = 0;
+    for (int k = 0; k < 3 * COLD_MAX && !flagged; k++) begin
+      @(posedge ref_clk);
+      #1.5;
+      if (ever_calfail) flagged = 1;
+    end
+    check(flagged, $sformatf("no cal_fail within %0d reference cycles", 3 * COLD_MAX));
+    quiet = 1;
+    for (int k = 0; k < OBS; k++) begin
+      @(posedge ref_clk);
+      #1.5;
+      if (!busy && (st[7] !== 1'b1 || st[3:0] !== ST_FAILED)) quiet = 0;
+    end
+    check(quiet, "cal_fail or FAILED not held after cal_fail was set");
+    read_g(g);
+    check($abs(g - 0.75) <= 1.0 / 16384.0,
+          $sformatf("g %.5f after cal_fail, the lower clamp 0.75", g));
+    if (flagged)
+      $display("info %s/%s: cal_fail set, g %.5f (right g %.3f)", case_name, sub, g,
+               m.g_right());
+    else
+      $display("info %s/%s: cal_fail not set, g %.5f (right g %.3f)", case_name, sub, g,
+               m.g_right());
+    check(!ever_lock, "lock reported");
+    check(!st_x, "STATUS unknown");
+  end
+endtask
+
 `include "measure.svh"
 
 task automatic run_case(input string name);
@@ -438,6 +548,8 @@ task automatic run_case(input string name);
   else if (name == "C3") case_c3();
   else if (name == "R5") case_r5();
   else if (name == "calfail") case_calfail();
+  else if (name == "relock_slow") case_relock_slow();
+  else if (name == "calfail_low") case_calfail_low();
   else begin
     sub = "-";
     check(0, "no such case");

@@ -32,33 +32,35 @@ the model. Open rows stay on `signoff/pending`, which CI prints. Since this vers
 with the wire loads doubled (0.30 fF a net at tt, spread with the capacitors) in place of
 extracted layout; the figures at the specification's 0.15 fF come back in a margins table later.
 
-Figures from runs on this machine on 2026-12-20 at the doubled wire loads unless marked; the CI
-run (`make test`) recomputes every row at every corner and its report in `build/signoff/rufel/`
-governs. "sim" = `signoff sim signoff/rufel.toml BENCH --corner C` on the working tree before
-this commit; "outside CI" = a run of the same deck not through CI.
+Figures from runs on this machine on 2026-12-20 at the doubled wire loads. "CI" = `.ci/run` on a
+clean clone of commit 478bbc0 (47 minutes); "sim" = `signoff sim signoff/rufel.toml BENCH` on the
+working tree of the commit after it, whose model bench and logic changed (see the minutes
+table). The CI run of each commit recomputes every row at every corner, and its report in
+`build/signoff/rufel/` governs.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lowest / highest output frequency, least band overlap | <= 4.0 GHz / >= 6.0 GHz / >= 10 % | 2.24 / 10.62 GHz, 59 % (0.15 fF); 6.194 GHz highest at ss and 3.917 GHz lowest at ff with the wires doubled | tt, ss, ff | dco bench, outside CI | transistors |
-| DTC range at 4 GHz | >= 250 ps | 340.59 ps | tt | dtc bench, sim | transistors |
-| DTC step at 4 GHz / 6 GHz (Tdco/128 = 1.953 / 1.302) | 1.85..2.05 ps (own) | 1.948 / 1.296 ps | tt | dtc bench, sim | transistors |
+| lowest output frequency (lowest band, top fine code) | <= 4.0 GHz | 3.917 GHz (worst) | ff | dco bench, CI | transistors |
+| highest output frequency (top band, fine 0) | >= 6.0 GHz | 6.195 GHz (worst) | ss | dco bench, CI | transistors |
+| least band overlap | >= 10 % | 40.44 % (worst) | ff | dco bench, CI | transistors |
+| DTC range at 4 GHz | >= 250 ps | 338.51 ps (worst) | ss | dtc bench, CI | transistors |
+| DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI | transistors |
 | DTC INL, 10 seeds at ss | <= 1.5 ps | open | ss | dtc_mismatch bench, not built | - |
-| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 3.95 ps | tt | loop bench, sim | behavioural DCO, divider, PG; transistor DTC, bias, detector |
-| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +7.13, 7.13, -3.09 ps | tt | loop bench, sim | transistors |
-| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 1, 0 of 9 (the law check from a rerun of the measurement on that run's files) | tt | loop bench, sim | transistors |
-| power of the analog blocks in the loop | <= 30 mW | 2.921 mW | tt | loop bench, sim | transistors |
-| model against transistors, ten cycles from the same +7 ps step | <= 20 % | 11.5 % (the comparison rerun on the files of that loop run, not yet a whole bench run) | tt | loop bench, sim | model and transistors |
-| cold start to the lock flag, FCW 20.3125 | <= 4 us | 3.268 / 3.076 us | tt / ss | model bench, sim | model |
-| relock after a 5 % FCW step | <= 1 us | 0.680 / 0.648 us | tt / ss | model bench, sim | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 MHz | tt / ss | model bench, sim (linearised loop, detector jitter estimated) | model |
-| spur at FCW 20 + 1/128 after calibration | <= -35 dBc | open at tt (figure withheld: the spur run ended off lock); -40.07 dBc | tt / ss | model bench, sim | model |
-| the loop and the model at ff; the loop at ss | see limits | open: not run in their new form | ss, ff | - | - |
-| logic: closed-loop bench (15 cases around the event model) | 0 failed checks | 2 (cases C1, R5: g at the lock flag 0.31 % and 0.77 % off, tolerance 0.25 %) | - | `make -s -C tests/logic/closed bench` | logic and event model |
-| logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..807 / 162..242 cycles | - | the same bench | logic and event model |
+| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 3.95 / 4.76 ps; ff open | tt / ss | loop bench, CI | behavioural DCO, divider, PG; transistor DTC, bias, detector |
+| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.74, 6.84, -4.77 / +6.12, 8.89, -7.68 ps | tt / ss | loop bench, CI | transistors |
+| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 1, 0 of 9 / 0 of 11, 0 of 8, 0 of 2, 0 of 9 | tt / ss | loop bench, CI | transistors |
+| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI | transistors |
+| model against transistors, ten cycles from the same step | <= 20 % | 15.0 % / 139.3 % (missed); ff open | tt / ss | loop bench, CI | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.100 / 3.176 us | tt / ss / ff | model bench, sim | model |
+| relock after a 5 % FCW step | <= 1 us | 0.712 / 0.708 / 0.840 us | tt / ss / ff | model bench, sim | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | model bench, sim (linearised loop, detector jitter estimated) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -55.97 / -49.65 / -58.28 dBc | tt / ss / ff | model bench, sim (the cold run's last 256 reference cycles) | model |
+| logic: closed-loop bench (17 cases around the event model) | 0 failed checks | 13 (C1, R5: g at the lock flag 0.31 % and 0.77 % off, tolerance 0.25 %; relock_slow: 4 of 32 relocks over 250 cycles at 0.25 of the typical fine step, 7 g checks) | - | `make -s -C tests/logic/closed bench` | logic and event model |
+| logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..807 / 162..242 cycles (typical fine step) | - | the same bench | logic and event model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
-| phase detector threshold at the pins | +-2 ps (own) | -0.52 ps | tt | bbpd bench, sim | transistors |
-| divider count errors, ratios 15..25 | 0 (own) | 0 | tt | divider bench, sim | transistors |
-| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 51.30 / 50.86 % | tt | outbuf bench, sim | transistors |
+| phase detector threshold at the pins | +-2 ps (own) | -0.90 to -0.26 ps | all | bbpd bench, CI | transistors |
+| divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI | transistors |
+| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI | transistors |
 | jitter, flow (route, slack, logic power), DTC INL with mismatch | see limits | open | - | not built yet | - |
 
 The block datasheet, with every corner that was run, is `doc/datasheet.md`.
@@ -79,7 +81,31 @@ about 4 hours). `make lock-plot` draws the lock transient from the last `make lo
 
 ### Minutes a bench and corner
 
-@MINUTES@
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 478bbc0, with an
+empty HOME, on 2026-12-20: the whole run 47 minutes (2,815 s), of which the build and the
+project's own tests about 5 and `signoff run` 42 (2,530 s, its benches in parallel). Wall minutes
+of each bench's run folder, from its first file to its last; the loop and model benches run two
+ngspice processes each.
+
+| bench | tt | ss | ff | threads | note |
+|---|---|---|---|---|---|
+| dco | 26.7 | 41.0 | 16.3 | 1 | tuning curves, every band |
+| dtc | 28.7 | 29.6 | 41.7 | 1 | 1.5 ps steps at ff |
+| loop | 37.7 | 37.0 | 1.4 | 2 | ff stops in its first set-up run (signoff/pending) |
+| model | 8.6 | 9.2 | 10.0 | 2 | |
+| divider | 7.7 | 7.4 | 6.8 | 1 | |
+| fcnt | 3.3 | 3.4 | 3.1 | 1 | |
+| bbpd | 2.3 | 2.7 | 2.8 | 1 | |
+| outbuf | 0.1 | 0.1 | 0.1 | 1 | |
+| logic | 1.9 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
+| faults | 0.1 | - | - | 1 | logic_lms_pairing |
+
+About 440 core-minutes in all against 8 cores times 60 minutes; the critical path is the DTC
+bench at ff and the DCO bench at ss (about 42 minutes each). The model bench and the closed-loop
+bench changed after that run (the spur from the cold run, the TRACK integral gain scaled with
+the fine step; two more closed-loop cases): their minutes in that run are for the previous form.
+The model bench in its new form (sim, all three corners at once, two threads each): 7.2 / 8.6 /
+10.5 minutes at tt / ss / ff.
 
 ## The closed loop: two runs
 
@@ -123,11 +149,11 @@ The lock transient (settling and transistor runs, tt, drawn by `make lock-plot` 
 period law f(b, fine) = 1/(Tc(b) + kT(b)*(fine - 128)), the DTC delay law
 D(c) = d0 - kg*c*Tdco/128 + inl(c), the detector's threshold and delays), fits the behavioural
 loop (a continuous-time Verilog-A DCO, one Verilator core for divider, PG and ICS-DTC, detector
-and frequency counter, and the chip's RTL through d_cosim) and runs a cold start, a relock, a
-spur run and the linearised tracking loop. It prints the fitted numbers beside the laws.
+and frequency counter, and the chip's RTL through d_cosim) and runs a cold start (its last 256 reference
+cycles, after the chip's own calibration, give the spur), a relock and the linearised tracking loop. It prints the fitted numbers beside the laws.
 `tests/logic/closed` closes the logic's loops around the same equations written as an
 event-driven SystemVerilog model (`model/sv/`) with typed-in typical figures, for the logic's
-bench (cases L1..L5, C1, C3, R2, R5, cold start, relock, a calibration that can't succeed).
+bench (cases L1..L5, C1, C3, R2, R5, cold start, relock, relock at a slow fine step, calibrations that can't succeed).
 
 ## Layout of the project
 

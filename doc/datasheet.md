@@ -16,7 +16,7 @@ produces is also written to `build/signoff/rufel/` by each run.
 | en | in | enable of the oscillator and the bias |
 | vdd, vss | supply | 0.7 V +-5 % |
 | register port | in/out | addr[4:0], wdata[31:0], wr, rdata[31:0] on clk_ref (map in `rtl/rufel_pkg.sv`) |
-| lock, irq | out | lock flag and interrupt (lock detection not built yet: held at 0) |
+| lock, irq | out | lock flag and interrupt (on lock, loss, band_fail, cal_fail when enabled; STATUS and IRQ registers) |
 
 ## Block figures (transistors, each block's own bench)
 
@@ -45,6 +45,47 @@ bbpd skew -0.52 ps at tt; outbuf duty 51.30 % (tt) and 52.99 % (ss).
 
 
 ## Loop figures
+
+Since this version sign-off runs with the wire loads doubled (0.30 fF a net at tt). The first
+table gives the runs at the doubled loads on 2026-12-20 ("sim": `signoff sim signoff/rufel.toml
+BENCH --corner C` on the working tree of that day); the older rows further down are at 0.15 fF
+unless marked, from the earlier bench forms.
+
+| figure | value | corner | run | source |
+|---|---|---|---|---|
+| settling run: lock error, last 32 of 80 cycles, from +40 ps | 3.95 / 4.76 ps | tt / ss | loop bench, CI run of commit 478bbc0 on a clean clone | behavioural DCO, divider (latency 0), PG; transistor DTC, bias, detector |
+| settling time to within 10 ps | 76.0 ns | tt | the same run | as above |
+| transistor run: start, peak, last error (ten cycles from about +7 ps) | +6.74, 6.84, -4.77 / +6.12, 8.89, -7.68 ps | tt / ss | loop bench, CI run of commit 478bbc0 | transistors |
+| transistor run: count / sign / direction / filter-law errors | 0 of 11 / 0 of 6 / 0 of 1 / 0 of 9; ss 0 of 11 / 0 of 8 / 0 of 2 / 0 of 9 | tt, ss | the same runs | transistors |
+| in-loop DCO period and the reference it sets (FCW x Tdco) | 197.399 ps, 249.398 MHz | tt | the same run's lead-in | transistors |
+| analog power in the loop | 2.920 / 1.872 mW | tt / ss | the same runs | transistors |
+| model against transistors, ten cycles from the same step | 15.0 % / 139.3 % (missed) | tt / ss | loop bench, CI run of commit 478bbc0 | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.140 / 3.100 / 3.176 us | tt / ss / ff | model bench, sim on the working tree of the commit after 478bbc0 | model |
+| relock after a 5 % FCW step (from 20.3125) | 0.712 / 0.708 / 0.840 us | tt / ss / ff | the same runs | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | the same runs (linearised loop; detector-input jitter 0.716 ps rms estimated from the plan's budget terms, no .noise run) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -55.97 (-64.97) / -49.65 (-55.49) / -58.28 (-58.28) dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
+| DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
+| DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
+| detector threshold in the model's fit | -0.52 / -0.26 ps | tt / ss | model bench, sim | transistors |
+| DTC range, step at 4 / 6 GHz, latency, INL over 9 sampled codes | 340.59 ps, 1.948 / 1.296 ps, 3.712 ns, 0.81 ps | tt | dtc bench, sim | transistors |
+| pg / dtc / bias power at 6 GHz | 0.123 / 0.137 / 0.038 mW | tt | dtc bench, sim | transistors |
+| detector threshold at the pins, power | -0.52 ps, 1.39 uW | tt | bbpd bench, sim | transistors |
+| divider: count errors, latency, least high time, power at 7.5 GHz | 0, 0 cycles, 2.04 cycles, 0.042 mW | tt | divider bench, sim | transistors |
+| fcnt: count errors, cycles a wrap, power | 0, 48, 0.051 mW | tt | fcnt bench, sim | transistors |
+| output duty at 6 / 4 GHz, power | 51.30 / 50.86 %, 0.227 mW | tt | outbuf bench, sim | transistors |
+
+## Logic figures
+
+| figure | value | run | source |
+|---|---|---|---|
+| cold start to the lock flag | 583 to 807 reference cycles (2.33 to 3.23 us) over the bench's cases | closed-loop bench (`make -s -C tests/logic/closed bench`) | logic and event model (typical figures typed in) |
+| relock after an FCW write | 162 to 242 reference cycles | the same bench | logic and event model |
+| cold starts at FCW 16.0 / 24.0 / 24.99 | 2.82 / 3.23 / 2.84 us, nearest band | the same bench, case R2ends | logic and event model |
+| g at the lock flag against the right g | 0.2 to 0.33 % rms, two of the bench's cases outside 0.25 % | the same bench (rms from 25 starts a channel, a copy of the bench outside CI) | logic and event model |
+| tracking gains | beta 1/16 code, alpha 1/512 code: 0.065 ps a decision at 5.08 GHz | rufel_pkg header | logic |
+| failed checks of the closed-loop bench | 13, in 3 of 17 cases (C1, R5, relock_slow) | the same bench | logic and event model |
+
+## Earlier loop figures (previous bench forms)
 
 | figure | value | corner | run | source |
 |---|---|---|---|---|
@@ -86,6 +127,6 @@ corners at 5.08 GHz (plan: about 1 MHz), which the per-band proportional gain ha
 
 ## Not yet characterised
 
-Cold start, relock, bandwidth, jitter and spur come from the model bench, which is not built
-yet; the DTC's INL with mismatch (10 fixed seeds at ss) from the dtc_mismatch bench, not built
-yet; the logic's timing and power from the flow bench, not built yet. See `signoff/pending`.
+The loop at ff (its runs stop with "timestep too small" at a reference edge); jitter (the noise budget is not built); the DTC's INL with
+mismatch (10 fixed seeds at ss) from the dtc_mismatch bench, not built yet; the logic's timing
+and power from the flow bench, not built yet. See `signoff/pending`.

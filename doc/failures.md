@@ -70,6 +70,14 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   ACQUIRE start phases left a 1.7 ns gap. Fix: the reference is stepped as ACQUIRE begins, and
   the phase reached is checked.
 
+- **Relock slow at the slowest fine step.** FINE_CFG scaled TRK_BETA but not TRK_ALPHA, so the
+  gear shift, which ends once ACQ_ALPHA>>k <= the TRACK alpha, ran log2(FINE_REF/kf) more tail
+  stages of 18 updates; the closed-loop bench's case relock_slow (fine step 0.4 and 0.25 of
+  typical) found 13 of 32 relocks over 250 cycles. Fix: TRK_ALPHA is scaled by the same
+  FINE_REF/kf (rufel_bscale), so the TRACK loop's bandwidth and damping are those at FINE_REF
+  and the shift keeps its stage count: 4 of 32 over 250, all at 0.25. Scaling the ACQUIRE gains
+  too was tried and dropped (18 of 32: the step exceeds the 85 MHz fine range and the integrator
+  sits at a rail). Still open at 0.25 (the relock's 16-cycle counts resolve only about 0.6 %).
 ## Model bench
 - **A 4 ps step made the d_cosim blocks rewind** (XSPICE time behind the co-simulation's time).
   Fix: the cards' delay 5 ps, longer than the step.
@@ -88,7 +96,11 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **The spur run at tt printed no figure** in the last run: it starts in TRACK from the fitted
   DCO law's fine code, and after the DCO fit moved to bands 32, 48 and 63 (needed at ss) it ended
   15.5 ps off lock, so the bench withholds the spur (an earlier tt run on bands 24, 40, 56 gave
-  -44.10 dBc). Open: start it with some ACQUIRE cycles or run it longer.
+  -44.10 dBc); at ff it ended 17.0 ps off (CI run of commit 478bbc0). Fix: the spur is taken
+  from the cold start's own run, over its last 256 reference cycles after the lock flag (the
+  window must start after the flag and hold the error within 10 ps; meas::lock_window), which is
+  also the specification's "after DTC gain calibration"; the separate preset run is gone. Sim on
+  all three corners: -55.97 / -49.65 / -58.28 dBc, peak error 2.47 / 1.62 / 1.80 ps.
 
 ## Phase detector, output buffer
 - **StrongARM stall.** When dtc_out rose during evaluation near the threshold, the falling
@@ -274,3 +286,27 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   at 37.45 ns, about 20 ps after the sixth reference edge; `signoff sim ... loop --corner ff`
   outside CI, after a held run that went through). Not mended yet (lock_corners): the settling
   run's cards (logic delay 5 ps, irreversible orders) are the first thing to try in this deck.
+- **No time point at the start with the reference read from sources.** The reference's
+  expression reads two source nodes (its first edge and period, set after the lead-in); under uic
+  they start at 0 V and the expression divided by zero ("timestep too small; initial timepoint",
+  at 2 and 3.9 ps alike). Fix: .ic on both nodes, and on the supply of the detector's next stages.
+- **A second `stop` never fires.** ngspice 45 paused at the lead-in's `stop when time > T`, but
+  not at a second stop, whether set before the run or from the sourced placement. Fix: the
+  transient runs to an end fixed before the run (the lead-in plus 11.5 reference periods, at most
+  about one period past the placed end); the measurements end at the placed one.
+- **Lead-in ending on the modulator's first code.** At 22 ns (tt) the last DTC interval held the
+  modulator's first code (3911.8 ps against 4010.8 ps) and the placement refused it; after the
+  logic changed, the same happened at 23 ns. Fix: a 27 ns lead-in; the placement checks that the
+  last interval is FCW times the DCO period within 2 ps.
+- **The logic rewound at 3.9 ps steps with a 1 ps card delay** (5 "XSPICE time is behind vtime"
+  in 4 cycles, tt). Fix: delay 5 ps, irreversible = 1, as in the settling run: none.
+- **Too few judged decisions from +6 ps.** At tt the error fell 6.02, 5.57, 5.66, 4.80, 3.01 ps:
+  the fifth decision over the 3 ps sign margin by 0.01 ps. Fix: a +7 ps step, started within 1 ps.
+- **The model drifted 8.5 ps a cycle against the transistor run** (agree_pct 1345 %): its
+  reference stayed at 250 MHz while the transistor run's was FCW times the in-loop DCO period.
+  Fix: the model's DCO set to 4 ns/FCW, the same DCO-to-reference ratio (11.5 % at tt, the
+  comparison rerun on that run's files).
+- **The direction rule alone could judge one move.** From +7 ps the error keeps its sign over
+  the ten cycles, so the rule "a fine move follows its decision" judged a single move, and a logic
+  with an inverted sign moving one code a step would pass it. Fix: loopmeas::pi_law checks every
+  update against the loop filter's equations (rtl/rufel_pi.sv).
