@@ -188,7 +188,7 @@ the case now, or which part will, and is on the pending list until then.
      - Judge the fine code's move after each decision and every filter update, bound the peak
        error by the lock limit, start well inside it.
      - loop bench, transistor run: a +7 ps step started within 1 ps; exit 1 (no lock figure) on a
-       peak |error| over 10 ps in the ten cycles, a wrong-sign decision (errors of 3 ps or more,
+       peak absolute error over 10 ps in the ten cycles, a wrong-sign decision (errors of 3 ps or more,
        at least 5 judged), a fine-code move of two codes or more against its decision (at the
        logic's pins and in the DCO's period over the next cycle), or an update off the loop
        filter's law (loopmeas::pi_law, every update); tests/test_loop.tcl on made-up edge files
