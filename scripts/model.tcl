@@ -459,38 +459,6 @@ proc model::env {name} {
     return $::env($name)
 }
 
-# The preset fine code (fractional) that runs the fitted DCO at f in band b.
-proc model::fine_for {law b f} {
-    dict with law {
-        set kt [expr {$kper0 + $kper1 * $b}]
-        expr {128.0 + (1.0 / $f - ($per_b0 + $per_b1 * $b + $per_b2 * $b * $b)) / $kt}
-    }
-}
-
-# A preset start at fcw (rufel_cosim, LOAD = 0, CTRL run + preset + lms_en): band and
-# integrator from the fitted law, g preset to the DTC's fitted gain (1/kg), ACQUIRE for
-# acq_cycles with the reset ACQUIRE gains, then TRACK with the gain the chip has at this
-# channel after a cold start (model::track_gains) and the LMS; the reference's edge 0 lead_ps before the first DTC edge after 22 ns; nref edges.
-# Returns {deck-text record-file}.
-proc model::preset_deck {fitted dir tag fcw nref lead_ps acq_cycles} {
-    variable FREF
-    set law [dict get $fitted dco]
-    set f0 [expr {$fcw * $FREF}]
-    set b [band_for $law $f0]
-    set fine [fine_for $law $b $f0]
-    if {$fine < 1 || $fine > 254} { error "model: the preset fine code $fine at band $b is outside the fine range" }
-    set tg [track_gains $fitted $fcw]
-    set g [expr {1.0 / [dict get $fitted dtc kg]}]
-    # TRACK with the gain the chip has after a cold start at this channel (beta_trk)
-    set vvp [build_logic [file join $dir $tag.rtl] [logic_params [dict create band $b fcw $fcw \
-        g $g acq_beta [reg_reset ACQ_BETA] acq_alpha [reg_reset ACQ_ALPHA] acq_cycles $acq_cycles \
-        trk_beta [dict get $tg beta_trk] trk_alpha [dict get $tg trk_alpha] ctrl 21] $fine]]
-    set log [file join $dir $tag.rec]
-    set tstop [expr {22e-9 + ($nref + 1.5) / $FREF}]
-    list [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log nref $nref \
-              ref_after_ps 22000 ref_lead_ps $lead_ps]] $log
-}
-
 # Step 3: the behavioural loop's runs, two at a time; prints their figures, returns their CPU
 # (s). A run whose lock flag never rises prints no figure for its row (the row then fails);
 # the others still print theirs.
