@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 CONFIG := signoff/rufel.toml
 
-.PHONY: all build rtl model test own-tests logic-bench signoff pending loop lock-plot dtc-full clean
+.PHONY: all build rtl model test own-tests logic-bench signoff pending loop lock-plot dtc-full model-cases clean
 
 all: build
 
@@ -25,6 +25,7 @@ own-tests: build
 	tclsh tests/test_inl.tcl
 	tclsh tests/test_count.tcl
 	tclsh tests/test_loop.tcl
+	tclsh tests/test_model_cases.tcl
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 
@@ -64,6 +65,39 @@ dtc-full:
 	printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$$PDK_ROOT" > build/dtc-full/.spiceinit
 	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/build/dtc-full ngspice -b dtc_full.sp | tee ../build/dtc-full/run.log
 	tclsh scripts/inl.tcl bench/dtc_4g.txt:inl_pp_ps bench/dtc_6g.txt:inl6_pp_ps
+
+# Cases C1 (cold start and relock from 8 phases across the reference period) and R2 (cold
+# starts at FCW 16.0 and 24.0) on the model at every corner, outside CI: at each corner the
+# model bench through signoff (which writes the corner's header and cells; its figures are
+# kept too), then scripts/model_cases.tcl on them (characterisation, 10 runs, two ngspice
+# processes at once); writes doc/model_cases.md, misses included. Fails if a run could not run.
+# MC_FROM=DIR takes the header, cells and start-up file from an earlier signoff run of the model
+# bench (DIR/spec/model/CORNER/, DIR/spice/.spiceinit) and runs no model bench. MC_RUNS="r2_16
+# c1_p0 ..." runs only those (the others are recorded as left out).
+MODEL_CASES_CORNERS := tt ss ff
+MC := build/model-cases
+SIM_MODEL := build/signoff/rufel.sim.model
+model-cases: build
+	rm -rf $(MC); mkdir -p $(MC)
+	printf 'commit = %s\ntree = %s\ncommand = make model-cases%s%s\n' "$$(git rev-parse --short HEAD)" \
+	    "$$(n=$$(git status --porcelain | wc -l); [ $$n -eq 0 ] && echo clean || echo "uncommitted changes: $$(git status --porcelain | awk '{print $$2}' | tr '\n' ' ')")" "$(if $(MC_FROM), MC_FROM=$(MC_FROM))" "$(if $(MC_RUNS), MC_RUNS='$(MC_RUNS)')" > $(MC)/meta.txt
+	fail=0
+	for c in $(MODEL_CASES_CORNERS); do
+	  d=$(MC)/$$c; mkdir -p $$d
+	  if [ -z "$(MC_FROM)" ]; then
+	    rc=0; signoff sim $(CONFIG) model --corner $$c > $$d/bench.log 2>&1 || rc=$$?
+	    echo $$rc > $$d/bench.rc
+	    src=$(SIM_MODEL)
+	  else
+	    src=$(MC_FROM)
+	  fi
+	  cp $$src/spec/model/$$c/header.spice $$src/spec/model/$$c/cells.spice $$src/spice/.spiceinit $$d/ || true
+	  [ -n "$(MC_FROM)" ] || cp $$src/spec/model/$$c/command.log $$d/bench_figures.log || true
+	  SPICE_USERINIT_DIR=$(CURDIR)/$$d tclsh scripts/model_cases.tcl run $$c $$d "$(MC_RUNS)" 2>&1 | tee $$d/cases.log || fail=1
+	done
+	echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MC)/meta.txt
+	tclsh scripts/model_cases.tcl doc doc/model_cases.md $(MC)/meta.txt $(MODEL_CASES_CORNERS:%=$(MC)/%)
+	exit $$fail
 
 clean:
 	rm -rf build

@@ -158,7 +158,11 @@ cdco_en dco_en 0 {cwire}
 
 * Trapezoidal integration with XSPICE's truncation tolerance kept at the usual 7 (XSPICE lowers
 * it to 1 otherwise); the largest step is the run's (3.987 ps: loop_settle.tcl -tmax says why).
-.option xtrtol=7
+* The charge tolerance @CHGTOL@ C (loop_settle.tcl -chgtol): ngspice's default, 1e-14 C, is above
+* every node charge here (a fF at 0.7 V), so the truncation-error control never shortens a step,
+* and at ff the detector's regeneration fell inside one step ("timestep too small" at the first
+* reference edge); there 1e-18 cures it (scripts/loop.tcl -chgtol_ff; TR_CHGTOL says why the bench keeps the default).
+.option xtrtol=7 chgtol=@CHGTOL@
 .csparam vddc={vdd}
 
 .control

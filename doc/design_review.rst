@@ -36,8 +36,14 @@ the case now, or which part will, and is on the pending list until then.
        nearer of the last two bands, relock from a predicted band.
      - fcnt bench (counts right up to the top band). tb_rufel_band: the DCO scaled by 0.6 and
        1.4, FCW 16 to 24.99; closed-loop bench cases R2 (DCO model off by -40 and +40 %) and
-       R2ends (cold starts at FCW 16.0, 24.0 and 24.99). Cold starts at the range's ends on the
-       ngspice model at every corner: see the model bench.
+       R2ends (cold starts at FCW 16.0, 24.0 and 24.99). Cold starts at 16.0 and 24.0 on the
+       ngspice model (make model-cases, doc/model_cases.md, 2026-12-21): lock at tt and ff in 3.10
+       to 3.23 us; at ss 24.0 gave band_fail, since the search counted at fine 128 only and band
+       63 gives 5.93 GHz there (6.19 GHz at fine 0). The search now counts an end band at the end
+       of its fine range before it fails (rtl/rufel_band.sv; tb_rufel_band case 5, targets
+       within the end bands' fine ranges); with it the ss run at 24.0 locks in 3.248 us at band
+       63, peak error 1.55 ps (one run of scripts/model_cases.tcl on a copy of the working tree,
+       2026-12-21; the whole target's rerun is in signoff/pending, case_R2_model).
    * - R3
      - misses DTC INL
      - A coarse step of 32 units against 32 separate fine units over another window: an
@@ -63,9 +69,10 @@ the case now, or which part will, and is on the pending list until then.
      - With acc constant the gain loop copies the integrator and drives g to a clamp.
      - Regress on acc minus its mean; hold within 1/256 of an integer.
      - tb_rufel_seq case E (FCW 20.0 and 20 + 2^-10, then relock: lock, g unchanged, no
-       cal_fail); closed-loop bench case R5, which fails today: g at the lock flag 0.77 % from the
-       right g at 20 + 2^-10 (tolerance 0.25 %), a statistical miss of the calibration's length
-       (case kept as a listed miss; signoff/pending).
+       cal_fail); closed-loop bench case R5. Its 0.77 % at 20 + 2^-10 came from learning on
+       one-sided decisions while a frequency error hid under the residue (fixed: the LMS's balance
+       gate, rufel_lms; tb_rufel_lms case 7); today g is 0.36 and 0.39 % off at the lock flag,
+       a statistical miss (tolerance 0.25 %, listed, see R7).
    * - R6
      - misses bandwidth
      - A fixed proportional step gives 5 to 14 MHz of bandwidth over bands and corners.
@@ -77,18 +84,25 @@ the case now, or which part will, and is on the pending list until then.
        tb_rufel_band 7b, tb_rufel_seq R6). The model bench's bandwidth at every corner, bottom and
        top bands, is its row (signoff/pending while it misses). Relock at the slowest fine step
        (closed-loop bench case relock_slow: the event model's fine step at 0.4 and 0.25 of
-       typical, FINE_CFG set, 8 start phases): both TRACK gains scaled by FINE_REF/kf; 162 to 242
-       cycles at 0.4, 194 to 244 at 0.25 with 4 of 16 over 250 (before: 13 of 32 over). Open at
-       0.25 (a listed miss of the logic bench).
+       typical, FINE_CFG set, 8 start phases): both TRACK gains scaled by FINE_REF/kf, and a
+       divider slip of one DCO period when four equal decisions come with the integrator at a
+       rail in the capture stage (rufel_slip, tb_rufel_slip): 1 of 16 relocks over 250 cycles at
+       0.25 and 1 of 16 at 0.4 (before the slips: 4 of 16 at 0.25, none at 0.4; before the
+       scaling: 13 of 32). Open (listed misses of the logic bench).
    * - R7
      - misses the spur
      - 1 % gain error and 1.5 ps INL on the same tone add to -33 dBc.
      - Gain error <= 0.25 % (>= 12 fractional bits of g, small mu), INL target 0.8 ps.
      - g carries 14 fractional bits from a Q2.30 accumulator; in tracking mu = 2^-14 holds g to
-       0.05 % rms. At the lock flag the rms is 0.2 to 0.33 % over 25 cold starts a channel
-       (closed-loop bench statistics outside CI, a /tmp copy), because 256 CALIBRATE updates allow
-       0.16 % rms at best: the closed-loop bench's cases C1 and R5 miss 0.25 % at the lock flag
-       (listed misses). The spur: model bench (signoff/pending while it misses).
+       0.05 % rms. With the gear's first stage at 8 updates (A = 1/8) and the balance gate, the
+       rms at the lock flag is 0.19 to 0.26 % over 25 cold starts a channel, 0.13 to 0.19 % 250
+       cycles later (closed-loop bench statistics outside CI, a /tmp copy): sigma_e 1.2 ps allows
+       0.12 % rms at best at the bench's reading, so about one reading in ten lies outside 0.25 %
+       (six g checks of the closed-loop bench, listed misses). The model bench reads g back
+       (RB_G): 0.43 / 0.30 / 0.32 % above the fitted law's 1/kg at the lock flag at tt / ss / ff
+       (sim, 2026-12-21). The model bench checks the channel each run ran at: before 2026-12-21
+       its FCW write came while the logic's registers were still in reset and every cold start
+       ran at 20.0. The spur: model bench.
    * - R8
      - no CPU margin
      - A transistor lock run at tracking gain needs over a million points: 36 min to 3 h.
@@ -110,9 +124,11 @@ the case now, or which part will, and is on the pending list until then.
      - dtc bench (dtc_out held high); bbpd bench (sign over +-1 ns). Closed-loop bench case C1
        (event model at tt): ACQUIRE started at 8 phases from -1750 to +1750 ps; cold start at FCW
        20.3125 locks in 2.33 us at every phase, relock to 21.328125 in 0.65 to 0.78 us, peak error
-       <= 3.5 ps; the case fails one check today (g at the lock flag 0.31 % from the right g at
-       +1750 ps, tolerance 0.25 %: a listed miss, see R7). On the ngspice model at every corner:
-       not run (signoff/pending).
+       <= 3.5 ps; the case fails one check today (g at the lock flag 0.30 % from the right g at
+       +750 ps, tolerance 0.25 %: a listed miss, see R7). On the ngspice model (make model-cases,
+       doc/model_cases.md, 2026-12-21): 8 start phases and 8 relock phases across the period at tt
+       and ss, cold start 2.63 us, relock 0.65 to 0.83 us, peak error at most 2.73 ps, no flag;
+       ff not run (signoff/pending).
    * - C2
      - loses lock on drift
      - A target between bands locks near the fine code's end; a few mV of supply drift rails
@@ -166,11 +182,14 @@ the case now, or which part will, and is on the pending list until then.
      - The bracketing walk at band 63 with the target above steps to band 0 and walks for ever.
      - End bands tested explicitly: band_fail, the end band held, state FAILED, no lock.
      - tb_rufel_band case 5, tb_rufel_seq case F; closed-loop bench case L4 (target above the
-       top band and below the bottom one: passes).
+       top band and below the bottom one: passes). A target beyond the end band's fine-128 count
+       but within its fine range is found, not failed (tb_rufel_band case 5).
        A calibration that can't succeed: closed-loop bench cases calfail (right g above the upper
        clamp and at 0.6) and calfail_low (right g 0.63, from g 1.0 and 0.80): cal_fail set and
        held, FAILED, g read back at the clamp, no lock (pass; calfail_low fails when the lower
-       clamp stops setting its flag, tried on a copy).
+       clamp stops setting its flag, tried on a copy). Model bench: the planted fault dtc_cg1_k5
+       (CG1 sized for K = 5, right g 0.63): g at the clamp, cal_fail, FAILED, no lock flag at tt
+       (sim on a patched copy, 2026-12-21).
    * - L5
      - false lock and loss
      - 8 of 64 decisions of imbalance is one standard deviation of a random walk: loss flagged
@@ -202,8 +221,11 @@ the case now, or which part will, and is on the pending list until then.
      - Behavioural blocks with the corner's latency and delays; both runs build the same logic.
      - The behavioural divider has latency 0 (model/div_beh.v) and the settling run builds the
        logic with RATIO_LAT 0, as the transistor run; the model bench's core takes its delays from
-       the corner's own DTC and detector runs. Open: the settling run's PG card still carries
-       typical delays (signoff/pending, pg_beh_corner).
+       the corner's own DTC and detector runs. The settling run takes its PG card's delays from
+       bench/loop_pg.sp at the corner (settle::pg_delays, printed as settle_pg_*_ps;
+       tests/test_loop.tcl): ss 96.64 / 95.07 / 88.63 ps, ff 50.72 / 49.76 / 46.31 ps against the
+       typical card's 62.2 / 61.1 / 56.6 (outside CI, 2026-12-21; signoff/pending pg_beh_corner
+       until a CI run).
    * - R12
      - bench loads
      - ref_clk and late left the transistor deck into a bare bridge.

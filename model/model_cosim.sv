@@ -8,12 +8,26 @@
 //   dout[0] irq
 //
 // The schedule comes as plusargs +wrN:CYCLE:ADDR:DATA (N = 0, 1, ... in order; CYCLE the
-// rising clk_ref edge, counted from the first after rst_n rises as 1, that takes the write;
+// rising clk_ref edge that takes the write, counted as the logic's clk_ref domain counts
+// them: edge 1 is the first edge that the logic's register port takes, the third rising
+// edge after rst_n rises, since the logic's reset synchroniser (rufel_sync2, SYNC = 2 edges)
+// holds that domain in reset through the first two, and a write there is lost;
 // ADDR and DATA in hex; a ':' since d_cosim's argument list reads a '=' as an expression).
 // One write a cycle at most; the register port is idle otherwise. The logic keeps its own
 // reset values (rufel_pkg); RATIO_LAT = 0 for the transistor divider's latency 0.
 // Each write is printed ("model_cosim write ADDR DATA at edge CYCLE") and a missing or
 // garbled entry stops the run with $fatal.
+//
+// Readback (+rb:FILE): between writes the register port reads STATUS and RB_G on alternate
+// cycles, as a chip team polls them (rdata is a combinational read of addr, sampled on each
+// rising clk_ref edge before the edge updates anything), and a line goes to FILE whenever
+// the value read differs from the last one of that register:
+//   S EDGE T_PS STATUS_HEX     STATUS (rufel_pkg: [3:0] state, [4] lock, [7] cal_fail, ...)
+//   G EDGE T_PS G_HEX          RB_G, the g in use on the clk_ref side, Q2.14
+// EDGE as the writes count them (the reads before edge 1 come out as 0 and -1), T_PS the
+// edge's time. Each line is flushed at once (the run
+// may end without the block's final code). The value read on an edge holds from the edge
+// before it (the port shows each register every second cycle).
 `timescale 1ns / 1ps
 
 module model_cosim
@@ -32,6 +46,7 @@ module model_cosim
   assign {clk_ref, clk_div, rst_n, late, jc} = din;
 
   int          w_cyc [NW];
+  int          rb_fd;
   logic [4:0]  w_addr[NW];
   logic [31:0] w_data[NW];
   int          nw;
@@ -50,9 +65,16 @@ module model_cosim
       nw = i + 1;
     end
     if (nw == 0) $fatal(1, "model_cosim: no write scheduled (+wr0:CYCLE:ADDR:DATA)");
+    rb_fd = 0;
+    if ($value$plusargs("rb:%s", arg)) begin
+      rb_fd = $fopen(arg, "w");
+      if (rb_fd == 0) $fatal(1, "model_cosim: can't open the readback file '%s'", arg);
+    end
   end
 
-  // ---- the writer: edges counted from the first rising clk_ref edge after rst_n rises ----
+  // ---- the writer: edge_n counts the rising clk_ref edges after rst_n rises (raw); the
+  // schedule's and the readback's edge numbers are raw - SYNC ----
+  localparam int SYNC = 2;   // rufel_logic's reset synchroniser on clk_ref: two flops
   logic [4:0]  addr;
   logic [31:0] wdata;
   logic        wr;
@@ -67,22 +89,23 @@ module model_cosim
       wdata  <= 32'h0;
     end else begin
       edge_n <= edge_n + 1;
-      // the write set up here is taken on the next edge, number edge_n + 1
-      if (next < nw && w_cyc[next] == edge_n + 2) begin
+      // this edge is raw edge_n + 1; the write set up here is taken on the next one, raw
+      // edge_n + 2, the logic's edge_n + 2 - SYNC
+      if (next < nw && w_cyc[next] == edge_n + 2 - SYNC) begin
         wr    <= 1'b1;
         addr  <= w_addr[next];
         wdata <= w_data[next];
         next  <= next + 1;
-        $display("model_cosim write %h %h at edge %0d", w_addr[next], w_data[next], edge_n + 2);
+        $display("model_cosim write %h %h at edge %0d", w_addr[next], w_data[next], edge_n + 2 - SYNC);
       end else begin
-        wr <= 1'b0;
+        // idle: poll STATUS and RB_G on alternate cycles
+        wr   <= 1'b0;
+        addr <= edge_n[0] ? A_STATUS : A_RB_G;
       end
     end
   end
 
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [31:0] rdata;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [5:0] bd;
   logic [7:0] fn;
   logic [4:0] ratio;
@@ -100,4 +123,27 @@ module model_cosim
   );
 
   assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, bias_en, lock, irq};
+
+  // ---- readback: the value read on this edge (addr set on the edge before) ----
+  logic [31:0] rb_status, rb_g;
+  logic        rb_s_seen, rb_g_seen;
+  always @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      rb_s_seen <= 1'b0;
+      rb_g_seen <= 1'b0;
+    end else if (rb_fd != 0 && !wr) begin
+      if (addr == A_STATUS && (!rb_s_seen || rdata != rb_status)) begin
+        rb_status <= rdata;
+        rb_s_seen <= 1'b1;
+        $fwrite(rb_fd, "S %0d %.3f %08h\n", edge_n + 1 - SYNC, $realtime * 1000.0, rdata);
+        $fflush(rb_fd);
+      end
+      if (addr == A_RB_G && (!rb_g_seen || rdata != rb_g)) begin
+        rb_g      <= rdata;
+        rb_g_seen <= 1'b1;
+        $fwrite(rb_fd, "G %0d %.3f %08h\n", edge_n + 1 - SYNC, $realtime * 1000.0, rdata);
+        $fflush(rb_fd);
+      end
+    end
+  end
 endmodule

@@ -3,8 +3,9 @@
 #   make test      Verilator lint (-Wall), Yosys read_slang elaboration, the self-checking
 #                  Icarus bench, the Icarus reset test, the preset form's Icarus bench, the
 #                  unit benches of the band search, the LMS, the lock detector, the gear
-#                  shift and the sequencer, and the LMS pairing through the whole logic
-#                  (tests/logic/tb_rufel_{band,lms,lockdet,gear,seq,pair}.sv; seqrst: the
+#                  shift, the divider slips, and the sequencer, and the LMS pairing through
+#                  the whole logic
+#                  (tests/logic/tb_rufel_{band,lms,lockdet,gear,slip,seq,pair}.sv; seqrst: the
 #                  sequencer bench's cold start from reset), and the
 #                  ngspice co-simulation smoke decks under Icarus (loader and preset forms)
 #                  and under Verilator. Prints "unit_failures = N" and exits non-zero on any
@@ -15,7 +16,8 @@
 #   make vlib      $(BUILD)/vl/rufel_cosim.so: the same design as a Verilator library, built
 #                  by ngspice's vlnggen script; d_cosim simulation="./rufel_cosim.so".
 #                  Presets are build parameters here (VL_PRESET), not plusargs.
-#   make lint | synth-check | tb | reset | preset | band | lms | lockdet | gear | seq | pair |
+#   make lint | synth-check | tb | reset | preset | band | lms | lockdet | gear | slip | seq |
+#        pair |
 #        seqrst |
 #        cosim | cosim-preset | cosim-vl
 #                  single steps (cosim-preset: the preset form's smoke deck under ngspice)
@@ -41,10 +43,10 @@ NGSPICE  ?= ngspice
 # package first, top levels last
 LOGIC_SRC := rufel_pkg.sv rufel_sync2.sv rufel_hs_src.sv rufel_hs_dst.sv rufel_regs.sv \
              rufel_jcnt.sv rufel_band.sv rufel_bscale.sv rufel_lms.sv rufel_lockdet.sv \
-             rufel_seq.sv rufel_gear.sv rufel_pi.sv rufel_divctl.sv rufel_logic.sv
+             rufel_seq.sv rufel_gear.sv rufel_slip.sv rufel_pi.sv rufel_divctl.sv rufel_logic.sv
 COSIM_SRC := $(LOGIC_SRC) rufel_cosim.sv
 
-IVFLAGS := -g2012 -Wall
+IVFLAGS := -g2012 -Wall -I$(TESTS)
 
 # Presets of the Verilator library, the same as the smoke deck's plusargs: FCW 20.3125,
 # band 17, integrator 100.0, g 1.2, ACQUIRE gains 0.75 code (proportional: the deck's expected
@@ -70,21 +72,22 @@ PRESET_SMOKE := FCW=1331200 BAND=17 PRESET_INT=104857600 G=19661 ACQ_BETA=786432
 # -P flags for the wrapper and the bench, which get the same values
 preset_p = -P rufel_cosim.LOAD=0 $(foreach v,$(1),-P "rufel_cosim.$(v)" -P "tb_rufel_preset.$(v)")
 
-.PHONY: all vvp vlib lint synth-check tb reset preset band lms lockdet gear seq pair seqrst cosim \
+.PHONY: all vvp vlib lint synth-check tb reset preset band lms lockdet gear slip seq pair seqrst cosim \
         cosim-preset \
         cosim-vl test clean
 
 # unit benches: name, top-level sources
-UNITS := band lms lockdet gear seq pair seqrst
+UNITS := band lms lockdet gear slip seq pair seqrst
 band_SRC    := rufel_pkg.sv rufel_jcnt.sv rufel_band.sv
 lms_SRC     := rufel_pkg.sv rufel_lms.sv
 lockdet_SRC := rufel_lockdet.sv
 gear_SRC    := rufel_pkg.sv rufel_gear.sv
+slip_SRC    := rufel_pkg.sv rufel_slip.sv rufel_divctl.sv
 seq_SRC     := $(LOGIC_SRC)
 pair_SRC    := $(LOGIC_SRC)
 
 # seqrst: the sequencer bench built for the cold start from reset
-$(BUILD)/unit_seqrst.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_seq.sv | $(BUILD)
+$(BUILD)/unit_seqrst.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_seq.sv $(TESTS)/tb_check.svh | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s tb_rufel_seq -P tb_rufel_seq.RST_CASE=1 -o $@ $(LOGIC_SRC) \
 	  $(TESTS)/tb_rufel_seq.sv
 
@@ -136,7 +139,7 @@ synth-check: | $(BUILD)
 	  -G CTRL_RST=5 -G FCW_RST=1482295 -G BAND_RST=43 -G PRESET_INT_RST=105381888 \
 	  -G G_RST=19661 -G ACQ_CYCLES_RST=5; hierarchy -check -top rufel_logic; proc; check -assert"
 
-$(BUILD)/tb.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_logic.sv | $(BUILD)
+$(BUILD)/tb.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_logic.sv $(TESTS)/tb_check.svh | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s tb_rufel_logic -o $@ $(LOGIC_SRC) $(TESTS)/tb_rufel_logic.sv
 
 $(BUILD)/reset.vvp: $(COSIM_SRC) $(TESTS)/tb_rufel_reset.sv | $(BUILD)
@@ -169,7 +172,7 @@ preset: $(BUILD)/preset_a.vvp $(BUILD)/preset_b.vvp
 	done
 
 # The unit benches: each log must end with no failure.
-$(BUILD)/unit_%.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_%.sv | $(BUILD)
+$(BUILD)/unit_%.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_%.sv $(TESTS)/tb_check.svh | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s tb_rufel_$* -o $@ $($*_SRC) $(TESTS)/tb_rufel_$*.sv
 
 $(UNITS): %: $(BUILD)/unit_%.vvp

@@ -15,13 +15,18 @@
 // Bracketing walk: from the last band counted, walk one band at a time, up if it was slow,
 //   else down, counting 32 cycles, until two adjacent bands bracket the target (lower one
 //   slow, upper one not); the nearer of the two is taken, a tie the upper. The walk never
-//   turns, so it ends within 63 steps. Needing a band past 63 (target above the top band)
-//   or below 0 (target below the bottom band): fail, the end band held.
+//   turns, so it ends within 63 steps. Needing a band past 63 or below 0 (the target beyond
+//   the end band's count at fine 128): the end band is counted at the end of its fine range
+//   (fine 0 at 63, fine 255 at 0; 32 cycles); if the target lies within that range the end
+//   band is found (its fine-128 count is C; the slope from its neighbour, counted first
+//   when the binary search ended there), else fail, the end band held. (At ss band 63 gives
+//   5.93 GHz at fine 128 and 6.19 GHz at fine 0: 6.0 GHz is in its fine range.)
 // Relock (go_relock, slope known): predicted band b = found + round((16*FCW - C)/slope),
 //   C the found band's 32-cycle count and slope the count difference of the bracketing
 //   pair, by a 7-cycle restoring division, clamped to 0..63; then the predicted band and its
 //   neighbour towards the target are counted over 16 cycles; if they bracket the target the
-//   nearer is taken, else the second. A neighbour past 0..63: fail, the band held.
+//   nearer is taken, else the second. A neighbour past 0..63: the end band's fine range is
+//   counted as in the cold search; within it the end band is taken, else fail, the band held.
 // Fine step (fine_meas, review case R6): after the bracketing the chosen band is counted at
 //   fine code 0 and at 255, 32 cycles each (one settle edge more, for fn to follow), and
 //   kf = count(0) - count(255) is kept (kf_ok) for the proportional gain's scaling
@@ -64,15 +69,17 @@ module rufel_band
     output logic [9:0]  slope
 );
 
-  typedef enum logic [2:0] {
-    B_IDLE = 3'd0,
-    B_SAR  = 3'd1,
-    B_BRK  = 3'd2,
-    B_DIV  = 3'd3,
-    B_REL1 = 3'd4,
-    B_REL2 = 3'd5,
-    B_FN0  = 3'd6,
-    B_FN1  = 3'd7
+  typedef enum logic [3:0] {
+    B_IDLE = 4'd0,
+    B_SAR  = 4'd1,
+    B_BRK  = 4'd2,
+    B_DIV  = 4'd3,
+    B_REL1 = 4'd4,
+    B_REL2 = 4'd5,
+    B_FN0  = 4'd6,
+    B_FN1  = 4'd7,
+    B_NB   = 4'd8,    // the end band's neighbour at fine 128 (its slope), 32 cycles
+    B_END  = 4'd9     // the end band at the end of its fine range, 32 cycles
   } bstate_t;
 
   bstate_t    st;
@@ -90,6 +97,11 @@ module rufel_band
   logic [6:0]  q;
   logic [2:0]  i_div;
   logic        neg;
+  // end bands
+  logic        e_top;     // the end band is 63 (else 0)
+  logic        e_rel;     // the end check comes from a relock step
+  logic [9:0]  c_end;     // the end band's count at fine 128
+  logic [9:0]  c_nb;      // its neighbour's count (62 or 1)
 
   // ---- the window in progress ----
   logic [5:0]  s_eff;
@@ -191,6 +203,10 @@ module rufel_band
       q        <= '0;
       i_div    <= '0;
       neg      <= 1'b0;
+      e_top    <= 1'b0;
+      e_rel    <= 1'b0;
+      c_end    <= '0;
+      c_nb     <= '0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -241,9 +257,15 @@ module rufel_band
               slow_cur <= slow;
               up       <= slow;
               if ((slow && bd == 6'd63) || (!slow && bd == 6'd0)) begin
-                st      <= B_IDLE;
-                fcnt_en <= 1'b0;
-                fail    <= 1'b1;
+                // past an end band: its neighbour first (the slope), then its fine range
+                e_top     <= slow;
+                e_rel     <= 1'b0;
+                c_end     <= total;
+                st        <= B_NB;
+                bd        <= slow ? 6'd62 : 6'd1;
+                m_cnt     <= 6'd0;
+                m_sum     <= 10'd0;
+                m_lw      <= 3'd5;
               end else begin
                 st    <= B_BRK;
                 bd    <= slow ? bd + 6'd1 : bd - 6'd1;
@@ -280,9 +302,16 @@ module rufel_band
                 bd      <= pk ? cur : bd;
               end
             end else if ((up && bd == 6'd63) || (!up && bd == 6'd0)) begin
-              st      <= B_IDLE;
-              fcnt_en <= 1'b0;
-              fail    <= 1'b1;
+              // past an end band: the neighbour was counted last; the end band's fine range
+              e_top     <= up;
+              e_rel     <= 1'b0;
+              c_end     <= total;
+              c_nb      <= c_cur;
+              st        <= B_END;
+              fine_on   <= 1'b1;
+              fine_code <= up ? 8'd0 : 8'd255;
+              m_cnt     <= 6'd0;
+              m_sum     <= 10'd0;
             end else begin
               cur   <= bd;
               c_cur <= total;
@@ -309,14 +338,61 @@ module rufel_band
             c_cur    <= total;
             slow_cur <= slow;
             if ((slow && bd == 6'd63) || (!slow && bd == 6'd0)) begin
-              st      <= B_IDLE;
-              fcnt_en <= 1'b0;
-              fail    <= 1'b1;
+              // past an end band: its fine range (32 cycles)
+              e_top     <= slow;
+              e_rel     <= 1'b1;
+              st        <= B_END;
+              fine_on   <= 1'b1;
+              fine_code <= slow ? 8'd0 : 8'd255;
+              m_cnt     <= 6'd0;
+              m_sum     <= 10'd0;
+              m_lw      <= 3'd5;
             end else begin
               st    <= B_REL2;
               bd    <= slow ? bd + 6'd1 : bd - 6'd1;
               m_cnt <= 6'd0;
               m_sum <= 10'd0;
+            end
+          end
+          B_NB: if (m_last) begin
+            c_nb      <= total;
+            bd        <= e_top ? 6'd63 : 6'd0;
+            st        <= B_END;
+            fine_on   <= 1'b1;
+            fine_code <= e_top ? 8'd0 : 8'd255;
+            m_cnt     <= 6'd0;
+            m_sum     <= 10'd0;
+          end
+          B_END: if (m_last) begin
+            // within the end band's fine range: fine 0 at 63 not slow, fine 255 at 0 slow
+            if (e_top != slow) begin
+              if (e_rel) begin
+                fine_on <= 1'b0;
+                st      <= B_IDLE;
+                fcnt_en <= 1'b0;
+                done    <= 1'b1;
+              end else begin
+                found    <= bd;
+                c_found  <= c_end;
+                slope_ok <= 1'b1;
+                slope    <= e_top ? (c_end - c_nb) : (c_nb - c_end);
+                if (fine_meas) begin
+                  st        <= B_FN0;
+                  fine_code <= 8'd0;
+                  m_cnt     <= 6'd0;
+                  m_sum     <= 10'd0;
+                end else begin
+                  fine_on <= 1'b0;
+                  st      <= B_IDLE;
+                  fcnt_en <= 1'b0;
+                  done    <= 1'b1;
+                end
+              end
+            end else begin
+              fine_on <= 1'b0;
+              st      <= B_IDLE;
+              fcnt_en <= 1'b0;
+              fail    <= 1'b1;
             end
           end
           B_FN0: if (m_last) begin

@@ -27,9 +27,12 @@
 // ratio instead.
 // acc_out leaves with s and df: the acc (Q0.16) of the code they carry, for the LMS's
 // pairing on the clk_ref side (rufel_lms).
+// Slips (rufel_slip, the phase capture): a step of the gray count slip_dn lowers one ratio
+// by 1, of slip_up raises one by 1 (below, where the counts cross); N[j] above then reads
+// int + c[j] -/+ 1 for that one edge.
 // Reset: acc = 0, rq = 0, ratio = RATIO_RST (the FCW's integer part: no carry), code 88
 // (s = 5, df = 8), acc_out 1/2 (code 88's acc at g = 1); the delay lines hold acc 0 and
-// RATIO_RST. The first falling edge after
+// RATIO_RST; the slip counts (synchronised and applied) 0. The first falling edge after
 // the release takes the first step from acc = 0.
 `timescale 1ns / 1ps
 
@@ -44,6 +47,8 @@ module rufel_divctl
     input  logic          rst_n,     // released on a falling edge of clk_div
     input  logic [20:0]   fcw,       // int[20:16] . frac[15:0], from the handshake
     input  logic [GW-1:0] g,         // Q2.14, from the handshake
+    input  logic [2:0]    slip_dn,   // gray counts of divider slips (rufel_slip, clk_ref)
+    input  logic [2:0]    slip_up,
     output logic [4:0]    ratio,
     output logic [3:0]    s,
     output logic [3:0]    df,
@@ -64,7 +69,40 @@ module rufel_divctl
   assign sum        = {1'b0, acc_q} + {1'b0, fcw[FCW_FB-1:0]};
   assign carry      = sum[FCW_FB];
   assign acc_next   = sum[FCW_FB-1:0];
-  assign ratio_next = fcw[20:16] + {4'b0000, carry};
+  // Divider slips (rufel_slip): each count step of slip_dn lowers one ratio by 1 (the edge
+  // comes a DCO period earlier), of slip_up raises one by 1, one slip an edge, lowering
+  // first; a raise waits while it would give 26 (integer part 24 with a carry), so the ratio
+  // stays within 15..25. The counts cross on two flops each (gray: one bit changes at a
+  // time). The MASH and the DTC code do not see a slip.
+  logic [2:0] dn_s1, dn_s2, up_s1, up_s2;   // synchronised gray counts
+  logic [2:0] dn_c, up_c;                   // slips applied (gray)
+  logic       do_dn, do_up;
+  logic [4:0] ratio_mash;
+  assign ratio_mash = fcw[20:16] + {4'b0000, carry};
+  assign do_dn      = (dn_s2 != dn_c);
+  assign do_up      = !do_dn && (up_s2 != up_c) && (ratio_mash != 5'd25);
+  assign ratio_next = do_dn ? ratio_mash - 5'd1 : do_up ? ratio_mash + 5'd1 : ratio_mash;
+
+  function automatic logic [2:0] gray_inc(input logic [2:0] gc);
+    logic [2:0] b;
+    b[2] = gc[2];
+    b[1] = gc[2] ^ gc[1];
+    b[0] = gc[2] ^ gc[1] ^ gc[0];
+    b    = b + 3'd1;
+    return b ^ (b >> 1);
+  endfunction
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      dn_s1 <= '0; dn_s2 <= '0; up_s1 <= '0; up_s2 <= '0;
+      dn_c  <= '0; up_c  <= '0;
+    end else begin
+      dn_s1 <= slip_dn; dn_s2 <= dn_s1;
+      up_s1 <= slip_up; up_s2 <= up_s1;
+      if (do_dn) dn_c <= gray_inc(dn_c);
+      if (do_up) up_c <= gray_inc(up_c);
+    end
+  end
 
   always_ff @(negedge clk_div or negedge rst_n) begin
     if (!rst_n) acc_q <= '0;

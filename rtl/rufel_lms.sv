@@ -21,8 +21,21 @@
 // rounding to nearest, so a step far below one LSB of g still moves the accumulator, up or
 // down alike (an in-place Q2.14 update with a flooring shift drifts down).
 //
+// Balance gate (review case R5's near-integer start). A sign LMS learns only from decisions
+// that the residue can tip: with the loop's phase a few ps off its reference (a frequency
+// error the PI still works off) every decision has the same sign and says nothing about g,
+// while g still moves with the residue's pattern at the gear's mu and the gear steps on. So
+// an update is taken (used = 1) only while 3 to 13 of the last 16 decisions the LMS ran on
+// were late (|S| <= 10 of 16; a random walk leaves that band with a chance of 0.4 % a
+// decision), and only a taken update moves the gear and its blocks. The slew alone still
+// moves g on one-sided decisions: far off, the residue's error (up to tens of ps) hides the
+// loop's frequency error from the PI and from the gear shift, the phase wanders for hundreds
+// of cycles, and only the slew ends that (a gated slew never converged in the closed-loop
+// bench, case L1 from g = 0.9 with a right g of 1.1). The caller counts the taken updates
+// (CALIBRATE's length, rufel_seq).
+//
 // Gear of mu (L1, R7). mu = 2^-mu_now, from the updates since the load (defaults of
-// LMS_CFG 0x10060E86 in brackets; the noise and time figures: rufel_pkg's "LMS noise"):
+// LMS_CFG 0x10060E66 in brackets; the noise and time figures: rufel_pkg's "LMS noise"):
 //   slew   mu_now = mu0_sh (LMS_CFG[4:0], 2^-6) while g is far from the right g. Updates
 //          are summed over blocks of 16: ws = sum of (late ? -1 : +1)*(acc - m), g's move
 //          over the block over mu. Far off, every block moves g the same way; the first
@@ -37,25 +50,32 @@
 //          25 to 40 % off the loop drifts, most decisions are "late" and both read a
 //          balance while g still moved one way in every block.)
 //   stage k = 1, 2, ...: mu_now = mu0_sh + k for 2^(len_sh + k - 1) updates (len_sh =
-//          LMS_CFG[7:5], 4: 16 updates at 2^-7, 32 at 2^-8, ...), until mu0_sh + k reaches
-//          muf_sh (LMS_CFG[12:8], 2^-14, from 2032 updates after the slew), which holds.
+//          LMS_CFG[7:5], 3: 8 updates at 2^-7, 16 at 2^-8, ...), until mu0_sh + k reaches
+//          muf_sh (LMS_CFG[12:8], 2^-14, from 1016 updates after the slew), which holds.
 //          mu is within a factor 2 of A/n, n the updates since the slew, A =
-//          2^(len_sh - mu0_sh) = 1/4: the stochastic-approximation schedule (mu ~ 1/n
-//          averages the decisions). Back to the slew: three blocks in a row that move g
-//          the same way by more than half their reach (2*|ws| > sum of |acc - m|), which
-//          near the right g has a chance of about 1e-4 a block (white decisions: the right
-//          g moved, or the slew ended on a chance reversal).
+//          2^(len_sh - mu0_sh) = 1/8: the stochastic-approximation schedule (mu ~ 1/n
+//          averages the decisions; A*c near 1, c the LMS's gain of rufel_pkg's "LMS noise",
+//          7 to 14 over the bands and corners, is within about 10 % of the bound's
+//          variance, where A = 1/4 gave 1.2 to 2 times it). Back to the slew: three blocks
+//          in a row that move g the same way by more than half their reach (2*|ws| > sum
+//          of |acc - m|), which near the right g has a chance of about 1e-4 a block (white
+//          decisions: the right g moved, or the slew ended on a chance reversal), but not
+//          once settle has come (the lock flag rose since the load): a phase disturbance in
+//          LOCKED gave such blocks in the closed-loop bench and the slew's 2^-6 then moved
+//          g by 1 % after lock. After settle the gear goes on down to muf_sh.
 // mu0_sh >= muf_sh gives a constant mu = 2^-muf_sh (the stages change nothing). slew = 1
 // in the slew stage (and after a load): the caller holds the lock flag off, and fails the
 // calibration if CALIBRATE ends in it.
 //
 // Control: load: the accumulator takes g_load (Q2.14), the mean 1/2, clamp flag cleared,
 // the gear back to its slew stage (this also makes g follow G, one edge later, while the
-// loop is stopped). run: one update this edge (the caller holds it off in ACQUIRE, under
-// hold, near an integer FCW, R5). mean_en: the mean follows acc this edge. Clamps: an update
+// loop is stopped). run: one update this edge if the gate lets it through (the caller holds
+// it off in ACQUIRE, under hold, near an integer FCW, R5). settle: a pulse, the lock flag
+// rose (ignored in the slew). mean_en: the mean follows acc this edge. Clamps: an update
 // that would leave G_MIN..G_MAX stops at the clamp and sets at_clamp (cal_fail for the
 // caller); the accumulator then stays put.
-// Reset: accumulator G_RST, mean 1/2, pipeline 1/2, at_clamp 0, gear in its slew stage.
+// Reset: accumulator G_RST, mean 1/2, pipeline 1/2, at_clamp 0, gear in its slew stage,
+// decision history alternating (balanced), not settled.
 `timescale 1ns / 1ps
 
 module rufel_lms
@@ -75,6 +95,7 @@ module rufel_lms
     input  logic          run,
     input  logic          mean_en,
     input  logic          slew_wait, // the slew's block restarts (the PI gear shift runs)
+    input  logic          settle,    // the lock flag rose: no return to the slew from now on
     input  logic [4:0]    mu0_sh,    // slew mu shift, LMS_CFG[4:0]
     input  logic [2:0]    len_sh,    // log2 of the first stage's length, LMS_CFG[7:5]
     input  logic [4:0]    muf_sh,    // last (TRACK) mu shift, LMS_CFG[12:8]
@@ -82,7 +103,8 @@ module rufel_lms
     output logic [GW-1:0] g,
     output logic          at_clamp,
     output logic [4:0]    mu_now,    // the mu shift in use
-    output logic          slew       // the gear's slew stage
+    output logic          slew,      // the gear's slew stage
+    output logic          used       // this edge's run was an update (the balance gate open)
 );
 
   localparam logic [31:0] A_MIN = {G_MIN, 16'h0};
@@ -102,6 +124,26 @@ module rufel_lms
   logic [15:0] a;
   assign a = p[PAIR_LAT-1];
 
+  // ---- balance gate (header): the last 16 decisions the LMS was run on ----
+  // dh: those decisions (late = 1), restarted alternating on a load; bal: 3 to 13 late;
+  // used: an update taken; mv: g moves (taken, or in the slew)
+  logic [15:0] dh;
+  logic [4:0]  dh_n;
+  logic        bal;
+  always_comb begin
+    dh_n = '0;
+    for (int i = 0; i < 16; i++) dh_n = dh_n + {4'h0, dh[i]};
+  end
+  assign bal  = (dh_n >= 5'd3) && (dh_n <= 5'd13);
+  assign used = run && !at_clamp && bal;
+  logic mv;
+  assign mv = run && !at_clamp && (bal || slew);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)             dh <= 16'h5555;
+    else if (load)          dh <= 16'h5555;
+    else if (run && !at_clamp) dh <= {dh[14:0], late};
+  end
+
   // ---- mean and the regressor ----
   logic [23:0]        m;      // Q0.24
   logic signed [25:0] dm;     // acc - m, Q1.24 (|.| < 1)
@@ -110,6 +152,7 @@ module rufel_lms
   assign m_step = dm >>> mean_sh;
 
   // ---- gear of mu ----
+  logic       settled;     // the lock flag has risen since the load: no return to the slew
   logic [5:0]  k;          // stage: 0 slew, then 1, 2, ...
   logic [15:0] scnt;       // updates in the stage (k >= 1)
   logic [5:0]  mu_k;       // mu0_sh + k
@@ -155,6 +198,7 @@ module rufel_lms
       ps   <= 1'b0;
       sr   <= 2'd0;
       ss   <= 1'b0;
+      settled <= 1'b0;
     end else if (load) begin
       k    <= 6'd0;
       scnt <= 16'h0;
@@ -165,50 +209,55 @@ module rufel_lms
       ps   <= 1'b0;
       sr   <= 2'd0;
       ss   <= 1'b0;
-    end else if (run && !at_clamp) begin
-      if (slew && slew_wait) begin
-        bc   <= 4'h0;
-        ws   <= 21'sd0;
-        as_s <= 20'h0;
-        pv   <= 1'b0;
-      end else if (bc == 4'hF) begin
-        bc   <= 4'h0;
-        ws   <= 21'sd0;
-        as_s <= 20'h0;
-        pv   <= 1'b1;
-        ps   <= ws_n[20];
-        if (slew) begin
-          // Kesten's rule: a block that moves g back ends the slew
-          if (pv && (ws_n[20] != ps)) begin
-            k    <= 6'd1;
-            scnt <= 16'h0;
-            sr   <= 2'd0;
+      settled <= 1'b0;
+    end else begin
+      // settle: the lock flag rose; the gear goes on, but no longer back to the slew
+      if (settle && !slew) settled <= 1'b1;
+      if (used) begin
+        if (slew && slew_wait) begin
+          bc   <= 4'h0;
+          ws   <= 21'sd0;
+          as_s <= 20'h0;
+          pv   <= 1'b0;
+        end else if (bc == 4'hF) begin
+          bc   <= 4'h0;
+          ws   <= 21'sd0;
+          as_s <= 20'h0;
+          pv   <= 1'b1;
+          ps   <= ws_n[20];
+          if (slew) begin
+            // Kesten's rule: a block that moves g back ends the slew
+            if (pv && (ws_n[20] != ps)) begin
+              k    <= 6'd1;
+              scnt <= 16'h0;
+              sr   <= 2'd0;
+            end
+          end else if (blk_big && !settled && (sr == 2'd0 || ws_n[20] == ss)) begin
+            // three blk_big blocks one way in a row: g far off again, back to the slew
+            ss <= ws_n[20];
+            if (sr == 2'd2) begin
+              k    <= 6'd0;
+              scnt <= 16'h0;
+              sr   <= 2'd0;
+              pv   <= 1'b0;
+            end else sr <= sr + 2'd1;
+          end else begin
+            sr <= blk_big ? 2'd1 : 2'd0;
+            ss <= ws_n[20];
           end
-        end else if (blk_big && (sr == 2'd0 || ws_n[20] == ss)) begin
-          // three blk_big blocks one way in a row: g far off again, back to the slew
-          ss <= ws_n[20];
-          if (sr == 2'd2) begin
-            k    <= 6'd0;
-            scnt <= 16'h0;
-            sr   <= 2'd0;
-            pv   <= 1'b0;
-          end else sr <= sr + 2'd1;
         end else begin
-          sr <= blk_big ? 2'd1 : 2'd0;
-          ss <= ws_n[20];
+          bc   <= bc + 4'h1;
+          ws   <= ws_n;
+          as_s <= as_n;
         end
-      end else begin
-        bc   <= bc + 4'h1;
-        ws   <= ws_n;
-        as_s <= as_n;
-      end
-      // the stage lengths
-      if (!slew && !k_top && !(bc == 4'hF && blk_big && sr == 2'd2
-                                && (ws_n[20] == ss))) begin
-        if (scnt + 16'h1 >= s_len) begin
-          scnt <= 16'h0;
-          k    <= k + 6'd1;
-        end else scnt <= scnt + 16'h1;
+        // the stage lengths
+        if (!slew && !k_top && !(bc == 4'hF && blk_big && !settled && sr == 2'd2
+                                  && (ws_n[20] == ss))) begin
+          if (scnt + 16'h1 >= s_len) begin
+            scnt <= 16'h0;
+            k    <= k + 6'd1;
+          end else scnt <= scnt + 16'h1;
+        end
       end
     end
   end
@@ -241,7 +290,7 @@ module rufel_lms
       at_clamp <= 1'b0;
     end else begin
       if (mean_en) m <= 24'(m_step + $signed({2'b00, m}));
-      if (run && !at_clamp) begin
+      if (mv) begin
         if (lo_hit) begin
           gacc     <= A_MIN;
           at_clamp <= 1'b1;

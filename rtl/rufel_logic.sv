@@ -31,8 +31,11 @@
 // The start-up contract (cold start, preset start, relock, status, irq): rufel_pkg's header.
 // Blocks: rufel_regs (registers, IRQ), rufel_seq (states, gears), rufel_band (band search,
 //   owns bd and fcnt_en) fed by rufel_jcnt (jc synchronisers and increment), rufel_gear (the
-//   PI gains' shift from ACQUIRE to TRACK after a cold start), rufel_pi (loop filter), rufel_lms (DTC gain, fed by rufel_divctl's acc_out across the clocks with the
-//   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), and rufel_divctl (clk_div).
+//   PI gains' shift from ACQUIRE to TRACK after a cold start), rufel_slip (divider slips in
+//   the shift's capture stage), rufel_pi (loop filter), rufel_lms (DTC gain, fed by
+//   rufel_divctl's acc_out across the clocks with the
+//   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), and rufel_divctl (clk_div;
+//   it takes the slip counts through its own synchronisers).
 // The preset start (CTRL run + preset) behaves as in version 1, cycle for cycle, on every
 // pin: bd, fn, ratio, s, df, dco_en, bias_en; fcnt_en stays 0; lock may rise once the lock
 // detector has seen its quiet windows after ACQUIRE; irq only with irq_en.
@@ -145,7 +148,7 @@ module rufel_logic
   // LMS
   logic          lms_load, lms_run, lms_mean_en, lms_clamp;
   logic [4:0]    mu_now;
-  logic          lms_slew, lms_wait;
+  logic          lms_slew, lms_wait, lms_used, lms_settle;
   logic          shift_coarse;   // the gear shift runs with beta above the TRACK value
   logic [15:0]   acc_div;
 
@@ -255,11 +258,13 @@ module rufel_logic
       .update     (update),
       .lms_clamp  (lms_clamp),
       .lms_slew   (lms_slew),
+      .lms_used   (lms_used),
       .lms_wait   (lms_wait),
       .shift_coarse(shift_coarse),
       .lms_load   (lms_load),
       .lms_run    (lms_run),
       .lms_mean_en(lms_mean_en),
+      .lms_settle (lms_settle),
       .fcw_eff    (fcw_eff),
       .dco_en     (dco_en),
       .bias_en    (bias_en),
@@ -350,6 +355,21 @@ module rufel_logic
 
   assign shift_coarse = shift_busy && (gear_beta != beta_trk);
 
+  // ---- divider slips in the phase capture (ACQUIRE, gear stage 0, after a cold start) ----
+  logic [2:0] slip_dn, slip_up;
+  logic       slip_en;
+  assign slip_en = shift_busy && (gear_k == 4'd0) && !pre_run;
+  rufel_slip u_slip (
+      .clk   (clk_ref),
+      .rst_n (rst_ref_n),
+      .en    (slip_en),
+      .update(update),
+      .late  (late),
+      .rail  (rail),
+      .dn_g  (slip_dn),
+      .up_g  (slip_up)
+  );
+
   // ---- loop filter ----
   // the search's fine windows load their fine code (rufel_band), else the sequencer's value
   assign pi_load_val = fine_on ? {fine_code, 20'h0} : load_val;
@@ -404,6 +424,7 @@ module rufel_logic
       .run     (lms_run),
       .mean_en (lms_mean_en),
       .slew_wait(lms_wait),
+      .settle  (lms_settle),
       .mu0_sh  (lms_cfg[4:0]),
       .len_sh  (lms_cfg[7:5]),
       .muf_sh  (lms_cfg[12:8]),
@@ -411,7 +432,8 @@ module rufel_logic
       .g       (g_work),
       .at_clamp(lms_clamp),
       .mu_now  (mu_now),
-      .slew    (lms_slew)
+      .slew    (lms_slew),
+      .used    (lms_used)
   );
 
   // ---- clk_ref -> clk_div: FCW and g through the handshake ----
@@ -447,6 +469,8 @@ module rufel_logic
       .rst_n  (rst_div_n),
       .fcw    (hs_dst_q[HW-1:GW]),
       .g      (hs_dst_q[GW-1:0]),
+      .slip_dn(slip_dn),
+      .slip_up(slip_up),
       .ratio  (ratio),
       .s      (s),
       .df     (df),

@@ -43,12 +43,13 @@
 //                                     "Gears"; rufel_gear)
 // 0x0A  ACQ_CYCLES  RW   0x00000080   [15:0] reference cycles (PI updates) in ACQUIRE after
 //                                     a cold or preset start; 0: straight to the next state
-// 0x0B  LMS_CFG     RW   0x10060E86   the LMS's mu gear (rufel_lms; "LMS noise" below):
+// 0x0B  LMS_CFG     RW   0x10060E66   the LMS's mu gear (rufel_lms; "LMS noise" below):
 //                                     [4:0] slew mu shift (2^-6), [7:5] log2 of the first
-//                                     stage's length (16 updates), [12:8] last mu shift,
-//                                     held in TRACK and LOCKED (2^-14), [19:16] shift of
-//                                     the running mean of acc (2^-6: about 64 cycles),
-//                                     [31:20] CALIBRATE length, reference cycles (256)
+//                                     stage's length (8 updates: A = 1/8), [12:8] last mu
+//                                     shift, reached in TRACK and LOCKED (2^-14), [19:16]
+//                                     shift of the running mean of acc (2^-6: about 64
+//                                     cycles), [31:20] CALIBRATE length, LMS updates taken
+//                                     (256; at most 1.5 times as many reference cycles)
 // 0x0C  LOCK_CFG    RW   0x0C142010   lock detector thresholds, over a window of 64
 //                                     decisions (S = sum of +-1 decisions, T = number of
 //                                     sign changes): [5:0] quiet: |S| <= 16, [21:16] quiet:
@@ -125,16 +126,21 @@
 //                follow until it ends. If the FCW fraction is within 1/16 of an integer, the
 //                loop runs here and in CALIBRATE on the calibration fraction (the integer
 //                part plus 1/8, or plus 7/8 for fractions above 1/2; STATUS[13]).
-//   CALIBRATE    (lms_en only) LMS_CFG[31:20] (256) updates: the shift's gains, LMS with the
-//                CALIBRATE mu; then, if the calibration fraction was in use, the FCW moves
-//                to the channel, g kept, and ACQUIRE runs again for SEQ_CFG[23:16] (64).
+//   CALIBRATE    (lms_en only) LMS_CFG[31:20] (256) LMS updates taken, at most 1.5 times
+//                as many cycles (384): the shift's gains, LMS with its gear from the slew;
+//                the LMS takes no update while the loop's phase sits off (its balance
+//                gate: fewer than 3 or more than 13 of the last 16 decisions late). Then, if
+//                the calibration fraction was in use, the FCW moves to the channel, g
+//                kept, and ACQUIRE runs again for SEQ_CFG[23:16] (32).
 //   TRACK        the shift's gains, then the TRACK gains; LMS with the TRACK mu (held
 //                within 1/256 of an integer).
 //   LOCKED       lock = 1: the lock detector, started at the end of the (last) ACQUIRE,
 //                has seen SEQ_CFG[27:24] (2) quiet windows in a row; the window is the last
 //                64 decisions and slides every 16, so the first verdict comes 64 decisions
 //                after ACQUIRE ends. LOCKED is entered no earlier than TRACK and only once
-//                the gear shift has ended (TRACK gains) and the LMS does not slew.
+//                the gear shift has ended (TRACK gains) and the LMS does not slew. From the
+//                lock flag on the LMS's gear goes on (mu down to 2^-14 at 1016 updates
+//                after its slew) but no longer returns to the slew.
 //   LOST         lost = 1, lock = 0: SEQ_CFG[31:28] (3) loss windows in a row, or an
 //                integrator rail. PI goes on (TRACK gains), LMS held; quiet windows again
 //                return to LOCKED.
@@ -146,8 +152,12 @@
 //   the second ACQUIRE (32), its shift and the detector's 80 decisions. Measured with the
 //   register defaults and writes of FCW (and G) and CTRL only, in the closed-loop bench
 //   (tests/logic/closed, the event model of the analog blocks with typical figures, fixed
-//   seeds): 583 to 663 edges in 18 starts at 20.3125 and 20.5, 695 to 727 at 16, 24, 24.99,
-//   20.0 and 20 + 1/1024, 759 at 20 + 1/512. (The sequencer's unit bench, with its own
+//   seeds; `make bench` of 2026-12-21): 583 to 609 edges in 15 starts at 20.3125, 635 and
+//   647 at 20.3125 and 20.5 with a DTC needing g = 1.1, 693 to 710 in 32 starts with
+//   FINE_CFG (relock_slow), 696 to 807 at 16, 24 and 24.99, 823 and 935 at 20.0 and
+//   20 + 1/1024, 831 at 20 + 1/512 (near an integer CALIBRATE may run up to 384 cycles when
+//   the balance gate refuses updates: 20 starts at 20 + 1/1024 with g = 1.1, seeds 5000 on,
+//   722 on average, 840 at most). (The sequencer's unit bench, with its own
 //   small loop model and its own gains: 583 edges at FCW 20.3125; tests/logic/tb_rufel_seq.sv.)
 // Gears (rufel_gear; review case R6). e = +-1 decisions, beta, alpha in fine codes, kdco
 //   the fine step (Hz a code) at the channel f0, Tref = 4 ns, sigma the detector's rms jitter:
@@ -193,7 +203,12 @@
 //   the unscaled TRK_ALPHA: log2(r) tail stages of 18 updates more); with TRK_ALPHA scaled
 //   too, 4 of 32 (all at 0.25; 0.4: 162 to 242 cycles). ACQUIRE gains scaled by r as well
 //   (tried, not kept): 18 of 32, the integrator at a rail (the scaled step exceeds the
-//   85 MHz fine range at 0.25).
+//   85 MHz fine range at 0.25). At 0.25 with the channel off mid-scale the integrator sits
+//   at a rail through the phase pull-in (12 to 16 ps a cycle: 1.8 ns takes 130 cycles);
+//   with the divider slips (rufel_slip) 1 of 16 is over 250 at 0.25 (185 to 242 cycles
+//   otherwise) and 1 of 16 at 0.4 (aim -250 ps: no slip fired there, the phase sat 1 to 2 ps
+//   off after the shift and the detector's windows were not quiet in time; 162 to 219
+//   otherwise): 2 of 32 in all (doc/failures.md, Closed-loop logic bench).
 // LMS noise (rufel_lms; review cases L1, R7). Sign-data LMS g <- g - mu*e*x, e = +-1 the
 //   decision, x = acc - mean. Near the right g the residue leaves a time error eps*T0*x
 //   (eps = g/g_right - 1, T0 the DCO period) and E[e|x] = Kbb*eps*T0*x, Kbb =
@@ -214,12 +229,21 @@
 //     cold start's 4 us with BIAS, the search and ACQUIRE (324 cycles) before CALIBRATE;
 //     2^-14 held in tracking: 0.05 % rms, time constant 1/(mu*c) = 1500 updates (6 us).
 //   The gear (rufel_lms): slew at 2^-6, Kesten's rule ends it; then mu within a factor 2
-//   of A/n, A = 1/4 (A*c = 2.6 to 5 counting the factor: the decay of the start error is
-//   safe down to c = 2, at up to 2.2 times the bound's variance at c = 11), down to 2^-14.
-//   Measured at lock over 25 cold starts a channel (seeds 5000 on, DTC needing g = 1.1;
-//   the bench's stat runs, not committed): FCW 20.3125, 20 + 2^-10 (the calibration
-//   fraction), 21.4: 0.29, 0.33, 0.22 % rms, 9, 11 and 7 of 25 outside 0.25 %; the
-//   constant 2^-8: 0.44, 0.43, 0.48 % rms, 14, 12 and 13 of 25.
+//   of A/n, A = 1/8 (A*c = 0.9 to 1.8 over c = 7 to 14; A = 1/4 before, 1.2 to 2 times
+//   the bound's variance: a behavioural model of the sign LMS, a Python script outside the
+//   project, 3000 starts, sigma_e 1.2 ps, gave 0.126 against 0.150 % rms at 500 updates),
+//   down to 2^-14. The LMS takes updates only while the decisions are balanced (its gate,
+//   rufel_lms), runs on through TRACK and LOCKED, and no longer returns to its slew once the
+//   lock flag has risen. Measured (the bench's stat runs, not committed: a cold start, g
+//   read at the lock flag and 250 cycles later; seeds 5000 on), this design against the
+//   one before (A = 1/4, no gate): FCW 20.3125 with the typical DTC, 24 starts: 0.235 /
+//   0.230 % rms at lock, 0.134 / 0.137 % 250 cycles later (1 / 1 of 24 outside 0.25 %);
+//   20 + 2^-10 (the calibration fraction, LMS held after it) with g = 1.1, 20 starts:
+//   0.192 / 0.185 % (4 / 4 outside); 21.4 with g = 1.1, 16 starts: 0.256 / 0.324 % at
+//   lock, 0.171 / 0.176 % later (3 / 2 outside). So 0.25 % holds at the bench's reading
+//   for about 90 % of the starts: the bound's 0.12 % rms at 500 updates leaves 3 % outside
+//   at best, and the cold start's 4 us leaves no room for the 1000 updates that 0.25 % at
+//   3 sigma takes (rufel:spec:logic_bench in signoff/pending).
 // Preset start (CTRL run + preset, e.g. 0x05; + hold 0x07): as version 1, cycle for cycle:
 //   the edge after the CTRL write loads PRESET_INT, bd = BAND, g = G, state ACQUIRE (or
 //   TRACK), dco_en = bias_en = 1; no search, no CALIBRATE, no slope (an FCW write only
@@ -237,9 +261,12 @@
 //   edges (0.64 us) at best; the shift itself takes about 100 to 190 updates from a random
 //   phase (below), so typically 48 + 150 = 200 edges: 162 to 242 in 11 relocks of the
 //   closed-loop bench (20.3125 to 21.328125 from eight start phases, 20.0 to 21.0 and
-//   20 + 1/1024 to 21 + 1/1024); 210 in the sequencer's unit bench. The predicted band is clamped
-//   to 0..63; a second step past 0 or 63 sets band_fail and FAILED. A write during the
-//   relock is held and served by a second relock once TRACK is reached. The prediction
+//   20 + 1/1024 to 21 + 1/1024); 210 in the sequencer's unit bench. In the gear's capture
+//   stage a run of 4 equal decisions with the integrator at a rail slips the divider by one
+//   DCO period (rufel_slip, at most one slip in 10 updates; the ratio stays in 15..25).
+//   The predicted band is clamped to 0..63; a second step past 0 or 63 sets band_fail and
+//   FAILED. A write during the relock is held and served by a second relock once TRACK is
+//   reached. The prediction
 //   always starts from the cold search's band and count (drift since then is left to the
 //   two steps); the fine step (R6) is not measured again.
 // Counter (fcnt) timing the search needs: jc is a 12-stage Johnson code of the DCO cycles
@@ -321,7 +348,7 @@ package rufel_pkg;
   localparam logic [IW-1:0] RST_TRK_BETA  = 28'h001_0000;  // 1/16 code
   localparam logic [IW-1:0] RST_TRK_ALPHA = 28'h000_0800;  // 1/512 code
   localparam logic [15:0] RST_ACQ_CYCLES = 16'd128;
-  localparam logic [31:0] RST_LMS_CFG   = 32'h1006_0E86;  // mu 2^-6 .. 2^-14, stage 16, mean 2^-6, 256
+  localparam logic [31:0] RST_LMS_CFG   = 32'h1006_0E66;  // mu 2^-6 .. 2^-14, stage 8, mean 2^-6, 256
   localparam logic [31:0] RST_LOCK_CFG  = 32'h0C14_2010;  // |S| <= 16, T >= 20; |S| >= 32, T <= 12
   localparam logic [31:0] RST_SEQ_CFG   = 32'h3220_6440;  // bias 64, settle 4, stage 6, reacq 32, 2, 3
   localparam logic [9:0]  RST_FINE_REF  = 10'd0;          // no fine-step measurement

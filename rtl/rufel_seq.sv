@@ -16,13 +16,16 @@
 //               integer and lms_en (cal_tmp: fcw_eff = integer part + 1/8, or + 7/8 above
 //               one half).
 //   CALIBRATE   PI (the gear shift's gains, TRACK gains once it ends), LMS from its slew
-//               stage (mu gear: rufel_lms); after LMS_CFG[31:20] updates: cal_tmp -> fcw_eff back to the
-//               FCW, reacq ACQUIRE; else TRACK.
+//               stage (mu gear: rufel_lms); after LMS_CFG[31:20] updates taken (lms_used:
+//               the LMS's balance gate refuses updates while the loop's phase sits off), or
+//               1.5 times as many cycles at most: cal_tmp -> fcw_eff back to the FCW,
+//               reacq ACQUIRE; else TRACK.
 //   TRACK       PI (as CALIBRATE); LMS on (its mu gear goes on from CALIBRATE, down to
 //               LMS_CFG[12:8]); quiet_ok -> LOCKED once the gear shift has ended
 //               (shift_busy = 0) and the LMS no longer slews (lms_slew = 0; not looked at
 //               when the LMS is off or held).
-//   LOCKED      lock = 1; loud_ok or an integrator rail -> LOST.
+//   LOCKED      lock = 1; loud_ok or an integrator rail -> LOST. lms_settle pulses as the
+//               lock flag rises: the LMS no longer returns to its slew (rufel_lms).
 //   LOST        lost = 1; LMS held; quiet_ok -> LOCKED.
 //   RELOCK      integrator held at 128.0; rufel_band's done -> reacq ACQUIRE, fail -> FAILED.
 //   FAILED      band_fail or cal_fail; PI (as CALIBRATE), LMS stopped; an FCW write -> BIAS.
@@ -96,11 +99,13 @@ module rufel_seq
     // LMS
     input  logic          lms_clamp,
     input  logic          lms_slew,    // the LMS gear's slew stage (g far from right)
+    input  logic          lms_used,    // the LMS took an update this edge (rufel_lms)
     output logic          lms_wait,    // the LMS's slew blocks wait (the gear shift runs)
     input  logic          shift_coarse, // the gear shift runs, beta above the TRACK value
     output logic          lms_load,
     output logic          lms_run,
     output logic          lms_mean_en,
+    output logic          lms_settle,  // the lock flag rises: the LMS no longer re-slews
     // FCW to the clk_div domain
     output logic [20:0]   fcw_eff,
     // enables and status
@@ -124,6 +129,7 @@ module rufel_seq
                                 : (ACQ_CYCLES_RST == 16'h0) ? ST_TRACK : ST_ACQUIRE;
 
   logic [15:0] cnt;
+  logic [15:0] ccnt;    // CALIBRATE: updates the LMS took (cnt counts the cycles)
   logic        pre;     // started by a preset start
   logic        cold;    // started by a cold start (relock armed)
   logic        reacq;   // the ACQUIRE in progress is a re-acquisition
@@ -170,6 +176,11 @@ module rufel_seq
   assign reacq_len = {8'h00, seq_cfg[23:16]};
   assign cal_len   = {4'h0, lms_cfg[31:20]};
   assign acq_len   = reacq ? reacq_len : acq_cycles;
+  // CALIBRATE ends after cal_len updates taken, or after 1.5*cal_len cycles (the balance
+  // gate of rufel_lms may refuse updates while the loop's phase is off)
+  logic cal_last;
+  assign cal_last = (ccnt + {15'h0, lms_used} >= cal_len)
+                 || (cnt + 16'h1 >= cal_len + (cal_len >> 1));
   // the slew waits while the gear shift's proportional step is above the TRACK value, in
   // CALIBRATE for its first half at most
   assign lms_wait    = shift_coarse && !((state == ST_CALIBRATE) && (cnt >= (cal_len >> 1)));
@@ -262,7 +273,7 @@ module rufel_seq
             n_fc    = 1'b1;
           end else if (!hold) begin
             n_cnt = cnt + 16'h1;
-            if (cnt + 16'h1 >= cal_len) begin
+            if (cal_last) begin
               n_cnt = 16'h0;
               if (lms_busy) begin
                 // the LMS still slews: no right g within the clamps was found
@@ -313,6 +324,10 @@ module rufel_seq
     end
   end
 
+  // the lock flag rises (a pulse): from then on the LMS's gear goes on down to its last mu
+  // but no longer returns to the slew (rufel_lms)
+  assign lms_settle = ((n_state == ST_LOCKED) && (state != ST_LOCKED));
+
   // the gear shift restarts on every ACQUIRE of a cold start (not from RESET: the preset
   // start's ACQUIRE keeps the version 1 gears)
   assign shift_go = run && (n_state == ST_ACQUIRE) && (state != ST_RESET)
@@ -322,6 +337,7 @@ module rufel_seq
     if (!rst_n) begin
       state     <= ST_RST;
       cnt       <= 16'h0;
+      ccnt      <= 16'h0;
       pre       <= PRE_R;
       cold      <= CTRL_RST[C_RUN] && !CTRL_RST[C_PRESET];
       relock_pend <= 1'b0;
@@ -340,6 +356,8 @@ module rufel_seq
     end else begin
       state     <= n_state;
       cnt       <= n_cnt;
+      ccnt      <= ((state == ST_CALIBRATE) && (n_state == ST_CALIBRATE))
+                   ? ccnt + {15'h0, lms_used} : 16'h0;
       reacq     <= n_reacq;
       cal_tmp   <= n_cal_tmp;
       band_fail <= n_fb;

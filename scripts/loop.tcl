@@ -1,7 +1,7 @@
 # Loop bench (signoff bench `loop`): the closed loop at this corner, in the specification's
 # two-run form, since the whole transistor loop costs over an hour a corner here (README, CPU).
 #
-#   tclsh scripts/loop.tcl ?-cycles 10? ?-settle 1?
+#   tclsh scripts/loop.tcl ?-cycles 10? ?-settle 1? ?-chgtol_ff 1e-14?
 #        under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
 #        SIGNOFF_VDD, SIGNOFF_CWIRE)
 #
@@ -87,6 +87,21 @@ set TR_STEP    3.9e-12       ;# the transistor run's maximum step: 50 steps a DC
                              ;# stopped ngspice at reference edges, and at 3.9 ps the logic
                              ;# was rewound; with 5 ps and irreversible = 1 (write_deck) the
                              ;# tt run went through with none
+# The charge tolerance of the truncation-error control, in the buffer-delay deck, the
+# transistor run and the settling run alike. ngspice's default, 1e-14 C, is above every node charge of this kit (a fF
+# at 0.7 V holds 7e-16 C), so the step never shrinks at an edge: every step is TR_STEP. At ff the
+# detector's regeneration then falls inside one step (3.9 or 2 ps) and ngspice stops ("timestep
+# too small" at a reference edge); 1e-18 lets the steps shrink there (0.3 to 1.8 ps), at about
+# twice the points in the ring (a DCO deck at ff) and over four times the transistor run's CPU
+# at ff (its 27 ns lead-in unfinished after 39.6 CPU minutes, against about 10 at tt: outside
+# CI, 2026-12-21). At tt and ss the runs go through at the default (CI run of commit 478bbc0),
+# which they keep. At ff 1e-18 is the cure, but with it the bench would spend about 45 minutes
+# of two cores before its settling run fails on its lock error (13.32 ps with the ACQUIRE gains
+# unscaled, outside CI), beyond CI's budget; until the ff transistor run is made cheaper and the
+# gains scaled, the bench keeps the default at ff too and stops there at its first reference
+# edge, as before (signoff/pending, lock_corners). tclsh scripts/loop.tcl -chgtol_ff 1e-18
+# runs it with the cure.
+array set TR_CHGTOL {tt 1e-14 ss 1e-14 ff 1e-14}
 # band to start the search from at each corner (the DCO bench's band for the channel)
 array set BAND_GUESS {tt 45 ss 58 ff 18}
 # the logic's gains (fine codes a decision; register formats in rtl/rufel_pkg.sv)
@@ -95,13 +110,16 @@ set ACQ_BETA   1.5
 set ACQ_ALPHA  [expr {3.0 / 32}]
 set ACQ_CYCLES 1000          ;# ACQUIRE all through these short runs
 
-array set OPT {-cycles 10 -settle 1}
+array set OPT [list -cycles 10 -settle 1 -chgtol_ff $TR_CHGTOL(ff)]
 if {[llength $argv] % 2} { error "loop: options come in pairs" }
 foreach {k v} $argv {
     if {![info exists OPT($k)]} { error "loop: unknown option $k" }
-    if {![string is integer -strict $v] || $v < 0} { error "loop: $k '$v' is not a count" }
+    if {$k eq "-chgtol_ff"} {
+        if {![string is double -strict $v] || $v <= 0} { error "loop: $k '$v' is not a charge" }
+    } elseif {![string is integer -strict $v] || $v < 0} { error "loop: $k '$v' is not a count" }
     set OPT($k) $v
 }
+set TR_CHGTOL(ff) $OPT(-chgtol_ff)
 set TR_CYCLES $OPT(-cycles)
 if {$TR_CYCLES < 3} { error "loop: -cycles $TR_CYCLES: at least 3" }
 
@@ -171,7 +189,7 @@ proc write_deck {path vvp tlead tend tmax place} {
     foreach level {divider fcnt pg rufel_analog} {
         lappend out ".include \"[file join $root analog $level.sp]\""
     }
-    lappend out ".param ten=$TEN trst=$TRST" {*}$IREF_IC
+    lappend out ".param ten=$TEN trst=$TRST" {*}$IREF_IC ".option chgtol=$::TR_CHGTOL($::corner)"
     lappend out ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5p irreversible=1 sim_args=\[\"$vvp\"\]"
     set fh [open $path w]
     puts $fh [join [concat $out [lrange $lines 1 end]] \n]
@@ -180,7 +198,10 @@ proc write_deck {path vvp tlead tend tmax place} {
 
 # The detector's reference buffer delay: the source's mid-swing rising edge to ref_clk's, in a
 # short deck of the detector alone with the loop deck's reference source and next-stage loads
-# and the same maximum step (its second edge, 4 ns after the supplies are up).
+# and the same maximum step and charge tolerance (its second edge, 4 ns after the supplies are
+# up). At ff with the default charge tolerance it stopped at 5.531 ns, 31 ps after that edge,
+# as the StrongARM regenerated inside one 3.9 ps step; with 1e-18 (-chgtol_ff) the steps there
+# shrink to 0.3 to 1.8 ps and the delay is 28.60 ps against 28.63 ps at a 0.25 ps maximum step.
 proc tbuf_measure {tmax} {
     global header netlist dir vdd
     set path [file join $dir tbuf.sp]
@@ -207,6 +228,7 @@ Nl1n lts late 0 0 nmos_rvt l=20n nfin=2
 Nl1p lts late vdl vdl pmos_rvt l=20n nfin=2
 Clate late 0 {0.5f*cscale}
 Clts lts 0 {cwire}
+.option chgtol=$::TR_CHGTOL($::corner)
 .tran 1p 6n 0 $tmax uic
 .meas tran tbuf_rc when v(ref_clk)='vdd/2' rise=2
 .end"
@@ -294,7 +316,7 @@ puts "kdco_mhz = [format %.4f [expr {$kdco / 1e6}]]"
 set f_preset [expr {$f0 - $kdco * ($fine - $c0)}]
 if {$OPT(-settle)} {
     start_run settle [list tclsh [file join $root scripts loop_settle.tcl] -band $band -fine $fine \
-                          -f0 $f_preset -kdco $kdco] [file join $dir settle.out]
+                          -f0 $f_preset -kdco $kdco -chgtol $TR_CHGTOL($corner)] [file join $dir settle.out]
 }
 
 # ---- 3: the transistor run ----

@@ -16,7 +16,8 @@
 #   time step: see below)  -r_band 1.03 (DCO band ratio: used only if the band moved)
 #   -tdref 21e-9 (first guess of the reference's delay, 19 to 23 ns)  -name settle
 #   -dir $SIGNOFF_DIR (else /tmp/rufel_loop_settle)  -header $SIGNOFF_HEADER
-#   -netlist $SIGNOFF_NETLIST  -fref 250e6
+#   -netlist $SIGNOFF_NETLIST  -fref 250e6  -chgtol 1e-14 (the charge tolerance, C: ngspice's
+#   default; 1e-18 cures the stops at ff: scripts/loop.tcl TR_CHGTOL)
 # The procedure settle::main takes the same list (source this file, then
 # `settle::main {-f0 ... -fine ...}`): it prints the figures and returns 0, or 1 for a run that
 # never settled, and raises an error for a run that failed.
@@ -73,6 +74,8 @@ namespace eval settle {
 source [file join $settle::root scripts edges.tcl]
 # q20, fcw_hex, build_logic, measure, mash_edge, init_index, figures of the behavioural loop
 source [file join $settle::root scripts loop_beh.tcl]
+# char::dtc_code_lines, the DTC deck's code bits
+source [file join $settle::root scripts model_char.tcl]
 
 # ---- the DCO's law (model/dco_va.va with kexp = 0): f = f_b0*r_band^band - kdco*(fine - 128)
 
@@ -82,8 +85,10 @@ proc settle::fb0 {f0 kdco b fine r_band} {
 }
 
 # The deck of one run: header, netlist, parameters, blocks and the logic's card after the title
-# line; the @...@ fields filled. Fails on a template that lacks one of them.
-proc settle::deck {template header netlist params card ic tmax tstop dat} {
+# line; the @...@ fields filled. Fails on a template that lacks one of them. pgd: the pg's
+# delays at this corner (settle::pg_delays), or none for the typical card; chgtol: the
+# charge tolerance (@CHGTOL@, where the template has it; ngspice's default 1e-14 C).
+proc settle::deck {template header netlist params card ic tmax tstop dat {pgd {}} {chgtol 1e-14}} {
     variable root
     set lines [split $template \n]
     set out [list [lindex $lines 0]]
@@ -91,8 +96,13 @@ proc settle::deck {template header netlist params card ic tmax tstop dat} {
     set p ".param"
     foreach {k v} $params { append p " $k=$v" }
     lappend out $p
-    lappend out ".include \"[file join $root model beh.sp]\"" \
-        ".include \"[file join $root model beh_cores.sp]\""
+    lappend out ".include \"[file join $root model beh.sp]\""
+    if {[dict size $pgd] == 0} {
+        lappend out ".include \"[file join $root model beh_cores.sp]\""
+    } else {
+        # the cards of model/beh_cores.sp, pg_core's delays this corner's (settle::pg_delays)
+        lappend out "* model/beh_cores.sp, pg_core with this corner's delays" [cores_text $pgd]
+    }
     lappend out {*}$card
     set body [join [lrange $lines 1 end] \n]
     foreach key {@IC@ @OSDI@ @TMAX@ @TSTOP@ @DAT@} {
@@ -100,13 +110,195 @@ proc settle::deck {template header netlist params card ic tmax tstop dat} {
     }
     set body [string map [list @IC@ [join $ic \n] \
                   @OSDI@ [file join $root model build dco_va.osdi] \
-                  @TMAX@ $tmax @TSTOP@ $tstop @DAT@ $dat] $body]
+                  @TMAX@ $tmax @TSTOP@ $tstop @DAT@ $dat @CHGTOL@ $chgtol] $body]
     join [concat $out [list $body]] \n
+}
+
+# ---- the precharge generator's delays at this corner (review R11) ----
+# The settling run's behavioural pg (model/pg_beh.v) places each output edge a delay after its
+# input edge; model/beh_cores.sp's card holds those measured at typical. settle::pg_delays runs
+# bench/loop_pg.sp (the transistor pg and DTC at this corner, clocked at the channel's period)
+# and settle::pg_delays_from reads its data file; the run's card then takes them (settle::deck).
+namespace eval settle {
+    # the events' codes: s = 0, 10, 5 (pch_e and pch from taps 1 to 12) and df = 0, 15, 8 (the
+    # thermometer held, all rising, th8..th14 falling); ratio 20, the channel's (at ratio 16
+    # the DTC's crossing at code 0 came after the next div_r at ss: 804 ps + 12 periods against
+    # 16 periods). The first is held from the start: the deck found no operating point at ff,
+    # -40 C starting on code 88 (gmin and source stepping failed), and does from code 0, as the
+    # model bench's DTC deck. Three events: the deck costs about 30 s of CPU a ns at ff.
+    variable PG_CODES {0 175 88}
+    variable PG_NRAT 20
+    variable PG_N0 2
+    variable PG_KEYS {d_pche d_pch d_in d_th d_rst d_rel d_off d_clr d_clrf}
+}
+
+# The code's bits as PWL lines: char::dtc_code_lines (scripts/model_char.tcl).
+
+# The first time in the sorted list `ts` after t ("" if none).
+proc settle::first_after {ts t} {
+    foreach x $ts { if {$x > $t} { return $x } }
+    return ""
+}
+
+# The delays (ps, a dict over PG_KEYS) from the pg deck's data file: columns ck div_r pch_e
+# pch in_dtc rst clr xing th0..th14 (wrdata). Event e (div_r's rising edge e, e >= 2) runs on
+# the code c(e-1) (pg takes the code sampled on the edge before); E0 is the last rising edge
+# of ck before it, Ej the j-th after E0, s = min(c/16, 10):
+#   d_pche  pch_e's rise - E(11-s)     d_pch  pch's rise - E(12-s)     d_in  in_dtc's rise - E12
+#   d_rst   rst's rise - xing's rise (the DTC's crossing, after in_dtc)
+#   d_off   pch_e's, pch's and in_dtc's fall - rst's rise (their mean)
+#   d_rel   rst's fall - the first falling edge of ck after div_r's rise
+#   d_clr   clr's rise - E4            d_clrf clr's fall - E5
+#   d_th    every crossing of th0..th14 within 5 periods of div_r's rise - div_r's rise
+# Each is the mean over the events (d_th over every crossing); each event's must lie in 5..200
+# ps (a tap counted one period off fails); an event whose edge is missing fails, as does a
+# file with fewer events than codes.
+proc settle::pg_delays_from {path vdd codes tdco} {
+    set d [edges::read_wrdata $path 23]
+    set t [dict get $d time]
+    set vh [expr {$vdd / 2.0}]
+    foreach {k c} {ck 1 div 2 pche 3 pch 4 in 5 rst 6 clr 7 xing 8} {
+        set R($k) [edges::crossings $t [dict get $d col$c] $vh rise]
+        set F($k) [edges::crossings $t [dict get $d col$c] $vh fall]
+    }
+    set th {}
+    for {set i 0} {$i < 15} {incr i} {
+        set col [dict get $d col[expr {9 + $i}]]
+        lappend th {*}[edges::crossings $t $col $vh rise] {*}[edges::crossings $t $col $vh fall]
+    }
+    set th [lsort -real $th]
+    # div_r's pulses are three periods wide; a narrower one is no event (at ss div_r rose for
+    # 9 ps at 62 ps, as the supplies came up, which numbered every event one too early)
+    set keep {}
+    foreach r $R(div) {
+        set f [first_after $F(div) $r]
+        if {$f eq "" || $f - $r > $tdco} { lappend keep $r }
+    }
+    set R(div) $keep
+    if {[llength $R(div)] < [llength $codes] + 1} {
+        error "settle: the pg deck gave [llength $R(div)] div_r edges for [llength $codes] codes ($path)"
+    }
+    foreach k {d_pche d_pch d_in d_rst d_off d_rel d_clr d_clrf d_th} { set acc($k) {} }
+    for {set e 2} {$e <= [llength $codes] + 1} {incr e} {
+        set td [lindex $R(div) $e-1]
+        set ks [lmap x $R(ck) { expr {$x < $td ? $x : [continue]} }]
+        if {[llength $ks] == 0} { error "settle: no clock edge before div_r's edge $e ($path)" }
+        set i0 [expr {[llength $ks] - 1}]
+        if {$i0 + 12 >= [llength $R(ck)]} { error "settle: the pg deck ends before tap 12 of event $e ($path)" }
+        set E {}
+        for {set j 0} {$j <= 12} {incr j} { lappend E [lindex $R(ck) $i0+$j] }
+        set s [expr {min([lindex $codes $e-2] >> 4, 10)}]
+        set tend [expr {$td + 18 * $tdco}]
+        foreach {k node tap} [list d_pche pche [expr {11 - $s}] d_pch pch [expr {12 - $s}] d_in in 12] {
+            set x [first_after $R($node) $td]
+            if {$x eq "" || $x > $tend} { error "settle: event $e: no rise of $node ($path)" }
+            lappend acc($k) [expr {$x - [lindex $E $tap]}]
+        }
+        set tin [first_after $R(in) $td]
+        set tx [first_after $R(xing) $tin]
+        set tr [expr {$tx eq "" ? "" : [first_after $R(rst) $tx]}]
+        if {$tr eq "" || $tr > $td + 19 * $tdco} { error "settle: event $e: no crossing and reset ($path)" }
+        lappend acc(d_rst) [expr {$tr - $tx}]
+        set offs {}
+        foreach node {pche pch in} {
+            set x [first_after $F($node) $tr]
+            if {$x eq "" || $x > $tr + 5 * $tdco} { error "settle: event $e: $node did not fall after the reset ($path)" }
+            lappend offs [expr {$x - $tr}]
+        }
+        lappend acc(d_off) [expr {([lindex $offs 0] + [lindex $offs 1] + [lindex $offs 2]) / 3.0}]
+        set fk [first_after $F(ck) $td]
+        set rf [first_after $F(rst) $td]
+        if {$fk eq "" || $rf eq "" || $rf > $td + 3 * $tdco} { error "settle: event $e: the reset did not end after div_r ($path)" }
+        lappend acc(d_rel) [expr {$rf - $fk}]
+        set cr [first_after $R(clr) $td]
+        set cf [expr {$cr eq "" ? "" : [first_after $F(clr) $cr]}]
+        if {$cf eq "" || $cf > $td + 8 * $tdco} { error "settle: event $e: no clr pulse ($path)" }
+        lappend acc(d_clr) [expr {$cr - [lindex $E 4]}]
+        lappend acc(d_clrf) [expr {$cf - [lindex $E 5]}]
+        foreach x $th {
+            if {$x > $td && $x < $td + 5 * $tdco} { lappend acc(d_th) [expr {$x - $td}] }
+        }
+    }
+    set out [dict create]
+    foreach k {d_pche d_pch d_in d_th d_rst d_rel d_off d_clr d_clrf} {
+        if {[llength $acc($k)] == 0} { error "settle: no $k in the pg deck ($path)" }
+        foreach x $acc($k) {
+            if {$x < 5e-12 || $x > 200e-12} { error [format "settle: a %s of %.1f ps in the pg deck ($path)" $k [expr {$x * 1e12}]] }
+        }
+        set m [expr {[tcl::mathop::+ {*}$acc($k)] / [llength $acc($k)] * 1e12}]
+        dict set out $k $m
+    }
+    return $out
+}
+
+# Run the pg deck at this corner in folder run (clock period tdco, largest step tmax); returns
+# {delays cpu_s}.
+proc settle::pg_delays {run header netlist vdd tdco tmax} {
+    variable root
+    variable PG_CODES
+    variable PG_NRAT
+    variable PG_N0
+    set fh [open [file join $root bench loop_pg.sp]]; set t [read $fh]; close $fh
+    set dat [file join $run pg_delays.dat]
+    file delete -force $dat
+    set nev [expr {[llength $PG_CODES] + 1}]
+    set tstop [expr {($PG_N0 + 1 + $PG_NRAT * ($nev - 1) + 14) * $tdco + 1.2e-9}]
+    set map [list @TDCO@ [format %.6e $tdco] @NRAT@ $PG_NRAT \
+                 @CODES@ [char::dtc_code_lines $PG_CODES $tdco $vdd $PG_N0 $PG_NRAT] \
+                 @TMAX@ $tmax @TSTOP@ [format %.6e $tstop] @DAT@ $dat]
+    foreach {k v} $map {
+        if {[string first $k $t] < 0} { error "settle: bench/loop_pg.sp has no $k" }
+    }
+    set t [string map $map $t]
+    set lines [split $t \n]
+    set t [join [concat [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\"" \
+                             ".include \"[file join $root analog pg.sp]\""] [lrange $lines 1 end]] \n]
+    lassign [run_ngspice $run pg_delays $t 1800 1 1] cpu rows log
+    if {![regexp -line {^pg_delays_done} $log]} { error "settle: the pg deck did not finish" }
+    list [pg_delays_from $dat $vdd $PG_CODES $tdco] $cpu
+}
+
+# The corner's supply from its header's `.param vdd=` line; fails without one.
+proc settle::header_vdd {header} {
+    set fh [open $header]; set t [read $fh]; close $fh
+    if {![regexp -line -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $t -> v] || ![is_number $v]} {
+        error "settle: no .param vdd= in $header"
+    }
+    return $v
+}
+
+# model/beh_cores.sp with the pg_core card's delays replaced by those in dict pgd (ps); each
+# must be on the card once.
+proc settle::cores_text {pgd} {
+    variable root
+    variable PG_KEYS
+    set fh [open [file join $root model beh_cores.sp]]; set t [read $fh]; close $fh
+    foreach k $PG_KEYS {
+        if {![dict exists $pgd $k]} { error "settle: no $k for the pg card" }
+        set n [regsub -all "\"\\+$k=\[^\"\]*\"" $t [format {"+%s=%.2f"} $k [dict get $pgd $k]] t]
+        if {$n != 1} { error "settle: model/beh_cores.sp has $n of +$k= on its cards, not 1" }
+    }
+    return $t
+}
+
+# The first line of an ngspice log that makes its run a failure ("" if none). op_steps: an
+# operating point that gmin stepping missed and source stepping then found is an operating point
+# (the pg deck at ss), so those two warnings do not count when source stepping completed.
+proc settle::log_fault {text {op_steps 0}} {
+    if {$op_steps && [regexp -line {^Note: Source stepping completed} $text]} {
+        regsub -all -line {^Warning: (Dynamic|True) gmin stepping failed$} $text {} text
+    }
+    foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M} {Simulation interrupted} {d_cosim failed}
+                {Cannot open} {no such vector} {Timestep too small} {doAnalyses: }
+                {simulation\(s\) aborted} {op failed} {stepping failed}} {
+        if {[regexp $re $text hit]} { return $hit }
+    }
+    return ""
 }
 
 # Run one deck in folder run; returns {cpu_s rows log} (rows 0 for a deck with no transient).
 # Fails on a failed or garbled run.
-proc settle::run_ngspice {run tag text {limit 3600} {tran 1}} {
+proc settle::run_ngspice {run tag text {limit 3600} {tran 1} {op_steps 0}} {
     variable root
     set sp [file join $run $tag.sp]
     set log [file join $run $tag.log]
@@ -116,11 +308,8 @@ proc settle::run_ngspice {run tag text {limit 3600} {tran 1}} {
     set cmd "cd '$root' && ${init}timeout $limit ngspice -b '$sp' > '$log' 2>&1; s=\$?; times; exit \$s"
     if {[catch {exec sh -c $cmd} out]} { error "settle: ngspice failed ($tag), see $log: $out" }
     set fh [open $log]; set text [read $fh]; close $fh
-    foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M} {Simulation interrupted} {d_cosim failed}
-                {Cannot open} {no such vector} {Timestep too small} {doAnalyses: }
-                {simulation\(s\) aborted} {op failed} {stepping failed}} {
-        if {[regexp $re $text hit]} { error "settle: '$hit' in $log" }
-    }
+    set hit [log_fault $text $op_steps]
+    if {$hit ne ""} { error "settle: '$hit' in $log" }
     set rows 0
     if {$tran && ![regexp {No\. of Data Rows : (\d+)} $text -> rows]} { error "settle: no data rows in $log" }
     # `times`: its last line holds the user and system time of the children (ngspice)
@@ -226,6 +415,7 @@ proc settle::main {argv} {
         -f0 "" -kdco "" -band "" -fine "" -fcw 20.3125 -init_ps 40 -cycles 80 -g 1.0
         -acq_beta 1.5 -acq_alpha 0.09375 -settle_ps 10 -tmax 3.987e-12 -r_band 1.03
         -tdref 21e-9 -name settle -dir /tmp/rufel_loop_settle -header "" -netlist "" -fref 250e6
+        -chgtol 1e-14
     }
     if {[info exists ::env(SIGNOFF_DIR)]} { set opt(-dir) $::env(SIGNOFF_DIR) }
     if {[info exists ::env(SIGNOFF_HEADER)]} { set opt(-header) $::env(SIGNOFF_HEADER) }
@@ -239,7 +429,7 @@ proc settle::main {argv} {
         if {$opt($k) eq ""} { error "settle: $k is needed (see the script's header)" }
     }
     foreach k {-f0 -kdco -fine -fcw -init_ps -cycles -g -acq_beta -acq_alpha -settle_ps -tmax
-               -r_band -tdref -fref} {
+               -r_band -tdref -fref -chgtol} {
         if {![string is double -strict $opt($k)]} { error "settle: $k '$opt($k)' is not a number" }
     }
     if {![string is integer -strict $opt(-band)] || $opt(-band) < 0 || $opt(-band) > 63} {
@@ -262,6 +452,7 @@ proc settle::main {argv} {
     if {![file readable $opt(-header)]} { error "settle: can't read the header $opt(-header)" }
     check_netlist $opt(-netlist)
     set fh [open [file join $root bench loop_settle.sp]]; set template [read $fh]; close $fh
+    if {[string first @CHGTOL@ $template] < 0} { error "settle: bench/loop_settle.sp has no @CHGTOL@ to fill" }
     set run [file join $opt(-dir) $opt(-name)]
     file mkdir $run
     if {![info exists ::env(SPICE_USERINIT_DIR)]} {
@@ -275,6 +466,16 @@ proc settle::main {argv} {
 
     # ---- 1: the preset voltages ----
     lassign [preset_ic $run $opt(-header) $opt(-netlist) $opt(-tmax)] ic cpu_setup
+
+    # ---- 1b: the precharge generator's delays at this corner (review R11), for pg_beh's card:
+    # the transistor pg and DTC clocked at the channel's period, 1.487 ps steps (the model
+    # bench's DTC deck takes 1.5 ps at ff; not a round number, as the deck's code sources
+    # have breakpoints on whole ps)
+    lassign [pg_delays $run $opt(-header) $opt(-netlist) [header_vdd $opt(-header)] \
+                 [expr {1.0 / ($opt(-fcw) * $opt(-fref))}] 1.487e-12] pgd cpu_pg
+    foreach k [dict keys $pgd] { puts [format "settle_pg_%s_ps = %.2f" $k [dict get $pgd $k]] }
+    puts [format "settle_pg_cpu_s = %.1f" $cpu_pg]
+    set cpu_setup [expr {$cpu_setup + $cpu_pg}]
 
     # ---- 2: the logic ----
     # RATIO_LAT 0: the behavioural divider (model/div_beh.v) counts the ratio sampled at the
@@ -308,10 +509,13 @@ proc settle::main {argv} {
         set params [list tdref $tdref dco_fb0 $fb0 dco_rband $opt(-r_band) dco_kdco $opt(-kdco)]
         set dat [file join $run setup$i.dat]
         file delete -force $dat
-        # to just past the logic's dco_en, which rises right after reference edge 3
-        set tstop [expr {$tdref + 2.3 * $tref}]
+        # past the logic's dco_en, which rises right after reference edge 3, and past the DTC
+        # edge paired with that reference edge, up to half a period after it (at ff the first
+        # set-up run's DTC edges came 1.6 ns after the reference's: an end at 2.3 periods
+        # left reference edge 3 without its DTC edge)
+        set tstop [expr {$tdref + 2.6 * $tref}]
         lassign [run_ngspice $run setup$i [deck $template $opt(-header) $opt(-netlist) $params \
-                     $card $ic $opt(-tmax) $tstop $dat] 1800] cpu rows log
+                     $card $ic $opt(-tmax) $tstop $dat $pgd $opt(-chgtol)] 1800] cpu rows log
         set cpu_setup [expr {$cpu_setup + $cpu}]
         set ratio [expr {1.0 / ([dco_period $log] * $f_pre)}]
         lassign [loopbeh::measure $dat $tref] pairs tstart dtc
@@ -340,7 +544,7 @@ proc settle::main {argv} {
     file delete -force $dat
     set tstop [expr {$tstart + ($opt(-cycles) + 0.6) * $tref}]
     lassign [run_ngspice $run loop [deck $template $opt(-header) $opt(-netlist) $params $card \
-                 $ic $opt(-tmax) $tstop $dat] 7200] cpu rows log
+                 $ic $opt(-tmax) $tstop $dat $pgd $opt(-chgtol)] 7200] cpu rows log
     set ratio [expr {1.0 / ([dco_period $log] * $f_pre)}]
     set rewinds [rewinds $log]
     lassign [loopbeh::measure $dat $tref] pairs tstart dtc

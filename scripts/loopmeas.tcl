@@ -52,16 +52,20 @@ proc loopmeas::mean_period {edges nmin} {
 }
 
 # Where the reference goes, from the lead-in's DTC edges and DCO edges (rising crossings):
-# the DCO's period tdco (mean over its edges); the reference period fcw*tdco, so that the
-# loop starts with no frequency error; its first edge at the source aim + tbuf before a DTC
-# edge predicted m reference periods after the last measured one, m (1 or 2) the least whose
-# reference starts (a quarter period before its first edge) at least `margin` after tlead.
+# the DCO's period tdco (mean over its edges in the last `win` of the lead-in, at least 20:
+# the ring settles from power-up, at ss by 0.33 ps a period with a time constant of about
+# 3.5 ns, and a mean from 2 ns on was 0.066 ps long, a reference 1.3 ps a cycle slow); the
+# reference period fcw*tdco, so that the loop starts with no frequency error; its first edge
+# at the source aim + tbuf before a DTC edge predicted m reference periods after the last
+# measured one, m (1 or 2) the least whose reference starts (a quarter period before its
+# first edge) at least `margin` after tlead.
 # The last DTC interval must be within tol of fcw*tdco: the modulator runs and the DTC takes
 # its residue out, so the next edges come a reference period apart (the interval before the
 # modulator's first step is a whole number of DCO periods, and the one that holds it is off
 # by the first code's delay: tens of ps either way).
 # Returns a dict: tdco tref tr0 (source edge) target (predicted DTC edge) m.
-proc loopmeas::place {dtc dco fcw aim tbuf tlead {margin 0.1e-9} {tol 2e-12}} {
+proc loopmeas::place {dtc dco fcw aim tbuf tlead {margin 0.1e-9} {tol 2e-12} {win 10e-9}} {
+    set dco [lmap t $dco { expr {$t >= $tlead - $win && $t < $tlead ? $t : [continue]} }]
     set tdco [mean_period $dco 20]
     set tref [expr {$fcw * $tdco}]
     set dtc [lmap t $dtc { expr {$t < $tlead ? $t : [continue]} }]

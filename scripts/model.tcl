@@ -40,10 +40,19 @@
 #    (relock_us); the spur (spur_dbc) from the cold run's last two modulator periods, after its
 #    own calibration, with this corner's DTC INL in the model. A run whose loop never reports
 #    lock prints no figure for its row.
+# 4. The logic's register readback in both runs (model/model_cosim.sv polls STATUS and RB_G
+#    through the register port, every second reference cycle; model::readback_figures): the
+#    g in use at the lock flag and at the end, the right g of this corner's fitted DTC law
+#    (meas::g_right: 1/kg) and whether it lies inside the LMS clamps, cal_fail, band_fail and
+#    the state at the end. A missing or garbled readback fails the bench.
 # Figures: fit_* (the fitted numbers), bw_* and bandwidth_mhz, cold_lock_us, relock_us,
-# spur_dbc (spur_fund_dbc, spur_worst_mhz), *_cpu_s, bench_wall_s.
-# CPU at tt on this machine (shared): characterisation about 450 s, the loop runs about 340 s;
-# about 10 minutes of wall time with two ngspice processes.
+# spur_dbc (spur_fund_dbc, spur_worst_mhz), cold_* and relock_* of the readback (g_right,
+# g_right_in_clamps, g_lock, g_lock_err_pct, g_end, g_end_err_pct, cal_fail, band_fail,
+# state_end), the channels the runs ran at (cold_ratio_mean, relock_pre_ratio_mean before the
+# relock write, relock_ratio_mean: the divider's mean ratio over two modulator periods, which
+# must be the FCW written, else the run's figure is withheld), *_cpu_s, bench_wall_s.
+# CPU at tt on this machine (shared): characterisation about 460 s, the loop runs about 410 s;
+# about 12 minutes of wall time with two ngspice processes (sim at tt, 2026-12-21).
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -380,19 +389,19 @@ proc model::track_gains {fitted fcw} {
 }
 
 # rufel_logic and the writer (model/model_cosim.sv) under Icarus, from rtl/Makefile's source
-# list; returns the image.
-proc model::build_writer {dir} {
+# list; returns the image. A test may add its own files and top (tests/model/test_readback.tcl).
+proc model::build_writer {dir {top model_cosim} {extra {}}} {
     variable root
     set fh [open [file join $root rtl Makefile]]; set mk [read $fh]; close $fh
     if {![regexp {LOGIC_SRC\s*:=\s*((?:[^\n]*\\\n)*[^\n]*)} $mk -> src]} { error "model: no LOGIC_SRC in rtl/Makefile" }
     set src [regexp -all -inline {\S+\.sv} $src]
     if {[llength $src] < 3} { error "model: rtl/Makefile's LOGIC_SRC lists [llength $src] files" }
     file mkdir $dir
-    set vvp [file join $dir model_cosim.vvp]
+    set vvp [file join $dir $top.vvp]
     file delete -force $vvp
     set files [lmap f $src {file join $root rtl $f}]
-    lappend files [file join $root model model_cosim.sv]
-    if {[catch {exec iverilog -g2012 -s model_cosim -o $vvp {*}$files 2>@1} out]} {
+    lappend files [file join $root model model_cosim.sv] {*}$extra
+    if {[catch {exec iverilog -g2012 -s $top -o $vvp {*}$files 2>@1} out]} {
         error "model: building the logic failed: $out"
     }
     return $vvp
@@ -404,33 +413,150 @@ proc model::wr {n cycle addr data} { format "+wr%d:%d:%02x:%08x" $n $cycle $addr
 # A cold start at fcw to tstop (s), as the start-up contract (rtl/rufel_pkg.sv) has a chip
 # team write it: FCW, FINE_CFG, CTRL = 0x31 (then more writes {cycle addr data ...} if
 # given). Returns {deck-text record-file}.
-proc model::cold_deck {fitted dir tag fcw tstop {more {}}} {
+# Two optional moves of the divided clock's phase against the reference (the start-phase
+# cases, scripts/model_cases.tcl); at 0 and {} the deck is as without them:
+#   late_ps  the DCO's enable follows dco_en late_ps later (an XSPICE buffer in the deck): the
+#            DCO starts that much later against the reference, so every divider edge after
+#            it comes about late_ps*f(band at the start)/f later
+#   hold     {t_ps width_ps}: the DCO's enable is held low from t_ps for width_ps (a B-source
+#            gate, 10 ps ramps): the DCO stops and starts again, so every DCO edge after it
+#            comes about width_ps later: a phase step of the divided clock
+# ctrl_edge (optional, "" for CTRL_EDGE): the edge that takes CTRL, FCW and FINE_CFG on the
+# two edges before it, counted as the logic's register port counts them (model::edge_time).
+proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} {ctrl_edge ""}} {
     variable FREF
     variable TREF0
     variable CTRL_EDGE
     variable TMAX
     variable FINE_REF
+    if {![string is double -strict $late_ps] || $late_ps < 0 || $late_ps > 20000} {
+        error "model::cold_deck: late_ps '$late_ps' outside 0..20000 ps"
+    }
+    set en_src dco_en
+    set en {}
+    if {$late_ps > 0} {
+        set d [format %.6e [expr {$late_ps * 1e-12}]]
+        lappend en "aen_late d_dco_en d_dco_en_late m_en_late" \
+            ".model m_en_late d_buffer rise_delay=$d fall_delay=$d input_load=0" \
+            "aen_late_o \[d_dco_en_late\] \[dco_en_late\] m_dac" "cen_late dco_en_late 0 {cwire}"
+        set en_src dco_en_late
+    }
+    if {[llength $hold]} {
+        if {[llength $hold] != 2} { error "model::cold_deck: hold '$hold' is not {t_ps width_ps}" }
+        lassign $hold th wh
+        foreach v [list $th $wh] {
+            if {![string is double -strict $v]} { error "model::cold_deck: hold '$hold' is not two numbers" }
+        }
+        if {$th <= 0 || $wh <= 0 || $wh > 20000 || ($th + $wh) * 1e-12 >= $tstop} {
+            error "model::cold_deck: hold '$hold' outside the run or wider than 20000 ps"
+        }
+        set t1 [expr {$th * 1e-12}]
+        set t2 [expr {($th + $wh) * 1e-12}]
+        lappend en [format "vhold hold 0 pwl(0 0 %.6e 0 %.6e 1 %.6e 1 %.6e 0)" $t1 [expr {$t1 + 10e-12}] \
+                        $t2 [expr {$t2 + 10e-12}]] \
+            "bhold en_g 0 v={v($en_src)*(1-v(hold))}"
+        set en_src en_g
+    }
+    lappend en "rdcoen $en_src en 100"
     set vvp [build_writer [file join $dir $tag.rtl]]
     # FCW, FINE_CFG, then CTRL = run + lms_en + irq_en; every other register at its reset
-    set w [list [wr 0 2 2 [q $fcw 16 32]] [wr 1 3 15 $FINE_REF] [wr 2 $CTRL_EDGE 1 0x31]]
+    if {$ctrl_edge eq ""} { set ctrl_edge $CTRL_EDGE }
+    if {![string is integer -strict $ctrl_edge] || $ctrl_edge < 4} { error "model::cold_deck: ctrl_edge '$ctrl_edge' below 4" }
+    set w [list [wr 0 [expr {$ctrl_edge - 2}] 2 [q $fcw 16 32]] [wr 1 [expr {$ctrl_edge - 1}] 15 $FINE_REF] \
+               [wr 2 $ctrl_edge 1 0x31]]
     set n 3
     foreach {c a d} $more { lappend w [wr $n $c $a $d]; incr n }
     set sa [join [lmap a [concat [list $vvp] $w] {format {"%s"} $a}] " "]
     set log [file join $dir $tag.rec]
     set text [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log \
         nref [expr {int(($tstop - $TREF0) * $FREF) + 1}] tref0_ps [expr {$TREF0 * 1e12}] \
-        en "rdcoen dco_en en 100"]]
+        en [join $en \n]]]
     # the writer in place of rufel_cosim
     set text [regsub {\.model rufel_logic d_cosim [^\n]*\n\+ sim_args=\[[^\n]*\]} $text \
         ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[$sa\]"]
     list $text $log
 }
 
-# Time (ps) of reference edge n, counted from the first after rst_n rises as 1.
+# A cold deck {text log} with the logic's register readback on (model/model_cosim.sv's
+# +rb:FILE, STATUS and RB_G polled): returns {text log rbfile}. Fails if the deck has no
+# writer card to take it.
+proc model::with_readback {deck dir tag} {
+    lassign $deck text log
+    set rb [file join $dir $tag.rb]
+    file delete -force $rb
+    set re {(\.model rufel_logic d_cosim simulation="ivlng"[^\n]*\n\+ sim_args=\[[^\n]*"\+wr0:[^\n]*)\]}
+    if {![regsub $re $text "\\1 \"+rb:$rb\"\]" text]} { error "model: no register writer in the $tag deck for the readback" }
+    list $text $log $rb
+}
+
+# Whether a run's divider ran at fcw over its last n intervals (meas::mean_ratio within a
+# tenth of one carry, 0.1/n, of fcw); prints prefix_ratio_mean. A run too short fails.
+proc model::channel_ok {prefix rec fcw n} {
+    set m [meas::mean_ratio $rec $n]
+    puts [format "%s_ratio_mean = %.6f" $prefix $m]
+    set ok [expr {abs($m - $fcw) < 0.1 / $n}]
+    if {!$ok} {
+        puts [format "# %s: the divider's mean ratio over its last %d intervals is %.6f, not the FCW written, %.6f" $prefix $n $m $fcw]
+    }
+    return $ok
+}
+
+# The LMS clamps of g, {G_MIN G_MAX}, from G_MIN_Q and G_MAX_Q (Q2.14) in rtl/rufel_pkg.sv.
+proc model::g_clamps {{pkg ""}} {
+    variable root
+    if {$pkg eq ""} { set pkg [file join $root rtl rufel_pkg.sv] }
+    if {![file readable $pkg]} { error "model: no $pkg" }
+    set fh [open $pkg]; set t [read $fh]; close $fh
+    set out {}
+    foreach n {G_MIN_Q G_MAX_Q} {
+        if {![regexp [string map [list NAME $n] {NAME\s*=\s*16'd(\d+)\s*;}] $t -> v]} { error "model: no $n (16'd...) in $pkg" }
+        lappend out [expr {$v / 16384.0}]
+    }
+    if {[lindex $out 0] >= [lindex $out 1]} { error "model: G_MIN_Q is not below G_MAX_Q in $pkg" }
+    return $out
+}
+
+# The readback's figures of a run (prefix_*): the g in use (RB_G) at the lock flag's rise
+# t_lock (ps; "" when the flag did not rise) and at the run's end, the right g of the corner's
+# fitted DTC law (meas::g_right), cal_fail (1 if any STATUS read had it), the state at the
+# end. A read comes every second reference cycle: the g "at the lock flag" is the last read
+# at or before its rise.
+proc model::readback_figures {prefix rbfile fitted t_lock} {
+    set rb [meas::read_readback $rbfile]
+    set gr [meas::g_right [dict get $fitted dtc kg]]
+    lassign [g_clamps] gmin gmax
+    set g_end [lindex [dict get $rb G] end 2]
+    set st_end [meas::status_fields [lindex [dict get $rb S] end 2]]
+    puts "# $prefix readback (register port, STATUS and RB_G every second cycle): right g = 1/kg of the fitted DTC law ([format %.5f [dict get $fitted dtc kg]]); the LMS clamps [format %.4f $gmin]..[format %.4f $gmax] (rtl/rufel_pkg.sv)"
+    puts [format "%s_g_right = %.4f" $prefix $gr]
+    puts [format "%s_g_right_in_clamps = %d" $prefix [expr {$gr > $gmin && $gr < $gmax}]]
+    if {$t_lock ne ""} {
+        set gl [meas::rb_at $rb G $t_lock]
+        set sl [meas::status_fields [meas::rb_at $rb S $t_lock]]
+        puts "# $prefix readback at the lock flag ([format %.3f [expr {$t_lock / 1e6}]] us): state before it [dict get $sl state_name]"
+        puts [format "%s_g_lock = %.4f" $prefix $gl]
+        puts [format "%s_g_lock_err_pct = %.3f" $prefix [expr {($gl / $gr - 1) * 100}]]
+    } else {
+        puts "# $prefix readback: no lock flag, no g at lock"
+    }
+    puts [format "%s_g_end = %.4f" $prefix $g_end]
+    puts [format "%s_g_end_err_pct = %.3f" $prefix [expr {($g_end / $gr - 1) * 100}]]
+    puts [format "%s_cal_fail = %d" $prefix [meas::ever_set $rb 7]]
+    puts [format "%s_band_fail = %d" $prefix [meas::ever_set $rb 6]]
+    puts "# $prefix readback at the end: state [dict get $st_end state_name]"
+    puts [format "%s_state_end = %d" $prefix [dict get $st_end state]]
+}
+
+# Time (ps) of reference edge n as the writer (model/model_cosim.sv) and the logic's clk_ref
+# domain count them: edge 1 is the first that the logic's register port takes, LOGIC_SYNC
+# edges after the first reference edge after rst_n rises (the logic's reset synchroniser; a
+# write on an edge before it was lost, so every cold start ran at the reset FCW 20.0).
+namespace eval model { variable LOGIC_SYNC 2 }
 proc model::edge_time {n} {
     variable TREF0
     variable FREF
-    expr {($TREF0 + ($n - 1) / $FREF) * 1e12}
+    variable LOGIC_SYNC
+    expr {($TREF0 + ($n - 1 + $LOGIC_SYNC) / $FREF) * 1e12}
 }
 
 # Run model decks {tag {text log} ...} two at a time; returns {tag {records cpu_s} ...}.
@@ -487,10 +613,11 @@ proc model::loop_figures {fitted dir} {
     variable RELOCK_SPAN
     set t_ctrl [edge_time $CTRL_EDGE]
     set fcw2 [expr {$FCW_RELOCK * 1.05}]
-    set decks [list \
-        cold [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
-        relock [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
-                    [list $RL_EDGE 2 [q $fcw2 16 32]]]]
+    lassign [with_readback [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
+                 $dir cold] ctext clog crb
+    lassign [with_readback [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
+                                [list $RL_EDGE 2 [q $fcw2 16 32]]] $dir relock] rtext rlog rrb
+    set decks [list cold [list $ctext $clog] relock [list $rtext $rlog]]
     puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold);\
           cold start at FCW $FCW_RELOCK, FCW [format %.6f $fcw2] written at edge $RL_EDGE (relock);\
           the spur from the cold run's last two modulator periods"
@@ -500,10 +627,25 @@ proc model::loop_figures {fitted dir} {
         set cpu [expr {$cpu + [lindex [dict get $res $t] 1]}]
         puts [format "%s_cpu_s = %.1f" $t [lindex [dict get $res $t] 1]]
     }
+    # the channel each run ran at: the divider's mean ratio over its last whole modulator
+    # periods must be the FCW written (one carry off is 1/N off); a run that is not at its
+    # channel gives no figure
+    set per [meas::mash_period $FCW_SPUR]
+    set chan(cold) [channel_ok cold [lindex [dict get $res cold] 0] $FCW_SPUR [expr {2 * $per}]]
+    set chan(relock) [channel_ok relock [lindex [dict get $res relock] 0] $fcw2 \
+                          [expr {2 * [meas::mash_period $fcw2]}]]
+    # and the relock run's cold start, before the write, at FCW_RELOCK (the 5 % step's start)
+    set t_wr [edge_time $RL_EDGE]
+    set dpre [lmap d [dict get [lindex [dict get $res relock] 0] D] {
+        if {[lindex $d 1] < $t_wr} { set d } else continue }]
+    set chan(relock) [expr {[channel_ok relock_pre [dict create D $dpre] $FCW_RELOCK \
+                                 [expr {2 * [meas::mash_period $FCW_RELOCK]}]] && $chan(relock)}]
     # cold start
     set rec [lindex [dict get $res cold] 0]
     set cold_ok 0
-    if {[catch {meas::lock_time $rec $t_ctrl} lk]} {
+    if {!$chan(cold)} {
+        puts "# cold: the run is not at its channel: no cold_lock_us"
+    } elseif {[catch {meas::lock_time $rec $t_ctrl} lk]} {
         puts "# cold: $lk (run to [expr {$COLD_SPAN * 1e6}] us after the CTRL edge): no cold_lock_us"
     } else {
         set cold_ok 1
@@ -511,21 +653,26 @@ proc model::loop_figures {fitted dir} {
         puts "# cold: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge (cold run)"
         puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
     }
+    readback_figures cold $crb $fitted [expr {$cold_ok ? $t_lock : {}}]
     # relock: the relock write's edge to the lock flag
     set rec [lindex [dict get $res relock] 0]
     set before 0
     foreach l [dict get $rec L] { if {[lindex $l 1] == 1 && [lindex $l 0] < [edge_time $RL_EDGE]} { set before 1 } }
+    set rl_lock ""
     puts "# relock: the cold start before the write [expr {$before ? {locked} : {had not locked}}]"
     if {!$before} {
         puts "# relock: no relock_us (a relock is timed from lock)"
+    } elseif {!$chan(relock)} {
+        puts "# relock: the run is not at its channels before and after the write: no relock_us"
     } elseif {[catch {meas::lock_time $rec [edge_time $RL_EDGE]} lk]} {
         puts "# relock: $lk (run to [expr {$RELOCK_SPAN * 1e6}] us after the write): no relock_us"
     } else {
         puts [format "relock_us = %.3f" [expr {$lk / 1e6}]]
+        set rl_lock [expr {[edge_time $RL_EDGE] + $lk}]
     }
+    readback_figures relock $rrb $fitted $rl_lock
     # spur: the cold run's last two modulator periods, after its lock flag rose
     set rec [lindex [dict get $res cold] 0]
-    set per [expr {int(round(1.0 / ($FCW_SPUR - floor($FCW_SPUR))))}]
     if {!$cold_ok} {
         puts "# spur: the cold run did not lock: no spur_dbc"
     } elseif {[catch {meas::lock_window $rec 2 $per $t_lock} win]} {

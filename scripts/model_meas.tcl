@@ -16,6 +16,25 @@
 #   meas::bandwidth kdco f0 beta alpha sigma fref   -3 dB frequency (Hz) of the linearised
 #                                tracking loop
 #   meas::worst values           the largest of a list {name value ...}: {name value}
+#   meas::read_readback file     the logic's register readback (model/model_cosim.sv, +rb:):
+#                                a dict S {edge t status ...}, G {edge t g ...} (t in ps,
+#                                status as a number, g as a real from its Q2.14 code)
+#   meas::rb_at rb kind t        the last value of kind (S or G) read at or before t (ps);
+#                                fails if none was read by then
+#   meas::status_fields status   a dict: state (0..9), state_name, lock, band_fail, cal_fail
+#   meas::ever_set rb bit        1 if any STATUS read had that bit set
+#   meas::mean_ratio rec n       the divider's mean ratio over the last n intervals of the
+#                                D records (DCO edges between divider edges): the channel a
+#                                run actually ran at (over whole periods of MASH-1 it is the
+#                                FCW exactly); fails with fewer than n + 1 divider edges
+#   meas::mash_period fcw        reference cycles of one period of MASH-1's 16-bit
+#                                accumulator at fcw: 2^16/gcd(frac*2^16, 2^16); fails on an
+#                                integer channel or a fraction off the 16-bit grid
+#   meas::g_right kg             the g that cancels the residue by a fitted DTC law
+#                                D(c) = d0 - kg*c*Tdco/128: the logic's code 88 +
+#                                128*g*(1/2 - acc) moves the delay by kg*g*Tdco over acc
+#                                0..1, and the divider edge comes early by acc*Tdco, so
+#                                g_right = 1/kg
 
 namespace eval meas {}
 
@@ -197,4 +216,82 @@ proc meas::worst {pairs} {
         if {$best eq "" || $v > [lindex $best 1]} { set best [list $n $v] }
     }
     return $best
+}
+
+# ---- the logic's register readback (model/model_cosim.sv) ----
+proc meas::read_readback {file} {
+    if {![file readable $file]} { error "meas: no readback file $file" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    set S {}; set G {}
+    set tprev -1e30
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 4 || [lindex $f 0] ni {S G}} { error "meas: garbled readback '$line' in $file" }
+        lassign $f kind e t hex
+        if {![string is integer -strict $e] || ![string is double -strict $t] || [string match -nocase *n* $t]
+            || ![regexp {^[0-9a-fA-F]{8}$} $hex]} {
+            error "meas: garbled readback '$line' in $file"
+        }
+        if {$t < $tprev} { error "meas: readback out of time order at '$line' in $file" }
+        set tprev $t
+        set v [scan $hex %x]
+        if {$kind eq "S"} {
+            lappend S [list $e $t $v]
+        } else {
+            if {$v >> 16} { error "meas: RB_G reads bits above its 16 at '$line' in $file" }
+            lappend G [list $e $t [expr {$v / 16384.0}]]
+        }
+    }
+    if {[llength $S] == 0 || [llength $G] == 0} { error "meas: the readback $file lacks STATUS or RB_G" }
+    dict create S $S G $G
+}
+
+proc meas::rb_at {rb kind t} {
+    set v ""
+    foreach x [dict get $rb $kind] {
+        if {[lindex $x 1] > $t} break
+        set v [lindex $x 2]
+    }
+    if {$v eq ""} { error "meas: no $kind read at or before $t ps" }
+    return $v
+}
+
+proc meas::status_fields {status} {
+    set names {RESET BIAS BAND_SEARCH ACQUIRE CALIBRATE TRACK LOCKED LOST RELOCK FAILED}
+    set st [expr {$status & 15}]
+    if {$st > 9} { error "meas: STATUS state $st is no state" }
+    dict create state $st state_name [lindex $names $st] lock [expr {($status >> 4) & 1}] \
+        band_fail [expr {($status >> 6) & 1}] cal_fail [expr {($status >> 7) & 1}]
+}
+
+proc meas::ever_set {rb bit} {
+    foreach x [dict get $rb S] { if {([lindex $x 2] >> $bit) & 1} { return 1 } }
+    return 0
+}
+
+proc meas::g_right {kg} {
+    if {![string is double -strict $kg] || $kg <= 0} { error "meas: the DTC gain ratio '$kg' must be a positive number" }
+    expr {1.0 / $kg}
+}
+
+proc meas::mean_ratio {rec n} {
+    set d [dict get $rec D]
+    if {![string is integer -strict $n] || $n < 1} { error "meas: the ratio window '$n' is not a positive count" }
+    if {[llength $d] < $n + 1} { error "meas: [llength $d] divider edges, fewer than the window's [expr {$n + 1}]" }
+    set n0 [lindex $d end-$n 0]
+    set n1 [lindex $d end 0]
+    if {$n1 <= $n0} { error "meas: the divider edges do not advance" }
+    expr {double($n1 - $n0) / $n}
+}
+
+proc meas::mash_period {fcw} {
+    if {![string is double -strict $fcw]} { error "meas: FCW '$fcw' is not a number" }
+    set x [expr {($fcw - floor($fcw)) * 65536.0}]
+    set f [expr {int(round($x))}]
+    if {abs($x - $f) > 1e-6} { error "meas: FCW $fcw is off the 16-bit grid" }
+    if {$f == 0} { error "meas: an integer FCW has no modulator period" }
+    set a 65536; set b $f
+    while {$b} { set t [expr {$a % $b}]; set a $b; set b $t }
+    expr {65536 / $a}
 }

@@ -41,6 +41,20 @@ check "place: two DTC edges are too few" [fails {loopmeas::place {11e-9 15e-9} $
 check "place: DTC edges after the lead-in don't count" [fails {loopmeas::place {11e-9 15e-9 19e-9} $dco 20 6e-12 20e-12 16e-9}]
 check "place: a lead-in far past the last edge fails" [fails {loopmeas::place $dtc $dco 20 6e-12 20e-12 24e-9}]
 check "place: ten DCO edges are too few" [fails {loopmeas::place $dtc [lrange $dco 0 9] 20 6e-12 20e-12 16e-9}]
+# A ring settling from power-up: the period 200 ps plus 4 ps * exp(-(t - 2 ns)/1 ns); the
+# placement takes the last 10 ns before the lead-in's end (200.008 ps), not the mean from the
+# first edge (200.32 ps: a reference slipping 6 ps a cycle at fcw 20)
+set dset {}
+set te 2e-9
+while {$te < 16e-9} { lappend dset $te; set te [expr {$te + 200e-12 + 4e-12 * exp(-($te - 2e-9) / 1e-9)}] }
+set ps [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9]
+check "place: a settling ring's period from the last 10 ns, 200.008 ps" [near [dict get $ps tdco] 200.008e-12 0.002e-12]
+check "place: the window is an argument (5 ns: 200.001 ps; 13 ns: 200.125 ps)" \
+    [expr {[near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 2e-12 5e-9] tdco] 200.001e-12 0.001e-12]
+           && [near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 20e-12 13e-9] tdco] 200.125e-12 0.002e-12]}]
+check "place: DCO edges after the lead-in's end don't count" \
+    [near [dict get [loopmeas::place $dtc [concat $dset [seq 16.01e-9 190e-12 20]] 20 6e-12 20e-12 16e-9] tdco] 200.008e-12 0.002e-12]
+check "place: fewer than 20 DCO edges in the window fail" [fails {loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 2e-12 3e-9}]
 
 # ---- count (files: DCO clock 200 ps, div_r, p0..p4, late) ----
 # good: div_r edges 20, 21, 20 DCO cycles apart with ratios 20, 21, 20 on p at their edges
@@ -199,6 +213,111 @@ check "agreement: a zero step fails" [fails {loopmeas::agreement {7 5} {7 5} 0}]
 # ---- value_at ----
 check "value_at: between samples" [near [loopmeas::value_at {0 1 2} {0 10 20} 1.5] 15 1e-12]
 check "value_at: outside the data fails" [fails {loopmeas::value_at {0 1 2} {0 10 20} 3}]
+
+# ---- the precharge generator's delays (scripts/loop_settle.tcl, settle::pg_delays_from) ----
+# A made-up pg deck's data file: ck every 200 ps (rising at k*200 ps), div_r rising 20 ps after
+# ck edge 3 + PG_NRAT*(e-1) (event e); each output edge a known delay after its input edge,
+# with d_in unequal over the events (56, 58, 57: mean 57) and 1 ps ramps.
+source [file join $here .. scripts loop_settle.tcl]
+proc pg_case {path {drop ""}} {
+    set T 200e-12
+    set codes $settle::PG_CODES
+    # transitions of each signal: {time level}
+    foreach n {ck div pche pch in rst clr xing} { set tr($n) {} }
+    for {set i 0} {$i < 15} {incr i} { set tr(th$i) {} }
+    set nev [expr {[llength $codes] + 1}]
+    for {set k 1} {$k < 3 + $settle::PG_NRAT * $nev} {incr k} {
+        lappend tr(ck) [list [expr {$k * $T}] 1] [list [expr {$k * $T + 100e-12}] 0]
+    }
+    set dfprev 0
+    set din {56 58 57}
+    lappend tr(rst) [list 1e-12 1]
+    if {$drop eq "glitch"} { lappend tr(div) [list 62e-12 1] [list 71e-12 0] }
+    for {set e 1} {$e <= $nev} {incr e} {
+        set ne [expr {3 + $settle::PG_NRAT * ($e - 1)}]
+        set td [expr {$ne * $T + 20e-12}]
+        lappend tr(div) [list $td 1] [list [expr {$td + 3 * $T}] 0]
+        set c [expr {$e >= 2 ? [lindex $codes $e-2] : 0}]
+        set s [expr {min($c >> 4, 10)}]
+        set E0 [expr {$ne * $T}]
+        set di [expr {$e >= 2 ? [lindex $din $e-2] * 1e-12 : 57e-12}]
+        set tin [expr {$E0 + 12 * $T + $di}]
+        if {$drop ne "pch_e $e"} { lappend tr(pche) [list [expr {$E0 + (11 - $s) * $T + 61e-12}] 1] }
+        lappend tr(pch) [list [expr {$E0 + (12 - $s) * $T + 62e-12}] 1]
+        lappend tr(in) [list $tin 1]
+        set tx [expr {$tin + 300e-12}]
+        lappend tr(xing) [list $tx 1] [list [expr {$tx + 150e-12}] 0]
+        set tr0 [expr {$tx + 40e-12}]
+        lappend tr(rst) [list [expr {$E0 + 100e-12 + 58e-12}] 0] [list $tr0 1]
+        if {$drop ne "pch_e $e"} { lappend tr(pche) [list [expr {$tr0 + 36e-12}] 0] }
+        lappend tr(pch) [list [expr {$tr0 + 37e-12}] 0]
+        lappend tr(in) [list [expr {$tr0 + 38e-12}] 0]
+        lappend tr(clr) [list [expr {$E0 + 4 * $T + 52e-12}] 1] [list [expr {$E0 + 5 * $T + 57e-12}] 0]
+        set df [expr {$c & 15}]
+        for {set i 0} {$i < 15} {incr i} {
+            if {($df > $i) != ($dfprev > $i)} { lappend tr(th$i) [list [expr {$td + 70e-12}] [expr {$df > $i}]] }
+        }
+        set dfprev $df
+    }
+    set names {ck div pche pch in rst clr xing}
+    for {set i 0} {$i < 15} {incr i} { lappend names th$i }
+    set times {0.0}
+    foreach n $names {
+        foreach x $tr($n) { lappend times [expr {[lindex $x 0] - 0.5e-12}] [expr {[lindex $x 0] + 0.5e-12}] }
+    }
+    lappend times [expr {(3 + $settle::PG_NRAT * $nev) * $T}]
+    set times [lsort -real -unique $times]
+    set fh [open $path w]
+    foreach t $times {
+        set row {}
+        foreach n $names {
+            set v 0.0
+            foreach x $tr($n) {
+                lassign $x tt lv
+                if {$t >= $tt + 0.5e-12} { set v [expr {0.7 * $lv}] } elseif {$t > $tt - 0.5e-12} {
+                    set v [expr {0.7 * ((1 - $lv) + (2 * $lv - 1) * ($t - $tt + 0.5e-12) / 1e-12)}]
+                }
+            }
+            lappend row [format %.6e $t] [format %.6g $v]
+        }
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+set tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rufel_test_loop_pg]
+file mkdir $tmpdir
+pg_case [file join $tmpdir good.dat]
+set pgd [settle::pg_delays_from [file join $tmpdir good.dat] 0.7 $settle::PG_CODES 200e-12]
+set want {d_pche 61 d_pch 62 d_in 57 d_th 70 d_rst 40 d_rel 58 d_off 37 d_clr 52 d_clrf 57}
+set ok 1
+foreach {k v} $want { if {![near [dict get $pgd $k] $v 0.01]} { set ok 0; puts "  $k [dict get $pgd $k], not $v" } }
+check "pg delays: each of the nine from its own input edge (tap 11-s, 12-s, 12, 4, 5; xing; rst; the falling clock)" $ok
+check "pg delays: d_in the mean of unequal events (56, 58, 57)" [near [dict get $pgd d_in] 57 0.01]
+pg_case [file join $tmpdir glitch.dat] glitch
+set pgg [settle::pg_delays_from [file join $tmpdir glitch.dat] 0.7 $settle::PG_CODES 200e-12]
+check "pg delays: a 9 ps div_r pulse at power-up is no event (d_pche 61, d_in 57 ps)" \
+    [expr {[near [dict get $pgg d_pche] 61 0.01] && [near [dict get $pgg d_in] 57 0.01]}]
+pg_case [file join $tmpdir nope.dat] "pch_e 3"
+check "pg delays: an event without pch_e's rise fails" [fails {settle::pg_delays_from [file join $tmpdir nope.dat] 0.7 $settle::PG_CODES 200e-12}]
+check "pg delays: more codes than events fails" [fails {settle::pg_delays_from [file join $tmpdir good.dat] 0.7 [concat $settle::PG_CODES 7] 200e-12}]
+check "pg delays: a garbled file fails" [fails {settle::pg_delays_from [file join $here cases edges_garbled.dat] 0.7 $settle::PG_CODES 200e-12}]
+check "pg delays: a missing file fails" [fails {settle::pg_delays_from [file join $tmpdir none.dat] 0.7 $settle::PG_CODES 200e-12}]
+check "pg delays: codes paired one event late fail (taps 5 to 10 periods off, whose mean is 0)" \
+    [fails {settle::pg_delays_from [file join $tmpdir good.dat] 0.7 {175 88 0} 200e-12}]
+# the card: model/beh_cores.sp's pg_core with the delays put in, each once
+set ct [settle::cores_text $pgd]
+check "cores_text: pg_core takes the delays (d_in 57.00, d_clrf 57.00)" \
+    [expr {[string match {*"+d_in=57.00"*} $ct] && [string match {*"+d_clrf=57.00"*} $ct] && [string match {*"+d_rst=40.00"*} $ct]}]
+check "cores_text: a delay missing fails" [fails {settle::cores_text [dict remove $pgd d_off]}]
+set opl "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 10284\n"
+check "log_fault: gmin stepping failed, source stepping found the point: a fault, unless op_steps" \
+    [expr {[settle::log_fault $opl] ne "" && [settle::log_fault $opl 1] eq ""}]
+check "log_fault: source stepping failed too is a fault with op_steps" \
+    [expr {[settle::log_fault [string map {"Source stepping completed" "Warning: source stepping failed"} $opl] 1] ne ""}]
+check "log_fault: a timestep stop is a fault with op_steps" \
+    [expr {[settle::log_fault "${opl}doAnalyses: TRAN:  Timestep too small; time = 5e-09\n" 1] ne ""}]
+check "header_vdd: 0.665 from a header" [expr {[settle::header_vdd [file join $here cases loop_header.spice]] == 0.665}]
+check "header_vdd: a header without vdd fails" [fails {settle::header_vdd [file join $here cases edges_good.dat]}]
 
 puts "failures = $failures"
 exit [expr {$failures > 0}]

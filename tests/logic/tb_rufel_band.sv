@@ -14,7 +14,8 @@
 //   4. the DCO 40 % slower and 40 % faster than the table (R2): the band found still
 //      brackets the target;
 //   5. targets above the top band and below the bottom band (L4): fail, bd held at 63 / 0,
-//      within a bounded number of cycles, no done;
+//      within a bounded number of cycles, no done; targets beyond an end band's fine-128
+//      count but within its fine range (6.0 GHz at ss lies in band 63's): done, that band;
 //   6. relock: a 5 % FCW step up and down from a found band: the nearer band, within the
 //      cycle budget (8 + 2*(4 + 16) + 2 cycles);
 //   6b. the relock's prediction with a steep slope (40 counts a band), up and down;
@@ -53,14 +54,7 @@ module tb_rufel_band;
   );
 
   // ------------------------------------------------------------------ checking
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // ------------------------------------------------------------------ DCO and fcnt model
   int   table_kind = 0;   // 0 linear, 1 geometric
@@ -138,8 +132,14 @@ module tb_rufel_band;
     for (int b = 0; b < 63; b++)
       if (f_of(b) < ft && f_of(b + 1) >= ft) exp_lo = b;
     if (exp_lo < 0) begin
-      exp_fail = 1'b1;
+      // beyond the end band at fine 128: within its fine range (fine 0 at 63, 255 at 0,
+      // the model's 0.04 % a code) it is found, else fail
       exp_b = (f_of(0) >= ft) ? 0 : 63;
+      exp_tie = 1'b0;
+      exp_lo = exp_b;
+      exp_hi = exp_b;
+      exp_fail = (exp_b == 0) ? (ft < f_of(0) * (1.0 - 0.0004 * 127.0))
+                              : (ft > f_of(63) * (1.0 + 0.0004 * 128.0));
       return;
     end
     exp_hi = exp_lo + 1;
@@ -272,8 +272,11 @@ module tb_rufel_band;
     repeat (50) @(negedge clk);
     check(int'(bd) == 63 && !busy && !fcnt_en, "above the top band: held, idle, no wrap");
     fscale = 1.3;   // 4.16 .. 12.35 GHz (the top bands are never visited here)
-    cold(21'h10_0000, 0.3, "target below the bottom band");
+    cold(21'h0F_3333, 0.3, "target below the bottom band");   // 3.8 GHz, band 0 to 3.95
     check(int'(bd) == 0, $sformatf("below the bottom band: bd held at 0 (%0d)", bd));
+    cold(21'h10_0000, 0.3, "target in the bottom band's fine range");   // 4.0 GHz
+    fscale = 0.6;   // band 63: 5.70 GHz at fine 128, 5.99 at fine 0
+    cold(21'h17_6666, 0.3, "target in the top band's fine range");      // 5.85 GHz
 
     // ---- 6. relock: 5 % steps from a found band ----
     table_kind = 1;
@@ -360,17 +363,13 @@ module tb_rufel_band;
     @(negedge clk);
     check(!busy && !fcnt_en, "stop: idle and fcnt_en 0");
 
-    $display("failures = %0d", failures);
-    $display("band: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("band", 0);
   end
 
   initial begin
     #5ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("band: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("band", 1);
   end
 
 endmodule

@@ -32,14 +32,7 @@ module tb_rufel_gear;
 
   always #2 clk = ~clk;
 
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // one update with decision l (set before the rising edge, as the PI samples late)
   task automatic upd(input bit l);
@@ -144,17 +137,13 @@ module tb_rufel_gear;
     clear = 1'b0;
     check(!busy && k == 4'd0 && beta == beta_trk && alpha == trk_alpha, "F: clear");
 
-    $display("failures = %0d", failures);
-    $display("gear: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("gear", 0);
   end
 
   initial begin
     #1ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("gear: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("gear", 1);
   end
 
 endmodule

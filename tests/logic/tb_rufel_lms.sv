@@ -17,12 +17,13 @@
 //   4. clamps: gd = 1/1.5 drives g to 1.35 exactly and sets at_clamp, gd = 1/0.6 to 0.75;
 //      g then stays; load clears it;
 //   5. run = 0 freezes g; load takes g_load on the next edge;
-//   6. the gear of mu (reset LMS_CFG 0x10060E86: slew at 2^-6, then 2^-7 for 16 updates,
-//      2^-8 for 32, ... down to 2^-14), noise sd 0.005 (1 ps at 200 ps):
+//   6. the gear of mu (reset LMS_CFG 0x10060E66: slew at 2^-6, then 2^-7 for 8 updates,
+//      2^-8 for 16, ... down to 2^-14), noise sd 0.005 (1 ps at 200 ps):
 //      a. from 1.3 with g = 1.1 right: within 1 % after 128 updates (a fixed 2^-8 moves
 //         g at most 2^-9 an update, 0.125 on average when the decisions follow the
 //         residue: 0.2 takes about 200), the slew ended; within 0.25 % after 1500 more;
-//      b. the stages: right after the slew mu 2^-7, 16 updates later 2^-8, 32 later 2^-9;
+//      b. the stages: right after the slew mu 2^-7, still 2^-7 7 updates later, 2^-8 at 8,
+//         still 2^-8 at 23, 2^-9 at 24 (stage k lasts 2^(LMS_CFG[7:5] + k - 1) updates);
 //      c. a right g of 1.6 (beyond the top clamp) from 1.0: g at the clamp 1.35 and
 //         at_clamp within 150 updates (a fixed 2^-8: about 360);
 //      d. slew_wait held: the slew does not end in 300 updates at the right g; released:
@@ -31,6 +32,15 @@
 //         three blocks in a row that move g one way by more than half their reach put the
 //         gear back in the slew within 200 updates, and g reaches the clamp within 300
 //         more (the gear's 2^-11 alone would move g about 0.03 in those 300).
+//   7. the balance gate and the end of learning (gear as in 6):
+//      a. after the slew at the right g, the decisions forced one way (late = 1, a loop
+//         whose phase sits off): within 16 updates `used` falls, then g and mu stay put
+//         for 100 cycles; released, `used` rises again within 16;
+//      b. the slew is not gated: from 1.3, decisions forced one way: g still moves;
+//      c. settle (the lock flag rose) after 600 updates at the right g, then a right g of
+//         1.5 as in 6e: the gear goes on (mu not changed by settle) but does not return to
+//         the slew in 300 updates, and g stays below 1.2 (6e's slew reached the clamp);
+//         a load clears it (6e's return to the slew works again).
 // Prints "failures = N" and "lms: N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -57,29 +67,28 @@ module tb_rufel_lms;
   logic          at_clamp[ND];
   logic [4:0]    mu_now[ND];
   logic          slew[ND];
+  logic          used[ND];
+  logic          settle = 1'b0;
+  int            force_late = -1;   // case 7: 0 or 1 forces every decision, -1 the model
   assign mu0 = gear ? RST_LMS_CFG[4:0] : mu_sh;
   assign lsh = gear ? RST_LMS_CFG[7:5] : 3'd0;
   assign muf = gear ? RST_LMS_CFG[12:8] : mu_sh;
 
   rufel_lms #(.PAIR_LAT(3)) u0 (.clk, .rst_n, .acc_div(acc_div[0]), .late(late[0]), .load,
       .g_load, .run, .mean_en, .slew_wait, .mu0_sh(mu0), .len_sh(lsh), .muf_sh(muf), .mean_sh,
-      .g(g[0]), .at_clamp(at_clamp[0]), .mu_now(mu_now[0]), .slew(slew[0]));
+      .settle, .g(g[0]), .at_clamp(at_clamp[0]), .mu_now(mu_now[0]), .slew(slew[0]),
+      .used(used[0]));
   rufel_lms #(.PAIR_LAT(2)) u1 (.clk, .rst_n, .acc_div(acc_div[1]), .late(late[1]), .load,
       .g_load, .run, .mean_en, .slew_wait, .mu0_sh(mu0), .len_sh(lsh), .muf_sh(muf), .mean_sh,
-      .g(g[1]), .at_clamp(at_clamp[1]), .mu_now(mu_now[1]), .slew(slew[1]));
+      .settle, .g(g[1]), .at_clamp(at_clamp[1]), .mu_now(mu_now[1]), .slew(slew[1]),
+      .used(used[1]));
   rufel_lms #(.PAIR_LAT(4)) u2 (.clk, .rst_n, .acc_div(acc_div[2]), .late(late[2]), .load,
       .g_load, .run, .mean_en, .slew_wait, .mu0_sh(mu0), .len_sh(lsh), .muf_sh(muf), .mean_sh,
-      .g(g[2]), .at_clamp(at_clamp[2]), .mu_now(mu_now[2]), .slew(slew[2]));
+      .settle, .g(g[2]), .at_clamp(at_clamp[2]), .mu_now(mu_now[2]), .slew(slew[2]),
+      .used(used[2]));
 
   // ------------------------------------------------------------------ checking
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // ------------------------------------------------------------------ loop model
   int  frac = 16'h5000;   // FCW fraction, Q0.16
@@ -123,6 +132,7 @@ module tb_rufel_lms;
     for (int d = 0; d < ND; d++) begin
       nz = real'($dist_normal(seed, 0, 1000)) / 1000.0 * sd;
       late[d] = ((gq(g[d]) * gd - 1.0) * (real'(a_n) / 65536.0 - 0.5) + nz > 0.0);
+      if (force_late >= 0) late[d] = (force_late == 1);
     end
   end
 
@@ -276,12 +286,18 @@ module tb_rufel_lms;
       end
       check(!slew[0] && mu_now[0] == 5'd7,
             $sformatf("6b: slew ended (%0d updates) and mu 2^-%0d (2^-7)", t, mu_now[0]));
-      repeat (16) @(posedge clk);
+      repeat (7) @(posedge clk);
       #0.1;
-      check(mu_now[0] == 5'd8, $sformatf("6b: 16 updates later mu 2^-%0d (2^-8)", mu_now[0]));
-      repeat (32) @(posedge clk);
+      check(mu_now[0] == 5'd7, $sformatf("6b: 7 updates later mu 2^-%0d (2^-7)", mu_now[0]));
+      @(posedge clk);
       #0.1;
-      check(mu_now[0] == 5'd9, $sformatf("6b: 32 updates later mu 2^-%0d (2^-9)", mu_now[0]));
+      check(mu_now[0] == 5'd8, $sformatf("6b: 8 updates later mu 2^-%0d (2^-8)", mu_now[0]));
+      repeat (15) @(posedge clk);
+      #0.1;
+      check(mu_now[0] == 5'd8, $sformatf("6b: 23 updates later mu 2^-%0d (2^-8)", mu_now[0]));
+      @(posedge clk);
+      #0.1;
+      check(mu_now[0] == 5'd9, $sformatf("6b: 24 updates later mu 2^-%0d (2^-9)", mu_now[0]));
     end
     // c. to the clamp
     start(q14(1.0), 16'h5000, 1.6);
@@ -321,20 +337,102 @@ module tb_rufel_lms;
     check(at_clamp[0] && g[0] == G_MAX_Q,
           $sformatf("6e: then g %h at_clamp %b within 300 updates (0x5666, 1)", g[0],
                     at_clamp[0]));
+
+    // ---- 7. the balance gate and the end of learning ----
+    // a. one-sided decisions after the slew: no update, the gear frozen
+    start(q14(1.1), 16'h5000, 1.1);
+    begin : gate
+      int t;
+      logic [GW-1:0] g0;
+      logic [4:0]    m0;
+      t = 0;
+      while (slew[0] && t < 400) begin
+        @(posedge clk);
+        #0.1;
+        t++;
+      end
+      check(!slew[0], "7a: the slew ended at the right g");
+      @(negedge clk);
+      force_late = 1;
+      cycles(16);
+      check(!used[0], "7a: 16 one-sided decisions: used low");
+      g0 = g[0];
+      m0 = mu_now[0];
+      t = 0;
+      repeat (100) begin
+        @(negedge clk);
+        if (used[0] || g[0] != g0 || mu_now[0] != m0) t++;
+      end
+      check(t == 0, $sformatf("7a: 100 one-sided decisions: %0d cycles with an update, a g or a mu move (0)",
+                              t));
+      force_late = -1;
+      t = 0;
+      while (!used[0] && t < 40) begin
+        @(negedge clk);
+        t++;
+      end
+      check(used[0] && t <= 16, $sformatf("7a: released: used again after %0d cycles (<= 16)", t));
+    end
+    // b. the slew is not gated
+    start(q14(1.3), 16'h5000, 1.1);
+    @(negedge clk);
+    force_late = 1;
+    cycles(20);
+    begin : slewgate
+      logic [GW-1:0] g0;
+      int nmv;
+      g0 = g[0];
+      nmv = 0;
+      repeat (16) begin
+        @(negedge clk);
+        if (g[0] != g0) nmv++;
+        g0 = g[0];
+      end
+      check(slew[0] && !used[0] && nmv >= 8,
+            $sformatf("7b: in the slew with one-sided decisions g moved on %0d of 16 cycles (>= 8), slew %b, used %b",
+                      nmv, slew[0], used[0]));
+    end
+    force_late = -1;
+    // c. settle: no return to the slew
+    start(q14(1.1), 16'h5000, 1.1);
+    cycles(600);
+    begin : settleit
+      int t;
+      logic [4:0] m0;
+      m0 = mu_now[0];
+      @(negedge clk);
+      settle = 1'b1;
+      @(negedge clk);
+      settle = 1'b0;
+      check(!slew[0] && mu_now[0] >= m0,
+            $sformatf("7c: settle: mu 2^-%0d (2^-%0d or below), slew %b (0)", mu_now[0], m0,
+                      slew[0]));
+      gd = 1.0 / 1.5;
+      t = 0;
+      repeat (300) begin
+        @(negedge clk);
+        if (slew[0]) t++;
+      end
+      check(t == 0 && gq(g[0]) < 1.2 && !at_clamp[0],
+            $sformatf("7c: right g 1.5 after settle: %0d cycles in the slew (0), g %.5f (< 1.2)",
+                      t, gq(g[0])));
+    end
+    // a load clears it: back to the slew as in 6e
+    start(q14(1.1), 16'h5000, 1.1);
+    cycles(600);
+    gd = 1.0 / 1.5;
+    cycles(200);
+    check(slew[0] || at_clamp[0], "7c: after a load, a right g of 1.5 puts the gear back in the slew");
     gear = 1'b0;
     sd = 0.01;
 
-    $display("failures = %0d", failures);
-    $display("lms: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("lms", 0);
   end
 
   initial begin
     #2ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("lms: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("lms", 1);
   end
 
 endmodule

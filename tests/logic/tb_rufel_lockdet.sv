@@ -32,14 +32,7 @@ module tb_rufel_lockdet;
       .quiet_ok, .loud_ok, .verdict
   );
 
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // one decision: set after a falling edge, taken on the rising edge; counts after it
   int nq, nl, nv, nd;
@@ -161,17 +154,13 @@ module tb_rufel_lockdet;
     check(!loud_ok && !quiet_ok, "clear drops both verdicts");
     clear = 1'b0;
 
-    $display("failures = %0d", failures);
-    $display("lockdet: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("lockdet", 0);
   end
 
   initial begin
     #5ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("lockdet: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("lockdet", 1);
   end
 
 endmodule

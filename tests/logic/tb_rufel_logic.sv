@@ -93,16 +93,7 @@ module tb_rufel_logic;
   endfunction
 
   // ------------------------------------------------------------------ checking
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // ------------------------------------------------------------------ register port
   // One write: set up on a falling edge, taken on the next rising edge; returns just after
@@ -673,17 +664,13 @@ module tb_rufel_logic;
     check(edge_viol_div == 0, $sformatf("ratio/s/df changed off a falling clk_div edge %0d times", edge_viol_div));
     check(edge_viol_ref == 0, $sformatf("fn/bd/dco_en changed off a rising clk_ref edge %0d times", edge_viol_ref));
 
-    $display("failures = %0d", failures);
-    $display("logic: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("logic", 0);
   end
 
   initial begin
     #2ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("logic: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("logic", 1);
   end
 
 endmodule

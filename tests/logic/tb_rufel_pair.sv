@@ -55,14 +55,7 @@ module tb_rufel_pair;
       .addr, .wdata, .wr, .rdata(rdata[2]), .bd(), .fn(), .ratio(ratio[2]), .s(s[2]),
       .df(df[2]), .fcnt_en(), .dco_en(), .bias_en(), .lock(), .irq());
 
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // ------------------------------------------------------------------ edge model
   real fcw_r = 20.3125;
@@ -163,17 +156,13 @@ module tb_rufel_pair;
     run_case(32'h0014_5000, 20.3125, 32'h4000);
     run_case(32'h0014_5000, 20.3125, 32'h5333);
     run_case(32'h0014_8000, 20.5, 32'h4000);
-    $display("failures = %0d", failures);
-    $display("pair: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("pair", 0);
   end
 
   initial begin
     #1ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("pair: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("pair", 1);
   end
 
 endmodule

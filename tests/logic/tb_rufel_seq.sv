@@ -83,14 +83,7 @@ module tb_rufel_seq
       .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq
   );
 
-  int failures = 0, checks = 0;
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_check.svh"
 
   // ------------------------------------------------------------------ analog model
   real fscale = 1.0;
@@ -239,9 +232,7 @@ module tb_rufel_seq
       nb = nearest_band(20.3125);
       check(int'(bd) == nb, $sformatf("reset cold start: band %0d (nearest %0d)", bd, nb));
       $display("info: cold start from reset: LOCKED %0d edges after the release", got);
-      $display("failures = %0d", failures);
-      $display("seqrst: %0d passed, %0d failed", checks - failures, failures);
-      $finish;
+      report("seqrst", 0);
     end
     rst_n = 1'b1;
     repeat (4) @(negedge clk_ref);
@@ -527,17 +518,13 @@ module tb_rufel_seq
           $sformatf("T: reset gains: relock LOCKED after %0d (<= 250)", got));
     $display("info: T reset gains: relock LOCKED at %0d", got);
 
-    $display("failures = %0d", failures);
-    $display("seq: %0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    report("seq", 0);
   end
 
   initial begin
     #1ms;
     $display("FAIL: time-out");
-    $display("failures = %0d", failures + 1);
-    $display("seq: %0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    report("seq", 1);
   end
 
 endmodule

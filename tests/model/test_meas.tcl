@@ -145,5 +145,57 @@ check "fit_dco: one band's centre alone fails" [fails {char::fit_dco {{30 128 5e
 check "points: a garbled printed line fails" [fails {char::points "dco_point = 3 128 nan" dco_point}]
 check "value: a missing figure fails" [fails {char::value "x = 1" bbpd_skew_ps}]
 
+# ---------------------------------------------------------------- register readback
+# model_rb_good.txt: g 1.0 (0x4000) read at 25000 ps, 0.875 (0x3800) at 400000, 0.75 (0x3000)
+# at 1200000; STATUS 0 (RESET), 1 (BIAS), 4 (CALIBRATE), 0x89 (FAILED with cal_fail) at
+# 1204000, then 9 (FAILED, cal_fail gone) at 1604000.
+set rb [meas::read_readback [file join $cases model_rb_good.txt]]
+check "readback: 5 STATUS and 3 RB_G reads" [expr {[llength [dict get $rb S]] == 5 && [llength [dict get $rb G]] == 3}]
+check "readback: RB_G 0x4000 is g 1.0, 0x3800 0.875, 0x3000 0.75 (Q2.14)" \
+    [expr {[near [lindex [dict get $rb G] 0 2] 1.0 1e-12] && [near [lindex [dict get $rb G] 1 2] 0.875 1e-12]
+           && [near [lindex [dict get $rb G] 2 2] 0.75 1e-12]}]
+check "rb_at: g just before the second read is the first (1.0)" [near [meas::rb_at $rb G 399999] 1.0 1e-12]
+check "rb_at: g at the second read's time is the second (0.875)" [near [meas::rb_at $rb G 400000] 0.875 1e-12]
+check "rb_at: g after the last read is the last (0.75)" [near [meas::rb_at $rb G 5e6] 0.75 1e-12]
+check "rb_at: nothing read by then fails" [fails {meas::rb_at $rb G 24999}]
+check "rb_at: STATUS at 1300000 ps is 0x89" [expr {[meas::rb_at $rb S 1300000] == 0x89}]
+set sf [meas::status_fields 0x89]
+check "status: 0x89 is FAILED (9) with cal_fail, no band_fail, no lock" \
+    [expr {[dict get $sf state] == 9 && [dict get $sf state_name] eq "FAILED" && [dict get $sf cal_fail] == 1
+           && [dict get $sf band_fail] == 0 && [dict get $sf lock] == 0}]
+set sf [meas::status_fields 0x49]
+check "status: 0x49 is band_fail, not cal_fail (bits 6 and 7 apart)" \
+    [expr {[dict get $sf band_fail] == 1 && [dict get $sf cal_fail] == 0}]
+set sf [meas::status_fields 0x16]
+check "status: 0x16 is LOCKED (6) with lock" \
+    [expr {[dict get $sf state] == 6 && [dict get $sf state_name] eq "LOCKED" && [dict get $sf lock] == 1}]
+check "status: state 12 is no state and fails" [fails {meas::status_fields 0x0C}]
+check "ever_set: cal_fail (bit 7) read once, later cleared, counts" [expr {[meas::ever_set $rb 7] == 1}]
+check "ever_set: band_fail (bit 6) never read" [expr {[meas::ever_set $rb 6] == 0}]
+check [format "g_right: kg 1.59 needs g 0.62893 (%.5f)" [meas::g_right 1.59]] [near [meas::g_right 1.59] 0.628931 1e-6]
+check "g_right: kg 0.5 needs g 2 (not 0.5)" [near [meas::g_right 0.5] 2.0 1e-12]
+check "g_right: kg 0 fails" [fails {meas::g_right 0}]
+check "g_right: a negative kg fails" [fails {meas::g_right -1.2}]
+check "g_right: a garbled kg fails" [fails {meas::g_right x1}]
+# the divider's mean ratio: 11 edges, ratios 20 x 9 and one 21 (FCW 20.1 over 10 intervals)
+set D {}; set n 0
+foreach r {20 20 20 20 21 20 20 20 20 20} { lappend D [list $n 0]; incr n $r }
+lappend D [list $n 0]
+check [format "mean_ratio: one carry in 10 intervals is 20.1 (%.4f)" [meas::mean_ratio [dict create D $D] 10]] \
+    [near [meas::mean_ratio [dict create D $D] 10] 20.1 1e-12]
+check "mean_ratio: the last 5 intervals hold no carry: 20.0" [near [meas::mean_ratio [dict create D $D] 5] 20.0 1e-12]
+check "mean_ratio: the last 6 intervals hold the carry: 20.1667" [near [meas::mean_ratio [dict create D $D] 6] [expr {121 / 6.0}] 1e-12]
+check "mean_ratio: a window longer than the record fails" [fails {meas::mean_ratio [dict create D $D] 11}]
+check "mean_ratio: a zero window fails" [fails {meas::mean_ratio [dict create D $D] 0}]
+check "mash_period: 20 + 1/128 repeats every 128 cycles" [expr {[meas::mash_period [expr {20 + 1.0 / 128}]] == 128}]
+check "mash_period: 21.328125 (21 + 21/64) every 64, not 1/frac = 3" [expr {[meas::mash_period 21.328125] == 64}]
+check "mash_period: 20.5 every 2" [expr {[meas::mash_period 20.5] == 2}]
+check "mash_period: an integer channel fails" [fails {meas::mash_period 20.0}]
+check "mash_period: a fraction off the 16-bit grid fails" [fails {meas::mash_period 20.1}]
+foreach f {model_rb_nog.txt model_rb_garbled.txt model_rb_nan.txt model_rb_order.txt model_rb_wide.txt
+           model_rb_kind.txt model_rb_empty.txt missing.txt} {
+    check "readback: $f fails" [fails {meas::read_readback [file join $cases $f]}]
+}
+
 puts "test_meas: $passed passed, $failed failed"
 if {$failed} { exit 1 }

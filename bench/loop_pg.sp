@@ -1,0 +1,96 @@
+RUFEL settling run: the transistor precharge generator's delays at this corner (for pg_beh)
+* scripts/loop_settle.tcl (settle::pg_delays) writes the corner's header, the cells and the level
+* analog/pg.sp after this title line, fills the fields in at-signs, runs the deck and reads its
+* data file with settle::pg_delays_from: the delays that model/pg_beh.v takes as plusargs
+* (d_pche, d_pch, d_in, d_th, d_rst, d_rel, d_off, d_clr, d_clrf), each from the 50 % crossing
+* of its input at the pg's pins to that of its output. The settling run's card takes them, so
+* its behavioural pg has this corner's timing, not the typical card of model/beh_cores.sp.
+* As the model bench's DTC deck: a DCO-like clock at the channel's period (pulse source with
+* 30 ps edges, 1 kohm and 10 fF, two inverters) on ck_pg; div_r, a pulse once every nrat clock
+* periods, retimed by a tspc_dff on that clock (the divider's retiming flop); the code's bits
+* through inverter pairs (as codebuf), changing after div_r falls; the pg drives the transistor
+* DTC, biased by iref, whose dtc_out drives the detector's input (2- and 1-fin inverters, 1 fF).
+.param mm=0
+.param tdco=@TDCO@ nrat=@NRAT@
+.param n0=2
+.subckt binv vdd vss i o fins=1
+NP o i vdd vdd pmos_rvt l=20n nfin={fins} delvtrand={mm*agauss(0,sigvt,1)}
+NN o i vss vss nmos_rvt l=20n nfin={fins} delvtrand={mm*agauss(0,sigvt,1)}
+.ends binv
+Vdd vdd 0 {vdd}
+Vck cks 0 pulse(0 {vdd} 0 30p 30p {0.5*tdco-30p} {tdco})
+Rck cks ckp 1k
+Cck ckp 0 10f
+Xc1 vdd 0 ckp ckb binv fins=2
+Xc2 vdd 0 ckb ck binv fins=6
+Cwck2 ckb 0 {cwire}
+Vdv dvs 0 pulse(0 {vdd} {(n0+0.5)*tdco} 30p 30p {3*tdco-30p} {nrat*tdco})
+Rdv dvs dvp 1k
+Cdv dvp 0 10f
+Xd1 vdd 0 dvp dv1 binv fins=1
+Xd2 vdd 0 dv1 dv2 binv fins=1
+Xdr vdd 0 ck dv2 div_r tspc_dff
+* the code's bits: PWL sources (written by the script) through 2 kohm and 1 fF, inverter pairs
+@CODES@
+Rs0 s0p s0r 2k
+Rs1 s1p s1r 2k
+Rs2 s2p s2r 2k
+Rs3 s3p s3r 2k
+Rf0 f0p f0r 2k
+Rf1 f1p f1r 2k
+Rf2 f2p f2r 2k
+Rf3 f3p f3r 2k
+Cs0 s0r 0 1f
+Cs1 s1r 0 1f
+Cs2 s2r 0 1f
+Cs3 s3r 0 1f
+Cf0 f0r 0 1f
+Cf1 f1r 0 1f
+Cf2 f2r 0 1f
+Cf3 f3r 0 1f
+Xbs0a vdd 0 s0r s0m binv fins=1
+Xbs0b vdd 0 s0m s0 binv fins=2
+Xbs1a vdd 0 s1r s1m binv fins=1
+Xbs1b vdd 0 s1m s1 binv fins=2
+Xbs2a vdd 0 s2r s2m binv fins=1
+Xbs2b vdd 0 s2m s2 binv fins=2
+Xbs3a vdd 0 s3r s3m binv fins=1
+Xbs3b vdd 0 s3m s3 binv fins=2
+Xbf0a vdd 0 f0r f0m binv fins=1
+Xbf0b vdd 0 f0m df0 binv fins=2
+Xbf1a vdd 0 f1r f1m binv fins=1
+Xbf1b vdd 0 f1m df1 binv fins=2
+Xbf2a vdd 0 f2r f2m binv fins=1
+Xbf2b vdd 0 f2m df2 binv fins=2
+Xbf3a vdd 0 f3r f3m binv fins=1
+Xbf3b vdd 0 f3m df3 binv fins=2
+Ven en 0 {vdd}
+Rne en enr 1k
+Xiref vdd 0 enr vbp iref
+Xpg vdd 0 ck div_r s0 s1 s2 s3 df0 df1 df2 df3 pch_e pch in_dtc th0 th1 th2 th3 th4 th5 th6
++ th7 th8 th9 th10 th11 th12 th13 th14 xing rst clr pg
+Xdtc vdd 0 vbp pch_e pch in_dtc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13
++ th14 dtc_out rst clr xing dtc
+Xld1 vdd 0 dtc_out lda binv fins=2
+Xld2 vdd 0 dtc_out ldb binv fins=1
+Cld dtc_out 0 1f
+Cw1 ck 0 {cwire}
+Cw2 div_r 0 {cwire}
+Cw3 pch_e 0 {cwire}
+Cw4 pch 0 {cwire}
+Cw5 in_dtc 0 {cwire}
+Cw6 rst 0 {cwire}
+Cw7 clr 0 {cwire}
+Cw8 xing 0 {cwire}
+Cw9 vbp 0 {cwire}
+* 1 Gohm from every node: a TSPC flop's floating node at ff, -40 C (as on the DTC bench). The
+* loop decks' charge tolerance (scripts/loop.tcl, TR_CHGTOL) is not taken here: with it this
+* deck ran 12 ns in 11 minutes at ff; the model bench's DTC deck runs without it at 1.5 ps.
+.option method=trap rshunt=1e9
+.control
+set num_threads=1
+tran @TMAX@ @TSTOP@ 0 @TMAX@
+wrdata @DAT@ v(ck) v(div_r) v(pch_e) v(pch) v(in_dtc) v(rst) v(clr) v(xing) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7) v(th8) v(th9) v(th10) v(th11) v(th12) v(th13) v(th14)
+echo pg_delays_done
+.endc
+.end

@@ -57,6 +57,37 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **`solve` is a SystemVerilog keyword, and a ternary between two $sformatf strings came out
   empty in Icarus 13.** Fix: renamed; if/else.
 
+- **g learned on one-sided decisions (review case R5's near-integer start, g 0.77 % off).**
+  Closed-loop bench, case R5 at FCW 20 + 2^-10 (CALIBRATE on the calibration fraction 20 + 1/8,
+  a DTC needing g = 1.1, from g = 1.0): while g was 10 % off, the residue's error (up to
+  +-9 ps a cycle) made the decisions follow acc and hid a frequency error of about 0.16 code
+  from the PI and from the gear shift, which ended on balanced-looking decisions. Once the slew
+  brought g near 1.1 the phase sat 5 to 8 ps early for about 170 of the 256 CALIBRATE updates,
+  every decision early. A sign LMS learns nothing there, yet g moved with the residue's pattern
+  at the slew's and the first stages' mu (to 1.111) and the gear stepped on to 2^-10; when the
+  phase came back, 90 updates at 2^-10 (time constant about 90) could not take out 0.8 %, and
+  the LMS is held after the calibration fraction: g 1.10846 at lock. Not the residue
+  statistics (the DTC requantiser's pattern at 1/8 correlates with acc by less than 0.02, a
+  bias under 0.01 %) and not the pairing (per-cycle trace of acc, the mean, late and the time
+  error). Fix: rufel_lms takes an update, and moves its gear, only while 3 to 13 of the last 16
+  decisions are late (the slew alone still moves g, see the bench's attempt 1); CALIBRATE
+  counts the updates taken, up to 1.5 times its cycles. R5's start: g 1.10077 and 1.09839 with
+  the gear of A = 1/4 (lock after 814 and 823 cycles).
+- **The LMS went back to its slew after lock.** In relock_slow (fine step 0.4, aim -750 ps) g
+  drifted 0.8 % in 50 updates at 2^-10 right after the lock flag, three strong blocks followed,
+  and the slew's 2^-6 moved g by 1 %; the relock then read g as having moved. Fix: once the lock
+  flag has risen (rufel_seq's lms_settle), the gear goes on down to 2^-14 but never back to the
+  slew.
+
+- **No lock at 6.0 GHz at ss: the band search failed at band 63.** The search counts each band
+  at fine code 128 and failed when it needed a band past 63; at ss band 63 gives 5.931 GHz
+  there and 6.19 GHz at fine 0, so FCW 24.0 was inside the DCO's range and still gave band_fail
+  (make model-cases, ss, r2_24, doc/model_cases.md). Fix: past an end band the search counts
+  that band at the end of its fine range (fine 0 at 63, 255 at 0; the neighbour first when the
+  binary search ended there, for the relock's slope) and takes it if the target lies within;
+  the relock's steps alike (rtl/rufel_band.sv; tb_rufel_band case 5: targets within the end
+  bands' fine ranges found, beyond them failed).
+
 ## Closed-loop logic bench
 - **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
   2.3 % elsewhere: 12 % least overlap against the DCO bench's 59 %. Cause: where a binary bank's
@@ -78,6 +109,46 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   and the shift keeps its stage count: 4 of 32 over 250, all at 0.25. Scaling the ACQUIRE gains
   too was tried and dropped (18 of 32: the step exceeds the 85 MHz fine range and the integrator
   sits at a rail). Still open at 0.25 (the relock's 16-cycle counts resolve only about 0.6 %).
+
+- **Cases C1, R5 and relock_slow: attempts (bench `make -s -C tests/logic/closed bench`,
+  failed checks of 17 cases; 13 before, 2026-12-21).**
+  1. LMS balance gate on every update (slew included) and CALIBRATE counting the updates
+     taken: 18. C1 and R5 passed; L1 from g = 0.9 never locked (cal_fail: with g 20 % off the
+     phase wandered +-50 ps behind the residue's error, the gate shut the slew and nothing
+     ended it), calfail_low lost its clamp (g 0.797 after cal_fail), relock_slow 12.
+  2. As 1, and at the lock flag the gear straight to 2^-14 with no return to the slew: 23. The
+     bench reads g 250 cycles after the flag and after each relock; 2^-14 from the flag on
+     left C1, relock and relock_slow's g 0.26 to 0.49 % off. Dropped: the gear goes on after
+     the flag.
+  3. The flag only stops the return to the slew, and the slew is not gated: 13 (C1, R5, L1,
+     calfail_low pass; left: preset 1, R2ends 2, relock_slow 10: 4 relocks over 250 at 0.25,
+     3 g at lock, 3 g moved across the relock after a cold g off).
+  4. Divider slips (rufel_slip) in ACQUIRE's capture stage, bursts of 4 halved on a reversal,
+     started by 3 equal decisions (figures in 4 and 5: relock_slow's failed checks of 32
+     cold starts and relocks): 9 (2 of 16 relocks over 250 at 0.25). The same
+     over the whole capture stage (it runs on into TRACK): 61, cold starts never locked: the
+     capture's own swing (+-250 ps at 0.25, runs of 5 to 15) fed the slips and the slips the
+     swing. Started by 8, 16, 24 equal decisions: 18, 14, 10 (24: no slip fires).
+  5. Slips only with the integrator at a rail (the pull-in at 0.25 runs 120 cycles at a rail):
+     bursts of 4 after 3: 12; after 8: 11; bursts of 2 after 3: 9; single slips after 4
+     (hold-off 6): 6, after 6: 7. Kept single slips after 4 at a rail (relock_slow 3 in the
+     full bench of 6).
+  6. The LMS gear's first stage 8 updates instead of 16 (A = 1/8, LMS_CFG 0x10060E66): full
+     bench 8 (preset 1, R2ends 1, C1 1, R5 2, relock_slow 3: 1 g at lock, 2 relocks over 250).
+     Stat runs (rufel_pkg header, "LMS noise"): g at lock 0.19 to 0.26 % rms, 250 cycles later
+     0.13 to 0.19 %, as before within their scatter; the fixed seeds now miss other starts.
+  Why it stays failing: the 0.25 % checks on g are statistical. sigma_e is 1.2 ps (1 ps of
+  detector jitter, 0.63 ps of the DTC requantiser, the fine dither), so c = 11 and no schedule
+  beats 0.16 % rms after 256 updates or 0.12 % after the 500 that the bench's reading allows;
+  0.25 % at 3 sigma takes about 1000 updates, beyond the cold start's 4 us (324 cycles before
+  CALIBRATE). About one g reading in ten falls outside; the bench makes about 55. Near an
+  integer the LMS is held after CALIBRATE, so R5's readings keep the 256-update figure. Relock
+  at 0.25: with the slips 1 of 16 over 250 (4 before), but 1 of 16 at 0.4 went over (aim
+  -250 ps; traced: no slip fired in that relock, the phase was captured in 30 cycles, and
+  after the gear shift ended the phase sat 1 to 2 ps early for about 50 cycles, so the lock
+  detector's windows were not quiet in time; the cold start before it differs from the one
+  before this change, so the relock starts elsewhere).
+
 ## Model bench
 - **A 4 ps step made the d_cosim blocks rewind** (XSPICE time behind the co-simulation's time).
   Fix: the cards' delay 5 ps, longer than the step.
@@ -91,8 +162,8 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   cancelled by the logic's per-band gain scaling (bandwidth does not move); a CG1 sized for K = 5
   (fitted DTC gain ratio 1.59) still locked in 3.1 us with the spur at -54 dBc, which suggests g
   settled near 0.63, below its clamp, without cal_fail (read from the error course, not from a
-  readback: open, signoff/pending); a CG0 unit at 8 fins moved the spur only to -40 dBc. The
-  [[fault]] in a circuit that must move a model row is open.
+  readback); a CG0 unit at 8 fins moved the spur only to -40 dBc. Cause and fix: the last two
+  entries of this block (every cold start ran at FCW 20.0).
 - **The spur run at tt printed no figure** in the last run: it starts in TRACK from the fitted
   DCO law's fine code, and after the DCO fit moved to bands 32, 48 and 63 (needed at ss) it ended
   15.5 ps off lock, so the bench withholds the spur (an earlier tt run on bands 24, 40, 56 gave
@@ -100,7 +171,32 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   from the cold start's own run, over its last 256 reference cycles after the lock flag (the
   window must start after the flag and hold the error within 10 ps; meas::lock_window), which is
   also the specification's "after DTC gain calibration"; the separate preset run is gone. Sim on
-  all three corners: -55.97 / -49.65 / -58.28 dBc, peak error 2.47 / 1.62 / 1.80 ps.
+  all three corners: -55.97 / -49.65 / -58.28 dBc, peak error 2.47 / 1.62 / 1.80 ps (at FCW
+  20.0, not 20 + 1/128: next entry).
+- **Every cold start ran at the reset FCW 20.0, and g could not be read.** The writer
+  (model/model_cosim.sv) wrote FCW on the second reference edge after rst_n rises, while the
+  logic's clk_ref domain is held in reset by its two-flop synchroniser through that edge: the
+  write was lost, FINE_CFG and CTRL (edges 3 and 4) landed. The cold run "at 20 + 1/128"
+  calibrated at 20 + 1/8 and then locked at 20.0, where acc is constant, the LMS is held and g
+  acts on nothing, and its spur was taken at an integer channel; the relock run started at 20.0
+  and stepped 6.6 %, not 5 %. That is why the K = 5 slip above locked: with the readback below,
+  the same slip (tests/faults/dtc_cg1_k5.patch, sim at tt, before this fix) locked in 3.668 us
+  with g 0.912 against a right g of 0.628, no cal_fail, STATUS showing the LMS held from the end
+  of CALIBRATE and the divider at ratio 20 in each of its last 700 intervals. Fix: the writer
+  counts edges as the logic's clk_ref domain does (edge 1 is the first edge it takes;
+  model::edge_time alike; tests/model/test_readback.tcl writes on edge 1 and reads it back);
+  each run's channel is checked (the divider's mean ratio over its last two modulator periods
+  must be the FCW written: cold_ratio_mean, relock_ratio_mean, else no figure); and the writer
+  reads STATUS and RB_G through the register port every second cycle (+rb), from which the
+  bench prints g at the lock flag and at the end against the right g 1/kg of the corner's
+  fitted DTC law, whether that lies within the clamps, cal_fail, band_fail and the state. Sim
+  after the fix, tt / ss / ff (one corner at a time; the logic as committed in d00ad59):
+  cold_lock 3.140 / 3.108 / 3.308 us; g at the lock flag 0.43 / 0.30 / 0.32 % above the right
+  g (1.0040 / 1.0104 / 1.0030), no cal_fail; relock 0.696 / 0.736 / 0.776 us; spur -51.78 /
+  -46.84 / -58.54 dBc (fundamental -54.50 / -47.29 / -72.12, peak error 2.90 / 2.64 / 2.91 ps).
+  With the fix the K = 5 slip fails the model at tt: g reaches the clamp 0.75 in CALIBRATE,
+  cal_fail, FAILED, no lock flag: no cold_lock_us, relock_us or spur_dbc (sim at tt): the
+  planted fault dtc_cg1_k5.
 
 ## Phase detector, output buffer
 - **StrongARM stall.** When dtc_out rose during evaluation near the threshold, the falling
@@ -259,6 +355,42 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   at 1 ps steps.
 - **Trapezoidal slowing of the Verilog-A DCO** (about 1350 ppm at 3.987 ps). Fix: taken out
   analytically before the first set-up run, then corrected to within 20 ppm by measurement.
+- **The settling run at ff: no DTC edge for the set-up's last reference edge.** With the
+  charge tolerance the first set-up run went through at ff, but its DTC edges came 1.6 ns
+  after the reference's (the first guess of the reference's delay is typical), and the run,
+  ending 2.3 reference periods after its start, held no DTC edge for reference edge 3. Fix:
+  the set-up runs end 2.6 periods after the start (the DTC edge is at most half a period from
+  its reference edge).
+- **The settling run at ff misses the lock limit: 13.32 ps** (outside CI, 2026-12-21, with the
+  charge tolerance, the corner's pg delays and the longer set-up: no stop, 122,299 points,
+  1841 s of CPU, set-up and pg deck 717 s). The error falls from +41 ps at about 1.3 ps a cycle,
+  undershoots to -13.3 ps at cycle 53 and comes back slowly (+1.4 ps at cycle 80): within 10 ps
+  only from 264 ns, so the last 32 cycles hold the undershoot (mean -8.70 ps). Cause: the
+  ACQUIRE gains are the same fine codes at every corner (1.5 and 3/32), and the fine step at
+  ff is 0.4985 MHz a code against 0.8946 at tt, so the loop is 0.56 times as fast and rings
+  longer. Tried outside CI (2026-12-21, loop_settle.tcl run alone at ff from that bench's fit,
+  -acq_beta 2.6919 -acq_alpha 0.16824: the gains scaled by 0.8946 MHz over the corner's fine
+  step, as TRACK's are in the chip): settle_lock_err_ps 2.97, mean -1.05 ps, within 10 ps from
+  72 ns (1779 s of CPU, set-up and pg deck 744 s). Not yet in scripts/loop.tcl: the same
+  scaling at ss (0.595 times) has not been run.
+- **The behavioural pg's delays were typical at every corner (review R11).** Fix: the settling
+  run first runs bench/loop_pg.sp (the transistor pg and DTC at the corner, clocked at the
+  channel's period, three codes) and gives pg_beh's card those delays (settle::pg_delays,
+  printed as settle_pg_*_ps). At ff: d_pche 50.72, d_pch 49.76, d_in 46.31, d_th 58.68,
+  d_rst 35.65, d_rel 50.85, d_off 31.19, d_clr 42.97, d_clrf 48.12 ps against the typical card's
+  62.2, 61.1, 56.6, 70, 40.0, 58, 37, 52, 57 ps (403 s of CPU); at tt 68.88, 67.80, 63.24,
+  79.25, 52.56, 73.45, 45.50, 59.83, 67.82 ps (384 s: the card predates the doubled wire loads;
+  its pch_e and pch lead in_dtc by 5.6 and 4.5 ps, these by 5.64 and 4.56). Both at ratio 16,
+  standalone outside CI. With the loop decks' charge tolerance the deck ran 12 ns in 11 minutes
+  at ff, so it keeps the default, at 1.487 ps. Two stops on the way, at ss, each ending a loop
+  bench run: the operating point's "gmin stepping failed" warnings (source stepping then found
+  it; settle::log_fault now lets those two pass when source stepping completed, tested), and a
+  d_pche of 2066 ps. That one was first put down to ratio 16 (the DTC's crossing at code 0,
+  804 ps after in_dtc at ss, near the next div_r; the deck now runs at ratio 20, the channel's),
+  but it came again at 20: div_r rose for 9 ps at 62 ps as the supplies came up, which numbered
+  every event one too early and paired each with the code before. Fix: a div_r pulse narrower
+  than a period is no event (tested with such a pulse). At ss (ratio 20, from that run's file):
+  96.64, 95.07, 88.63, 106.09, 79.76, 110.65, 68.34, 85.73, 98.85 ps.
 
 ## Transistor run (loop bench)
 - **Not started in lock at tt (802 ps instead of +10 ps).** The reference was placed on a DTC
@@ -280,12 +412,11 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the ff held run then runs through (19.5 ns, 1.987 ps step, outside CI).
 - **The settling run at ff stops at its first reference edge** ("timestep too small" at
   21.03 ns with the 3.987 ps step that serves tt and ss; 3.913 ps stops at 25.03 ns). Its first
-  set-up run goes through at 1.987 ps (149 s, outside CI). Not mended yet: the loop at ff stays
-  open (lock_corners).
+  set-up run goes through at 1.987 ps (149 s, outside CI). Cause and fix: the charge tolerance
+  (the entry "Timestep too small at ff: ngspice's charge tolerance" below).
 - **The transistor loop run at ff stops at a reference edge even at 2 ps** ("timestep too small"
   at 37.45 ns, about 20 ps after the sixth reference edge; `signoff sim ... loop --corner ff`
-  outside CI, after a held run that went through). Not mended yet (lock_corners): the settling
-  run's cards (logic delay 5 ps, irreversible orders) are the first thing to try in this deck.
+  outside CI, after a held run that went through). Cause and fix: the charge tolerance (below).
 - **No time point at the start with the reference read from sources.** The reference's
   expression reads two source nodes (its first edge and period, set after the lead-in); under uic
   they start at 0 V and the expression divided by zero ("timestep too small; initial timepoint",
@@ -310,3 +441,40 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the ten cycles, so the rule "a fine move follows its decision" judged a single move, and a logic
   with an inverted sign moving one code a step would pass it. Fix: loopmeas::pi_law checks every
   update against the loop filter's equations (rtl/rufel_pi.sv).
+- **Timestep too small at ff: ngspice's charge tolerance.** The buffer-delay deck (the
+  detector alone with the loop's reference source, 3.9 ps maximum step) stopped at 5.531 ns,
+  31 ps after a reference edge (node ref_in named), as had the settling run and the transistor
+  run. Cause: ngspice's default chgtol, 1e-14 C, is above every node charge of this kit (a fF
+  at 0.7 V holds 7e-16 C), so the truncation-error control never shortened a step: all 1434
+  points of that deck were at the maximum step, through both reference edges, and at ff the
+  StrongARM regenerated inside one 3.9 ps step, after which Newton failed at every smaller
+  step. Not the cause (each stopped at the same place): a capacitor on ref_in (cwire or 4 fF),
+  gear integration, the kit's gate-current model off (igcmod = 0 in a copy of its card). A
+  1 ps maximum step went through. Fix: `.option chgtol=1e-18` in the buffer-delay deck, the
+  transistor run and the settling run (scripts/loop.tcl TR_CHGTOL, bench/loop_settle.sp): the
+  steps at the edge shrink to 0.3 to 1.8 ps and the delay is 28.60 ps against 28.63 ps at a
+  0.25 ps maximum step (1e-17: 28.74 ps; 1e-16 still stops). Cost: the transistor DCO alone
+  takes twice the points (ff, 2.6 ns: 683 against 1364), and its period moves toward the
+  0.7 ps-step value (456.40 against 456.92 ps for 6 periods; 456.28 ps at 0.7 ps).
+- **The model disagreed at ss (139.3 %): the transistor run started with a frequency error.**
+  The placement took the DCO's period as the mean over the lead-in from 2 ns; at ss the ring
+  settles from power-up (198.11 ps at 2 to 5 ns, 197.78 ps from 14 ns on, a time constant of
+  about 3.5 ns; at tt 197.45 +-0.01 ps throughout), so the mean, 197.850 ps, was 0.066 ps long
+  and the reference 1.33 ps a cycle slow against FCW times the DCO's period: the error fell
+  2.0 and 1.5 ps in the two cycles before the first update, 6.12, 4.13, 2.64 ps (CI run of
+  commit 478bbc0), while the model, started with no frequency error, went 6.12, 5.08, 6.06 ps.
+  The model given the same error (its DCO 332 ppm fast, outside CI, from that run's fitted
+  numbers) went 6.12, 3.56, 3.96, -0.59, -4.99 ps against the transistors' 6.12, 4.13, 2.64,
+  -0.37, -4.33 ps, then apart: the transistors' detector said late at -0.37 ps, the model's
+  early at -0.59 ps. Checked and not the cause: the fitted law's step at band 60 (57.74 fs a
+  code, 1.475 MHz at 5.056 GHz) against the transistor DCO's own (1.5045 MHz a code over fine
+  0..255 at band 60, and in the run 0.056 to 0.060 ps a code, 1.43 to 1.55 MHz, from the DCO's
+  period in each reference cycle before and after each move). Fix: loopmeas::place takes the
+  DCO's edges of the last 10 ns of the lead-in (197.784 ps on that run's lead-in file).
+  After it (outside CI, 2026-12-21, `loop.tcl -settle 0` at ss, then model::phase_step from
+  the CI run's fitted ss numbers): the transistors 7.41, 6.84, 6.59, 5.02, 2.39, -0.69, -1.41,
+  -4.26, -6.85, -6.44, -5.72 ps (no drift before the first update; 0 count, sign, direction and
+  law errors; 18,935 points, 1664 s); the model 7.41, 7.20, 8.51, 6.68, 3.32, 2.70, 1.63,
+  -1.43, -2.17, -2.16, -1.63 ps: agree_pct 63.1 %, still missed. The model with the DTC gain
+  1.0 in place of the fitted 0.98975 gave 67.6 %, so the DTC gain is not what is left; the
+  model's error falls about 1.5 ps a cycle more slowly from the first update on. Open.
