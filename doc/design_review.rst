@@ -223,9 +223,10 @@ the case now, or which part will, and is on the pending list until then.
        logic with RATIO_LAT 0, as the transistor run; the model bench's core takes its delays from
        the corner's own DTC and detector runs. The settling run takes its PG card's delays from
        bench/loop_pg.sp at the corner (settle::pg_delays, printed as settle_pg_*_ps;
-       tests/test_loop.tcl): ss 96.64 / 95.07 / 88.63 ps, ff 50.72 / 49.76 / 46.31 ps against the
-       typical card's 62.2 / 61.1 / 56.6 (outside CI, 2026-12-21; signoff/pending pg_beh_corner
-       until a CI run).
+       tests/test_loop.tcl): tt 68.88 / 67.80 / 63.24 ps and ss 96.64 / 95.07 / 88.63 ps (pch_e,
+       pch, in_dtc) in the CI run of commit 3d12bf2, ff 50.72 / 49.76 / 46.31 ps outside CI,
+       against the typical card's 62.2 / 61.1 / 56.6; at ff the settling run does not run in CI
+       (signoff/pending, lock_corners).
    * - R12
      - bench loads
      - ref_clk and late left the transistor deck into a bare bridge.

@@ -32,11 +32,11 @@ the model. Open rows stay on `signoff/pending`, which CI prints. Since this vers
 with the wire loads doubled (0.30 fF a net at tt, spread with the capacitors) in place of
 extracted layout; the figures at the specification's 0.15 fF come back in a margins table later.
 
-Figures from runs on this machine on 2026-12-20 at the doubled wire loads. "CI" = `.ci/run` on a
-clean clone of commit 478bbc0 (47 minutes); "sim" = `signoff sim signoff/rufel.toml BENCH` on the
-working tree of the commit after it, whose model bench and logic changed (see the minutes
-table). The CI run of each commit recomputes every row at every corner, and its report in
-`build/signoff/rufel/` governs.
+Figures from runs on this machine at the doubled wire loads. "CI 3d12bf2" = `.ci/run` on a clean
+clone of commit 3d12bf2 with an empty HOME (2026-12-21); "CI" alone = the same on commit 478bbc0
+(2026-12-20), for rows whose benches did not change since; "sim" = `signoff sim
+signoff/rufel.toml BENCH` on a working tree, as named. The CI run of each commit recomputes every
+row at every corner, and its report in `build/signoff/rufel/` governs.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
@@ -46,16 +46,16 @@ table). The CI run of each commit recomputes every row at every corner, and its 
 | DTC range at 4 GHz | >= 250 ps | 338.51 ps (worst) | ss | dtc bench, CI | transistors |
 | DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI | transistors |
 | DTC INL, 10 seeds at ss | <= 1.5 ps | open | ss | dtc_mismatch bench, not built | - |
-| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 3.95 / 4.76 ps; ff open | tt / ss | loop bench, CI | behavioural DCO, divider, PG; transistor DTC, bias, detector |
-| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.74, 6.84, -4.77 / +6.12, 8.89, -7.68 ps | tt / ss | loop bench, CI | transistors |
-| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 1, 0 of 9 / 0 of 11, 0 of 8, 0 of 2, 0 of 9 | tt / ss | loop bench, CI | transistors |
-| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI | transistors |
-| model against transistors, ten cycles from the same step | <= 20 % | 15.0 % / 139.3 % (missed); ff open | tt / ss | loop bench, CI | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.108 / 3.308 us | tt / ss / ff | model bench, sim 2026-12-21 (logic of commit d00ad59, the FCW write fixed, channel checked) | model |
-| relock after a 5 % FCW step | <= 1 us | 0.696 / 0.736 / 0.776 us | tt / ss / ff | model bench, sim 2026-12-21 (as above) | model |
+| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 4.38 / 5.95 ps; ff open | tt / ss | loop bench, CI 3d12bf2 (PG delays from the corner) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
+| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.73, 6.81, -4.92 / +7.41, 7.41, -5.72 ps | tt / ss | loop bench, CI 3d12bf2 | transistors |
+| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 1, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 3d12bf2 | transistors |
+| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI 3d12bf2 | transistors |
+| model against transistors, ten cycles from the same step | <= 20 % | 16.2 % / 57.1 % (missed); ff open | tt / ss | loop bench, CI 3d12bf2 | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.268 / 3.352 us | tt / ss / ff | model bench, CI 3d12bf2 (channel checked: mean ratio 20.0078) | model |
+| relock after a 5 % FCW step | <= 1 us | 0.712 / 0.736 / 0.740 us | tt / ss / ff | model bench, CI 3d12bf2 | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | model bench, sim (linearised loop, detector jitter estimated) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -51.78 / -46.84 / -58.54 dBc | tt / ss / ff | model bench, sim 2026-12-21 (as above; the cold run's last 256 reference cycles) | model |
-| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.43 / +0.30 / +0.32 % | tt / ss / ff | model bench, sim 2026-12-21 (RB_G read back) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -52.36 / -42.38 / -56.18 dBc | tt / ss / ff | model bench, CI 3d12bf2 (the cold run's last 256 reference cycles) | model |
+| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.60 / -0.05 / +0.51 % | tt / ss / ff | model bench, CI 3d12bf2 (RB_G read back) | model |
 | logic: closed-loop bench (17 cases around the event model) | 0 failed checks | 8 (six g readings 0.27 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relock_slow: 2 of 32 relocks over 250 cycles at 0.25 and 0.4 of the typical fine step) | - | `make -s -C tests/logic/closed bench`, 2026-12-21 | logic and event model |
 | logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..935 / 162..242 cycles (typical fine step) | - | the same bench | logic and event model |
 | cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md | model |
@@ -85,31 +85,33 @@ doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient 
 
 ### Minutes a bench and corner
 
-Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 478bbc0, with an
-empty HOME, on 2026-12-20: the whole run 47 minutes (2,815 s), of which the build and the
-project's own tests about 5 and `signoff run` 42 (2,530 s, its benches in parallel). Wall minutes
-of each bench's run folder, from its first file to its last; the loop and model benches run two
-ngspice processes each.
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 3d12bf2, with an
+empty HOME, on 2026-12-21: the whole run 70 minutes (4,221 s; SIGNOFF OPEN, exit 0, spec 30 of 39, both faults caught), of which the build and the project's
+own tests about 5, the benches of `signoff run` about 54 (its benches in parallel, up to eight
+ngspice processes at once and more with the loop and model benches' two), and the planted faults
+11.9. Wall minutes of each bench's run folder, from its first file to its last.
 
 | bench | tt | ss | ff | threads | note |
 |---|---|---|---|---|---|
-| dco | 26.7 | 41.0 | 16.3 | 1 | tuning curves, every band |
-| dtc | 28.7 | 29.6 | 41.7 | 1 | 1.5 ps steps at ff |
-| loop | 37.7 | 37.0 | 1.4 | 2 | ff stops in its first set-up run (signoff/pending) |
-| model | 8.6 | 9.2 | 10.0 | 2 | |
-| divider | 7.7 | 7.4 | 6.8 | 1 | |
-| fcnt | 3.3 | 3.4 | 3.1 | 1 | |
-| bbpd | 2.3 | 2.7 | 2.8 | 1 | |
-| outbuf | 0.1 | 0.1 | 0.1 | 1 | |
-| logic | 1.9 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
-| faults | 0.1 | - | - | 1 | logic_lms_pairing |
+| dco | 36.3 | 53.8 | 22.3 | 1 | tuning curves, every band |
+| dtc | 35.3 | 37.6 | 50.1 | 1 | 1.5 ps steps at ff |
+| loop | 50.0 | 52.4 | 1.7 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; ff stops at its first reference edge (signoff/pending) |
+| model | 11.1 | 9.9 | 12.5 | 2 | |
+| divider | 9.9 | 9.5 | 8.7 | 1 | |
+| fcnt | 3.7 | 3.9 | 3.4 | 1 | |
+| bbpd | 3.2 | 3.0 | 3.1 | 1 | |
+| outbuf | 0.0 | 0.1 | 0.1 | 1 | |
+| logic | 3.9 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
+| faults | 11.9 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
 
-About 440 core-minutes in all against 8 cores times 60 minutes; the critical path is the DTC
-bench at ff and the DCO bench at ss (about 42 minutes each). The model bench and the closed-loop
-bench changed after that run (the spur from the cold run, the TRACK integral gain scaled with
-the fine step; two more closed-loop cases): their minutes in that run are for the previous form.
-The model bench in its new form (sim, all three corners at once, two threads each): 7.2 / 8.6 /
-10.5 minutes at tt / ss / ff.
+Over budget: the run took 70 minutes against the 60 that CI must keep. Since the CI run of
+commit 478bbc0 (47 minutes) the loop bench's settling runs measure the PG at their corner (about 7
+CPU minutes more), the model bench reads g back, and the circuit fault reruns the model bench at
+every corner after the benches (about 40 core-minutes); the machine ran 9 to 11 processes on 8
+cores through the benches, so the DCO bench at ss and the DTC bench at ff grew from about 42 to
+50 to 54 minutes. To be paid back before the next landing (signoff/pending, ci_minutes): the
+loop bench's model comparison characterises the blocks again (the model bench's own runs at the
+same corner), and the DCO bench at ss and the DTC bench at ff are the critical path.
 
 ## The closed loop: two runs
 

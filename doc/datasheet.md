@@ -53,17 +53,19 @@ unless marked, from the earlier bench forms.
 
 | figure | value | corner | run | source |
 |---|---|---|---|---|
-| settling run: lock error, last 32 of 80 cycles, from +40 ps | 3.95 / 4.76 ps | tt / ss | loop bench, CI run of commit 478bbc0 on a clean clone | behavioural DCO, divider (latency 0), PG; transistor DTC, bias, detector |
+| settling run: lock error, last 32 of 80 cycles, from +40 ps | 4.38 / 5.95 ps | tt / ss | loop bench, CI run of commit 3d12bf2 on a clean clone (PG delays measured at the corner) | behavioural DCO, divider (latency 0), PG; transistor DTC, bias, detector |
 | settling time to within 10 ps | 76.0 ns | tt | the same run | as above |
-| transistor run: start, peak, last error (ten cycles from about +7 ps) | +6.74, 6.84, -4.77 / +6.12, 8.89, -7.68 ps | tt / ss | loop bench, CI run of commit 478bbc0 | transistors |
-| transistor run: count / sign / direction / filter-law errors | 0 of 11 / 0 of 6 / 0 of 1 / 0 of 9; ss 0 of 11 / 0 of 8 / 0 of 2 / 0 of 9 | tt, ss | the same runs | transistors |
+| transistor run: start, peak, last error (ten cycles from about +7 ps) | +6.73, 6.81, -4.92 / +7.41, 7.41, -5.72 ps | tt / ss | loop bench, CI run of commit 3d12bf2 | transistors |
+| transistor run: count / sign / direction / filter-law errors | 0 of 11 / 0 of 6 / 0 of 1 / 0 of 9; ss 0 of 11 / 0 of 7 / 0 of 2 / 0 of 9 | tt, ss | the same runs | transistors |
 | in-loop DCO period and the reference it sets (FCW x Tdco) | 197.399 ps, 249.398 MHz | tt | the same run's lead-in | transistors |
 | analog power in the loop | 2.920 / 1.872 mW | tt / ss | the same runs | transistors |
-| model against transistors, ten cycles from the same step | 15.0 % / 139.3 % (missed) | tt / ss | loop bench, CI run of commit 478bbc0 | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.140 / 3.100 / 3.176 us | tt / ss / ff | model bench, sim on the working tree of the commit after 478bbc0 | model |
-| relock after a 5 % FCW step (from 20.3125) | 0.712 / 0.708 / 0.840 us | tt / ss / ff | the same runs | model |
+| model against transistors, ten cycles from the same step | 16.2 % / 57.1 % (missed) | tt / ss | loop bench, CI run of commit 3d12bf2 | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.140 / 3.268 / 3.352 us | tt / ss / ff | model bench, CI run of commit 3d12bf2 (the bench's FCW write fixed and the channel checked; figures before 2026-12-21 ran at FCW 20.0) | model |
+| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.60 / -0.05 / +0.51 % | tt / ss / ff | the same runs | model |
+| relock after a 5 % FCW step (from 20.3125) | 0.712 / 0.736 / 0.740 us | tt / ss / ff | the same runs | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | the same runs (linearised loop; detector-input jitter 0.716 ps rms estimated from the plan's budget terms, no .noise run) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -55.97 (-64.97) / -49.65 (-55.49) / -58.28 (-58.28) dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -52.36 (-52.36) / -42.38 (-42.38) / -56.18 (-56.18) dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
+| cases C1 (8 start phases: cold start, relock) and R2 (FCW 16.0, 24.0) | C1: 2.63 us, 0.65 to 0.83 us at tt and ss (ff not run); R2: 3.10 to 3.23 us at tt and ff; ss 24.0 band_fail in that record, 3.248 us at band 63 after the band search's mend (one run) | tt / ss / ff | `make model-cases`, doc/model_cases.md | model |
 | DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
 | DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
 | detector threshold in the model's fit | -0.52 / -0.26 ps | tt / ss | model bench, sim | transistors |
@@ -78,12 +80,12 @@ unless marked, from the earlier bench forms.
 
 | figure | value | run | source |
 |---|---|---|---|
-| cold start to the lock flag | 583 to 807 reference cycles (2.33 to 3.23 us) over the bench's cases | closed-loop bench (`make -s -C tests/logic/closed bench`) | logic and event model (typical figures typed in) |
+| cold start to the lock flag | 583 to 935 reference cycles (2.33 to 3.74 us) over the bench's cases | closed-loop bench (`make -s -C tests/logic/closed bench`, 2026-12-21) | logic and event model (typical figures typed in) |
 | relock after an FCW write | 162 to 242 reference cycles | the same bench | logic and event model |
-| cold starts at FCW 16.0 / 24.0 / 24.99 | 2.82 / 3.23 / 2.84 us, nearest band | the same bench, case R2ends | logic and event model |
-| g at the lock flag against the right g | 0.2 to 0.33 % rms, two of the bench's cases outside 0.25 % | the same bench (rms from 25 starts a channel, a copy of the bench outside CI) | logic and event model |
+| cold starts at FCW 16.0 / 24.0 / 24.99 | 2.86 / 3.23 / 2.78 us, nearest band | the same bench, case R2ends (2026-12-21) | logic and event model |
+| g at the lock flag against the right g | 0.19 to 0.26 % rms at the flag, 0.13 to 0.19 % 250 cycles later; six of the bench's readings outside 0.25 % | the same bench (rms from 25 starts a channel, a copy of the bench outside CI) | logic and event model |
 | tracking gains | beta 1/16 code, alpha 1/512 code: 0.065 ps a decision at 5.08 GHz | rufel_pkg header | logic |
-| failed checks of the closed-loop bench | 13, in 3 of 17 cases (C1, R5, relock_slow) | the same bench | logic and event model |
+| failed checks of the closed-loop bench | 8, in 5 of 17 cases (preset, R2ends, C1, R5: g readings; relock_slow: one g reading, 2 of 32 relocks over 250 cycles) | the same bench | logic and event model |
 
 ## Earlier loop figures (previous bench forms)
 
