@@ -82,7 +82,7 @@ band_SRC    := rufel_pkg.sv rufel_jcnt.sv rufel_band.sv
 lms_SRC     := rufel_pkg.sv rufel_lms.sv
 lockdet_SRC := rufel_lockdet.sv
 gear_SRC    := rufel_pkg.sv rufel_gear.sv
-slip_SRC    := rufel_pkg.sv rufel_slip.sv rufel_divctl.sv
+slip_SRC    := rufel_pkg.sv rufel_sync2.sv rufel_slip.sv rufel_divctl.sv
 seq_SRC     := $(LOGIC_SRC)
 pair_SRC    := $(LOGIC_SRC)
 

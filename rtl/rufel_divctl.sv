@@ -74,7 +74,7 @@ module rufel_divctl
   // first; a raise waits while it would give 26 (integer part 24 with a carry), so the ratio
   // stays within 15..25. The counts cross on two flops each (gray: one bit changes at a
   // time). The MASH and the DTC code do not see a slip.
-  logic [2:0] dn_s1, dn_s2, up_s1, up_s2;   // synchronised gray counts
+  logic [2:0] dn_s2, up_s2;                 // synchronised gray counts (rufel_sync2, a bit each)
   logic [2:0] dn_c, up_c;                   // slips applied (gray)
   logic       do_dn, do_up;
   logic [4:0] ratio_mash;
@@ -92,13 +92,15 @@ module rufel_divctl
     return b ^ (b >> 1);
   endfunction
 
+  for (genvar i = 0; i < 3; i++) begin : g_slip_sync
+    rufel_sync2 #(.NEG(1'b1)) u_dn (.clk(clk_div), .rst_n, .d(slip_dn[i]), .q(dn_s2[i]));
+    rufel_sync2 #(.NEG(1'b1)) u_up (.clk(clk_div), .rst_n, .d(slip_up[i]), .q(up_s2[i]));
+  end
+
   always_ff @(negedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      dn_s1 <= '0; dn_s2 <= '0; up_s1 <= '0; up_s2 <= '0;
       dn_c  <= '0; up_c  <= '0;
     end else begin
-      dn_s1 <= slip_dn; dn_s2 <= dn_s1;
-      up_s1 <= slip_up; up_s2 <= up_s1;
       if (do_dn) dn_c <= gray_inc(dn_c);
       if (do_up) up_c <= gray_inc(up_c);
     end

@@ -186,6 +186,9 @@ module rufel_lms
   assign as_n   = as_s + {4'h0, dmag};
   assign ws_abs = ws_n[20] ? 20'(-ws_n) : 20'(ws_n);
   assign blk_big = ({ws_abs, 1'b0} > {1'b0, as_n});
+  // this block is the third strong one the same way in a row: back to the slew
+  logic reslew;
+  assign reslew = (bc == 4'hF) && blk_big && !settled && (sr == 2'd2) && (ws_n[20] == ss);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -235,7 +238,7 @@ module rufel_lms
           end else if (blk_big && !settled && (sr == 2'd0 || ws_n[20] == ss)) begin
             // three blk_big blocks one way in a row: g far off again, back to the slew
             ss <= ws_n[20];
-            if (sr == 2'd2) begin
+            if (reslew) begin
               k    <= 6'd0;
               scnt <= 16'h0;
               sr   <= 2'd0;
@@ -251,8 +254,7 @@ module rufel_lms
           as_s <= as_n;
         end
         // the stage lengths
-        if (!slew && !k_top && !(bc == 4'hF && blk_big && !settled && sr == 2'd2
-                                  && (ws_n[20] == ss))) begin
+        if (!slew && !k_top && !reslew) begin
           if (scnt + 16'h1 >= s_len) begin
             scnt <= 16'h0;
             k    <= k + 6'd1;
