@@ -1,6 +1,7 @@
 * rufel_analog: the analog top of RUFEL (level). Every deck that runs the loop includes it.
 * Ports: vdd vss ref_in clk_out, the logic's outputs (en bd0..5 fn0..7 p0..4 s0..3 df0..3
-* fcnt_en, each into a codebuf), and ref_clk div_r late jc0..jc11 back to the logic.
+* fcnt_en, each into a codebuf, fn0..7 into codedrv), and ref_clk div_r late jc0..jc11 back to
+* the logic.
 * The blocks meet only through their own ports: no ideal source, switch, delay or amplifier
 * stands between them. Every net here carries {cwire} beside the blocks' own loads.
 *   iref   -> vbp                      bias of the DTC's current sources
@@ -14,7 +15,9 @@
 .subckt rufel_analog vdd vss ref_in clk_out en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5
 + fn6 fn7 p0 p1 p2 p3 p4 s0 s1 s2 s3 df0 df1 df2 df3 fcnt_en ref_clk div_r late jc0 jc1 jc2 jc3
 + jc4 jc5 jc6 jc7 jc8 jc9 jc10 jc11
-* ---- every logic bit through a codebuf (an inverter pair with real edges) ----
+* ---- every logic bit through a codebuf (an inverter pair with real edges), except the fine
+* code: fn0..fn7 through codedrv, an inverter pair sized to each bit's load (analog/codedrv.sp
+* gives the sizes), so that a carry such as 128 -> 127 reaches the DAC on every bit at once ----
 Xcb_en vdd vss en en_buf codebuf
 Cw_en_buf en_buf vss {cwire}
 Xcb_bd0 vdd vss bd0 bd0_buf codebuf
@@ -29,21 +32,21 @@ Xcb_bd4 vdd vss bd4 bd4_buf codebuf
 Cw_bd4_buf bd4_buf vss {cwire}
 Xcb_bd5 vdd vss bd5 bd5_buf codebuf
 Cw_bd5_buf bd5_buf vss {cwire}
-Xcb_fn0 vdd vss fn0 fn0_buf codebuf
+Xcb_fn0 vdd vss fn0 fn0_buf codedrv n1=1 n2=1
 Cw_fn0_buf fn0_buf vss {cwire}
-Xcb_fn1 vdd vss fn1 fn1_buf codebuf
+Xcb_fn1 vdd vss fn1 fn1_buf codedrv n1=1 n2=1
 Cw_fn1_buf fn1_buf vss {cwire}
-Xcb_fn2 vdd vss fn2 fn2_buf codebuf
+Xcb_fn2 vdd vss fn2 fn2_buf codedrv n1=1 n2=2
 Cw_fn2_buf fn2_buf vss {cwire}
-Xcb_fn3 vdd vss fn3 fn3_buf codebuf
+Xcb_fn3 vdd vss fn3 fn3_buf codedrv n1=1 n2=4
 Cw_fn3_buf fn3_buf vss {cwire}
-Xcb_fn4 vdd vss fn4 fn4_buf codebuf
+Xcb_fn4 vdd vss fn4 fn4_buf codedrv n1=2 n2=7
 Cw_fn4_buf fn4_buf vss {cwire}
-Xcb_fn5 vdd vss fn5 fn5_buf codebuf
+Xcb_fn5 vdd vss fn5 fn5_buf codedrv n1=3 n2=13
 Cw_fn5_buf fn5_buf vss {cwire}
-Xcb_fn6 vdd vss fn6 fn6_buf codebuf
+Xcb_fn6 vdd vss fn6 fn6_buf codedrv n1=6 n2=25
 Cw_fn6_buf fn6_buf vss {cwire}
-Xcb_fn7 vdd vss fn7 fn7_buf codebuf
+Xcb_fn7 vdd vss fn7 fn7_buf codedrv n1=12 n2=49
 Cw_fn7_buf fn7_buf vss {cwire}
 Xcb_p0 vdd vss p0 p0_buf codebuf
 Cw_p0_buf p0_buf vss {cwire}

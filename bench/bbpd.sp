@@ -230,7 +230,16 @@ alterparam sh = $&thr
 let o = thr - 300e-12
 alterparam ob = $&o
 reset
-tran 0.1p 92.3n 0 1p
+* ngspice's default charge tolerance (1e-14 C) is above every node charge of the kit, so its
+* truncation control never acts and each step is the maximum step. At 1e-18 C it acts: the
+* steps shrink where the edges and the regeneration are and grow to 10 ps between them, where
+* the detector is idle. Against 1 ps steps throughout (CI run of 3d12bf2, tt / ss / ff): every
+* decision the same and right; the offsets at the pins read up to 0.09 ps apart (0.03 ps below
+* 10 ps: the bisection's threshold keeps its 1 ps steps, the sweep's edges are read on its own
+* points), so resolution_ps reads 0.0524 / 0.0304 / 0.0445 for 0.0522 / 0.0504 / 0.0507, and
+* power_uw 0.06 % lower; the whole bench takes a third of the CPU (54 s for 160 s at tt).
+option chgtol=1e-18
+tran 0.1p 92.3n 0 10p
 * the counts start from 0 only if the sweep ran to its end (a failed run keeps 99)
 let tend = vecmax(time)
 if tend > 92.2e-9

@@ -17,9 +17,32 @@
 * and a line "tune band B fine N f_ghz F" for each point, which the tuning-curve plot reads.
 *
 * Each point: en rises at 20 ps through 1 kohm, the codes sit on DC levels through 1 kohm, and
-* the frequency is taken over 6 cycles of ck_out from its 2nd rising edge. A run stops 6.6
-* periods after that edge, both taken from the band above (+10 %), so slow bands cost more time.
-* Maximum step 0.7 ps: with 1 ps, some runs at the fast corner stopped with "timestep too small".
+* the frequency is taken over 6 cycles of ck_out from its 2nd rising edge. A run stops at
+* 1.1 x (2nd edge + 6 periods) of the band above, so that a band step up to 10 % (5.3 % at most
+* at the corners) still ends after the 8th edge; slow bands cost more time.
+* Why 6 cycles from the 2nd edge, and not fewer or later: the ring is not settled there. Its
+* floating switch nodes take tens of cycles to reach their levels, and the top band's period
+* grows by 0.25 % from cycles 2-5 to cycles 2-8 (typical corner; 1.1 % from cycle 3 to cycle
+* 55); every figure is this window's, so the window stays as it is.
+* Time step: each run's maximum step is its expected period / 120 (spc), taken from the band
+* above (a shorter period), so that every run has 120 steps or more a cycle: the edges scale
+* with the period (a slower band is a larger load on the same inverters), and so does the trap
+* rule's error in the period. Beside a fixed 0.7 ps step, band 0 and band 31 at the slow corner
+* ran 0.025 % slow at 100 steps a cycle and 0.007 % slow at 200 (1.5 times the Newton
+* iterations of 100). A first, coarse run of band 63 (fine 0, the fastest point) gives the
+* period for the first step. The three preset runs keep a 0.7 ps step (280 a cycle): kdco is
+* the difference of two frequencies 0.3 % (fast corner) to 0.9 % (slow) apart, so a 1e-5
+* difference in their period errors is 0.3 % of it at the fast corner (at 120 steps a cycle
+* there, kdco came 0.27 % below that of the earlier fixed 0.7 ps step).
+* chgtol = 1e-18: ngspice's default charge tolerance, 1e-14 C, is above every node charge of
+* this kit, so its truncation-error control never shortened a step and every step was the
+* maximum step; with 1e-18 it shortens the steps on the edges. With the default, a fixed 1 ps
+* step stopped some runs at the fast corner ("timestep too small"); with 1e-18 every run there
+* went through, at up to 2.1 ps (band 0).
+* Operating point: source stepping alone (noopiter, gminsteps=0) finds it in about 70 Newton
+* iterations, where the default (a direct try, then dynamic gmin stepping) took about 1100 a
+* run; the two agreed within 1 uV at the ring, supply and switch nodes compared (typical, three
+* bands).
 * Run by hand, ngspice uses 27 C; sign-off sets the corner's temperature, supply and parameters.
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
@@ -29,6 +52,8 @@
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1 sigvt=0.015 mm=0
 .param band=63 fine=0
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+* see the time step above
+.option chgtol=1e-18 noopiter gminsteps=0
 
 Vdd vdd 0 {vdd}
 * the loads' own supply, so that power_mw is the DCO's alone
@@ -94,6 +119,8 @@ Cck3 ck_out 0 {cwire}
 set noaskquit
 let vh = @vdd[dc] / 2
 let ftarget = 5.078125e9
+* steps a cycle, at least (the maximum step is the run's expected period / spc)
+let spc = 120
 let fhi = vector(64) * 0
 let flo = vector(64) * 0
 * st: 0 failed points, 1 period fine 0, 2 period fine 255, 3 start fine 0, 4 start fine 255,
@@ -104,17 +131,32 @@ let st = vector(6) * 0
 let pr = vector(11) * 0
 let pr[0] = -1
 let pr[7] = -1
-* ---- fine 0 (fhi) and fine 255 (flo) of every band, from the top band down; each run stops
-* 6.6 periods (those of the band above, +10 %) after the 2nd edge of the band above ----
+* ---- the first step: band 63 at fine 0, at a 2 ps step (a period within 0.1 %) ----
+alterparam band = 63
+alterparam fine = 0
+reset
+tran 2p 2.5n
+let ta_probe = -1
+let tb_probe = -1
+meas tran ta_probe when v(ck_out)=$&vh rise=2
+meas tran tb_probe when v(ck_out)=$&vh rise=8
+if ta_probe > 0 & tb_probe > ta_probe
+  let st[1] = (tb_probe - ta_probe) / 6
+  let st[3] = ta_probe
+end
+* ---- fine 0 (fhi) and fine 255 (flo) of every band, from the top band down; each run stops at
+* 1.1 x (2nd edge + 6 periods) of the band above (band 63 at fine 255: 1.2 x, of its fine 0) ----
 foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alterparam band = $b
   alterparam fine = 0
   reset
   let tstop = 2.5e-9
+  let hs = 0.7e-12
   if st[1] > 0
-    let tstop = st[3] + 6.6 * st[1] * 1.1
+    let tstop = 1.1 * (st[3] + 6 * st[1])
+    let hs = st[1] / spc
   end
-  tran 0.7p $&tstop
+  tran $&hs $&tstop
   let ta_h$b = -1
   let tb_h$b = -1
   meas tran ta_h$b when v(ck_out)=$&vh rise=2
@@ -130,11 +172,13 @@ foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 4
   echo "tune band $b fine 0 f_ghz $&fg"
   alterparam fine = 255
   reset
-  let tstop = st[3] + 6.6 * st[1] * 1.3
+  let tstop = 1.2 * (st[3] + 6 * st[1])
+  let hs = st[1] / spc
   if st[2] > 0
-    let tstop = st[4] + 6.6 * st[2] * 1.1
+    let tstop = 1.1 * (st[4] + 6 * st[2])
+    let hs = st[2] / spc
   end
-  tran 0.7p $&tstop
+  tran $&hs $&tstop
   let ta_l$b = -1
   let tb_l$b = -1
   meas tran ta_l$b when v(ck_out)=$&vh rise=2
@@ -150,7 +194,8 @@ foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 4
   echo "tune band $b fine 255 f_ghz $&fg"
 end
 * ---- preset for 5.078125 GHz: the band that holds it nearest the middle of its fine range,
-* the fine code from two codes 32 apart around the estimate (1/f linear in the fine code) ----
+* the fine code from two codes 32 apart around the estimate (1/f linear in the fine code);
+* a 0.7 ps step in these three runs (see the time step above) ----
 let k = 0
 let pdist = 1e9
 while k < 64
@@ -241,7 +286,8 @@ foreach b 0 21 42 63
     alterparam fine = $n
     reset
     let tstop = 80e-12 + 8.4 * 1.1 / flo[$b]
-    tran 0.7p $&tstop
+    let hs = 1 / (fhi[$b] * spc)
+    tran $&hs $&tstop
     let ta_m$n$b = -1
     let tb_m$n$b = -1
     meas tran ta_m$n$b when v(ck_out)=$&vh rise=2

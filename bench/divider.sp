@@ -11,9 +11,14 @@ RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-
 * Each run is 162 clock periods from power-up (all nodes at 0 V, supplies ramped in 200 ps; the
 * first div_r edge and the two division cycles after it are the chain's start-up and are not
 * judged), which judges at least five intervals, the five ratios and the changes between them.
-* Maximum step 1 ps at the top clock and 2 ps at 3.6 GHz: with larger steps ASAP7 aborted some
-* runs with a time step too small (3 ps at ff here; 2 ps on the fcnt bench at ff). At tt, 3 ps
-* and 4 ps gave the same counts and a delay within 0.5 ps of 1 ps and 2 ps.
+* Maximum step 2 ps at both clocks, 1 ps at the top clock at ff: with larger steps ASAP7 aborted
+* some runs with a time step too small (3 ps at ff here; 1.5 ps and 2 ps on the fcnt bench at ff,
+* whose clock input is this one). At tt, 3 ps and 4 ps gave the same counts and a delay within
+* 0.5 ps of 1 ps and 2 ps; 4 ps at 3.6 GHz started the ratio ring one ratio later (the ring's
+* first edges race the chain's start-up), so 3.6 GHz keeps 2 ps. Against the CI run of 3d12bf2
+* (top clock at 1 ps): every figure the same at ss; at tt delay_ps 30.8 for 30.7 (30.79 for
+* 30.71) and power_mw 0.0420 for 0.0419; ff runs as it did (not rerun). CPU 358 s at tt and
+* 275 s at ss, with 4 to 11 processes on the 8 cores.
 * The deck writes divider_top.txt and divider_low.txt (ngspice wrdata of v(ck), v(div_r),
 * v(p0..p4), i(vdiv), v(vdd)); "tclsh scripts/count.tcl divider" prints the figures from them:
 *   count_errors    intervals whose count of clock edges differs from the ratio on the pins at
@@ -31,6 +36,7 @@ RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-
 .param ftop={vdd > 0.72 ? 9e9 : 7.5e9}
 .param fck={ftop}
 .param ncyc=162
+.param tmx={vdd > 0.72 ? 1e-12 : 2e-12}
 
 .subckt binv vdd vss i o fins=2
 NP o i vdd vdd pmos_lvt l=20n nfin={fins}
@@ -48,6 +54,7 @@ Vdd  vdd  0 pwl(0 0 200p {vdd})
 Vdiv vdiv 0 pwl(0 0 200p {vdd})
 * the top-clock run's length, for the control section
 .csparam ttop={ncyc/fck}
+.csparam tmxc={tmx}
 
 * DCO-like clock
 Vck ckp 0 pulse(0 {vdd} {0.5/fck} 20p 20p {0.5/fck-20p} {1/fck})
@@ -101,7 +108,7 @@ Cw4 lkb 0 {cwire}
 .options method=trap
 .control
 set num_threads=1
-tran 1p $&ttop 0 1p uic
+tran $&tmxc $&ttop 0 $&tmxc uic
 print length(time)
 wrdata divider_top.txt v(ck) v(div_r) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdiv) v(vdd)
 alterparam fck=3.6e9

@@ -7,13 +7,16 @@ RUFEL DTC bench: ICS-DTC with its precharge generator and current reference at 4
 * div_r, as the logic changes them. dtc_out is loaded by the phase detector's input (4 fins of
 * gate, as the StrongARM's input device, and a 1-fin inverter) and 1 fF of wire.
 * Codes: event e takes code c(e), sampled on div_r edge e-1 (pg's pipeline); events 1 and 2
-* are the start (code 88) and are not judged.
+* are the start (code 88) and are not judged: event 1 makes no DTC edge (pg holds no code yet),
+* and event 2, the DTC's first charge from the operating point, reads 0.2 ps short of the same
+* code in a later event (codes 88 and 175, tt), so it can't be judged either.
 *   full = 0 (sign-off): at 4 GHz events 3..11 take codes 0 175 15 16 88 160 112 47 48 (both
 *            ends, coarse-step edges, large jumps); at 6 GHz events 3..5 take 0 88 175.
 *   full = 1: at 4 GHz events 3..178 take every code 0..175 once, in the order 97*(e-3) mod 176
 *            (large jumps, so that a memory of the last code would show); at 6 GHz events 3..46
-*            take codes 4*(17*(e-3) mod 44) and event 47 code 175. This costs about 15 s of CPU
-*            a simulated ns (850 BSIM-CMG devices, 2.5 ps steps): some 3.5 hours a corner.
+*            take codes 4*(17*(e-3) mod 44) and event 47 code 175. This costs about 18 s of CPU
+*            a simulated ns at tt (890 BSIM-CMG devices, 2.5 ps steps, 8 to 11 processes on
+*            8 cores): some 4.5 hours a corner.
 *            Full sweep: sed 's/^.param full=0/.param full=1/' bench/dtc.sp > bench/dtc_full.sp,
 *            then signoff sim signoff/rufel.toml with that deck, or ngspice -b in bench/.
 * Delay of an event: dtc_out's rising crossing of vdd/2 minus the clock edge that raised div_r,
@@ -59,12 +62,24 @@ RUFEL DTC bench: ICS-DTC with its precharge generator and current reference at 4
 .func csixsub(e) {u(2.5-e)*88 + 88*win(e,4) + 175*win(e,5)}
 .func cod(e) {u(5-seq)*(full*cfour(e) + (1-full)*cfoursub(e))
 + + u(seq-5)*(full*csix(e) + (1-full)*csixsub(e))}
-.func bit(c,b) {md(floor(c/pow(2,b)), 2)}
-* bit b of the code at time t, moving linearly to the next code's bit in the last 20 ps of
-* each index (a step would leave the solver no breakpoint)
+* the code of the current index, the next index's code, and the ramp between them (0 to 1 in
+* the last 20 ps of each index; a step would leave the solver no breakpoint), each as a node
+* voltage: the bit sources below read them, so that each code is reckoned once a time point
+* and not once for every bit and every use (six copies of cod() in each of eight sources cost
+* an eighth of the CPU: 263 s against 231 s for the same 11.4 ns at 6 GHz, tt); +0.5 keeps floor() from a rounding below a whole code. The codes are
+* read as ratios to cone (1 V): the operating point's source stepping scales every B source by
+* the same factor, and a code node read alone would then cross codes on the way (bits jumping),
+* which failed the operating point at ss; the ratio is the code from a factor of 0.001 up
+* (below it the bit sources are under 0.7 mV), and exactly the code in the transient
 .param trb=20p
 .func ramp(t) {min(max((t - tch0)/tev - kk(t) - 1 + trb/tev, 0), trb/tev)*tev/trb}
-.func bt(t,b) {bit(cod(kk(t)+3), b) + (bit(cod(kk(t)+4), b) - bit(cod(kk(t)+3), b))*ramp(t)}
+.func bit(c,b) {md(floor((c + 0.5)/pow(2,b)), 2)}
+.func bt(b) {bit(v(ccur)/max(v(cone), 1e-3), b)
++ + (bit(v(cnxt)/max(v(cone), 1e-3), b) - bit(v(ccur)/max(v(cone), 1e-3), b))*v(crmp)}
+Bcc ccur 0 V = cod(kk(time)+3)
+Bcn cnxt 0 V = cod(kk(time)+4)
+Bco cone 0 V = 1
+Brm crmp 0 V = ramp(time)
 
 .subckt binv vdd vss i o fins=1
 NP o i vdd vdd pmos_rvt l=20n nfin={fins} delvtrand={mm*agauss(0,sigvt,1)}
@@ -99,14 +114,14 @@ Xdr vdd 0 ck dv2 div_r tspc_dff
 
 * s and df: the code of the current index, bit by bit, with 20 ps ramps, through 2 kohm and
 * 1 fF and an inverter pair (as codebuf)
-Bs0 s0p 0 V = {vdd}*bt(time, 4)
-Bs1 s1p 0 V = {vdd}*bt(time, 5)
-Bs2 s2p 0 V = {vdd}*bt(time, 6)
-Bs3 s3p 0 V = {vdd}*bt(time, 7)
-Bf0 f0p 0 V = {vdd}*bt(time, 0)
-Bf1 f1p 0 V = {vdd}*bt(time, 1)
-Bf2 f2p 0 V = {vdd}*bt(time, 2)
-Bf3 f3p 0 V = {vdd}*bt(time, 3)
+Bs0 s0p 0 V = {vdd}*bt(4)
+Bs1 s1p 0 V = {vdd}*bt(5)
+Bs2 s2p 0 V = {vdd}*bt(6)
+Bs3 s3p 0 V = {vdd}*bt(7)
+Bf0 f0p 0 V = {vdd}*bt(0)
+Bf1 f1p 0 V = {vdd}*bt(1)
+Bf2 f2p 0 V = {vdd}*bt(2)
+Bf3 f3p 0 V = {vdd}*bt(3)
 Rs0 s0p s0r 2k
 Rs1 s1p s1r 2k
 Rs2 s2p s2r 2k
@@ -189,6 +204,8 @@ foreach run 4 6
     if fullc > 0.5
       let nev = 178
     end
+    * the last event's level must fall by 6 periods into the next cycle: 7 periods show it
+    let ntail = 7
     set fname = dtc_4g.txt
   else
     let tdco = 166.667e-12
@@ -197,13 +214,15 @@ foreach run 4 6
     if fullc > 0.5
       let nev = 47
     end
+    * 16 periods: the power window runs from event 3 to the end of the run
+    let ntail = 16
     set fname = dtc_6g.txt
   end
   alterparam tdco = $&tdco
   alterparam nrat = $&nrat
   alterparam seq = $run
   reset
-  let tstop = (n0c + 1 + nrat*nev + 16)*tdco
+  let tstop = (n0c + 1 + nrat*nev + ntail)*tdco
   * 2.5 ps at most: at 5 ps the kit's devices stop the run (step too small) within tens of ns;
   * at ff (told by its supply, 0.735 V) 2.5 ps still stops it at the clock input after some
   * 8 ns, 1.5 ps does not

@@ -7,8 +7,15 @@ RUFEL fcnt bench: Johnson count at the top-band clock, stop with en = 0, restart
 * Clock: the top band of each corner times 1.1, assumed 7.5 GHz at tt and ss and 9 GHz at ff (the
 * deck tells ff by its supply, 0.735 V).
 * Sequence (in clock periods T from power-up, all nodes at 0 V, supplies ramped in 200 ps):
-*   en = 1 at 2.3 T, 0 at 68.3 T (more than one 48-cycle wrap), 1 again at 92.6 T, run to 140 T.
-* Maximum step 1 ps (3 ps at tt and 2 ps at ff aborted with a time step too small).
+*   en = 1 at 2.3 T, 0 at 68.3 T (more than one 48-cycle wrap), 1 again at 92.6 T, run to 126 T
+*   (room for the first step 10 T after en, the latest the count accepts, and 11 more steps
+*   2 T apart; the first step came 5.5 T after en at every corner of the CI run).
+* Maximum step 2 ps, 1 ps at ff: at ff, -40 C, 1.5 ps and 2 ps abort with a time step too small
+* at the first clock inverter within 1.4 ns (also through 1 kohm and 10 fF, with 20 or 30 ps
+* edges); 3 ps aborted at tt. Against 1 ps and 140 T (CI run of 3d12bf2) at tt, ss and ff, run
+* to 124 T: every figure the same but power_off_uw, 0.011 / 0.575 / -0.036 for 0.012 / 0.574 /
+* -0.036 (leakage read as a mean over 18 T); CPU 117 / 108 / 157 s with 9 to 11 processes on
+* the 8 cores. This deck (126 T) at tt: the same figures, 113 s.
 * The deck writes fcnt.txt (ngspice wrdata of v(ck), v(en), v(jc0..jc11), v(xdut.ckj), i(vfc),
 * v(vdd)); "tclsh scripts/count.tcl fcnt" prints from it:
 *   count_errors     in each en = 1 window: the counter must leave the zero state within 10 T of
@@ -26,7 +33,9 @@ RUFEL fcnt bench: Johnson count at the top-band clock, stop with en = 0, restart
 .param ftop={vdd > 0.72 ? 9e9 : 7.5e9}
 .param fck={ftop}
 .param tck={1/fck}
-.csparam tstop={140/fck}
+.csparam tstop={126/fck}
+.param tmx={vdd > 0.72 ? 1e-12 : 2e-12}
+.csparam tmxc={tmx}
 
 .subckt binv vdd vss i o fins=2
 NP o i vdd vdd pmos_lvt l=20n nfin={fins}
@@ -89,7 +98,7 @@ Cj11 jc11 0 {cwire}
 .options method=trap
 .control
 set num_threads=1
-tran 1p $&tstop 0 1p uic
+tran $&tmxc $&tstop 0 $&tmxc uic
 wrdata fcnt.txt v(ck) v(en) v(jc0) v(jc1) v(jc2) v(jc3) v(jc4) v(jc5) v(jc6) v(jc7) v(jc8) v(jc9) v(jc10) v(jc11) v(xdut.ckj) i(vfc) v(vdd)
 print length(time)
 rusage totiter time

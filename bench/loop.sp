@@ -1,6 +1,6 @@
 RUFEL closed loop on transistors, logic co-simulated (loop bench)
 * The whole analog top (rufel_analog: every block as transistors, every logic bit through a
-* codebuf) with rufel_logic co-simulated by d_cosim under Icarus. scripts/loop.tcl writes the
+* codebuf, the fine code through codedrv) with rufel_logic co-simulated by d_cosim under Icarus. scripts/loop.tcl writes the
 * lines above this body: signoff's header (models, corner parameters), the cells' netlist, the
 * level files, the run's parameters (.param ten trst), the preset voltages (.ic) and the model
 * line of the logic (its .vvp compiled with this run's presets), and fills in the @...@ fields.

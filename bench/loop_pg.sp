@@ -10,6 +10,13 @@ RUFEL settling run: the transistor precharge generator's delays at this corner (
 * periods, retimed by a tspc_dff on that clock (the divider's retiming flop); the code's bits
 * through inverter pairs (as codebuf), changing after div_r falls; the pg drives the transistor
 * DTC, biased by iref, whose dtc_out drives the detector's input (2- and 1-fin inverters, 1 fF).
+* The same run gives the loop bench's DTC law for its model comparison (scripts/loop.tcl, step
+* 4), measured as the model bench's DTC deck measures it: the delay of event e (e >= 2, code
+* c(e-1)) is dtc_out's rising crossing of vdd/2 less clock edge E0 (ck's rising crossing that
+* raised div_r) less 12 measured clock periods; it prints "dtc_point = CODE DELAY_PS" an
+* event, dtc_tdco_ps (the clock's measured period, in s as that deck prints it) and
+* dtc_div_ps (E0 to div_r's rise: the divider's retiming flop). A missing edge stops the run
+* with exit 1 and a line "loop_pg: ...".
 .param mm=0
 .param tdco=@TDCO@ nrat=@NRAT@
 .param n0=2
@@ -87,10 +94,70 @@ Cw9 vbp 0 {cwire}
 * loop decks' charge tolerance (scripts/loop.tcl, TR_CHGTOL) is not taken here: with it this
 * deck ran 12 ns in 11 minutes at ff; the model bench's DTC deck runs without it at 1.5 ps.
 .option method=trap rshunt=1e9
+.csparam n0c={n0}
+.csparam vddc={vdd}
+.csparam tdc={tdco}
+.csparam nratc={nrat}
 .control
 set num_threads=1
+compose codes values @CODELIST@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
+let tend = time[length(time)-1]
+if tend < @TSTOP@ - tdc
+  echo "loop_pg: the run stopped at $&tend s of @TSTOP@ s"
+  quit 1
+end
 wrdata @DAT@ v(ck) v(div_r) v(pch_e) v(pch) v(in_dtc) v(rst) v(clr) v(xing) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7) v(th8) v(th9) v(th10) v(th11) v(th12) v(th13) v(th14)
+* ---- the DTC's delay at each event (the model bench's DTC deck's measurement) ----
+let vh = vddc/2
+let nev = length(codes) + 1
+let tp1 = -1
+let tp2 = -1
+meas tran tp1 when v(ck)=$&vh rise=5
+meas tran tp2 when v(ck)=$&vh rise=45
+if tp2 <= tp1
+  echo "loop_pg: no clock period"
+  quit 1
+end
+let tck = (tp2 - tp1)/40
+echo "dtc_tdco_ps = $&tck"
+let e = 2
+while e <= nev
+  let tr = (n0c + 1 + nratc*(e-1))*tdc
+  let ta = tr - 0.5*tdc
+  let tw = tr + 10*tdc
+  let tnext = tr + nratc*tdc
+  let t0 = -1
+  let tx = -1
+  meas tran t0 when v(ck)=$&vh rise=1 td=$&ta
+  meas tran tx when v(dtc_out)=$&vh rise=1 td=$&tw
+  if t0 < ta
+    echo "loop_pg: event $&e: no clock edge"
+    quit 1
+  end
+  if tx < tw
+    echo "loop_pg: event $&e: no DTC edge"
+    quit 1
+  end
+  if tx > tnext
+    echo "loop_pg: event $&e: the DTC edge left its cycle"
+    quit 1
+  end
+  let cc = codes[e-2]
+  let dd = (tx - t0 - 12*tck)*1e12
+  echo "dtc_point = $&cc $&dd"
+  if e = 2
+    let tdr = -1
+    meas tran tdr when v(div_r)=$&vh rise=1 td=$&t0
+    if tdr < t0
+      echo "loop_pg: no div_r edge after E0"
+      quit 1
+    end
+    let ddr = (tdr - t0)*1e12
+    echo "dtc_div_ps = $&ddr"
+  end
+  let e = e + 1
+end
 echo pg_delays_done
 .endc
 .end

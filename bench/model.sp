@@ -16,6 +16,11 @@ RUFEL model: behavioural loop fitted at this corner (Verilog-A DCO, model core, 
 *          model/model_cosim.sv, which writes the registers on a schedule (cold start, relock)
 *   step   4 ps at most, bounded to 0.25 ps where the DCO clock rises through vdd/2 (the
 *          Verilog-A's $bound_step), so the core sees each DCO edge within 0.25 ps
+*   stop   in the cold and relock decks the logic's last output is the writer's stop flag
+*          (model/model_cosim.sv: d_stop where rufel_cosim has d_irq, which no deck reads), on
+*          an analog node through dac_bridge; `stop when` ends the run when it rises, once the
+*          run's outcome is known; the preset decks (rufel_cosim) keep d_irq and leave the
+*          other two fields empty. Every run prints the time it ended (model_run_end_s).
 *
 * The core and the logic talk through digital nodes: ref_clk, div_r, late and jc go straight
 * from the core to the logic, p, s, df, fcnt_en and lock straight back; their delays are the
@@ -31,6 +36,7 @@ RUFEL model: behavioural loop fitted at this corner (Verilog-A DCO, model core, 
 *   core out: [div_r dtc_out ref_clk late jc11..jc0]
 *   logic in : [ref_clk div_r rst_n late jc11..jc0]
 *   logic out: [bd5..bd0 fn7..fn0 p4..p0 s3..s0 df3..df0 fcnt_en dco_en bias_en lock irq]
+*              (irq is the writer's stop in the cold and relock decks)
 .param vdd=@VDD@ cwire=@CWIRE@
 
 vdd vdd 0 {vdd}
@@ -65,8 +71,9 @@ alogic [d_ref_clk d_div_r d_rst d_late d_jc11 d_jc10 d_jc9 d_jc8 d_jc7 d_jc6 d_j
 +       d_jc2 d_jc1 d_jc0]
 +      [d_bd5 d_bd4 d_bd3 d_bd2 d_bd1 d_bd0 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0
 +       d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_df3 d_df2 d_df1 d_df0
-+       d_fcnt_en d_dco_en d_bias_en d_lock d_irq] rufel_logic
++       d_fcnt_en d_dco_en d_bias_en d_lock @OUTZERO@] rufel_logic
 @LOGIC@
+@STOP@
 aout [d_bd5 d_bd4 d_bd3 d_bd2 d_bd1 d_bd0 d_fn7 d_fn6 d_fn5 d_fn4 d_fn3 d_fn2 d_fn1 d_fn0
 +     d_dco_en]
 +    [bd5 bd4 bd3 bd2 bd1 bd0 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 dco_en] m_dac
@@ -90,7 +97,11 @@ cdco_en dco_en 0 {cwire}
 .control
 pre_osdi @OSDI@
 * keep one vector: the records come from the core, and a 4 us run has a million points
+* (and the writer's stop node, which `stop when` reads, when the deck has one)
 save en
+@STOPCTL@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
+let tend = time[length(time)-1]
+echo "model_run_end_s = $&tend"
 .endc
 .end

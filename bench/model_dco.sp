@@ -1,11 +1,14 @@
 RUFEL model bench: the transistor DCO at a few band and fine codes (characterisation)
 * scripts/model.tcl writes the corner's header and cells after this title line and fills the
-* fields in at-signs: the codes of each point (two ngspice vectors, one entry a point). Loads
-* as on the DCO bench: ck_div drives a divider input (two inverters), ck_pg a flop's clock
+* fields in at-signs: the codes and stop time of each point (three ngspice vectors, one entry
+* a point). Loads as on the DCO bench: ck_div drives a divider input (two inverters), ck_pg a flop's clock
 * pin, ck_out the output buffer's first inverter, each net with {cwire}. Code pins are driven
-* through 1 kohm. Each point: 3 ns from power-up (en rises at 20 ps); the frequency is four
-* periods of ck_out from its third rising edge (the ring has settled by then; 1.7 GHz or
-* more gives them in 3 ns). Prints
+* through 1 kohm. Each point: from power-up (en rises at 20 ps) to its own stop time (a third
+* ngspice vector: 3 ns where the frequency is not known yet; where the script has a law for
+* it, 0.3 ns and eight of its periods, at most 3 ns: the seventh rising edge comes within
+* 6.5 periods, and the time points before the stop do not depend on it); the frequency is
+* four periods of ck_out from its third rising edge (the ring has settled by then; 1.7 GHz
+* or more gives them in 3 ns). Prints
 * "dco_point = BAND FINE F_HZ" a point; a point without four periods prints F_HZ = 0 (the
 * script fails on it).
 .param mm=0 band=32 fine=128
@@ -64,15 +67,17 @@ Cck3 ck_out 0 {cwire}
 .control
 compose bands values @BANDS@
 compose fines values @FINES@
+compose tstops values @TSTOPS@
 let vh = vddc/2
 let i = 0
 while i < length(bands)
   let b = bands[i]
   let f = fines[i]
+  let ts = tstops[i]
   alterparam band = $&b
   alterparam fine = $&f
   reset
-  tran 0.7p 3n 0 0.7p
+  tran 0.7p $&ts 0 0.7p
   let ta = -1
   let tb = -1
   meas tran ta when v(ck_out)=$&vh rise=3

@@ -86,8 +86,10 @@ Cw6 rst 0 {cwire}
 Cw7 clr 0 {cwire}
 Cw8 xing 0 {cwire}
 Cw9 vbp 0 {cwire}
-* 1 Gohm from every node: a TSPC flop's floating node at ff, -40 C (as on the DTC bench)
-.option method=trap rshunt=1e9
+* 1 Gohm from every node: a TSPC flop's floating node at ff, -40 C (as on the DTC bench).
+* Solver (the script's field): klu, the same points as the default sparse solver in 0.82 of
+* its CPU time (tt, 2026-12-21), or empty for the default, where KLU finds no operating point.
+.option method=trap rshunt=1e9 @SOLVER@
 .csparam n0c={n0}
 .csparam vddc={vdd}
 .csparam tdc={tdco}

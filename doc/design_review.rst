@@ -239,10 +239,16 @@ the case now, or which part will, and is on the pending list until then.
      - One codebuf (rated for 16 loads) drives fn7's 384 switch fins and bd5's 3264: at ss, band
        58, fine 128 -> 127 lands fn7 78 ps after fn0 and moves the DCO edge 4.8 ps.
      - Drivers sized with each bit's weight, or bit delays matched.
-     - Open (signoff/pending, review_R13): drivers at equal fan-out with padded loads were tried
-       and taken out (band carry 4.86 ps at ss, a fine carry still moves the edge about 1.2 ps
-       through the DAC's own switching, no convergence at ff, DCO bench over its 90 minutes);
-       doc/failures.md, DCO.
+     - Partly met (signoff/pending, review_R13, rufel:spec:dco_carry_128). The fine bits go
+       through codedrv, an inverter pair sized to each bit's load (analog/codedrv.sp, in
+       analog/rufel_analog.sp). The dco_carry bench (bench/dco_carry.sp, rows dco_carry_128,
+       dco_carry_64, dco_carry_skew) steps the fine code through the drivers against a copy held
+       at its code and measures the edge's jump against an ideal change that keeps the phase; its
+       self-tests (known kicks, period changes and skews in both orders, a stopped clock) run in
+       make own-tests. Outside CI (2026-12-21): fn7 within 1.7 / -0.9 / 3.5 ps of fn0 at tt / ss
+       / ff; 64 -> 63 moves the edge -0.26 / -0.47 / -0.14 ps (met); 128 -> 127 -0.51 / -0.94 /
+       -0.30 ps, the DAC's own switching (the same with ideal edges), missed at tt and ss. The
+       band carries are not addressed. Two attempts in doc/failures.md, DCO.
    * - R14
      - tests that can't fail
      - tests/test_edges.tcl passed with the reference and DTC columns swapped.

@@ -5,7 +5,9 @@
 //   din[15] clk_ref  din[14] clk_div  din[13] rst_n  din[12] late  din[11:0] jc[11:0]
 //   dout[31:26] bd[5:0]  dout[25:18] fn[7:0]  dout[17:13] ratio[4:0]  dout[12:9] s[3:0]
 //   dout[8:5] df[3:0]    dout[4] fcnt_en  dout[3] dco_en  dout[2] bias_en  dout[1] lock
-//   dout[0] irq
+//   dout[0] stop (the run's outcome is known; below), where rufel_cosim has irq: the writer
+//           polls STATUS in place of the interrupt, and d_cosim's Icarus bridge hangs on an
+//           output vector wider than 32 bits, so the flag takes irq's place
 //
 // The schedule comes as plusargs +wrN:CYCLE:ADDR:DATA (N = 0, 1, ... in order; CYCLE the
 // rising clk_ref edge that takes the write, counted as the logic's clk_ref domain counts
@@ -28,6 +30,15 @@
 // edge's time. Each line is flushed at once (the run
 // may end without the block's final code). The value read on an edge holds from the edge
 // before it (the port shows each register every second cycle).
+//
+// Stop (dout[0], which the deck turns into an analog node that ngspice's `stop when` reads):
+// it rises, and stays high, once the run's outcome is known, and a line says why:
+//   +stop_lock:N   after the last scheduled write has been taken, the lock output has been
+//                  high on N rising clk_ref edges in a row ("model_cosim stop: lock held N
+//                  edges at edge E")
+//   +stop_fail     a STATUS read gives the state FAILED, which the logic leaves only on an
+//                  FCW write ("model_cosim stop: FAILED read at edge E, status S")
+// Without either plusarg it stays low and the run goes to its end.
 `timescale 1ns / 1ps
 
 module model_cosim
@@ -47,6 +58,8 @@ module model_cosim
 
   int          w_cyc [NW];
   int          rb_fd;
+  int          stop_lock_n;
+  bit          stop_fail;
   logic [4:0]  w_addr[NW];
   logic [31:0] w_data[NW];
   int          nw;
@@ -65,6 +78,12 @@ module model_cosim
       nw = i + 1;
     end
     if (nw == 0) $fatal(1, "model_cosim: no write scheduled (+wr0:CYCLE:ADDR:DATA)");
+    stop_lock_n = 0;
+    if ($value$plusargs("stop_lock:%s", arg)) begin
+      n = $sscanf(arg, "%d", stop_lock_n);
+      if (n != 1 || stop_lock_n < 1) $fatal(1, "model_cosim: garbled stop_lock '%s'", arg);
+    end
+    stop_fail = $test$plusargs("stop_fail");
     rb_fd = 0;
     if ($value$plusargs("rb:%s", arg)) begin
       rb_fd = $fopen(arg, "w");
@@ -122,7 +141,28 @@ module model_cosim
       .fcnt_en(fcnt_en), .dco_en(dco_en), .bias_en(bias_en), .lock(lock), .irq(irq)
   );
 
-  assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, bias_en, lock, irq};
+  logic stop;
+  assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, bias_en, lock, stop};
+
+  // ---- stop: lock held N edges after the last write, or FAILED read (header) ----
+  int lock_run;
+  always @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_run <= 0;
+      stop     <= 1'b0;
+    end else if (!stop) begin
+      if (next >= nw && lock) lock_run <= lock_run + 1;
+      else lock_run <= 0;
+      if (stop_lock_n > 0 && next >= nw && lock && lock_run + 1 >= stop_lock_n) begin
+        stop <= 1'b1;
+        $display("model_cosim stop: lock held %0d edges at edge %0d", lock_run + 1, edge_n + 1 - SYNC);
+      end
+      if (stop_fail && !wr && addr == A_STATUS && rdata[3:0] == ST_FAILED) begin
+        stop <= 1'b1;
+        $display("model_cosim stop: FAILED read at edge %0d, status %08h", edge_n + 1 - SYNC, rdata);
+      end
+    end
+  end
 
   // ---- readback: the value read on this edge (addr set on the edge before) ----
   logic [31:0] rb_status, rb_g;

@@ -3,9 +3,17 @@
 # bench, at chosen band and fine codes. Each run fails loudly (a check that can't run fails).
 #
 #   dco_fit::freq band fine          frequency in Hz
-#   dco_fit::preset ftarget band     {band fine kdco}: the band whose fine range holds ftarget
-#                                    (moving from the guessed band), the fine code that gives
-#                                    it (1/f is linear in the fine code), and Hz per fine LSB there
+#   dco_fit::preset ftarget band     {band fine kdco f0 c0 f1 c1}: the band whose fine range
+#                                    holds ftarget (moving from the guessed band), the fine code
+#                                    that gives it (1/f is linear in the fine code), Hz per fine
+#                                    LSB there, and the two runs it came from: f0 at code c0
+#                                    (the nearest whole code), f1 at c1 (16 codes away)
+#   dco_fit::law band c0 f0 c1 f1 fref   the loop bench's DCO law for its model comparison from
+#                                    those two runs, in the form of scripts/model_char.tcl
+#                                    (char::fit_dco, char::dco_f), valid at this band alone:
+#                                    the period 1/f linear in the fine code through both points,
+#                                    Tc = the period at fine 128, kT = its slope a code:
+#                                    per_b0 = Tc, kper0 = kT, per_b1 = per_b2 = kper1 = 0
 
 namespace eval dco_fit {
     variable runs 0
@@ -111,7 +119,22 @@ proc dco_fit::preset {ftarget band} {
         if {$kdco <= 0} { error "dco_fit: the fine code does not lower the frequency (band $band)" }
         set fine [expr {$c0 + ($f0 - $ftarget) / $kdco}]
         if {$fine < 0 || $fine > 255} { error "dco_fit: fine code $fine out of range in band $band" }
-        return [list $band $fine $kdco $f0 $c0]
+        return [list $band $fine $kdco $f0 $c0 $f1 $c1]
     }
     error "dco_fit: no band holds $ftarget Hz near the guess"
+}
+
+proc dco_fit::law {band c0 f0 c1 f1 fref} {
+    foreach {v what} [list $band band $c0 c0 $f0 f0 $c1 c1 $f1 f1 $fref fref] {
+        if {![string is double -strict $v] || [string match -nocase *n* $v]} {
+            error "dco_fit::law: $what '$v' is not a number"
+        }
+    }
+    if {$band != int($band) || $band < 0 || $band > 63} { error "dco_fit::law: band $band is not a band code" }
+    if {$f0 <= 0 || $f1 <= 0 || $fref <= 0} { error "dco_fit::law: a frequency is not positive ($f0, $f1, $fref Hz)" }
+    if {$c0 == $c1} { error "dco_fit::law: both runs at fine code $c0" }
+    set kt [expr {(1.0 / $f1 - 1.0 / $f0) / ($c1 - $c0)}]
+    if {$kt <= 0} { error "dco_fit::law: the fine code does not lower the frequency (band $band)" }
+    set tc [expr {1.0 / $f0 + $kt * (128.0 - $c0)}]
+    dict create per_b0 $tc per_b1 0.0 per_b2 0.0 kper0 $kt kper1 0.0 f_ref $fref
 }

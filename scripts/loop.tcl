@@ -17,7 +17,7 @@
 #    80 reference cycles. It gives lock_err_ps (peak |time error| at the detector over the last
 #    32 reference cycles), settle_ns and init_err_ps.
 # 3. The transistor run: every analog block as transistors (rufel_analog, every logic bit
-#    through a codebuf), the logic co-simulated, in one ngspice run (bench/loop.sp). Its
+#    through a codebuf, the fine code through codedrv), the logic co-simulated, in one ngspice run (bench/loop.sp). Its
 #    lead-in (reference off, the preset codes: fine = the preset, an integer code) runs the
 #    chain from power-up and stops at TLEAD; scripts/loopmeas.tcl (`place`) then measures the
 #    DCO's period in the loop and the DTC edges so far, and sets the reference, in the same
@@ -33,11 +33,28 @@
 #    loop filter's law from the decisions read at the detector, loopmeas::pi_law, and each
 #    move of two codes or more at the pins and in the DCO's period, loopmeas::fine_moves),
 #    power_mw (analog supply over the cycles) and the CPU a point.
-# 4. The model against the transistor run (after both runs): scripts/model.tcl characterises
-#    the blocks at this corner and runs its behavioural loop from the transistor run's start
-#    (band, FCW, gains, integrator, the DCO period of the lead-in, the measured start error):
-#    agree_pct, the largest difference of the two error courses over the cycles as a
-#    percentage of that step.
+# 4. The model against the transistor run (after both runs): scripts/model.tcl's behavioural
+#    loop (model::phase_step) run from the transistor run's start (band, FCW, gains,
+#    integrator, the DCO period of the lead-in, the measured start error): agree_pct, the
+#    largest difference of the two error courses over the cycles as a percentage of that step.
+#    Its fitted numbers (model::fitted_from) come from this bench's own transistor runs at this
+#    corner, each measuring what the comparison needs and nothing more: the DCO's law at the
+#    channel's band from step 1's two runs (dco_fit::law: the period and Hz a code there; the
+#    model's DCO is then scaled to the lead-in's period); the DTC's law (char::fit_dtc) and the
+#    divider's retiming delay from the settling run's precharge-generator deck (bench/loop_pg.sp:
+#    the transistor pg, DTC and bias at the channel's period, codes 0, 175 and 88, measured as
+#    the model bench's DTC deck measures them); the detector's threshold and delay from the
+#    model bench's detector deck (bench/model_bbpd.sp, char::deck), run before the transistor
+#    run. The model bench's DCO decks (every band) are not needed here and are not run.
+# The runs in two lanes, at most two ngspice processes at once: step 1, then the settling run
+# (its pg deck, set-up and run) beside the bias's operating point, the buffer-delay deck, the
+# detector's deck and the transistor run; step 4 after both (about 3 s of CPU).
+# CPU (signoff sim of this bench, 2026-12-21, the machine shared by 7 to 9 processes on 8
+# cores; /usr/bin/time, tr_proc_cpu_s, settle_proc_cpu_s): tt 53.4 CPU minutes in 33.6 wall
+# minutes (transistor run 1,553 s, settling process 1,578 s: pg deck 379, one set-up about 90,
+# its run 1,103); ss 55.1 in 33.4 (1,543 s and 1,681 s: pg deck 515); ff stops at the
+# buffer-delay deck after 46 s. Every figure of the CI run of commit 3d12bf2 came out the same
+# at tt and ss but agree_pct (16.2 -> 18.7 at tt, 57.1 -> 71.5 at ss) and the fits it rests on.
 # The two runs go on side by side; the first failure of either ends the bench (the other is
 # stopped) with exit 1 and no lock figure: any simulation error, a missing file, a loop that
 # lost its edges, a start off its aim, a peak error over the lock limit, a count error, a
@@ -50,6 +67,10 @@ source [file join $root scripts edges.tcl]
 source [file join $root scripts loopmeas.tcl]
 source [file join $root scripts dco_fit.tcl]
 source [file join $root scripts loop_beh.tcl]
+# settle::dtc_points_from (the pg deck's DTC points); model::phase_step, model::fitted_from,
+# char::deck, char::run_decks, char::fit_dtc, char::value
+source [file join $root scripts loop_settle.tcl]
+source [file join $root scripts model.tcl]
 
 proc need_env {name} {
     if {![info exists ::env($name)]} { error "loop: $name is not set: run this bench through signoff" }
@@ -102,8 +123,10 @@ set TR_STEP    3.9e-12       ;# the transistor run's maximum step: 50 steps a DC
 # edge, as before (signoff/pending, lock_corners). tclsh scripts/loop.tcl -chgtol_ff 1e-18
 # runs it with the cure.
 array set TR_CHGTOL {tt 1e-14 ss 1e-14 ff 1e-14}
-# band to start the search from at each corner (the DCO bench's band for the channel)
-array set BAND_GUESS {tt 45 ss 58 ff 18}
+# band to start the search from at each corner: the band that step 1 found for the channel in
+# the CI run of commit 3d12bf2 (46, 60, 19), so that its first two runs are the band's own
+# (from 45, 58, 18 it took two and four runs more; the search and its result are the same)
+array set BAND_GUESS {tt 46 ss 60 ff 19}
 # the logic's gains (fine codes a decision; register formats in rtl/rufel_pkg.sv)
 set G          1.0
 set ACQ_BETA   1.5
@@ -283,7 +306,24 @@ proc start_run {name cmd log} {
     set RUN($name,log) $log
     set RUN($name,rc) $rc
     set q [join [lmap w $cmd {format '%s' $w}] { }]
-    set RUN($name,pid) [exec sh -c "$q > '$log' 2>&1; echo \$? > '$rc.tmp'; mv '$rc.tmp' '$rc'" &]
+    # `times` after the run: its second line is the CPU (user, system) of the run's processes
+    set RUN($name,pid) [exec sh -c "$q > '$log' 2>&1; s=\$?; times > '$log.times'; echo \$s > '$rc.tmp'; mv '$rc.tmp' '$rc'" &]
+}
+# The CPU seconds (user + system) of a run that ended, from its `times` file; fails if garbled.
+proc run_cpu {name} {
+    global RUN
+    set fh [open "$RUN($name,log).times"]; set lines [split [string trim [read $fh]] \n]; close $fh
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "loop: can't read the CPU time of the $name run"
+    }
+    expr {60 * $um + $us + 60 * $sm + $ss}
+}
+# The CPU seconds of this script and every child it has waited for (/proc/self/stat: utime,
+# stime, cutime, cstime in clock ticks of 1/100 s).
+proc own_cpu {} {
+    set fh [open /proc/self/stat]; set s [read $fh]; close $fh
+    set f [split [string trim [string range $s [expr {[string last ")" $s] + 2}] end]] " "]
+    expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / 100.0}
 }
 proc poll_runs {} {
     global RUN
@@ -303,11 +343,12 @@ proc run_output {name} {
 }
 
 cd $dir
+set T_START [clock seconds]
 
 # ---- 1: the DCO at this corner ----
 set ftarget [expr {$FCW * $FREF}]
 if {[catch {dco_fit::preset $ftarget $BAND_GUESS($corner)} fit]} { fail $fit }
-lassign $fit band fine kdco f0 c0
+lassign $fit band fine kdco f0 c0 f1 c1
 puts "dco_band = $band"
 puts "dco_fine = [format %.3f $fine]"
 puts "kdco_mhz = [format %.4f [expr {$kdco / 1e6}]]"
@@ -327,6 +368,13 @@ if {[catch {
     set IREF_IC [iref_ic]
     set tbuf [tbuf_measure $TR_STEP]
     set vvp [compile_logic [file join $dir loop_rtl] 5 $band $fine_tr]
+    # the detector's threshold and delay for the model comparison (step 4): the model bench's
+    # detector deck at this corner, in this lane before the transistor run
+    set mdir [file join $dir model_char]
+    file mkdir $mdir
+    set blog [dict get [char::run_decks $mdir [list bbpd [char::deck model_bbpd.sp $header $netlist {}]] 1] bbpd]
+    set bbpd_skew [char::value $blog bbpd_skew_ps]
+    set bbpd_late [char::value $blog bbpd_late_ps]
 } msg]} { fail $msg }
 puts "tr_fine = $fine_tr"
 puts "tr_tbuf_ps = [format %.2f [expr {$tbuf * 1e12}]]"
@@ -427,6 +475,7 @@ proc tr_figures {} {
     puts "tr_cosim_rewinds = [expr {[regexp -all {XSPICE time is behind vtime} $text] + [regexp -all {output scheduled with impossible delay} $text]}]"
     puts "tr_points = $points"
     puts "tr_cpu_s = $cpu"
+    puts "tr_proc_cpu_s = [format %.1f [run_cpu tr]]"
     puts "ms_per_point = [format %.2f [expr {1e3 * $cpu / $points}]]"
     flush stdout
     if {abs($e0 - $TR_ERR) > $START_TOL} {
@@ -469,23 +518,45 @@ if {!$OPT(-settle) || $TR_CYCLES != 10} {
 }
 set out [run_output settle]
 puts -nonewline $out
+if {[catch {run_cpu settle} c]} { fail $c }
+puts "settle_proc_cpu_s = [format %.1f $c]"
 if {![regexp {settle_lock_err_ps\s*=\s*([0-9.eE+-]+)} $out -> lock_err]} { fail "the settling run printed no lock error" }
 puts "lock_err_ps = $lock_err"
 flush stdout
 
 # ---- 4: the model against the transistor run, on the same phase step ----
-# The model bench's characterisation at this corner (scripts/model.tcl: short transistor runs
-# of the DCO, DTC and detector through this netlist, two ngspice processes, after both runs
-# above have ended) and its behavioural loop started as the transistor run was: the same band,
-# FCW, gains and integrator (the preset fine code), its DCO scaled to the DCO period measured
-# in the transistor run's lead-in, and the same start error. agree_pct: the largest difference
-# of the two error courses over the cycles as a percentage of that step.
+# The model's behavioural loop (scripts/model.tcl, model::phase_step) started as the
+# transistor run was: the same band, FCW, gains and integrator (the preset fine code), its DCO
+# scaled to the DCO period measured in the transistor run's lead-in, and the same start error.
+# Its fitted numbers from this bench's runs at this corner (header, step 4). agree_pct: the
+# largest difference of the two error courses over the cycles as a percentage of that step.
 if {[catch {
-    source [file join $root scripts model.tcl]
     set cwire [need_env SIGNOFF_CWIRE]
     set t0 [clock seconds]
-    file mkdir [file join $dir model_char]
-    set fitted [model::characterise [file join $dir model_char] $header $netlist $vdd $cwire]
+    # the DTC law: the settling run's pg deck (bench/loop_pg.sp), which ended without error
+    set fh [open [file join $dir settle pg_delays.log]]; set pglog [read $fh]; close $fh
+    set dpts [settle::dtc_points_from $pglog $settle::PG_CODES [expr {$TREF / $FCW}]]
+    set dtc [char::fit_dtc [dict get $dpts points] [dict get $dpts tck]]
+    # the DCO law at the channel's band: step 1's runs at fine codes c0 and c1
+    set law [dco_fit::law $band $c0 $f0 $c1 $f1 $ftarget]
+    set fitted [model::fitted_from $law $dtc $bbpd_skew $bbpd_late [dict get $dpts div_ps] $vdd $cwire]
+    foreach p [dict get $dpts points] {
+        puts [format "dtc_point: code %d delay %.2f ps" {*}$p]
+    }
+    puts "# DCO law (transistor DCO, this corner, band $band alone, step 1's runs at fine $c0 and $c1): f(fine) = 1/(Tc + kT*(fine - 128))"
+    puts [format "fit_dco_tc_ps = %.4f" [expr {[dict get $law per_b0] * 1e12}]]
+    puts [format "fit_dco_kt_fs = %.5f" [expr {[dict get $law kper0] * 1e15}]]
+    puts [format "fit_kdco_mhz = %.4f" [expr {[char::dco_kdco $law $band] / 1e6}]]
+    puts "# DTC law (transistor pg, DTC and bias, this corner, the channel's period: the settling run's pg deck): D(c) = d0 - kg*c*Tdco/128 + inl(c), from E12"
+    puts [format "fit_dtc_d0_ps = %.2f" [dict get $dtc d0_ps]]
+    puts [format "fit_dtc_kg = %.5f" [dict get $dtc kg]]
+    puts [format "fit_dtc_step_ps = %.4f" [dict get $dtc step_ps]]
+    puts [format "fit_dtc_inl_pp_ps = %.3f" [dict get $dtc inl_pp_ps]]
+    puts "# inl at codes 0 44 88 132 175 (ps): [lmap v [dict get $dtc inl] {format %.3f $v}]"
+    puts [format "fit_bbpd_skew_ps = %.3f" $bbpd_skew]
+    puts [format "fit_bbpd_late_ps = %.2f" $bbpd_late]
+    puts [format "fit_div_ps = %.2f" [dict get $dpts div_ps]]
+    puts [format "char_bbpd_cpu_s = %.1f" $char::cpu_of(bbpd)]
     set start [dict create band $band fcw $FCW g $G acq_beta $ACQ_BETA acq_alpha $ACQ_ALPHA \
                    acq_cycles $ACQ_CYCLES]
     # the model's reference is 250 MHz: its DCO is set to 1/(FCW*250 MHz), which puts it in
@@ -504,4 +575,6 @@ puts "model_errors_ps = [join [lmap e $merr {format %.2f $e}] { }]"
 puts "model_step_cpu_s = [format %.1f [dict get $model::last_phase_step cpu_s]]"
 puts "model_dco_err_ppm = [format %.1f [dict get $model::last_phase_step dco_err_ppm]]"
 puts "model_compare_wall_s = [expr {[clock seconds] - $t0}]"
+puts "loop_wall_s = [expr {[clock seconds] - $T_START}]"
+puts "loop_cpu_s = [format %.1f [own_cpu]]"
 puts "agree_pct = [format %.1f $agree]"

@@ -31,6 +31,10 @@
 # Steps:
 # 1. Preset voltages: iref's operating point at this corner, and vbp's start corrected for
 #    the kick it takes when the run starts (settle::preset_ic): the run's .ic lines.
+#    Then the precharge generator's delays at this corner (settle::pg_delays, bench/loop_pg.sp:
+#    the transistor pg, DTC and bias clocked at the channel's period), printed as settle_pg_*;
+#    the same run prints the DTC's delay at its three codes (dtc_point), which the loop bench's
+#    model comparison reads from its log (scripts/loop.tcl, step 4; settle::dtc_points_from).
 # 2. The logic's image (rtl/Makefile's vvp recipe, LOAD = 0, RATIO_LAT = 0 as in the
 #    transistor run: both dividers have latency 0) with FCW, band, preset fine code, g and the
 #    ACQUIRE gains as reset values.
@@ -42,7 +46,8 @@
 #    at 5.08 GHz and 3.987 ps, measured here as 1349 to 1355 ppm, 6.9 MHz; the first
 #    run starts with that taken out), and the reference is moved until the start edge's
 #    error is init_ps within 2 ps (the DTC edges before the loop starts do not depend on the
-#    reference). At most five runs.
+#    reference). At most five runs; once a run's DCO is within 20 ppm, its correction is taken
+#    without a run more, and the run of step 4 is held to both tolerances on its own start.
 # 4. The run: cycles reference cycles from the start edge, ACQUIRE all through.
 # Figures (name = value):
 #   init_err_ps          time error of the start edge: t(dtc_out) - t(ref_clk) at vdd/2 at the
@@ -231,8 +236,32 @@ proc settle::pg_delays_from {path vdd codes tdco} {
     return $out
 }
 
+# The DTC law's points that the pg deck prints (bench/loop_pg.sp: "dtc_point = CODE DELAY_PS"
+# an event, dtc_tdco_ps, the clock's period in s, and dtc_div_ps), from its log text: a dict
+# points {{code delay_ps} ...} tck (s) div_ps. Fails unless there is one point for each of
+# codes, in their order, and one clock period within 0.1 % of tdco and one div_ps: the loop
+# bench's model comparison fits its DTC law to them (char::fit_dtc).
+proc settle::dtc_points_from {log codes tdco} {
+    set pts {}
+    foreach {-> rest} [regexp -all -inline -line {^dtc_point\s*=\s*(.*)$} $log] {
+        set v [regexp -all -inline {\S+} $rest]
+        if {[llength $v] != 2 || ![is_number [lindex $v 0]] || ![is_number [lindex $v 1]]} {
+            error "settle: a garbled line 'dtc_point = $rest'"
+        }
+        lappend pts [list [expr {int(round([lindex $v 0]))}] [expr {double([lindex $v 1])}]]
+    }
+    if {[llength $pts] != [llength $codes] || [lmap p $pts {lindex $p 0}] ne $codes} {
+        error "settle: the pg deck printed DTC points for codes {[lmap p $pts {lindex $p 0}]}, not {$codes}"
+    }
+    set tck [printed $log dtc_tdco_ps]
+    if {abs($tck / $tdco - 1) > 1e-3} {
+        error [format "settle: the pg deck's clock ran at %.3f ps, not %.3f ps" [expr {$tck * 1e12}] [expr {$tdco * 1e12}]]
+    }
+    dict create points $pts tck $tck div_ps [printed $log dtc_div_ps]
+}
+
 # Run the pg deck at this corner in folder run (clock period tdco, largest step tmax); returns
-# {delays cpu_s}.
+# {delays cpu_s dtc}, dtc the DTC law's points (settle::dtc_points_from).
 proc settle::pg_delays {run header netlist vdd tdco tmax} {
     variable root
     variable PG_CODES
@@ -245,7 +274,7 @@ proc settle::pg_delays {run header netlist vdd tdco tmax} {
     set tstop [expr {($PG_N0 + 1 + $PG_NRAT * ($nev - 1) + 14) * $tdco + 1.2e-9}]
     set map [list @TDCO@ [format %.6e $tdco] @NRAT@ $PG_NRAT \
                  @CODES@ [char::dtc_code_lines $PG_CODES $tdco $vdd $PG_N0 $PG_NRAT] \
-                 @TMAX@ $tmax @TSTOP@ [format %.6e $tstop] @DAT@ $dat]
+                 @CODELIST@ $PG_CODES @TMAX@ $tmax @TSTOP@ [format %.6e $tstop] @DAT@ $dat]
     foreach {k v} $map {
         if {[string first $k $t] < 0} { error "settle: bench/loop_pg.sp has no $k" }
     }
@@ -255,7 +284,7 @@ proc settle::pg_delays {run header netlist vdd tdco tmax} {
                              ".include \"[file join $root analog pg.sp]\""] [lrange $lines 1 end]] \n]
     lassign [run_ngspice $run pg_delays $t 1800 1 1] cpu rows log
     if {![regexp -line {^pg_delays_done} $log]} { error "settle: the pg deck did not finish" }
-    list [pg_delays_from $dat $vdd $PG_CODES $tdco] $cpu
+    list [pg_delays_from $dat $vdd $PG_CODES $tdco] $cpu [dtc_points_from $log $PG_CODES $tdco]
 }
 
 # The corner's supply from its header's `.param vdd=` line; fails without one.
@@ -472,7 +501,7 @@ proc settle::main {argv} {
     # bench's DTC deck takes 1.5 ps at ff; not a round number, as the deck's code sources
     # have breakpoints on whole ps)
     lassign [pg_delays $run $opt(-header) $opt(-netlist) [header_vdd $opt(-header)] \
-                 [expr {1.0 / ($opt(-fcw) * $opt(-fref))}] 1.487e-12] pgd cpu_pg
+                 [expr {1.0 / ($opt(-fcw) * $opt(-fref))}] 1.487e-12] pgd cpu_pg -
     foreach k [dict keys $pgd] { puts [format "settle_pg_%s_ps = %.2f" $k [dict get $pgd $k]] }
     puts [format "settle_pg_cpu_s = %.1f" $cpu_pg]
     set cpu_setup [expr {$cpu_setup + $cpu_pg}]
@@ -527,15 +556,35 @@ proc settle::main {argv} {
                   $i [expr {$tdref * 1e9}] [expr {($ratio - 1) * 1e6}] [expr {$tstart * 1e9}] [expr {$e0 * 1e12}]]
         set d [expr {$e0 - $opt(-init_ps) * 1e-12}]
         if {abs($ratio - 1) <= 20e-6 && abs($d) <= 2e-12} { set done 1; break }
+        # A DCO already within 20 ppm needs no set-up run more: the correction below is a
+        # shift of the reference (and a DCO change of at most 20 ppm, whose shift of the start
+        # edge is taken with it), exact but for the detector's kick-back on dtc_out, which
+        # moves with the reference (CI run of commit 3d12bf2: set-up 2, so corrected from
+        # set-up 1, started 0.36 ps from its aim at tt and ss). The run itself is then held to
+        # the same tolerances (20 ppm, 2 ps) on its own start (step 4).
+        set predicted [expr {abs($ratio - 1) <= 20e-6}]
         # ratio = measured / fitted frequency. f_b0 / ratio gives the fitted one, which moves
         # every DTC edge by (t - 0.1 ns)*(ratio - 1) (the DCO starts at 0.1 ns), and the start
         # edge's error with it; a later reference lowers the error
         set tdtc [expr {$tstart + $e0}]
         set shift [expr {($tdtc - 0.1e-9) * ($ratio - 1)}]
         set fb0 [expr {$fb0 / $ratio}]
+        set tdref_run $tdref
         set tdref [expr {$tdref + $d + $shift}]
+        set tdref_shift $tdref
         while {$tdref >= $hi} { set tdref [expr {$tdref - $tref}] }
         while {$tdref < $lo} { set tdref [expr {$tdref + $tref}] }
+        # a reference moved by a whole period starts the loop on another edge: measure again
+        if {$tdref != $tdref_shift} { set predicted 0 }
+        if {$predicted} {
+            # the start edge moves with the reference
+            set tstart [expr {$tstart + $tdref - $tdref_run}]
+            set params [list tdref $tdref dco_fb0 $fb0 dco_rband $opt(-r_band) dco_kdco $opt(-kdco)]
+            puts [format "setup %d: the run takes tdref %.4f ns, the DCO's f_b0 corrected by %+.1f ppm" \
+                      $i [expr {$tdref * 1e9}] [expr {(1.0 / $ratio - 1) * 1e6}]]
+            set done 1
+            break
+        }
     }
     if {!$done} { error "settle: the DCO's frequency or the initial error did not settle in 5 set-up runs" }
 
@@ -552,6 +601,12 @@ proc settle::main {argv} {
         error "settle: the modulator starts after the start edge in the run"
     }
     set fig [loopbeh::figures $pairs $tstart $opt(-cycles) [expr {$opt(-settle_ps) * 1e-12}] 0]
+    # the run's own start, held to the set-up's tolerances
+    set miss [expr {[dict get $fig init] - $opt(-init_ps) * 1e-12}]
+    if {abs($ratio - 1) > 20e-6 || abs($miss) > 2e-12} {
+        error [format "settle: the run started %.2f ps from its aimed %.1f ps (2 ps allowed) with its DCO at %+.1f ppm of the fitted law (20 allowed)" \
+                   [expr {$miss * 1e12}] $opt(-init_ps) [expr {($ratio - 1) * 1e6}]]
+    }
     set fh [open [file join $run errors.txt] w]
     puts $fh "# settling run, corner $corner: reference edge from the start edge (ns), time error t_dtc - t_ref (ps)"
     foreach p [lrange $pairs 0 $opt(-cycles)] {

@@ -8,8 +8,8 @@
 #
 #   model::phase_step fitted start integrator tdco step_ps cycles ?dir?
 #
-#   fitted      the dict that model::characterise returns at this corner (about 450 s of CPU
-#               at tt, 5 minutes on two threads), or model::fitted_from with given numbers:
+#   fitted      the dict that model::characterise returns at this corner (its CPU is the
+#               bench's char_cpu_s), or model::fitted_from with given numbers:
 #               DCO law, DTC law, detector threshold and delay
 #   start       dict of the logic's presets: band, fcw (and optionally g 1.0, acq_beta 1.5,
 #               acq_alpha 0.09375, acq_cycles 1000, trk_beta, trk_alpha: fine codes a decision)
@@ -39,7 +39,8 @@
 #    cold start at FCW 20 + 1/128 (cold_lock_us), cold start at 20.3125 then a 5 % FCW step
 #    (relock_us); the spur (spur_dbc) from the cold run's last two modulator periods, after its
 #    own calibration, with this corner's DTC INL in the model. A run whose loop never reports
-#    lock prints no figure for its row.
+#    lock prints no figure for its row. A run ends early once its outcome is known (the
+#    logic in FAILED; the relock run locked long enough for its channel check) and says so.
 # 4. The logic's register readback in both runs (model/model_cosim.sv polls STATUS and RB_G
 #    through the register port, every second reference cycle; model::readback_figures): the
 #    g in use at the lock flag and at the end, the right g of this corner's fitted DTC law
@@ -51,8 +52,8 @@
 # state_end), the channels the runs ran at (cold_ratio_mean, relock_pre_ratio_mean before the
 # relock write, relock_ratio_mean: the divider's mean ratio over two modulator periods, which
 # must be the FCW written, else the run's figure is withheld), *_cpu_s, bench_wall_s.
-# CPU at tt on this machine (shared): characterisation about 460 s, the loop runs about 410 s;
-# about 12 minutes of wall time with two ngspice processes (sim at tt, 2026-12-21).
+# CPU and wall time: the figures char_cpu_s, cold_cpu_s, relock_cpu_s, model_cpu_s and
+# bench_wall_s of each run (the datasheet gives those of the last CI run).
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -119,15 +120,19 @@ proc model::logic_params {start integrator} {
 # ---- the loop deck ----
 
 # bench/model.sp filled: the fitted DCO (f_b0 scaled by fscale), the core's card, the logic.
-# opts: tstop, nref, log, ref_after, ref_lead, tref0 (s or ps as named), en (DCO enable lines).
+# opts: tstop, nref, log, ref_after, ref_lead, tref0 (s or ps as named), en (DCO enable lines),
+# stop (1: the logic is the writer, model/model_cosim.sv, whose last output, its stop flag in
+# irq's place, goes to node stop through dac_bridge, and `stop when v(stop)` above vdd/2
+# ends the run).
 proc model::deck {fitted vvp opts} {
     variable root
     variable TMAX
     variable HEDGE
     variable FREF
-    set o [dict merge [dict create fscale 1.0 nref 0 ref_after_ps 0 ref_lead_ps 10 \
+    set o [dict merge [dict create fscale 1.0 nref 0 ref_after_ps 0 ref_lead_ps 10 stop 0 \
                            tref0_ps 20000 en "ven en_s 0 pwl(0 0 0.1n 0 0.12n {vdd})\nren en_s en 100"] $opts]
     foreach k {tstop log} { if {![dict exists $o $k]} { error "model::deck: $k is needed" } }
+    foreach p [list [dict get $o log] $vvp] { lower_ok $p }
     set dco [dict get $fitted dco]
     set dtc [dict get $fitted dtc]
     # the period law; fscale scales the frequency (every period over fscale)
@@ -149,16 +154,32 @@ proc model::deck {fitted vvp opts} {
     set core ".model core_m d_cosim simulation=\"[file join $root model build loop_core.so]\" delay=5e-12 irreversible=3\n+ sim_args=\[$sa\]"
     set logic ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[\"$vvp\"\]"
     set fh [open [file join $root bench model.sp]]; set t [read $fh]; close $fh
+    if {[dict get $o stop]} {
+        set stop [list d_stop "astop \[d_stop\] \[stop\] m_dac\ncstop stop 0 {cwire}" \
+                      [format "save stop\nstop when v(stop) > %g" [expr {[dict get $fitted vdd] / 2.0}]]]
+    } else {
+        set stop {d_irq "" ""}
+    }
     set map [list @VDD@ [dict get $fitted vdd] @CWIRE@ [dict get $fitted cwire] \
                  @EN@ [dict get $o en] @DCO@ $card @CORE@ $core @LOGIC@ $logic \
                  @OSDI@ [file join $root model build dco_va.osdi] @TMAX@ $TMAX \
-                 @TSTOP@ [dict get $o tstop]]
+                 @TSTOP@ [dict get $o tstop] @OUTZERO@ [lindex $stop 0] @STOP@ [lindex $stop 1] \
+                 @STOPCTL@ [lindex $stop 2]]
     foreach {k v} $map {
         if {[string first $k $t] < 0} { error "model::deck: bench/model.sp has no $k" }
     }
     set t [string map $map $t]
     if {[regexp {@[A-Z]+@} $t left]} { error "model::deck: $left left in the deck" }
     return $t
+}
+
+# ngspice lowers the case of a d_cosim card's sim_args, so a record, readback or image path
+# with an upper-case letter names a file that is not there (the core's record file then
+# fails to open): fail before the run.
+proc model::lower_ok {path} {
+    if {[regexp {[A-Z]} $path]} {
+        error "model: '$path' has upper-case letters, which ngspice lowers in a d_cosim argument: run from a lower-case path"
+    }
 }
 
 # Run a model deck in dir; returns {records cpu_s}. Fails on an ngspice error, a rewound
@@ -183,14 +204,30 @@ proc model::run {dir tag text logfile} {
     list [meas::read_records $logfile] [expr {60 * $um + $us + 60 * $sm + $ss}]
 }
 
+# A run ends at its tstop ("No. of Data Rows") or, in a deck with the writer's stop flag, where
+# the flag rose: ngspice then prints the three lines of a met `stop when v(stop)` (taken out
+# here before the scan, only as that block), and the writer its reason. Either way the deck
+# prints its end time. Returns {end_s reason}: reason "" at tstop, else the writer's line.
 proc model::check_log {log} {
     set fh [open $log]; set text [read $fh]; close $fh
-    foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M} {Simulation interrupted} {d_cosim failed}
+    set reason ""
+    set t2 [char::strip_stop $text]
+    if {$t2 ne $text} {
+        set text $t2
+        if {![regexp -line {^model_cosim stop: (.*)$} $text -> reason]} {
+            error "model: the run in $log stopped on its stop node with no reason from the writer"
+        }
+    }
+    foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M} {(?i)simulation interrupted} {d_cosim failed}
                 {Cannot open} {Timestep too small} {doAnalyses: } {simulation\(s\) aborted}
-                {XSPICE time is behind vtime} {impossible delay} {time reversal}} {
+                {condition met} {XSPICE time is behind vtime} {impossible delay} {time reversal}} {
         if {[regexp $re $text hit]} { error "model: '$hit' in $log" }
     }
-    if {![regexp {No\. of Data Rows : (\d+)} $text]} { error "model: the run in $log did not finish" }
+    if {$reason eq "" && ![regexp {No\. of Data Rows : (\d+)} $text]} { error "model: the run in $log did not finish" }
+    if {![regexp -line {^model_run_end_s = (\S+)$} $text -> tend] || ![string is double -strict $tend]} {
+        error "model: the run in $log printed no end time"
+    }
+    list $tend $reason
 }
 
 # The DCO's mean period (s) over the divider edges between t0 and t1 (ps) of a record dict.
@@ -224,11 +261,20 @@ proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""}} {
     # the DCO law scaled so that the preset's integer code runs at tdco
     set fn [expr {floor($integrator)}]
     set fscale [expr {1.0 / ($tdco * [char::dco_f [dict get $fitted dco] $band $fn])}]
-    # set-up: no reference, to 21 ns; the DCO's period there, before the loop starts
-    set log [file join $dir setup.rec]
-    lassign [run $dir setup [deck $fitted $vvp [dict create fscale $fscale tstop 21n log $log]] $log] rec cpu0
-    set per [dco_period $rec 3000 21000]
-    set fscale [expr {$fscale * $per / $tdco}]
+    # set-up: no reference, to 21 ns; the DCO's period there, before the loop starts. The
+    # oscillator's period at a given scale moves with the solver's step pattern (one rescale
+    # left it -20 to +97 ppm off, 0.1 to 0.4 ps a reference cycle, in the loop bench's runs
+    # of 2026-12-21), so the set-up is repeated with the scale corrected until the period is
+    # within 5 ppm of tdco (0.02 ps a cycle), at most five times
+    set cpu0 0
+    for {set k 0} {$k < 5} {incr k} {
+        set log [file join $dir setup.rec]
+        lassign [run $dir setup [deck $fitted $vvp [dict create fscale $fscale tstop 21n log $log]] $log] rec c
+        set cpu0 [expr {$cpu0 + $c}]
+        set per [dco_period $rec 3000 21000]
+        set fscale [expr {$fscale * $per / $tdco}]
+        if {abs($per / $tdco - 1) <= 5e-6} break
+    }
     # the run
     set log [file join $dir run.rec]
     set tstop [format %.4gn [expr {22 + 4.0 * ($cycles + 2) + 1}]]
@@ -275,14 +321,27 @@ proc model::characterise {dir header netlist vdd cwire} {
     variable DTC_CODES
     variable DCO_BANDS1
     set tdtc [expr {1.0 / ($FCW_SPUR * $FREF)}]
-    # the DTC (the longest run) on one thread, the DCO and the detector on the other
+    # the DTC (the longest run) on one thread, the DCO and the detector on the other. Its
+    # largest step: 2.5 ps at 0.7 V and below; at ff (0.735 V) a step of 2 or 2.5 ps stops
+    # the run early without a message (at 7.6 and 1.3 ns), so 1.5 ps there. A 4 ps step (0.72
+    # of the CPU) moved the fitted DTC gain by +0.08 % and d0 by +0.6 ps at tt, and with them
+    # the loop runs' course: relock_us 1.224 in place of 0.712 (model bench at tt, 2026-12-21).
     set tmax [expr {$vdd > 0.72 ? 1.5e-12 : 2.5e-12}]
-    set hdtc [char::start $dir dtc [char::deck model_dtc.sp $header $netlist [list \
-        @TDCO@ [format %.6e $tdtc] @NRAT@ 20 @CODES@ [char::dtc_code_lines $DTC_CODES $tdtc $vdd 2 20] \
-        @CODELIST@ $DTC_CODES @TMAX@ $tmax] pg]]
+    set dfields [list @TDCO@ [format %.6e $tdtc] @NRAT@ 20 @CODES@ [char::dtc_code_lines $DTC_CODES $tdtc $vdd 2 20] \
+        @CODELIST@ $DTC_CODES @TMAX@ $tmax]
+    set hdtc [char::start $dir dtc [char::deck model_dtc.sp $header $netlist [concat $dfields {@SOLVER@ klu}] pg]]
+    # KLU, else (no operating point with it: seen with the DTC's CG1 at K = 5) the default
+    # solver, said in the output; the operating point is known within seconds, so the DCO
+    # and detector runs start after it
+    if {[char::wait_op [file join $dir dtc.log]] eq "failed"} {
+        catch {char::finish $hdtc}
+        file rename -force [file join $dir dtc.log] [file join $dir dtc_klu.log]
+        puts "# dtc: KLU found no operating point (dtc_klu.log): run again with the default sparse solver"
+        set hdtc [char::start $dir dtc [char::deck model_dtc.sp $header $netlist [concat $dfields {@SOLVER@ {}}] pg]]
+    }
     set logs [char::run_decks $dir [list \
         dco1 [char::deck model_dco.sp $header $netlist [list @BANDS@ $DCO_BANDS1 \
-                  @FINES@ [lrepeat [llength $DCO_BANDS1] 128]]] \
+                  @FINES@ [lrepeat [llength $DCO_BANDS1] 128] @TSTOPS@ [lrepeat [llength $DCO_BANDS1] 3e-9]]] \
         bbpd [char::deck model_bbpd.sp $header $netlist {}]] 1]
     set pts [char::points [dict get $logs dco1] dco_point]
     set law [char::fit_dco $pts [expr {$FCW_SPUR * $FREF}] 1]
@@ -293,8 +352,10 @@ proc model::characterise {dir header netlist vdd cwire} {
         if {$b ni $DCO_BANDS1 && $b ni $bands} { lappend bands $b; lappend fines 128 }
         lappend bands $b; lappend fines 176
     }
+    # each point's stop: 0.3 ns and eight periods by the band law (bench/model_dco.sp)
+    set tstops [lmap b $bands { format %.4e [expr {min(3e-9, 0.3e-9 + 8.0 / [char::dco_f $law $b 128])}] }]
     set logs2 [char::run_decks $dir [list dco2 [char::deck model_dco.sp $header $netlist \
-        [list @BANDS@ $bands @FINES@ $fines]]] 1]
+        [list @BANDS@ $bands @FINES@ $fines @TSTOPS@ $tstops]]] 1]
     lappend pts {*}[char::points [dict get $logs2 dco2] dco_point]
     set law [char::fit_dco $pts [expr {$FCW_SPUR * $FREF}]]
     set blog [dict get $logs bbpd]
@@ -470,7 +531,7 @@ proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} 
     set log [file join $dir $tag.rec]
     set text [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log \
         nref [expr {int(($tstop - $TREF0) * $FREF) + 1}] tref0_ps [expr {$TREF0 * 1e12}] \
-        en [join $en \n]]]
+        en [join $en \n] stop 1]]
     # the writer in place of rufel_cosim
     set text [regsub {\.model rufel_logic d_cosim [^\n]*\n\+ sim_args=\[[^\n]*\]} $text \
         ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[$sa\]"]
@@ -483,10 +544,28 @@ proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} 
 proc model::with_readback {deck dir tag} {
     lassign $deck text log
     set rb [file join $dir $tag.rb]
+    lower_ok $rb
     file delete -force $rb
     set re {(\.model rufel_logic d_cosim simulation="ivlng"[^\n]*\n\+ sim_args=\[[^\n]*"\+wr0:[^\n]*)\]}
     if {![regsub $re $text "\\1 \"+rb:$rb\"\]" text]} { error "model: no register writer in the $tag deck for the readback" }
     list $text $log $rb
+}
+
+# A cold deck {text log ...} whose writer stops the run once its outcome is known
+# (model/model_cosim.sv): lock_n > 0, when the lock flag has been high on lock_n reference
+# edges in a row after the last write; fail 1, when a STATUS read gives FAILED. Returns the
+# deck with the writer's card given +stop_lock:N and +stop_fail. Fails if the deck has no
+# writer card or no stop node.
+proc model::with_stop {deck lock_n fail} {
+    set text [lindex $deck 0]
+    if {![string is integer -strict $lock_n] || $lock_n < 0} { error "model::with_stop: lock_n '$lock_n' is no count" }
+    if {[string first "stop when v(stop)" $text] < 0} { error "model::with_stop: the deck has no stop node" }
+    set a {}
+    if {$lock_n > 0} { append a " \"+stop_lock:$lock_n\"" }
+    if {$fail} { append a " \"+stop_fail\"" }
+    set re {(\.model rufel_logic d_cosim simulation="ivlng"[^\n]*\n\+ sim_args=\[[^\n]*"\+wr0:[^\n]*)\]}
+    if {![regsub $re $text "\\1$a\]" text]} { error "model::with_stop: no register writer in the deck" }
+    lreplace $deck 0 0 $text
 }
 
 # Whether a run's divider ran at fcw over its last n intervals (meas::mean_ratio within a
@@ -497,6 +576,16 @@ proc model::channel_ok {prefix rec fcw n} {
     set ok [expr {abs($m - $fcw) < 0.1 / $n}]
     if {!$ok} {
         puts [format "# %s: the divider's mean ratio over its last %d intervals is %.6f, not the FCW written, %.6f" $prefix $n $m $fcw]
+    }
+    return $ok
+}
+
+# channel_ok, where a run too short for the window prints why and counts as off its channel
+# (a run stopped early in FAILED may be).
+proc model::channel_try {prefix rec fcw n} {
+    if {[catch {channel_ok $prefix $rec $fcw $n} ok]} {
+        puts "# $prefix: no channel check ($ok): the run's figure is withheld"
+        return 0
     }
     return $ok
 }
@@ -559,7 +648,8 @@ proc model::edge_time {n} {
     expr {($TREF0 + ($n - 1 + $LOGIC_SYNC) / $FREF) * 1e12}
 }
 
-# Run model decks {tag {text log} ...} two at a time; returns {tag {records cpu_s} ...}.
+# Run model decks {tag {text log} ...} two at a time; returns {tag {records cpu_s end_s
+# reason} ...} (model::check_log: where the run ended and, if its writer stopped it, why).
 proc model::run_decks {dir decks} {
     set out {}
     set running {}
@@ -574,8 +664,8 @@ proc model::run_decks {dir decks} {
         set running [lassign $running first]
         lassign $first tag log h
         char::finish $h
-        check_log [file join $dir $tag.log]
-        lappend out $tag [list [meas::read_records $log] $char::cpu_of($tag)]
+        lassign [check_log [file join $dir $tag.log]] tend why
+        lappend out $tag [list [meas::read_records $log] $char::cpu_of($tag) $tend $why]
     }
     return $out
 }
@@ -596,12 +686,24 @@ proc model::env {name} {
 #           after the lock flag's rise and hold the time error within 10 ps -> spur_dbc
 #   relock  cold start at FCW 20.3125, then FCW x 1.05 written at edge RL_EDGE (3.8 us; the
 #           cold start must have locked by then), to RELOCK_SPAN after it -> relock_us
+# A run stops as soon as its outcome is known (model::with_stop; the writer prints why, and
+# the figures say where the run ended): both runs when a STATUS read gives FAILED, which the
+# logic leaves only on an FCW write (a cold start that fails has no lock time, and a relock
+# is timed from lock, so neither run can give its figure after it); the relock run once its
+# lock flag has been high on RELOCK_HOLD reference edges in a row after the FCW write, enough
+# for the channel check's 128 divider intervals with a margin. The cold run otherwise goes
+# to its span: the spur's window is its last two modulator periods, about 1.2 us after the
+# lock flag, and a window that starts at the flag reads the spur up to 6.5 dB apart (the CI
+# run's records of commit 3d12bf2 cut there: tt -45.8 in place of -52.4 dBc).
 namespace eval model {
     variable RL_EDGE 950
-    # how long the cold and relock runs go on after the CTRL write and the FCW write: past
-    # the rows' limits (4 and 1 us), so that a slower lock still gives its time
+    # how long the cold and relock runs go on at most after the CTRL write and the FCW write:
+    # past the rows' limits (4 and 1 us), so that a slower lock still gives its time
     variable COLD_SPAN 5.5e-6
     variable RELOCK_SPAN 2.0e-6
+    # reference edges with the lock flag high, after the last write, that end a run (0: none)
+    variable COLD_HOLD 0
+    variable RELOCK_HOLD 160
 }
 proc model::loop_figures {fitted dir} {
     variable FREF
@@ -611,34 +713,55 @@ proc model::loop_figures {fitted dir} {
     variable CTRL_EDGE
     variable COLD_SPAN
     variable RELOCK_SPAN
+    variable COLD_HOLD
+    variable RELOCK_HOLD
     set t_ctrl [edge_time $CTRL_EDGE]
     set fcw2 [expr {$FCW_RELOCK * 1.05}]
-    lassign [with_readback [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
-                 $dir cold] ctext clog crb
-    lassign [with_readback [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
-                                [list $RL_EDGE 2 [q $fcw2 16 32]]] $dir relock] rtext rlog rrb
+    lassign [with_readback [with_stop [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
+                                $COLD_HOLD 1] $dir cold] ctext clog crb
+    lassign [with_readback [with_stop [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
+                                           [list $RL_EDGE 2 [q $fcw2 16 32]]] $RELOCK_HOLD 1] $dir relock] rtext rlog rrb
     set decks [list cold [list $ctext $clog] relock [list $rtext $rlog]]
     puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold);\
           cold start at FCW $FCW_RELOCK, FCW [format %.6f $fcw2] written at edge $RL_EDGE (relock);\
           the spur from the cold run's last two modulator periods"
     set res [run_decks $dir $decks]
+    loop_report $fitted $res $crb $rrb
+}
+
+# The figures of the cold and relock runs (model::loop_figures) from their results {tag
+# {records cpu_s end_s reason} ...} and readback files; returns their CPU (s).
+proc model::loop_report {fitted res crb rrb} {
+    variable FREF
+    variable FCW_SPUR
+    variable FCW_RELOCK
+    variable RL_EDGE
+    variable CTRL_EDGE
+    set t_ctrl [edge_time $CTRL_EDGE]
+    set fcw2 [expr {$FCW_RELOCK * 1.05}]
     set cpu 0.0
     foreach t {cold relock} {
-        set cpu [expr {$cpu + [lindex [dict get $res $t] 1]}]
-        puts [format "%s_cpu_s = %.1f" $t [lindex [dict get $res $t] 1]]
+        lassign [dict get $res $t] - c tend why
+        set cpu [expr {$cpu + $c}]
+        puts [format "%s_cpu_s = %.1f" $t $c]
+        if {$why eq ""} {
+            puts [format "# %s: ran to its end, %.3f us" $t [expr {$tend * 1e6}]]
+        } else {
+            puts [format "# %s: stopped at %.3f us, %s" $t [expr {$tend * 1e6}] $why]
+        }
     }
     # the channel each run ran at: the divider's mean ratio over its last whole modulator
     # periods must be the FCW written (one carry off is 1/N off); a run that is not at its
-    # channel gives no figure
+    # channel, or too short to tell, gives no figure
     set per [meas::mash_period $FCW_SPUR]
-    set chan(cold) [channel_ok cold [lindex [dict get $res cold] 0] $FCW_SPUR [expr {2 * $per}]]
-    set chan(relock) [channel_ok relock [lindex [dict get $res relock] 0] $fcw2 \
+    set chan(cold) [channel_try cold [lindex [dict get $res cold] 0] $FCW_SPUR [expr {2 * $per}]]
+    set chan(relock) [channel_try relock [lindex [dict get $res relock] 0] $fcw2 \
                           [expr {2 * [meas::mash_period $fcw2]}]]
     # and the relock run's cold start, before the write, at FCW_RELOCK (the 5 % step's start)
     set t_wr [edge_time $RL_EDGE]
     set dpre [lmap d [dict get [lindex [dict get $res relock] 0] D] {
         if {[lindex $d 1] < $t_wr} { set d } else continue }]
-    set chan(relock) [expr {[channel_ok relock_pre [dict create D $dpre] $FCW_RELOCK \
+    set chan(relock) [expr {[channel_try relock_pre [dict create D $dpre] $FCW_RELOCK \
                                  [expr {2 * [meas::mash_period $FCW_RELOCK]}]] && $chan(relock)}]
     # cold start
     set rec [lindex [dict get $res cold] 0]
@@ -646,7 +769,7 @@ proc model::loop_figures {fitted dir} {
     if {!$chan(cold)} {
         puts "# cold: the run is not at its channel: no cold_lock_us"
     } elseif {[catch {meas::lock_time $rec $t_ctrl} lk]} {
-        puts "# cold: $lk (run to [expr {$COLD_SPAN * 1e6}] us after the CTRL edge): no cold_lock_us"
+        puts "# cold: $lk (run to [format %.3f [expr {[lindex [dict get $res cold] 2] * 1e6 - $t_ctrl / 1e6}]] us after the CTRL edge): no cold_lock_us"
     } else {
         set cold_ok 1
         set t_lock [expr {$t_ctrl + $lk}]
@@ -665,7 +788,7 @@ proc model::loop_figures {fitted dir} {
     } elseif {!$chan(relock)} {
         puts "# relock: the run is not at its channels before and after the write: no relock_us"
     } elseif {[catch {meas::lock_time $rec [edge_time $RL_EDGE]} lk]} {
-        puts "# relock: $lk (run to [expr {$RELOCK_SPAN * 1e6}] us after the write): no relock_us"
+        puts "# relock: $lk (run to [format %.3f [expr {[lindex [dict get $res relock] 2] * 1e6 - [edge_time $RL_EDGE] / 1e6}]] us after the write): no relock_us"
     } else {
         puts [format "relock_us = %.3f" [expr {$lk / 1e6}]]
         set rl_lock [expr {[edge_time $RL_EDGE] + $lk}]

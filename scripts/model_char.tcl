@@ -59,6 +59,7 @@ proc char::finish {handle} {
     set bad [catch {close $chan} msg]
     set fh [open [file join $dir $tag.log]]; set log [read $fh]; close $fh
     if {$bad} { error "char: ngspice failed on $tag ($dir/$tag.log): [string range $msg 0 200]" }
+    set log [strip_stop $log]
     # a failed measure is not an error here: each deck checks its own values
     foreach re {{(?i)\mfatal\M} {(?mi)^\s*error\M(?!: measure)} {Timestep too small}
                 {simulation\(s\) aborted} {doAnalyses: } {(?m)^model_[a-z]+: .*}} {
@@ -72,6 +73,30 @@ proc char::finish {handle} {
     set cpu_of($tag) [expr {60 * $um + $us + 60 * $sm + $ss}]
     set cpu [expr {$cpu + $cpu_of($tag)}]
     return $log
+}
+
+# A log without the three lines that ngspice prints where a `stop when v(stop) > X` is met
+# (a model loop deck whose writer ended the run; scripts/model.tcl), taken out only as that
+# block, so that the scan for errors still sees every other "doAnalyses" or "interrupted".
+proc char::strip_stop {log} {
+    set re {(?n)^\s*\d+\s*: condition met: stop\s+when v\(stop\) > [0-9.eE+-]+\s*\ndoAnalyses: pause requested\s*\n\s*tran simulation interrupted\s*\n}
+    regsub $re $log "" log
+    return $log
+}
+
+# Whether a started run's operating point was found: polls its log (every 0.5 s, at most
+# polls times) for ngspice's "Initial Transient Solution" (ok) or "operating point could not
+# be simulated" (failed); unknown when neither came.
+proc char::wait_op {log {polls 600}} {
+    for {set i 0} {$i < $polls} {incr i} {
+        if {[file readable $log]} {
+            set fh [open $log]; set t [read $fh]; close $fh
+            if {[string first "operating point could not be simulated" $t] >= 0} { return failed }
+            if {[string first "Initial Transient Solution" $t] >= 0} { return ok }
+        }
+        after 500
+    }
+    return unknown
 }
 
 # Run decks {tag text ...} in folder dir, `jobs` at a time; returns {tag log-text ...}.

@@ -319,5 +319,49 @@ check "log_fault: a timestep stop is a fault with op_steps" \
 check "header_vdd: 0.665 from a header" [expr {[settle::header_vdd [file join $here cases loop_header.spice]] == 0.665}]
 check "header_vdd: a header without vdd fails" [fails {settle::header_vdd [file join $here cases edges_good.dat]}]
 
+# ---- the DTC law's points from the pg deck's log (settle::dtc_points_from) ----
+# tests/cases/loop_pglog_*.txt: three events (codes 0, 175, 88) at a 196.923 ps clock
+proc pglog {name} {
+    global here
+    set fh [open [file join $here cases loop_pglog_$name.txt]]; set t [read $fh]; close $fh
+    return $t
+}
+set tck0 [expr {1.0 / (20.3125 * 250e6)}]
+set dp [settle::dtc_points_from [pglog good] {0 175 88} $tck0]
+check "dtc points: codes 0 175 88 with their delays 660.5 390.25 524.0 ps, in order" \
+    [expr {[dict get $dp points] eq {{0 660.5} {175 390.25} {88 524.0}}}]
+check "dtc points: the clock period 196.923 ps and div_ps 11.25" \
+    [expr {[near [dict get $dp tck] 196.923e-12 1e-18] && [near [dict get $dp div_ps] 11.25 1e-9]}]
+set dl [char::fit_dtc [dict get $dp points] [dict get $dp tck]]
+# least squares through the three points: step 1.54420 ps, kg = step/(196.923/128) = 1.00373
+check "dtc points: the fitted law's step 1.5442 ps and kg 1.0037 (a factor in the period shows)" \
+    [expr {[near [dict get $dl step_ps] 1.54420 2e-4] && [near [dict get $dl kg] 1.00373 2e-4]}]
+check "dtc points: events in another order than the codes fail" [fails {settle::dtc_points_from [pglog order] {0 175 88} $tck0}]
+check "dtc points: a garbled delay fails" [fails {settle::dtc_points_from [pglog garbled] {0 175 88} $tck0}]
+check "dtc points: a missing event fails" [fails {settle::dtc_points_from [pglog short] {0 175 88} $tck0}]
+check "dtc points: a clock at another period (199.922 ps) fails" [fails {settle::dtc_points_from [pglog clock] {0 175 88} $tck0}]
+check "dtc points: an empty log fails" [fails {settle::dtc_points_from "" {0 175 88} $tck0}]
+
+# ---- the DCO law at the channel's band from two runs (dco_fit::law) ----
+source [file join $here .. scripts dco_fit.tcl]
+# 5 GHz at fine 150; the period 36 fs longer a code, so 200.576 ps at fine 166; Tc at fine 128
+# = 200 - 22*0.036 = 199.208 ps
+set f0 5e9
+set f1 [expr {1.0 / (200e-12 + 16 * 36e-15)}]
+set lw [dco_fit::law 46 150 $f0 166 $f1 5.078125e9]
+check "dco law: kT 36 fs a code, Tc 199.208 ps at fine 128" \
+    [expr {[near [dict get $lw kper0] 36e-15 1e-20] && [near [dict get $lw per_b0] 199.208e-12 1e-18]}]
+check "dco law: through both runs (char::dco_f at fine 150 and 166)" \
+    [expr {[near [char::dco_f $lw 46 150] $f0 1.0] && [near [char::dco_f $lw 46 166] $f1 1.0]}]
+check "dco law: Hz a code at the band, f^2*kT (0.9 MHz at 5 GHz)" \
+    [near [char::dco_kdco $lw 46] [expr {36e-15 * pow(1.0 / 199.208e-12, 2)}] 1.0]
+set lw2 [dco_fit::law 46 166 $f1 150 $f0 5.078125e9]
+check "dco law: the two runs in either order give the same law" \
+    [expr {[near [dict get $lw2 kper0] 36e-15 1e-20] && [near [dict get $lw2 per_b0] 199.208e-12 1e-18]}]
+check "dco law: a frequency that rises with the code fails" [fails {dco_fit::law 46 150 $f1 166 $f0 5e9}]
+check "dco law: both runs at one code fail" [fails {dco_fit::law 46 150 $f0 150 $f1 5e9}]
+check "dco law: a garbled frequency fails" [fails {dco_fit::law 46 150 abc 166 $f1 5e9}]
+check "dco law: a band outside 0..63 fails" [fails {dco_fit::law 64 150 $f0 166 $f1 5e9}]
+
 puts "failures = $failures"
 exit [expr {$failures > 0}]

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 module tb_model_cosim;
   logic clk_ref = 1'b0, clk_div = 1'b0, rst_n = 1'b0;
-  logic [31:0] dout;
+  logic [31:0] dout;  // [0] the writer's stop flag
   always #2.0 clk_ref = ~clk_ref;
   always #2.0 clk_div = ~clk_div;
   initial begin

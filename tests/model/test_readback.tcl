@@ -6,7 +6,10 @@
 # raw edge 2, which lost the model bench's FCW), g follows a write of G (0x3000, 0.75) while
 # the loop is stopped, STATUS leaves RESET for BIAS after a write of CTRL = run, and with no
 # DCO count the band search ends in FAILED with band_fail; a swapped STATUS and RB_G, or an
-# edge count one off, fails. Prints "N passed, M failed".
+# edge count one off, fails. Also the writer's stop flag (+stop_fail, +stop_lock),
+# model::with_stop, model::check_log on stopped and finished runs (tests/cases/model_stop_*.txt,
+# model_end_log.txt) and char::wait_op (tests/cases/model_op_*.txt).
+# Prints "N passed, M failed".
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root scripts model.tcl]
@@ -49,6 +52,56 @@ exec vvp -n $vvp +wr0:1:05:00003000 +rb:$rbf.1 >& [file join $run tb1.log]
 set rb1 [meas::read_readback $rbf.1]
 check "writer: a write of G on edge 1 (the logic's first live edge) lands: g 0.75 read by edge 4" \
     [expr {[near [meas::rb_at $rb1 G [expr {(18 + 4 * 4) * 1000.0}]] 0.75 1e-12]}]
+
+# ---- the writer's stop flag: +stop_fail stops on the first STATUS read of FAILED (the band
+# search's failure above), and says so; +stop_lock does not stop a run that never locks ----
+exec vvp -n $vvp +wr0:3:05:00003000 +wr1:40:01:00000001 +rb:$rbf.s +stop_fail +stop_lock:4 >& [file join $run tbs.log]
+set fh [open [file join $run tbs.log]]; set slog [read $fh]; close $fh
+set rbs [meas::read_readback $rbf.s]
+set ef ""
+foreach x [dict get $rbs S] { if {([lindex $x 2] & 15) == 9} { set ef [lindex $x 0]; break } }
+set stops [regexp -all -inline -line {^model_cosim stop: .*$} $slog]
+check "stop: one stop line, on the edge of the first FAILED read ($ef): '[lindex $stops 0]'" \
+    [expr {$ef ne "" && [llength $stops] == 1 && [string match "model_cosim stop: FAILED read at edge $ef, status *" [lindex $stops 0]]}]
+exec vvp -n $vvp +wr0:3:05:00003000 +wr1:40:01:00000001 +stop_lock:4 >& [file join $run tbl.log]
+set fh [open [file join $run tbl.log]]; set llog [read $fh]; close $fh
+check "stop: +stop_lock alone does not stop a run whose lock flag never rises" \
+    [expr {[string first "model_cosim stop" $llog] < 0}]
+check "stop: a garbled +stop_lock stops the writer" \
+    [expr {[catch {exec vvp -n $vvp +wr0:3:05:00003000 +stop_lock:0 2>@1} m] && [string match *garbled* $m]}]
+
+# ---- with_stop: the stop plusargs go into the writer's card; a deck without the stop node fails ----
+set sdeck [list "title\n.model core_m d_cosim simulation=\"x.so\" delay=5e-12 irreversible=3\n+ sim_args=\[\"+log:a.rec\"\]\n.model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[\"w.vvp\" \"+wr0:2:02:00140200\"\]\nsave stop\nstop when v(stop) > 0.35\n.end" a.rec]
+set st [lindex [model::with_stop $sdeck 300 1] 0]
+check "with_stop: +stop_lock:300 and +stop_fail end the writer's arguments" \
+    [string match "*\"+wr0:2:02:00140200\" \"+stop_lock:300\" \"+stop_fail\"\]*" $st]
+check "with_stop: the core's card is untouched" [string match "*sim_args=\\\[\"+log:a.rec\"\\\]*" $st]
+check "with_stop: a deck without the stop node fails" \
+    [fails {model::with_stop [list [string map {"stop when" "x"} [lindex $sdeck 0]] a.rec] 300 1}]
+
+# ---- check_log on a run that its writer stopped (tests/cases/model_stop_*.txt) and one that
+# ran to its end: where it ended and why; a stop without the writer's reason, on another
+# node, or with no end time fails ----
+set cases [file join $root tests cases]
+lassign [model::check_log [file join $cases model_stop_log.txt]] tend why
+check "check_log: a stopped run ends at 2.41302 us, FAILED read at edge 601 ($tend, '$why')" \
+    [expr {[near $tend 2.41302e-6 1e-12] && $why eq "FAILED read at edge 601, status 006bf089"}]
+lassign [model::check_log [file join $cases model_end_log.txt]] tend why
+check "check_log: a run to its end ends at 5.525 us with no reason" [expr {[near $tend 5.525e-6 1e-12] && $why eq ""}]
+check "check_log: a stop with no reason from the writer fails" [fails {model::check_log [file join $cases model_stop_noreason.txt]}]
+check "check_log: a stop on another node fails" [fails {model::check_log [file join $cases model_stop_other.txt]}]
+check "check_log: a stopped run with no end time fails" [fails {model::check_log [file join $cases model_stop_noend.txt]}]
+set blk "x\n3 : condition met: stop  when v(stop) > 0.35\ndoAnalyses: pause requested\n\ntran simulation interrupted\ny"
+set s1 [char::strip_stop $blk]
+set s2 [char::strip_stop "doAnalyses: pause requested\n"]
+check "char::finish's scan: the stop block goes, the rest stays" \
+    [expr {[string first doAnalyses $s1] < 0 && [string first x $s1] == 0 && [string first doAnalyses $s2] >= 0}]
+
+# ---- char::wait_op: a DTC run's operating point found, not found, or no log ----
+check "wait_op: a log with the transient's initial solution is ok" [expr {[char::wait_op [file join $cases model_op_ok.txt] 2] eq "ok"}]
+check "wait_op: a log where the operating point could not be simulated failed" \
+    [expr {[char::wait_op [file join $cases model_op_failed.txt] 2] eq "failed"}]
+check "wait_op: no log after two polls is unknown" [expr {[char::wait_op [file join $run none.log] 2] eq "unknown"}]
 
 # ---- with_readback: the +rb argument goes into the writer's card, nowhere else ----
 set deck [list "title\n.model core_m d_cosim simulation=\"x.so\" delay=5e-12 irreversible=3\n+ sim_args=\[\"+log:a.rec\"\]\n.model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[\"w.vvp\" \"+wr0:2:02:00140200\" \"+wr1:4:01:00000031\"\]\n.end" a.rec]

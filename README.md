@@ -23,6 +23,7 @@ is co-simulated with the transistors in ngspice.
  [dco: ring, band bank, fine DAC] -- ck_div --> [divider 15..25] ------+  DTC code (s, df)  |
       ^ bd[5:0] fn[7:0]      -- ck_pg --> pg, [fcnt: /2 + Johnson] jc  +--------------------+
       +-- ck_out --> [outbuf] --> clk_out (50 fF)      every logic bit -> [codebuf] -> block
+                                                        fn[7:0] -> [codedrv, sized a bit] -> DAC
 ```
 
 ## Results
@@ -126,12 +127,13 @@ the other):
   and the logic co-simulated with the same RATIO_LAT as the transistor run, from preset codes and
   a +40 ps phase error, about 80 reference cycles: lock_err_ps, settle_ns;
 - the transistor run: every analog block as transistors (`analog/rufel_analog.sp`, every logic
-  bit through a codebuf), the logic co-simulated, one ngspice run: a 27 ns lead-in with the
+  bit through a codebuf, the fine code through codedrv), the logic co-simulated, one ngspice run: a 27 ns lead-in with the
   reference off, then ten reference cycles from a +7 ps phase step: tr_init_err_ps, tr_err_ps
   (peak over the cycles, at most 10 ps), tr_count_errors, tr_sign_errors, tr_dir_errors
   (fine-code moves against their decision, at the logic's pins and in the DCO's period), the
   filter-law check of every update, power_mw and the CPU a point; then agree_pct, the model
-  (`scripts/model.tcl`) started the same way.
+  (`scripts/model.tcl`, model::phase_step) started the same way, with numbers fitted from this
+  bench's own runs.
 
 The transistor run places its own reference in the same run: the lead-in stops at 27 ns
 (`stop when time > 27n`), writes the DTC and DCO edges so far, and `scripts/loopmeas.tcl`
@@ -140,9 +142,12 @@ expression reads: the period FCW times the DCO's in-loop period (the loop starts
 frequency error), the first edge 7 ps before the DTC edge that follows the last one; the run then
 resumes (d_cosim keeps its state). Maximum step 3.9 ps (50 steps a DCO cycle), with the logic's
 card at 5 ps delay and irreversible = 1 (at 1 ps the logic was rewound 5 times in 4 cycles).
-At tt (sim, 2026-12-20): the transistor run 18,937 points in 1,608 s (85 ms a point with the
-machine shared), the settling run 995 + 179 s alongside, about 35 minutes of wall time, then the
-model comparison about 5.5 minutes.
+At tt (signoff sim, 2026-12-21, 7 to 9 processes on 8 cores): 33.6 wall and 53.4 CPU minutes;
+the transistor run 18,941 points in 1,553 CPU s, the settling run 1,578 CPU s (its PG deck 379,
+one set-up, the run 1,103) alongside; at ss 33.4 wall and 55.1 CPU minutes. The model comparison
+takes its fitted numbers from the bench's own runs (the DCO runs that find the channel's codes,
+the settling run's PG deck for the DTC's law, the model bench's detector deck) and runs in a few
+seconds after both.
 
 The lock transient (settling and transistor runs, tt, drawn by `make lock-plot` from an earlier
 `make loop` of the previous bench form):

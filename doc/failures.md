@@ -197,6 +197,39 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   With the fix the K = 5 slip fails the model at tt: g reaches the clamp 0.75 in CALIBRATE,
   cal_fail, FAILED, no lock flag: no cold_lock_us, relock_us or spur_dbc (sim at tt): the
   planted fault dtc_cg1_k5.
+- **A 33-bit logic output vector hung the loop deck.** d_cosim's Icarus bridge did not advance
+  (60 ns not reached in 270 s of CPU). Fix: the writer's stop flag takes irq's output bit.
+- **A run folder with capital letters lost the core's record file.** ngspice lowers the case of
+  d_cosim's arguments. Fix: model::lower_ok fails before such a run.
+- **KLU found no operating point for the DTC deck with CG1 at K = 5** (the planted fault; a
+  singular matrix in gmin and source stepping). Fix: the deck reruns with the default solver and
+  says so.
+- **A 4 ps step in the DTC deck moved relock_us at tt from 0.712 to 1.224 us** (kg +0.08 %, d0
+  +0.6 ps; sim 2026-12-21). The deck keeps 2.5 ps (1.5 ps at ff, where 2.0 and 2.5 ps stop the
+  run with no message; cause not found). The relock row's margin against the model's own
+  numerics is an open finding (signoff/pending, relock_margin).
+- **A cold run stopped at lock + 300 cycles read the spur 6.5 dB worse at tt** (-45.8 against
+  -52.4 dBc, the CI records of commit 3d12bf2 cut there). The cold run keeps its span; it stops
+  early only on FAILED (the writer's stop flag), the relock run also 160 edges after its lock.
+- **The detector's threshold was characterised with the wrong edge.** bench/model_bbpd.sp drove
+  dtc_out through an inverter pair from a 20 ps source and found -0.52 ps (tt) and -0.26 ps (ss);
+  in the loop the transistor detector said late = 1 down to -1.22 ps (tt) and -1.41 ps (ss), and
+  the settling runs locked at a mean error of -1.83 and -1.69 ps (CI run of commit 3d12bf2).
+  Checked outside CI (2026-12-21, the detector alone, 1 ps steps): no memory of earlier
+  decisions (a history of ones or of zeros gave the same threshold at ss), no effect of the
+  3.9 ps step; the loop's own dtc_out edge replayed into the detector put the threshold at
+  -1.46 (tt) and -1.79 ps (ss): the DTC's output edge (its latch's one-fin pull-down into a
+  3-fin inverter, 11 ps from 20 to 80 % at ss) is slower than the inverter pair's, and the
+  detector's input inverters see the slope. Fix: the deck drives dtc_out through a copy of the
+  DTC's threshold detector and output level on a ramp at the charge node's slope: -1.44 (tt) and
+  -1.70 ps (ss). The model run from the CI run's ss fit with a threshold below -1.39 ps made the
+  same decisions as the transistors (57.1 % became 24.0 %); at tt the threshold changes nothing
+  in those ten cycles. The detector's bench still uses the inverter pair (signoff/pending,
+  bbpd_edge).
+- **The model's DCO after one rescale was 20 to 97 ppm off** (0.1 to 0.4 ps a reference cycle,
+  the loop bench's comparison runs of 2026-12-21): the Verilog-A oscillator's period at a given
+  scale moves with the solver's step pattern. Fix: model::phase_step repeats its set-up with the
+  scale corrected until the period is within 5 ppm (at most five set-ups, about 1.5 s each).
 
 ## Phase detector, output buffer
 - **StrongARM stall.** When dtc_out rose during evaluation near the threshold, the falling
@@ -260,6 +293,12 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   measurement counted the missing ones as errors. Fix: 162 cycles.
 - **The first timing contract assumed one cycle of divider pipeline.** The divider bench measures
   none (latency 0), so the loop builds the logic with RATIO_LAT = 0.
+- **fcnt and divider benches at ff, -40 C: steps of 1.5 or 2 ps stop the run** (timestep too
+  small at the first clock inverter, also through 1 kohm and 10 fF and with 30 ps edges; cause
+  not found). ff keeps 1 ps; tt and ss run at 2 ps (sim 2026-12-21: the same figures, the
+  divider's delay_ps 30.79 against 30.71 ps at tt).
+- **At a 4 ps step the divider bench's 3.6 GHz ring started one ratio late** (its first edges
+  raced the chain's start-up; 12 judged intervals in place of 13). That run keeps 2 ps.
 
 ## ICS-DTC, precharge generator, bias
 - **Fine steps 3 % short.** One switch per start signal let the f early switches inject f extra
@@ -284,6 +323,13 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **`.func` with a call inside a conditional** is rejected by ngspice. Fix: step windows with u().
 - **A load device with every terminal but the gate grounded** made the matrix singular. Fix:
   inverter loads.
+- **The codes as node voltages stopped the DTC bench's operating point at ss.** ngspice scales
+  B sources by the source-stepping factor in the transient's operating point, so a code node
+  crossed codes on its way up. Fix: the codes are read as a ratio to a 1 V node that scales the
+  same way.
+- **The DTC bench's delays move with the step**, about 0.24 ps per ps (code 0 at 6 GHz, tt:
+  711.28 / 711.58 / 711.87 ps at 1.25 / 2.5 / 3.5 ps; sim 2026-12-21). Not mended: the bench keeps
+  2.5 ps (1.5 ps at ff), and its figures carry about 0.3 ps of step error against 1.25 ps.
 
 ## Closed loop
 - **No operating point for the whole loop.** Gmin and source stepping failed and the transient
@@ -339,6 +385,26 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   The drivers were taken out again: R13 stays open (signoff/pending), with these causes as its
   next steps (matched bit delays rather than equal fan-out, the DAC's switch charge, the band
   bank's floating plates).
+- **Code drivers, attempt 2 (review R13).** One inverter pair a fine bit sized to that bit's load
+  at a fan-out of about 4 (analog/codedrv.sp): fn7 reaches the DAC 1.7 / -0.9 / 3.5 ps after fn0
+  at tt / ss / ff, against 64.8 / 80.7 / 55.9 ps with one codebuf a bit (bench/dco_carry.sp,
+  outside CI, 2026-12-21). Kept. But the carry 128 -> 127 still moves the edge -0.51 / -0.94 /
+  -0.30 ps (64 -> 63: -0.26 / -0.47 / -0.14 ps): the DAC's own switching, the same with ideal
+  1 ps edges (-0.54 / -0.95 / -0.28 ps) and growing with the units that change state. Next: switch
+  the DAC at a fixed phase of the ring, or a DAC without floating plates (complementary bits).
+  From the operating point the floating plates were still settling (a kick of -1.98 to +0.22 ps
+  with the step's moment at ss): the carry deck starts from power-up.
+- **The DCO bench measures the ring before it settles.** Its window, cycles 2 to 8 after en,
+  reads the top band 0.64 % (tt) and 0.71 % (ss: 6.194 against 6.151 GHz) faster than cycles
+  41 to 55, and band 45 fine 156 at tt 0.20 % faster: the floating switch nodes take tens of
+  cycles (outside CI, 2026-12-21). Not mended: every figure keeps that window (signoff/pending,
+  dco_settled); fout_max at ss keeps 2.5 % at the settled value.
+- **DCO bench over its CPU share** (36 / 54 / 22 minutes at tt / ss / ff in the CI run of commit
+  3d12bf2): a fixed 0.7 ps step in every run, every step the maximum step (default charge
+  tolerance, 1e-14 C), and about 1,100 Newton iterations an operating point. Fix: each run's
+  maximum step is its expected period / 120 (the preset runs 0.7 ps), chgtol = 1e-18, the
+  operating point by source stepping alone (about 70 iterations): 8.9 / 8.8 / 10.0 CPU minutes
+  (signoff sim, 2026-12-21), every tune point within 0.02 % of that CI run.
 
 ## Settling run
 - **Timestep too small just before a breakpoint.** Round 1 or 2 ps maximum steps landed a time
@@ -478,3 +544,9 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   -1.43, -2.17, -2.16, -1.63 ps: agree_pct 63.1 %, still missed. The model with the DTC gain
   1.0 in place of the fitted 0.98975 gave 67.6 %, so the DTC gain is not what is left; the
   model's error falls about 1.5 ps a cycle more slowly from the first update on. Open.
+- **agree_pct moved with the model's own numerics** (the loop bench's runs of 2026-12-21): with
+  the DCO law from the bench's own runs the figure went 16.2 -> 18.7 % at tt and 57.1 -> 71.5 %
+  at ss, and the CI run's own fits rounded to their printed digits gave 30.8 and 63.1 %. Causes:
+  the model's DCO off by 20 to 97 ppm after one rescale, and at ss one decision on -1.41 ps that
+  the model's threshold (-0.26 ps) turned the other way (Model bench, the detector's threshold).
+  Fixes: the set-up repeated to 5 ppm, and the threshold from the DTC's own edge.
