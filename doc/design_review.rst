@@ -263,9 +263,10 @@ the case now, or which part will, and is on the pending list until then.
        the step the co-simulation cards allow.
      - loop bench: one transistor run a corner, its reference placed in the same run after a
        27 ns lead-in (stop, shell, alter, resume), 3.9 ps steps with the logic card at 5 ps and
-       irreversible = 1; either run's failure stops the other. README, "Minutes a bench and
-       corner": .ci/run on a clean clone of commit 478bbc0 took 47 minutes on 8 cores, the loop
-       bench 37.7 minutes at tt and 37.0 at ss.
+       irreversible = 1; either run's failure stops the other; the model comparison fitted from
+       the bench's own runs. README, "Minutes a bench and corner": .ci/run on a clean clone of
+       commit a62ff18 took 52.7 minutes on 8 cores (70 for commit 3d12bf2), the loop bench 37.3
+       minutes at tt and 38.6 at ss, the DTC bench 39.3 at ff.
    * - X1
      - DTC fails at a crossing
      - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136

@@ -33,37 +33,37 @@ the model. Open rows stay on `signoff/pending`, which CI prints. Since this vers
 with the wire loads doubled (0.30 fF a net at tt, spread with the capacitors) in place of
 extracted layout; the figures at the specification's 0.15 fF come back in a margins table later.
 
-Figures from runs on this machine at the doubled wire loads. "CI 3d12bf2" = `.ci/run` on a clean
-clone of commit 3d12bf2 with an empty HOME (2026-12-21); "CI" alone = the same on commit 478bbc0
-(2026-12-20), for rows whose benches did not change since; "sim" = `signoff sim
+Figures from runs on this machine at the doubled wire loads. "CI a62ff18" = `.ci/run` on a clean
+clone of commit a62ff18 with an empty HOME (2026-12-21); "sim" = `signoff sim
 signoff/rufel.toml BENCH` on a working tree, as named. The CI run of each commit recomputes every
 row at every corner, and its report in `build/signoff/rufel/` governs.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lowest output frequency (lowest band, top fine code) | <= 4.0 GHz | 3.917 GHz (worst) | ff | dco bench, CI | transistors |
-| highest output frequency (top band, fine 0) | >= 6.0 GHz | 6.195 GHz (worst) | ss | dco bench, CI | transistors |
-| least band overlap | >= 10 % | 40.44 % (worst) | ff | dco bench, CI | transistors |
-| DTC range at 4 GHz | >= 250 ps | 338.51 ps (worst) | ss | dtc bench, CI | transistors |
-| DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI | transistors |
+| lowest output frequency (lowest band, top fine code) | <= 4.0 GHz | 3.916 GHz (worst) | ff | dco bench, CI a62ff18 | transistors |
+| highest output frequency (top band, fine 0) | >= 6.0 GHz | 6.194 GHz (worst; 6.151 GHz once the ring has settled, signoff/pending dco_settled) | ss | dco bench, CI a62ff18 | transistors |
+| least band overlap | >= 10 % | 40.45 % (worst) | ff | dco bench, CI a62ff18 | transistors |
+| DTC range at 4 GHz | >= 250 ps | 338.51 ps (worst) | ss | dtc bench, CI a62ff18 | transistors |
+| DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI a62ff18 | transistors |
 | DTC INL, 10 seeds at ss | <= 1.5 ps | open | ss | dtc_mismatch bench, not built | - |
-| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 4.38 / 5.95 ps; ff open | tt / ss | loop bench, CI 3d12bf2 (PG delays from the corner) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
-| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.73, 6.81, -4.92 / +7.41, 7.41, -5.72 ps | tt / ss | loop bench, CI 3d12bf2 | transistors |
-| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 1, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 3d12bf2 | transistors |
-| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI 3d12bf2 | transistors |
-| model against transistors, ten cycles from the same step | <= 20 % | 16.2 % / 57.1 % (missed); ff open | tt / ss | loop bench, CI 3d12bf2 | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.268 / 3.352 us | tt / ss / ff | model bench, CI 3d12bf2 (channel checked: mean ratio 20.0078) | model |
-| relock after a 5 % FCW step | <= 1 us | 0.712 / 0.736 / 0.740 us | tt / ss / ff | model bench, CI 3d12bf2 | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | model bench, sim (linearised loop, detector jitter estimated) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -52.36 / -42.38 / -56.18 dBc | tt / ss / ff | model bench, CI 3d12bf2 (the cold run's last 256 reference cycles) | model |
-| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.60 / -0.05 / +0.51 % | tt / ss / ff | model bench, CI 3d12bf2 (RB_G read back) | model |
+| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 4.38 / 5.95 ps; ff open | tt / ss | loop bench, CI a62ff18 (PG delays from the corner) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
+| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.30, 6.56, -4.49 / +7.43, 7.43, -5.49 ps | tt / ss | loop bench, CI a62ff18 | transistors |
+| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI a62ff18 | transistors |
+| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI a62ff18 | transistors |
+| model against transistors, ten cycles from the same step | <= 20 % | 28.5 % / 44.5 % (missed; best 16.2 % at tt in the CI run of commit 3d12bf2); ff open | tt / ss | loop bench, CI a62ff18 | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.396 / 3.416 us | tt / ss / ff | model bench, CI a62ff18 (channel checked: mean ratio 20.0078) | model |
+| relock after a 5 % FCW step | <= 1 us | 0.776 / 0.776 / 0.740 us | tt / ss / ff | model bench, CI a62ff18 | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | model bench, CI a62ff18 (linearised loop, detector jitter estimated) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -51.80 / -46.69 / -58.93 dBc | tt / ss / ff | model bench, CI a62ff18 (the cold run's last 256 reference cycles) | model |
+| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.51 / -0.02 / +0.74 % | tt / ss / ff | model bench, CI a62ff18 (RB_G read back) | model |
 | logic: closed-loop bench (17 cases around the event model) | 0 failed checks | 8 (six g readings 0.27 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relock_slow: 2 of 32 relocks over 250 cycles at 0.25 and 0.4 of the typical fine step) | - | `make -s -C tests/logic/closed bench`, 2026-12-21 | logic and event model |
 | logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..935 / 162..242 cycles (typical fine step) | - | the same bench | logic and event model |
 | cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md | model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
-| phase detector threshold at the pins | +-2 ps (own) | -0.90 to -0.26 ps | all | bbpd bench, CI | transistors |
-| divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI | transistors |
-| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI | transistors |
+| phase detector threshold at the pins | +-2 ps (own) | -0.90 to -0.26 ps (driven by an inverter pair; -1.44 / -1.70 ps at tt / ss with the DTC's own output path, signoff/pending bbpd_edge) | all | bbpd bench, CI a62ff18 | transistors |
+| divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI a62ff18 | transistors |
+| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI a62ff18 | transistors |
+| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through the code drivers | +-0.5 ps (own) | -0.51 / -0.94 / -0.24 ps (missed at tt and ss) and -0.26 / -0.44 / -0.13 ps | tt / ss / ff | dco_carry bench, CI a62ff18 | transistors |
 | jitter, flow (route, slack, logic power), DTC INL with mismatch | see limits | open | - | not built yet | - |
 
 The block datasheet, with every corner that was run, is `doc/datasheet.md`.
@@ -86,33 +86,33 @@ doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient 
 
 ### Minutes a bench and corner
 
-Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 3d12bf2, with an
-empty HOME, on 2026-12-21: the whole run 70 minutes (4,221 s; SIGNOFF OPEN, exit 0, spec 30 of 39, both faults caught), of which the build and the project's
-own tests about 5, the benches of `signoff run` about 54 (its benches in parallel, up to eight
-ngspice processes at once and more with the loop and model benches' two), and the planted faults
-11.9. Wall minutes of each bench's run folder, from its first file to its last.
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit a62ff18, with an
+empty HOME, on 2026-12-21: the whole run 52.7 minutes (SIGNOFF OPEN, exit 0, spec 32 of 42,
+both faults caught), of which the build and the project's own tests about 4.3, the benches of
+`signoff run` 39.3 (its benches in parallel, up to eight jobs at once, the loop and model benches
+two ngspice processes each, so 10 to 11 processes on 8 cores in the first half), and the planted
+faults 9.1. Wall minutes of each bench's run folder, from its first file to its last.
 
 | bench | tt | ss | ff | threads | note |
 |---|---|---|---|---|---|
-| dco | 36.3 | 53.8 | 22.3 | 1 | tuning curves, every band |
-| dtc | 35.3 | 37.6 | 50.1 | 1 | 1.5 ps steps at ff |
-| loop | 50.0 | 52.4 | 1.7 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; ff stops at its first reference edge (signoff/pending) |
-| model | 11.1 | 9.9 | 12.5 | 2 | |
-| divider | 9.9 | 9.5 | 8.7 | 1 | |
-| fcnt | 3.7 | 3.9 | 3.4 | 1 | |
-| bbpd | 3.2 | 3.0 | 3.1 | 1 | |
-| outbuf | 0.0 | 0.1 | 0.1 | 1 | |
-| logic | 3.9 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
-| faults | 11.9 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
+| dco | 12.3 | 12.7 | 13.9 | 1 | tuning curves, every band; a run's step its expected period / 120 |
+| dtc | 27.8 | 30.3 | 39.3 | 1 | 1.5 ps steps at ff: the longest job |
+| loop | 37.3 | 38.6 | 1.1 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison from the bench's own fits; ff stops at its buffer-delay deck (signoff/pending) |
+| model | 9.3 | 10.1 | 12.4 | 2 | |
+| divider | 7.3 | 6.9 | 8.2 | 1 | |
+| fcnt | 2.1 | 2.2 | 3.1 | 1 | |
+| dco_carry | 3.3 | 3.4 | 3.2 | 1 | review R13 |
+| bbpd | 1.2 | 1.2 | 1.1 | 1 | |
+| outbuf | 0.0 | 0.1 | 0.0 | 1 | |
+| logic | 4.0 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
+| faults | 9.1 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
 
-Over budget: the run took 70 minutes against the 60 that CI must keep. Since the CI run of
-commit 478bbc0 (47 minutes) the loop bench's settling runs measure the PG at their corner (about 7
-CPU minutes more), the model bench reads g back, and the circuit fault reruns the model bench at
-every corner after the benches (about 40 core-minutes); the machine ran 9 to 11 processes on 8
-cores through the benches, so the DCO bench at ss and the DTC bench at ff grew from about 42 to
-50 to 54 minutes. To be paid back before the next landing (signoff/pending, ci_minutes): the
-loop bench's model comparison characterises the blocks again (the model bench's own runs at the
-same corner), and the DCO bench at ss and the DTC bench at ff are the critical path.
+Against the CI run of commit 3d12bf2 (70 minutes): the DCO bench takes each run's step from its
+period and lets the truncation control work (chgtol 1e-18), the DTC bench computes its code
+sources once, the loop bench's model comparison fits its numbers from the bench's own runs
+instead of a second characterisation, the model bench's runs stop once a failure is read, and
+the bbpd, fcnt and divider benches take longer steps where their figures held. The DTC bench at
+ff and the loop bench are now the critical path.
 
 ## The closed loop: two runs
 

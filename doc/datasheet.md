@@ -35,6 +35,9 @@ every corner through `signoff run`; its figures are in `build/signoff/rufel/` an
 | divider | count errors, ratios 15..25 at 7.5 GHz (9 GHz ff) and 3.6 GHz | 0 | 0 | 0 | divider bench |
 | divider | pipeline (ratio at edge k sets interval k to k+1), cycles | 0 | 0 | 0 | divider bench |
 | divider | power at the top clock, mW | 0.032 | 0.030 | 0.043 | divider bench |
+| dco (drivers) | edge moved by the fine carry 128 -> 127, ps (limit +-0.5) | -0.51 | -0.94 | -0.24 | dco_carry bench, CI run of commit a62ff18 |
+| dco (drivers) | edge moved by the fine carry 64 -> 63, ps | -0.26 | -0.44 | -0.13 | dco_carry bench, the same run |
+| dco (drivers) | fn7's arrival at the DAC less fn0's, ps | 1.70 | -0.88 | 3.49 | dco_carry bench, the same run |
 | fcnt | counter errors at the top-band clock | 0 | 0 | 0 | fcnt bench |
 | fcnt | DCO cycles a wrap | 48.00 | 48.00 | 48.00 | fcnt bench |
 | fcnt | power running, mW | 0.041 | 0.038 | 0.059 | fcnt bench |
@@ -53,22 +56,22 @@ unless marked, from the earlier bench forms.
 
 | figure | value | corner | run | source |
 |---|---|---|---|---|
-| settling run: lock error, last 32 of 80 cycles, from +40 ps | 4.38 / 5.95 ps | tt / ss | loop bench, CI run of commit 3d12bf2 on a clean clone (PG delays measured at the corner) | behavioural DCO, divider (latency 0), PG; transistor DTC, bias, detector |
+| settling run: lock error, last 32 of 80 cycles, from +40 ps | 4.38 / 5.95 ps | tt / ss | loop bench, CI run of commit a62ff18 on a clean clone (PG delays measured at the corner) | behavioural DCO, divider (latency 0), PG; transistor DTC, bias, detector |
 | settling time to within 10 ps | 76.0 ns | tt | the same run | as above |
-| transistor run: start, peak, last error (ten cycles from about +7 ps) | +6.73, 6.81, -4.92 / +7.41, 7.41, -5.72 ps | tt / ss | loop bench, CI run of commit 3d12bf2 | transistors |
-| transistor run: count / sign / direction / filter-law errors | 0 of 11 / 0 of 6 / 0 of 1 / 0 of 9; ss 0 of 11 / 0 of 7 / 0 of 2 / 0 of 9 | tt, ss | the same runs | transistors |
+| transistor run: start, peak, last error (ten cycles from about +7 ps) | +6.30, 6.56, -4.49 / +7.43, 7.43, -5.49 ps | tt / ss | loop bench, CI run of commit a62ff18 (the fine code through codedrv) | transistors |
+| transistor run: count / sign / direction / filter-law errors | 0 of 11 / 0 of 6 / 0 of 2 / 0 of 9; ss 0 of 11 / 0 of 7 / 0 of 2 / 0 of 9 | tt, ss | the same runs | transistors |
 | in-loop DCO period and the reference it sets (FCW x Tdco) | 197.399 ps, 249.398 MHz | tt | the same run's lead-in | transistors |
 | analog power in the loop | 2.920 / 1.872 mW | tt / ss | the same runs | transistors |
-| model against transistors, ten cycles from the same step | 16.2 % / 57.1 % (missed) | tt / ss | loop bench, CI run of commit 3d12bf2 | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.140 / 3.268 / 3.352 us | tt / ss / ff | model bench, CI run of commit 3d12bf2 (the bench's FCW write fixed and the channel checked; figures before 2026-12-21 ran at FCW 20.0) | model |
-| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.60 / -0.05 / +0.51 % | tt / ss / ff | the same runs | model |
-| relock after a 5 % FCW step (from 20.3125) | 0.712 / 0.736 / 0.740 us | tt / ss / ff | the same runs | model |
+| model against transistors, ten cycles from the same step | 28.5 % / 44.5 % (missed; 16.2 % / 57.1 % in the CI run of commit 3d12bf2) | tt / ss | loop bench, CI run of commit a62ff18 (fits from the bench's own runs, the detector's threshold from the DTC's output path) | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.140 / 3.396 / 3.416 us | tt / ss / ff | model bench, CI run of commit a62ff18 (channel checked; the detector's threshold from the DTC's output path) | model |
+| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.51 / -0.02 / +0.74 % | tt / ss / ff | the same runs | model |
+| relock after a 5 % FCW step (from 20.3125) | 0.776 / 0.776 / 0.740 us | tt / ss / ff | the same runs | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | the same runs (linearised loop; detector-input jitter 0.716 ps rms estimated from the plan's budget terms, no .noise run) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -52.36 (-52.36) / -42.38 (-42.38) / -56.18 (-56.18) dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -51.80 / -46.69 / -58.93 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
 | cases C1 (8 start phases: cold start, relock) and R2 (FCW 16.0, 24.0) | C1: 2.63 us, 0.65 to 0.83 us at tt and ss (ff not run); R2: 3.10 to 3.23 us at tt and ff; ss 24.0 band_fail in that record, 3.248 us at band 63 after the band search's mend (one run) | tt / ss / ff | `make model-cases`, doc/model_cases.md | model |
 | DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
 | DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
-| detector threshold in the model's fit | -0.52 / -0.26 ps | tt / ss | model bench, sim | transistors |
+| detector threshold in the model's fit (dtc_out through the DTC's own output path) | -1.44 / -1.70 ps | tt / ss | model bench, CI run of commit a62ff18 | transistors |
 | DTC range, step at 4 / 6 GHz, latency, INL over 9 sampled codes | 340.59 ps, 1.948 / 1.296 ps, 3.712 ns, 0.81 ps | tt | dtc bench, sim | transistors |
 | pg / dtc / bias power at 6 GHz | 0.123 / 0.137 / 0.038 mW | tt | dtc bench, sim | transistors |
 | detector threshold at the pins, power | -0.52 ps, 1.39 uW | tt | bbpd bench, sim | transistors |
