@@ -3,7 +3,8 @@
 * fcnt_en, each into a codebuf, fn0..7 into codedrv), and ref_clk div_r late jc0..jc11 back to
 * the logic.
 * The blocks meet only through their own ports: no ideal source, switch, delay or amplifier
-* stands between them. Every net here carries {cwire} beside the blocks' own loads.
+* stands between them. Every net here carries {cwire} beside the blocks' own loads, the nets
+* back to the logic (ref_clk, late, div_r, jc0..jc11) too (review R21).
 *   iref   -> vbp                      bias of the DTC's current sources
 *   dco    -> ck_div ck_pg ck_out      three matched taps of the ring
 *   divider(ck_div, p) -> div_r        retimed on a DCO edge
@@ -115,4 +116,21 @@ Cw_rst rst vss {cwire}
 Cw_clr clr vss {cwire}
 Cw_xing xing vss {cwire}
 Cw_dtc_out dtc_out vss {cwire}
+* the nets back to the logic: the detector's outputs, the divider's output (the clk_div clock
+* root and pg's clock) and the counter's states, each a wire to the logic as every other net
+Cw_ref_clk ref_clk vss {cwire}
+Cw_late late vss {cwire}
+Cw_div_r div_r vss {cwire}
+Cw_jc0 jc0 vss {cwire}
+Cw_jc1 jc1 vss {cwire}
+Cw_jc2 jc2 vss {cwire}
+Cw_jc3 jc3 vss {cwire}
+Cw_jc4 jc4 vss {cwire}
+Cw_jc5 jc5 vss {cwire}
+Cw_jc6 jc6 vss {cwire}
+Cw_jc7 jc7 vss {cwire}
+Cw_jc8 jc8 vss {cwire}
+Cw_jc9 jc9 vss {cwire}
+Cw_jc10 jc10 vss {cwire}
+Cw_jc11 jc11 vss {cwire}
 .ends rufel_analog

@@ -99,6 +99,9 @@ Cckr ckr 0 {cwire}
 Nl1n lts late 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Nl1p lts late vdrv vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Clate late 0 {0.5f*cscale}
+* the nets' own wire to the logic, as analog/rufel_analog.sp gives them (review R21)
+Cwclk ref_clk 0 {cwire}
+Cwlate late 0 {cwire}
 Clts lts 0 {cwire}
 
 .option method=trap

@@ -5,7 +5,7 @@ RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-
 * edge of div_r (the logic's clk_div domain, XSPICE) steps the ratio 15, 16, 20, 24, 25 and
 * again, through a converter with 20 ps edges and an inverter pair like codebuf. div_r is loaded
 * by the precharge generator's first flop (a tspc_dff on the same clock), a 4-fin inverter (the
-* generator's latch clock) and 1 fF of wire to the logic.
+* generator's latch clock) and the logic's clk_div clock root (an 8-fin inverter, 2 fF of wire).
 * Clocks: the top band of each corner times 1.1, assumed 7.5 GHz at tt and ss and 9 GHz at ff
 * (the deck tells ff by its supply, 0.735 V), then 3.6 GHz (below the lowest band).
 * Each run is 162 clock periods from power-up (all nodes at 0 V, supplies ramped in 200 ps; the
@@ -64,10 +64,15 @@ Xc2 vdd 0 ckb ck  binv fins=4
 * the device under test
 Xdut vdiv 0 ck p0 p1 p2 p3 p4 div_r divider
 
-* div_r's next stages
+* div_r's next stages: the precharge generator's first flop and latch clock, and the logic's
+* clk_div clock root (an 8-fin inverter and 2 fF of wire, as ref_clk's root in the loop deck;
+* review R21) with the net's own wire
 Xpg vdd 0 ck div_r pgq tspc_dff
 Xlk vdd 0 div_r lkb binv fins=4
-Cdr div_r 0 1f
+Xcr vdd 0 div_r crb sinv fins=8
+Cdr div_r 0 {2f*cscale}
+Cdw div_r 0 {cwire}
+Cw5 crb 0 {cwire}
 
 * the logic: one-hot ring on the falling edge of div_r; ratio 15, 16, 20, 24, 25
 Aadc [div_r] [dr] adcb

@@ -183,7 +183,34 @@ Cw9 vbp 0 {cwire}
 * rshunt: 1 Gohm from every node to ground. At ff, -40 C, a TSPC flop whose clock is high at the
 * operating point leaves its first-stage node held by nothing but leakage, and the operating
 * point fails; 1 Gohm holds it (0.7 nA at most, against 24 uA into the DTC's capacitor).
-.option method=trap rshunt=1e9
+* CPU (the CI budget). Where it goes (ngspice rusage, tt, 2026-12-21): 20837 time points at
+* 4 GHz and 10847 at 6 GHz, of which about 18600 and 9270 are the 2.5 ps grid, the rest the short
+* steps after each source corner (a breakpoint); 3.4 to 3.5 Newton iterations a point; 88 % of
+* the CPU in evaluating the devices, 8 % in the default sparse solver, 2 % in truncation.
+* Taken: KLU (the same time points; factor and solve 43 s in place of 103 s at tt) and vntol
+* 0.1 mV for 1 uV (a node near 0 V converges at 0.1 mV, one at vdd at 0.7 mV by reltol; 4 %
+* fewer iterations). Against the deck without them (sim 2026-12-21, the two side by side):
+*   tt  CPU 1249 -> 1101 s; delays within 0.01 ps a code (the 4 GHz file's resolution), range
+*       340.59 -> 340.58 ps, step 1.94835 -> 1.94834 ps, step6 and powers within 0.005 %,
+*       inl_sample 0.812 -> 0.832 ps (codes 0 and 47 each 0.01 ps)
+*   ff  CPU 1744 -> 1553 s; delays +0.00 to +0.03 ps, range 340.97 ps both, step +0.002 %,
+*       pg power -0.015 %, inl_sample 0.823 -> 0.845 ps
+*   ss  @SS@
+* KLU found the operating point at tt, ss and ff. Where it finds none, the run leaves an empty
+* plot and the deck fails (no figures, status 1; tried with two sources in parallel): a deck
+* can't switch solvers.
+* Not taken: the time grid sets the delays to about 0.1 ps. 6 GHz run alone at tt (2026-12-21),
+* against 711.58 / 597.58 / 484.78 ps at codes 0 / 88 / 175 and 419 s of CPU:
+*   chgtol 1e-17, at most 5 ps   632 s (4448 rejected steps), delays -0.16 to -0.33 ps
+*   chgtol 1e-16, at most 5 ps   397 s, delays +0.29 to +0.36 ps
+*   chgtol 1e-15, at most 5 ps   281 s, delays +1.19 to +1.29 ps, pg power +0.5 %
+*   chgtol 1e-18, at most 5 ps   stopped at 690 s of CPU, unfinished
+* Both clocks at tt: the clock and div_r as B sources of the same waveform (no breakpoints):
+* 11 % fewer iterations, delays +0.01 to +0.12 ps, pg power +0.16 %; source stepping alone for
+* the operating point: 1.7 % fewer iterations, a different operating point (delays 0.01 ps).
+.option method=trap rshunt=1e9 klu vntol=1e-4
+* only what the control section reads is kept in memory
+.save v(dtc_out) i(vpg) i(vdtc) i(viref)
 .csparam n0c={n0}
 .csparam vddc={vdd}
 .csparam fullc={full}
@@ -231,6 +258,8 @@ foreach run 4 6
     let tmax = 1.5e-12
   end
   tran $&tmax $&tstop 0 $&tmax
+  * a run with no operating point leaves an empty plot: tend then stays 0
+  let tend = 0
   let tend = time[length(time)-1]
   if tend < tstop - tdco
     echo "dtc bench: the $run GHz run stopped at $&tend s of $&tstop s"

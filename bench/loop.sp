@@ -48,9 +48,10 @@ Xana vdd 0 ref_in clk_out en_pin bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5
 + jc0 jc1 jc2 jc3 jc4 jc5 jc6 jc7 jc8 jc9 jc10 jc11 rufel_analog
 Cload clk_out 0 50f
 
-* ---- next stages of the detector's outputs, as on the detector's bench: the logic's clock
+* ---- next stages of the outputs to the logic, as on the detector's bench: the logic's clock
 * root on ref_clk (an 8-fin inverter, 2 fF of wire), a flop's input on late (a 2-fin inverter,
-* 0.5 fF). They are the logic's: their own supply, outside the analog power. ----
+* 0.5 fF), and the clk_div clock root on div_r as on ref_clk. They are the logic's: their own
+* supply, outside the analog power. ----
 Vdl vdl 0 {vdd}
 .ic v(vdl)=@VDD@
 Nc1n ckr ref_clk 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
@@ -61,6 +62,12 @@ Nl1n lts late 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Nl1p lts late vdl vdl pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Clate late 0 {0.5f*cscale}
 Clts lts 0 {cwire}
+* the logic's clk_div clock root on div_r, the load that ref_clk drives for its own domain (an
+* 8-fin inverter, 2 fF of wire; review R21), on the logic's supply
+Nd1n ckd div_r 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+Nd1p ckd div_r vdl vdl pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+Cdivr div_r 0 {2f*cscale}
+Cckd ckd 0 {cwire}
 
 * ---- the logic: analog to digital at vdd/2, the logic, digital to analog with real edges.
 * XSPICE defaults to 1 ns of delay: every delay is set. ----

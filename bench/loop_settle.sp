@@ -72,6 +72,11 @@ Nrlp rl ref_clk vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
 Nrln rl ref_clk 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
 Nllp ll late vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 Nlln ll late 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+* the logic's clk_div clock root on div_r, as on ref_clk (review R21)
+Ndlp dl div_r vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+Ndln dl div_r 0 0 nmos_rvt l=20n nfin=8 delvtrand={mm*agauss(0,sigvt,1)}
+cdl div_r 0 {2f*cscale}
+cdl2 dl 0 {cwire}
 crl ref_clk 0 {2f*cscale}
 cll late 0 {0.5f*cscale}
 cxl xl 0 {cwire}

@@ -2,10 +2,10 @@ RUFEL model: behavioural loop fitted at this corner (Verilog-A DCO, model core, 
 * The model bench's loop deck. scripts/model.tcl fills the fields in at-signs for each run and runs
 * it from the repository's root; nothing here is a transistor.
 *
-*   DCO    model/dco_va.va (OpenVAF), a continuous-time quadrature oscillator:
+*   DCO    model/dco_va.va (OpenVAF), a continuous-time oscillator whose state is its phase:
 *          f(band, fine) = fc(band) - kdco(band)*(fine - 128), with the law fitted to the
-*          transistor DCO at this corner (its .model card, written per run), pre-warped for the
-*          trapezoidal rule at the maximum step (hwarp)
+*          transistor DCO at this corner (its .model card, written per run); the trapezoidal
+*          rule integrates a constant f exactly, so no pre-warp for the step
 *   core   model/loop_core.v (Verilator, d_cosim): divider (latency 0), precharge generator
 *          and ICS-DTC (delay law fitted to the transistor DTC, INL included), detector
 *          (threshold fitted to the transistor detector), frequency counter; the ideal 250 MHz
@@ -14,8 +14,9 @@ RUFEL model: behavioural loop fitted at this corner (Verilog-A DCO, model core, 
 *          with RATIO_LAT = 0 for the divider's latency 0: rtl/rufel_cosim.sv with the presets
 *          as reset values (preset starts: the spur run, the phase step), or
 *          model/model_cosim.sv, which writes the registers on a schedule (cold start, relock)
-*   step   4 ps at most, bounded to 0.25 ps where the DCO clock rises through vdd/2 (the
-*          Verilog-A's $bound_step), so the core sees each DCO edge within 0.25 ps
+*   step   4 ps at most, with a time point 0.1 ps after each rising crossing of the DCO clock
+*          (the Verilog-A's $bound_step, its tland), so the core sees each DCO edge at most
+*          0.1 ps late
 *   stop   in the cold and relock decks the logic's last output is the writer's stop flag
 *          (model/model_cosim.sv: d_stop where rufel_cosim has d_irq, which no deck reads), on
 *          an analog node through dac_bridge; `stop when` ends the run when it rises, once the

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the plan; each finding below is a failing case that they worked through, with its fix. A second
 reading of the plan added the cases C1 to C4, and a reading of the first loop on transistors
 (its netlists, benches, loop scripts, logic and tests, with short single-block runs at the
-crossings) added R10 to R15, L1 to L5, X1 and X2. The last column says which test or run covers
+crossings) added R10 to R15, L1 to L5, X1 and X2, and a reading of the logic and the model (with
+short single-block runs, and cold starts and relocks on the model at channels the project's
+cases do not use) added R16 to R26. The last column says which test or run covers
 the case now, or which part will, and is on the pending list until then.
 
 .. list-table::
@@ -267,6 +269,105 @@ the case now, or which part will, and is on the pending list until then.
        the bench's own runs. README, "Minutes a bench and corner": .ci/run on a clean clone of
        commit a62ff18 took 52.7 minutes on 8 cores (70 for commit 3d12bf2), the loop bench 37.3
        minutes at tt and 38.6 at ss, the DTC bench 39.3 at ff.
+   * - R16
+     - model rows rest on numerics
+     - The Verilog-A DCO was a quadrature oscillator whose trapezoidal slowing, pre-warped for
+       one step size, left every shorter step's share: beside a 53 ps pulse source it ran
+       -440 ppm (1.8 ps a reference cycle), and the phase step moved 0.4 ps at an edge for a
+       1e-6 change of DTC gain.
+     - The state is the phase, d(phase)/dt = f(band, fine), the clock from sin(2*pi*phase); a
+       time point 0.1 ps after each rising crossing ($bound_step); en low holds the phase a
+       quarter cycle before a crossing.
+     - tests/model/test_dco.tcl (make -C model test): the DCO alone and beside pulse sources of
+       53 ps, 37 ps and 4 ns agree within 0.18 ppm (the old model: -440 to -841 ppm); the period
+       law within 0.002 ppm; the first edge a quarter period after en. tests/model/
+       test_phase_step.tcl: the phase step with the DTC gain moved by 1e-6 moves the course by
+       0.0001 ps (the old model 0.400 ps). Every model row reran on it in the CI run (README).
+   * - R17
+     - a row that can't be judged
+     - agree_pct over all ten edges was set by one decision flipped near zero after both
+       courses reached it (about 40 % for one flip), and moved 16 to 19 % (tt) and 57 to 71 %
+       (ss) with the model's own numerics.
+     - agree_pct over the slewing edges only: those before either course comes within one
+       proportional step of zero; both must cross zero, at most one edge apart, with three
+       slewing edges at least, or there is no figure. The model's first cycles: it aimed its
+       edge 0 at another modulator state (divider cycle 6 against the transistors' 8) and ran
+       without the transistor run's reference error (36 ppm from a period read off two edges).
+     - loopmeas::agreement with tests/test_loop.tcl on made-up courses (a flip near zero leaves
+       the figure, a 30 % slow slew reads 28.9 %, crossings two edges apart, no crossing and two
+       slewing edges give no figure, both orders, a negative step, garbled input); the model
+       aims at the transistor run's divider cycle and model::phase_match fails the comparison
+       unless both runs' compared edges carry the same cycles, ratios and codes
+       (tests/model/test_phase_step.tcl); the lead-in's period by least squares
+       (loopmeas::mean_period, tests/test_loop.tcl). Loop bench at every corner (README).
+   * - R18
+     - relock without margin
+     - RELOCK reloads the integrator at 128.0 and leaves the divider at any phase: the relock
+       time hangs on the start phase.
+     - Integrator preset from the locked one and the band law; phase realigned on a held
+       divider; slips bounded.
+     - Open (signoff/pending, review_R18 and relock_margin).
+   * - R19
+     - bandwidth figure
+     - model::track_gains scaled TRACK's proportional gain by FINE_REF/kf but not its integral
+       gain, as the logic does; its detector jitter (0.72 ps) was not the 1.2 ps seen at the
+       detector.
+     - Both gains with the logic's Q4.8 truncation (model::bscale_r, model::bscale_gain); the
+       bandwidth at the estimated jitter and at 1.2 ps, the higher the figure until the noise
+       budget gives the jitter.
+     - tests/model/test_bscale.tcl (FINE_REF 14 with kf 9 and 21: r above and below 1,
+       truncation, saturation, the worse of two jitters); model bench at every corner
+       (bandwidth_mhz, bw_*_seen_mhz).
+   * - R20
+     - carry kick, and its bench
+     - The fine DAC's major carry switches 255 unit capacitors and kicks the edge -0.51 / -0.94 ps.
+     - The top fine bits as unary cells with a driver each; the carry bench after 60 cycles at
+       8 phases.
+     - Open (signoff/pending, rufel:spec:dco_carry_128 and review_R20).
+   * - R21
+     - bench loads
+     - rufel_analog gave cwire to every net but div_r, ref_clk, late and jc0..11, and div_r (the
+       clk_div clock root) left the loop decks into an unloaded bridge.
+     - cwire on every net between blocks; div_r drives the load that ref_clk drives for its
+       domain (an 8-fin inverter and 2 fF) in the loop decks and the divider bench; the
+       detector's decks (bbpd bench, the model's detector deck, the loop bench's buffer-delay
+       deck) carry ref_clk's and late's own wire too.
+     - divider bench (divider.sp) and loop bench at every corner in CI (README); the transistor
+       run's placement depends on the buffer-delay deck having ref_clk's load: without its wire
+       the run started 1.36 ps off its aim at tt (sim, 2026-12-21).
+   * - R22
+     - DTC reset window at a slip
+     - A slip down at FCW 16.x makes ratio 15, whose reset window at ss is 0.1 to 0.15 ns.
+     - No slip at ratio 16; a slip up may make 26; a request not applied within a few updates
+       dropped.
+     - Open (signoff/pending, review_R22).
+   * - R23
+     - datasheet rows without a run
+     - The all-code DTC INL came from a deck outside the project; carry rows named a run whose
+       figure differed; detector skews through the bench's inverter pair.
+     - Every datasheet figure from a named run in the project; the crossings through the DTC's
+       own path.
+     - Open (signoff/pending, review_R23 and bbpd_edge).
+   * - R24
+     - calibration off at a band's edge
+     - A cold start at an integer channel near the top of its band's fine range calibrated on a
+       railed loop and ended 7 % off in g with no cal_fail.
+     - Calibration fraction on the side the fine range holds; no LMS update at a rail; a settle
+       check of g.
+     - Open (signoff/pending, review_R24).
+   * - R25
+     - relock lost silently
+     - A relock of +5 % took a band whose fine range tops out 0.45 % under the channel and sat at
+       the rail with no flag.
+     - Local counts after the counter settles; the band checked against its fine range; a held
+       rail falls back to the full search; a relock past its budget flags.
+     - Open (signoff/pending, review_R25).
+   * - R26
+     - loses lock on drift
+     - A band's fine range (2.2 % at ff) can't hold +-5 mV and +-5 degrees of drift after lock.
+     - A fine range that exceeds the band step by 3.4 %; beyond it the rail flags loss and the
+       logic relocks by itself.
+     - Open (signoff/pending, review_R26 and case_C2_drift).
    * - X1
      - DTC fails at a crossing
      - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136

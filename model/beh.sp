@@ -24,12 +24,16 @@
 .model beh_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model beh_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2e-12 t_fall=2e-12
 
-* DCO: fc = f_b0*r_band^band, f = fc - kdco_ref*(fc/5 GHz)^kexp*(fine - 128); model/dco_va.va.
+* DCO: fc = f_b0*r_band^band, f = fc - kdco_ref*(fc/5 GHz)^kexp*(fine - 128); model/dco_va.va
+* (a phase state: the law at any step). tland = 0 by default: no time point is put on the
+* clock's crossings, so div_beh and pg_beh see each one up to a time step late, as pg_core's
+* card takes back (tin_ps = 3: the bridge and half the settling run's 4 ps step); a deck may
+* set tland (the model bench's DCO lands 0.1 ps after each crossing).
 .subckt dco_beh vdd vss en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7
-+ ck_div ck_pg ck_out f_b0=3.3e9 r_band=1.015 kdco_ref=1e6 kexp=2
++ ck_div ck_pg ck_out f_b0=3.3e9 r_band=1.015 kdco_ref=1e6 kexp=2 tland=0
 ndco vdd vss en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck_div ck_pg ck_out
 + dco_va_m
-.model dco_va_m dco_va f_b0={f_b0} r_band={r_band} kdco_ref={kdco_ref} kexp={kexp}
+.model dco_va_m dco_va f_b0={f_b0} r_band={r_band} kdco_ref={kdco_ref} kexp={kexp} tland={tland}
 .ends dco_beh
 
 * Divider: ratio p (8..31 counted), div_r rises on the DCO edge that ends a count.

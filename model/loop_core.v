@@ -14,7 +14,7 @@
 //
 // Divider (latency 0, as the transistor divider): the ratio on p at div_r's rising edge k sets
 // the interval from edge k to edge k+1 (ratios below 8 count 8). div_r rises d_div after its
-// DCO edge and stays high for 3 DCO cycles.
+// DCO edge and falls d_div after the DCO edge two periods later (E2).
 //
 // Precharge generator and ICS-DTC (P = 11, K = 8, M = 16). The code sampled on div_r edge k
 // (s, df; s above 10 counts as 10) is used on edge k+1. With c = 16*s + f, the precharge is
@@ -31,10 +31,14 @@
 // its edges; ref_clk rises d_rck after each (0: the record's times are ref_clk's; half high).
 // With +ref_after=T (ps, > 0) tref0 is set by the DTC instead: edge 0 comes ref_lead before
 // the first DTC edge after T (a phase step of ref_lead from a chosen start), and there are no
-// reference edges before it. The decision on reference edge
-// k is the level of dtc_out at t_ref(k) + skew (the detector's threshold at the pins, positive
-// with dtc_out after the reference): late = 1 if dtc_out is still low there. late is retimed
-// on the falling edge of ref_clk (d_late after it).
+// reference edges before it. With +ref_fall=N (> 0) in its place, edge 0 comes ref_lead before
+// the DTC edge of the divider cycle whose div_r falling edge is the N-th after +rst_at (ps, the
+// time the logic sees its reset released): the logic's clk_div domain counts those edges (its
+// MASH takes its first step on the third), so N names the modulator's state at that edge, the
+// same in any run of the same logic whatever its divider did before the reset. The decision
+// on reference edge k is the level of dtc_out at t_ref(k) + skew (the detector's threshold at
+// the pins, positive with dtc_out after the reference): late = 1 if dtc_out is still low
+// there. late is retimed on the falling edge of ref_clk (d_late after it).
 //
 // Frequency counter: while fcnt_en is high, a divide-by-2 of the DCO clocks a 12-stage
 // Johnson counter jc (48 DCO cycles a wrap), each step d_jc after its DCO edge; it restarts
@@ -46,10 +50,14 @@
 //   L t v                     the lock input changed to v at t
 //   E n t_seen t_fit          every DCO edge as seen and as fitted (only with +edges=1)
 //   J t jc fcnt_en            each counter step (only with +edges=1)
+// and, with +clog:FILE, a second file, one line a divider cycle, written at its DTC edge:
+//   C n nfall p c t_fall t_x  E0's index n, the index of the cycle's div_r falling edge after
+//                             rst_at (0 before it), the ratio p sampled at E0, the DTC code c
+//                             = 16*s + f in use, div_r's falling edge and the DTC edge (ps)
 // Plusargs (ps unless named): +tin_ps= (3) +tout_ps= (d_cosim delay and half the output
 // ramp taken off each output, 1) +d_div= (30) +d0= (400) +kg= (1.0) +inl0= .. +inl4= (0)
 // +d_clr= (50) +tref0= (20000) +tref= (4000) +nref= (reference edges, 0: none) +d_rck= (0)
-// +ref_after= (0: off) +ref_lead= (10)
+// +ref_after= (0: off) +ref_fall= (0: off) +rst_at= (0) +ref_lead= (10)
 // +skew= (0) +d_late= (40) +d_jc= (30) +log: (no records)
 `timescale 1ps/1fs
 module loop_core(input wire [15:0] in, output wire [15:0] out);
@@ -68,11 +76,11 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
   assign out = {div_r, dtc_out, ref_clk, late, jc};
 
   real tin, tout, d_div, d0, kg, d_clr, tref0, tref, d_rck, skew, d_late, d_jc;
-  real ref_after, ref_lead;
+  real ref_after, ref_lead, rst_at;
   reg  ref_go;
   real inl [0:4];
-  integer nref, fd, edges_rec;
-  reg [8*256-1:0] logname;
+  integer nref, fd, edges_rec, ref_fall, fdc;
+  reg [8*256-1:0] logname, clogname;
 
   // ---- fitted DCO edges ----
   real    tseen [0:NFIT-1];
@@ -83,6 +91,9 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
 
   // ---- divider ----
   integer cnt, hi_left;
+  integer nfall;                   // div_r falling edges after rst_at
+  integer fall_cyc, p_cyc;         // this cycle's falling-edge index and ratio
+  real    t_fall;                  // this cycle's div_r falling edge
 
   // ---- precharge generator and DTC ----
   real    tap [0:NT-1];            // fitted E0..E15 of the running cycle
@@ -152,6 +163,9 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
     if (!$value$plusargs("d_rck=%f", d_rck)) d_rck = 0.0;
     if (!$value$plusargs("ref_after=%f", ref_after)) ref_after = 0.0;
     if (!$value$plusargs("ref_lead=%f", ref_lead)) ref_lead = 10.0;
+    if (!$value$plusargs("ref_fall=%d", ref_fall)) ref_fall = 0;
+    if (!$value$plusargs("rst_at=%f", rst_at)) rst_at = 0.0;
+    if (ref_fall > 0 && ref_after > 0.0) $fatal(1, "loop_core: +ref_after and +ref_fall both given");
     ref_go = 1'b0;
     if (!$value$plusargs("skew=%f", skew)) skew = 0.0;
     if (!$value$plusargs("d_late=%f", d_late)) d_late = 40.0;
@@ -162,8 +176,14 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
       fd = $fopen(logname, "w");
       if (fd == 0) $fatal(1, "loop_core: can't open the record file");
     end
+    fdc = 0;
+    if ($value$plusargs("clog:%s", clogname)) begin
+      fdc = $fopen(clogname, "w");
+      if (fdc == 0) $fatal(1, "loop_core: can't open the code record file");
+    end
     nck = 0; tfit = 0.0;
     cnt = 1; hi_left = 0;          // the first DCO edge raises div_r
+    nfall = 0; fall_cyc = 0; p_cyc = 0; t_fall = 0.0;
     ntap = NT; su = 0; fu = 0; sn = 0; fn_ = 0;
     for (i = 0; i < 4; i = i + 1) begin rise_t[i] = -1.0e30; fall_t[i] = -1.0e30; end
     kref = 0; late_next = 1'b0;
@@ -212,10 +232,11 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
         dtc_out <= #(after(t_x - tout)) 1'b1;
         rise_t[3] = rise_t[2]; rise_t[2] = rise_t[1]; rise_t[1] = rise_t[0];
         rise_t[0] = t_x;
-        if (ref_after > 0.0 && !ref_go && t_x > ref_after) begin
+        if (!ref_go && ((ref_after > 0.0 && t_x > ref_after) || (ref_fall > 0 && fall_cyc == ref_fall))) begin
           tref0 = t_x - ref_lead;
           ref_go = 1'b1;
         end
+        if (fdc != 0) $fwrite(fdc, "C %0d %0d %0d %0d %.4f %.4f\n", nck - 1 - ntap, fall_cyc, p_cyc, c, t_fall, t_x);
       end
       ntap = ntap + 1;
     end
@@ -223,6 +244,8 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
     // divider: this edge ends a count
     if (cnt <= 1) begin
       cnt = (p < 5'd8) ? 8 : {27'd0, p};
+      p_cyc = {27'd0, p};
+      fall_cyc = 0;
       div_r <= #(after(tfit + d_div - tout)) 1'b1;
       hi_left = 3;
       // a new divider cycle: this edge is E0; the code sampled now is used next cycle
@@ -237,7 +260,14 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
     end
     if (hi_left > 0) begin
       hi_left = hi_left - 1;
-      if (hi_left == 0) div_r <= #(after(tfit + d_div - tout)) 1'b0;
+      if (hi_left == 0) begin
+        div_r <= #(after(tfit + d_div - tout)) 1'b0;
+        t_fall = tfit + d_div;
+        if (t_fall > rst_at) begin
+          nfall = nfall + 1;
+          fall_cyc = nfall;
+        end
+      end
     end
 
     // counter: restarted from zero as fcnt_en rises; divide by 2, then a Johnson step
@@ -253,7 +283,7 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
 
   // ---- reference edges and decisions ----
   initial begin
-    if (nref > 0 && ref_after > 0.0) wait (ref_go);
+    if (nref > 0 && (ref_after > 0.0 || ref_fall > 0)) wait (ref_go);
     if (nref > 0) #(after(tref0 + d_rck - tout));
     while (kref < nref) begin
       tr = tref0 + kref * tref;
@@ -280,5 +310,8 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
   always @(fcnt_en) if (fd != 0 && edges_rec != 0) $fwrite(fd, "F %.4f %0d\n", $realtime, fcnt_en);
   always @(jc) if (fd != 0 && edges_rec != 0) $fwrite(fd, "J %.4f %03x %0d\n", $realtime, jc, fcnt_en);
 
-  final if (fd != 0) $fclose(fd);
+  final begin
+    if (fd != 0) $fclose(fd);
+    if (fdc != 0) $fclose(fdc);
+  end
 endmodule

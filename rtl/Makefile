@@ -3,10 +3,11 @@
 #   make test      Verilator lint (-Wall), Yosys read_slang elaboration, the self-checking
 #                  Icarus bench, the Icarus reset test, the preset form's Icarus bench, the
 #                  unit benches of the band search, the LMS, the lock detector, the gear
-#                  shift, the divider slips, and the sequencer, and the LMS pairing through
+#                  shift, the gains' scaling by the fine step (alone and in the preset
+#                  start), the divider slips, and the sequencer, and the LMS pairing through
 #                  the whole logic
-#                  (tests/logic/tb_rufel_{band,lms,lockdet,gear,slip,seq,pair}.sv; seqrst: the
-#                  sequencer bench's cold start from reset), and the
+#                  (tests/logic/tb_rufel_{band,lms,lockdet,gear,bscale,slip,seq,pair}.sv;
+#                  seqrst: the sequencer bench's cold start from reset), and the
 #                  ngspice co-simulation smoke decks under Icarus (loader and preset forms)
 #                  and under Verilator. Prints "unit_failures = N" and exits non-zero on any
 #                  failure or on a step that could not run.
@@ -16,8 +17,8 @@
 #   make vlib      $(BUILD)/vl/rufel_cosim.so: the same design as a Verilator library, built
 #                  by ngspice's vlnggen script; d_cosim simulation="./rufel_cosim.so".
 #                  Presets are build parameters here (VL_PRESET), not plusargs.
-#   make lint | synth-check | tb | reset | preset | band | lms | lockdet | gear | slip | seq |
-#        pair |
+#   make lint | synth-check | tb | reset | preset | band | lms | lockdet | gear | bscale |
+#        slip | seq | pair |
 #        seqrst |
 #        cosim | cosim-preset | cosim-vl
 #                  single steps (cosim-preset: the preset form's smoke deck under ngspice)
@@ -72,16 +73,18 @@ PRESET_SMOKE := FCW=1331200 BAND=17 PRESET_INT=104857600 G=19661 ACQ_BETA=786432
 # -P flags for the wrapper and the bench, which get the same values
 preset_p = -P rufel_cosim.LOAD=0 $(foreach v,$(1),-P "rufel_cosim.$(v)" -P "tb_rufel_preset.$(v)")
 
-.PHONY: all vvp vlib lint synth-check tb reset preset band lms lockdet gear slip seq pair seqrst cosim \
+.PHONY: all vvp vlib lint synth-check tb reset preset band lms lockdet gear bscale slip seq pair \
+        seqrst cosim \
         cosim-preset \
         cosim-vl test clean
 
 # unit benches: name, top-level sources
-UNITS := band lms lockdet gear slip seq pair seqrst
+UNITS := band lms lockdet gear bscale slip seq pair seqrst
 band_SRC    := rufel_pkg.sv rufel_jcnt.sv rufel_band.sv
 lms_SRC     := rufel_pkg.sv rufel_lms.sv
 lockdet_SRC := rufel_lockdet.sv
 gear_SRC    := rufel_pkg.sv rufel_gear.sv
+bscale_SRC  := $(COSIM_SRC)
 slip_SRC    := rufel_pkg.sv rufel_sync2.sv rufel_slip.sv rufel_divctl.sv
 seq_SRC     := $(LOGIC_SRC)
 pair_SRC    := $(LOGIC_SRC)
@@ -130,6 +133,8 @@ lint:
 	  $(foreach v,$(PRESET_A),-G$(v)) $(COSIM_SRC)
 	$(VERILATOR) --lint-only -Wall --top-module rufel_logic -G"CTRL_RST=6'h1" \
 	  -G"FCW_RST=21'h1E4000" -G"G_RST=16'h8000" -G"ACQ_CYCLES_RST=16'h0" $(LOGIC_SRC)
+	$(VERILATOR) --lint-only -Wall --top-module rufel_cosim -GLOAD=0 -GFINE_CFG=524302 \
+	  $(foreach v,$(PRESET_A),-G$(v)) $(COSIM_SRC)
 
 # plain, then with reset values that start the loop at reset (the preset form's)
 synth-check: | $(BUILD)
@@ -137,7 +142,8 @@ synth-check: | $(BUILD)
 	  hierarchy -check -top rufel_logic; proc; check -assert"
 	$(YOSYS) -q -l $(BUILD)/slang_preset.log -p "read_slang $(LOGIC_SRC) --top rufel_logic \
 	  -G CTRL_RST=5 -G FCW_RST=1482295 -G BAND_RST=43 -G PRESET_INT_RST=105381888 \
-	  -G G_RST=19661 -G ACQ_CYCLES_RST=5; hierarchy -check -top rufel_logic; proc; check -assert"
+	  -G G_RST=19661 -G ACQ_CYCLES_RST=5 -G FINE_REF_RST=14 -G KF_PRESET_RST=8; \
+	  hierarchy -check -top rufel_logic; proc; check -assert"
 
 $(BUILD)/tb.vvp: $(LOGIC_SRC) $(TESTS)/tb_rufel_logic.sv $(TESTS)/tb_check.svh | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s tb_rufel_logic -o $@ $(LOGIC_SRC) $(TESTS)/tb_rufel_logic.sv

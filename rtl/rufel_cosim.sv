@@ -25,7 +25,12 @@
 //   +rufel_trk_beta= +rufel_trk_alpha= +rufel_acq_cycles= +rufel_lms_cfg= +rufel_lock_cfg=
 //   +rufel_seq_cfg= +rufel_fine_cfg= +rufel_ctrl=
 // LMS_CFG, LOCK_CFG, SEQ_CFG and FINE_CFG default to their reset values, which leave the
-// preset start as in version 1.
+// preset start as in version 1. FINE_CFG = FINE_REF | KF_PRESET << 16 (rufel_pkg header)
+// scales both gears' gains by r = FINE_REF/KF_PRESET (ACQUIRE's bounded; rufel_bscale)
+// in a preset start, as a cold start's search would with kf = KF_PRESET: the loop decks set
+// FINE_REF (the model's 14) and the kf of the channel's band at their corner. In the loader
+// form the division takes 13 edges from the FINE_CFG write, so the first updates after CTRL
+// run with the gains as written; in the LOAD = 0 form r is ready at reset.
 // While the registers load, bd and fn already show BAND and PRESET_INT (see rufel_seq).
 // Counting rising edges of clk_ref from the first one after rst_n rises as edge 1, with W
 // registers to write before CTRL: the writes are taken on edges 4 .. 3 + W, CTRL on edge
@@ -75,7 +80,7 @@ module rufel_cosim
     parameter logic [31:0] LMS_CFG    = RST_LMS_CFG,
     parameter logic [31:0] LOCK_CFG   = RST_LOCK_CFG,
     parameter logic [31:0] SEQ_CFG    = RST_SEQ_CFG,
-    parameter logic [31:0] FINE_CFG   = {22'h0, RST_FINE_REF},
+    parameter logic [31:0] FINE_CFG   = {6'h0, RST_KF_PRESET, 6'h0, RST_FINE_REF},
     parameter logic [31:0] CTRL       = 32'h0000_0005,  // run + preset
     parameter int LOAD      = 1,  // 1: the register loader; 0: the values are reset values
     parameter int RATIO_LAT = 1,
@@ -122,7 +127,8 @@ module rufel_cosim
         tab_addr[9] = A_LMS_CFG;    tab_val[9] = LMS_CFG;    tab_rst[9] = RST_LMS_CFG;
         tab_addr[10] = A_LOCK_CFG;  tab_val[10] = LOCK_CFG;  tab_rst[10] = RST_LOCK_CFG;
         tab_addr[11] = A_SEQ_CFG;   tab_val[11] = SEQ_CFG;   tab_rst[11] = RST_SEQ_CFG;
-        tab_addr[12] = A_FINE_CFG;  tab_val[12] = FINE_CFG;  tab_rst[12] = {22'h0, RST_FINE_REF};
+        tab_addr[12] = A_FINE_CFG;  tab_val[12] = FINE_CFG;
+        tab_rst[12] = {6'h0, RST_KF_PRESET, 6'h0, RST_FINE_REF};
         tab_addr[13] = A_CTRL;      tab_val[13] = CTRL;      tab_rst[13] = {26'h0, RST_CTRL};
 `ifndef VERILATOR
         // Plusargs: Icarus only (a library from vlnggen is given no command line, and a
@@ -228,7 +234,8 @@ module rufel_cosim
       .LMS_CFG_RST    (PRE ? LMS_CFG             : RST_LMS_CFG),
       .LOCK_CFG_RST   (PRE ? LOCK_CFG            : RST_LOCK_CFG),
       .SEQ_CFG_RST    (PRE ? SEQ_CFG             : RST_SEQ_CFG),
-      .FINE_REF_RST   (PRE ? FINE_CFG[9:0]       : RST_FINE_REF)
+      .FINE_REF_RST   (PRE ? FINE_CFG[9:0]       : RST_FINE_REF),
+      .KF_PRESET_RST  (PRE ? FINE_CFG[25:16]     : RST_KF_PRESET)
   ) u_logic (
       .clk_ref(clk_ref),
       .clk_div(clk_div),

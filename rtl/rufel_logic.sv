@@ -31,14 +31,17 @@
 // The start-up contract (cold start, preset start, relock, status, irq): rufel_pkg's header.
 // Blocks: rufel_regs (registers, IRQ), rufel_seq (states, gears), rufel_band (band search,
 //   owns bd and fcnt_en) fed by rufel_jcnt (jc synchronisers and increment), rufel_gear (the
-//   PI gains' shift from ACQUIRE to TRACK after a cold start), rufel_slip (divider slips in
+//   PI gains' shift from ACQUIRE to TRACK after a cold start), rufel_bscale (both gears'
+//   gains scaled by the band's fine step, R6), rufel_slip (divider slips in
 //   the shift's capture stage), rufel_pi (loop filter), rufel_lms (DTC gain, fed by
 //   rufel_divctl's acc_out across the clocks with the
 //   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), and rufel_divctl (clk_div;
 //   it takes the slip counts through its own synchronisers).
 // The preset start (CTRL run + preset) behaves as in version 1, cycle for cycle, on every
 // pin: bd, fn, ratio, s, df, dco_en, bias_en; fcnt_en stays 0; lock may rise once the lock
-// detector has seen its quiet windows after ACQUIRE; irq only with irq_en.
+// detector has seen its quiet windows after ACQUIRE; irq only with irq_en. (With FINE_CFG's
+// FINE_REF and KF_PRESET both set, its gains are scaled as a cold start's: rufel_bscale;
+// at their reset values, 0, not.)
 `timescale 1ns / 1ps
 
 module rufel_logic
@@ -63,7 +66,8 @@ module rufel_logic
     parameter logic [31:0]   LMS_CFG_RST    = RST_LMS_CFG,
     parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
     parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
-    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF
+    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF,
+    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -122,11 +126,12 @@ module rufel_logic
   logic          ld_verdict;     // for benches
   /* verilator lint_on UNUSEDSIGNAL */
   logic          fcw_wr;
-  logic [9:0]    fine_ref, kf;
+  logic [9:0]    fine_ref, kf, kf_pre;
   logic [11:0]   bs_r;
   logic          fine_on, kf_ok;
   logic [7:0]    fine_code;
   logic [IW-1:0] beta_trk, alpha_trk, pi_load_val;   // TRACK gains per band (rufel_bscale)
+  logic [IW-1:0] beta_acq, alpha_acq;                // ACQUIRE gains per band (rufel_bscale)
   logic [24:0]   status;
   logic [IW-1:0] integ;
   logic [3:0]    state;
@@ -180,7 +185,8 @@ module rufel_logic
       .LMS_CFG_RST   (LMS_CFG_RST),
       .LOCK_CFG_RST  (LOCK_CFG_RST),
       .SEQ_CFG_RST   (SEQ_CFG_RST),
-      .FINE_REF_RST  (FINE_REF_RST)
+      .FINE_REF_RST  (FINE_REF_RST),
+      .KF_PRESET_RST (KF_PRESET_RST)
   ) u_regs (
       .clk       (clk_ref),
       .rst_n     (rst_ref_n),
@@ -202,6 +208,7 @@ module rufel_logic
       .lock_cfg  (lock_cfg),
       .seq_cfg   (seq_cfg),
       .fine_ref  (fine_ref),
+      .kf_pre    (kf_pre),
       .fcw_wr    (fcw_wr),
       .ev        ({ev_cal, ev_band, ev_loss, ev_lock}),
       .irq       (irq),
@@ -316,21 +323,26 @@ module rufel_logic
       .slope    (slope)
   );
 
-  // ---- TRACK gains per band (R6): TRK_BETA and TRK_ALPHA times FINE_REF/kf ----
-  logic bs_start;   // a cold search's end (not the relock's)
-  assign bs_start = srch_done && (state == ST_BAND_SEARCH);
-
-  rufel_bscale u_bscale (
-      .clk     (clk_ref),
-      .rst_n   (rst_ref_n),
-      .start   (bs_start),
-      .kf_ok   (kf_ok),
-      .kf      (kf),
-      .fine_ref(fine_ref),
+  // ---- gains per band (R6): TRACK gains times r = FINE_REF/kf, ACQUIRE's too but bounded;
+  // kf from the last cold search, else FINE_CFG's KF_PRESET (a preset start) ----
+  rufel_bscale #(
+      .FINE_REF_RST(FINE_REF_RST),
+      .KF_PRE_RST  (KF_PRESET_RST)
+  ) u_bscale (
+      .clk      (clk_ref),
+      .rst_n    (rst_ref_n),
+      .kf_ok    (kf_ok),
+      .kf       (kf),
+      .kf_pre   (kf_pre),
+      .fine_ref (fine_ref),
       .trk_beta (trk_beta),
       .trk_alpha(trk_alpha),
+      .acq_beta (acq_beta),
+      .acq_alpha(acq_alpha),
       .beta_trk (beta_trk),
       .alpha_trk(alpha_trk),
+      .beta_acq (beta_acq),
+      .alpha_acq(alpha_acq),
       .r        (bs_r)
   );
 
@@ -342,8 +354,8 @@ module rufel_logic
       .clear    (gear_clear),
       .update   (update),
       .late     (late),
-      .acq_beta (acq_beta),
-      .acq_alpha(acq_alpha),
+      .acq_beta (beta_acq),
+      .acq_alpha(alpha_acq),
       .beta_trk (beta_trk),
       .trk_alpha(alpha_trk),
       .len      (seq_cfg[15:12]),
@@ -381,8 +393,8 @@ module rufel_logic
       .load_val(pi_load_val),
       .update  (update),
       .late    (late),
-      .beta    (pre_run ? (gear ? beta_trk : acq_beta) : gear_beta),
-      .alpha   (pre_run ? (gear ? alpha_trk : acq_alpha) : gear_alpha),
+      .beta    (pre_run ? (gear ? beta_trk : beta_acq) : gear_beta),
+      .alpha   (pre_run ? (gear ? alpha_trk : alpha_acq) : gear_alpha),
       .fn      (fn),
       .integ   (integ),
       .rail_lo (rail_lo),

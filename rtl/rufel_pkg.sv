@@ -65,12 +65,21 @@
 //                                     [0] lock rose, [1] lock lost, [2] band_fail,
 //                                     [3] cal_fail
 // 0x0F  FINE_CFG    RW   0x00000000   [9:0] FINE_REF: the fine step (count at fine 0 minus
-//                                     count at fine 255, 32 cycles) for which TRK_BETA and
-//                                     TRK_ALPHA are set; not 0: the cold search measures
-//                                     the band's fine step (74 edges more) and the TRACK
-//                                     gains are TRK_BETA*FINE_REF/kf and
-//                                     TRK_ALPHA*FINE_REF/kf (R6; the gear shift ends on
-//                                     them)
+//                                     count at fine 255, 32 cycles) for which the gain
+//                                     registers are set; not 0: the cold search measures
+//                                     the band's fine step kf (74 edges more), and with
+//                                     r = FINE_REF/kf (Q4.8) the TRACK gains are
+//                                     TRK_BETA*r and TRK_ALPHA*r, the ACQUIRE gains
+//                                     ACQ_BETA*r and ACQ_ALPHA*r, scaled up no further
+//                                     than 64 and 8 codes (or the value written, if
+//                                     higher) (R6; rufel_bscale; the gear shift runs
+//                                     between them)
+//                                     [25:16] KF_PRESET: the kf used while no cold search
+//                                     has measured one (a preset start, force_band): the
+//                                     count the preset band gives, so that such a start
+//                                     scales its gains as a cold start would; 0: none
+//                                     (gains as written). A write takes effect 13 edges
+//                                     later (the division); as a reset value at once
 // 0x10  STATUS      RO   -            [3:0] state (below), [4] lock, [5] lost, [6] band_fail,
 //                                     [7] cal_fail, [8] rail_lo, [9] rail_hi (integrator
 //                                     clipped at 0 or at 255.99 on its last update),
@@ -87,7 +96,8 @@
 //                                     over 32 reference cycles (Johnson steps, 2 DCO cycles)
 // 0x15  RB_SLOPE    RO   -            [9:0] band slope: count difference of the two bands
 //                                     that bracketed the target, over 32 cycles
-// 0x16  RB_FINE     RO   -            [9:0] kf measured (0: none), [27:16] FINE_REF/kf, Q4.8
+// 0x16  RB_FINE     RO   -            [9:0] kf measured (0: none), [27:16] r = FINE_REF/kf
+//                                     in use, Q4.8 (kf measured, else KF_PRESET; 0: none)
 //
 // States (STATUS[3:0]): 0 RESET, 1 BIAS, 2 BAND_SEARCH, 3 ACQUIRE, 4 CALIBRATE, 5 TRACK,
 // 6 LOCKED, 7 LOST, 8 RELOCK (the relock's local band steps), 9 FAILED.
@@ -195,20 +205,28 @@
 //   modelled) gave the relock to the lock flag (48 + the rest) at median 176, 192 and 216
 //   cycles, 90 % within 208, 224 and 336, over 250 in 4.9, 7.1 and 33 % of the starts;
 //   no start failed to lock. The relock budget (250) is met typically, not at every
-//   start phase; at the slowest fine step the ACQUIRE gains move the edge 0.55 of the
-//   typical's ps a decision (FINE_CFG scales the TRACK gains, not the ACQUIRE gains).
+//   start phase; at the slowest fine step the ACQUIRE gains as written move the edge 0.55
+//   of the typical's ps a decision. FINE_CFG scales them by r, but not above 64 and 8 codes
+//   (rufel_bscale: the swing and the integrator kept inside the fine range), so the reset
+//   gains scale down only and small ones (the loop bench's 1.5 and 3/32 code) in full.
 //   Closed-loop bench, case relock_slow (event model, fine step 0.4 and 0.25 of typical,
 //   FINE_CFG set, the channel 0.5 % off its band, 8 start phases and 2 offsets at each):
 //   with TRK_BETA alone scaled, 13 of 32 relocks over 250 cycles (the gear shift ended on
 //   the unscaled TRK_ALPHA: log2(r) tail stages of 18 updates more); with TRK_ALPHA scaled
-//   too, 4 of 32 (all at 0.25; 0.4: 162 to 242 cycles). ACQUIRE gains scaled by r as well
+//   too, 4 of 32 (all at 0.25; 0.4: 162 to 242 cycles). ACQUIRE gains scaled by r in full
 //   (tried, not kept): 18 of 32, the integrator at a rail (the scaled step exceeds the
 //   85 MHz fine range at 0.25). At 0.25 with the channel off mid-scale the integrator sits
 //   at a rail through the phase pull-in (12 to 16 ps a cycle: 1.8 ns takes 130 cycles);
 //   with the divider slips (rufel_slip) 1 of 16 is over 250 at 0.25 (185 to 242 cycles
 //   otherwise) and 1 of 16 at 0.4 (aim -250 ps: no slip fired there, the phase sat 1 to 2 ps
 //   off after the shift and the detector's windows were not quiet in time; 162 to 219
-//   otherwise): 2 of 32 in all (doc/failures.md, Closed-loop logic bench).
+//   otherwise): 2 of 32 in all, with the ACQUIRE gains unscaled, as the bound leaves them
+//   here. Scaled by min(r, c) (tried, not kept; r = 2.5 and 4 here): c = 2: 1 of 32 (0.25,
+//   aim -1750 ps), the cold starts 693 to 726 cycles (`make bench`, 2026-12-21); over 160
+//   relocks (the bench's seeds and four other seed sets of the case, +seed_off, run outside
+//   the bench, 2026-12-21): 13 over 250 (1 at 0.4, 12 at 0.25) against 15 unscaled (6, 9);
+//   c = 1.5: 13 (3, 10); c = 3: 15 (2, 13); and with c = 2 the model bench at ff never
+//   locked (rufel_bscale) (doc/failures.md, Closed-loop logic bench).
 // LMS noise (rufel_lms; review cases L1, R7). Sign-data LMS g <- g - mu*e*x, e = +-1 the
 //   decision, x = acc - mean. Near the right g the residue leaves a time error eps*T0*x
 //   (eps = g/g_right - 1, T0 the DCO period) and E[e|x] = Kbb*eps*T0*x, Kbb =
@@ -249,6 +267,8 @@
 //   TRACK), dco_en = bias_en = 1; no search, no CALIBRATE, no slope (an FCW write only
 //   moves the FCW, no relock); the LMS runs in TRACK only if lms_en; the lock detector
 //   runs from the end of ACQUIRE (lock can rise, TRACK gains kept in LOCKED and LOST).
+//   With FINE_CFG's FINE_REF and KF_PRESET set, its ACQUIRE and TRACK gains are scaled by
+//   r = FINE_REF/KF_PRESET as a cold start's by the measured kf (ACQUIRE's bounded).
 // Relock (an FCW write while TRACK, LOCKED or LOST after a cold start; slope measured):
 //   edge 0 takes the write; from edge 1: state RELOCK, lock = 0, fcnt_en = 1, LMS held,
 //   integrator at 128.0; edges 2 .. 8 predict the band (bd from edge 8):
@@ -352,6 +372,11 @@ package rufel_pkg;
   localparam logic [31:0] RST_LOCK_CFG  = 32'h0C14_2010;  // |S| <= 16, T >= 20; |S| >= 32, T <= 12
   localparam logic [31:0] RST_SEQ_CFG   = 32'h3220_6440;  // bias 64, settle 4, stage 6, reacq 32, 2, 3
   localparam logic [9:0]  RST_FINE_REF  = 10'd0;          // no fine-step measurement
+  localparam logic [9:0]  RST_KF_PRESET = 10'd0;          // no preset fine step
+  // ACQUIRE's bounds on its gains scaled up by r = FINE_REF/kf (rufel_bscale says why): the
+  // register map's reset gains, 64 and 8 codes
+  localparam logic [IW-1:0] ACQ_BETA_MAX  = 28'h400_0000;  // 64 codes
+  localparam logic [IW-1:0] ACQ_ALPHA_MAX = 28'h080_0000;  // 8 codes
 
   // ---- g clamps (Q2.14): 0.75 = 12288, 1.35 * 16384 = 22118.4 -> 22118 ----
   localparam logic [GW-1:0] G_MIN_Q = 16'd12288;

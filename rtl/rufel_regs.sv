@@ -29,7 +29,8 @@ module rufel_regs
     parameter logic [31:0]   LMS_CFG_RST    = RST_LMS_CFG,
     parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
     parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
-    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF
+    parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF,
+    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -52,6 +53,7 @@ module rufel_regs
     output logic [31:0]   lock_cfg,
     output logic [31:0]   seq_cfg,
     output logic [9:0]    fine_ref,
+    output logic [9:0]    kf_pre,      // FINE_CFG's KF_PRESET
     output logic          fcw_wr,
     // events, irq
     input  logic [3:0]    ev,
@@ -102,6 +104,7 @@ module rufel_regs
       lock_cfg   <= LOCK_CFG_RST;
       seq_cfg    <= SEQ_CFG_RST;
       fine_ref   <= FINE_REF_RST;
+      kf_pre     <= KF_PRESET_RST;
       fcw_wr     <= 1'b0;
       irq_f      <= 4'h0;
       irq        <= 1'b0;
@@ -124,7 +127,10 @@ module rufel_regs
         A_LMS_CFG:    lms_cfg    <= wdata;
         A_LOCK_CFG:   lock_cfg   <= wdata;
         A_SEQ_CFG:    seq_cfg    <= wdata;
-        A_FINE_CFG:   fine_ref   <= wdata[9:0];
+        A_FINE_CFG: begin
+          fine_ref <= wdata[9:0];
+          kf_pre   <= wdata[25:16];
+        end
         default: ;  // RO, W1C or unmapped: ignored here
       endcase
       end
@@ -149,7 +155,7 @@ module rufel_regs
       A_LOCK_CFG:   rdata = lock_cfg;
       A_SEQ_CFG:    rdata = seq_cfg;
       A_IRQ:        rdata = {28'h0, irq_f};
-      A_FINE_CFG:   rdata = {22'h0, fine_ref};
+      A_FINE_CFG:   rdata = {6'h0, kf_pre, 6'h0, fine_ref};
       A_STATUS:     rdata = {7'h0, status};
       A_RB_CODES:   rdata = {16'h0, rb_fn, 2'b00, rb_bd};
       A_RB_INT:     rdata = {4'h0, rb_int};

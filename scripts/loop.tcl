@@ -36,11 +36,15 @@
 # 4. The model against the transistor run (after both runs): scripts/model.tcl's behavioural
 #    loop (model::phase_step) run from the transistor run's start (band, FCW, gains,
 #    integrator, the DCO period of the lead-in, the measured start error): agree_pct, the
-#    largest difference of the two error courses over the cycles as a percentage of that step.
+#    largest difference of the two error courses over the edges before either comes within one
+#    proportional step of zero, as a percentage of that step (loopmeas::agreement, R17).
 #    Its fitted numbers (model::fitted_from) come from this bench's own transistor runs at this
 #    corner, each measuring what the comparison needs and nothing more: the DCO's law at the
 #    channel's band from step 1's two runs (dco_fit::law: the period and Hz a code there; the
-#    model's DCO is then scaled to the lead-in's period); the DTC's law (char::fit_dtc) and the
+#    model's DCO then runs at 4 ns times the transistor DCO's least-squares period over the
+#    run's reference period, so that both start with the same frequency error, and aims its edge
+#    0 at the transistor run's divider cycle, model::phase_match checking the cycles, ratios and
+#    codes of every compared edge); the DTC's law (char::fit_dtc) and the
 #    divider's retiming delay from the settling run's precharge-generator deck (bench/loop_pg.sp:
 #    the transistor pg, DTC and bias at the channel's period, codes 0, 175 and 88, measured as
 #    the model bench's DTC deck measures them); the detector's threshold and delay from the
@@ -109,29 +113,62 @@ set TR_STEP    3.9e-12       ;# the transistor run's maximum step: 50 steps a DC
                              ;# was rewound; with 5 ps and irreversible = 1 (write_deck) the
                              ;# tt run went through with none
 # The charge tolerance of the truncation-error control, in the buffer-delay deck, the
-# transistor run and the settling run alike. ngspice's default, 1e-14 C, is above every node charge of this kit (a fF
-# at 0.7 V holds 7e-16 C), so the step never shrinks at an edge: every step is TR_STEP. At ff the
-# detector's regeneration then falls inside one step (3.9 or 2 ps) and ngspice stops ("timestep
-# too small" at a reference edge); 1e-18 lets the steps shrink there (0.3 to 1.8 ps), at about
-# twice the points in the ring (a DCO deck at ff) and over four times the transistor run's CPU
-# at ff (its 27 ns lead-in unfinished after 39.6 CPU minutes, against about 10 at tt: outside
-# CI, 2026-12-21). At tt and ss the runs go through at the default (CI run of commit 478bbc0),
-# which they keep. At ff 1e-18 is the cure, but with it the bench would spend about 45 minutes
-# of two cores before its settling run fails on its lock error (13.32 ps with the ACQUIRE gains
-# unscaled, outside CI), beyond CI's budget; until the ff transistor run is made cheaper and the
-# gains scaled, the bench keeps the default at ff too and stops there at its first reference
-# edge, as before (signoff/pending, lock_corners). tclsh scripts/loop.tcl -chgtol_ff 1e-18
+# transistor run and the settling run alike. ngspice's default, 1e-14 C, is above every node
+# charge of this kit (a fF at 0.7 V holds 7e-16 C), so the step never shrinks at an edge: every
+# step is TR_STEP. At tt and ss the runs go through at the default (CI runs since commit
+# 478bbc0), which they keep. At ff (-40 C) they do not: outside CI, 2026-12-21, at 3.9 ps,
+#   - the buffer-delay deck without ref_clk's own wire stopped ("timestep too small", trouble at
+#     ref_in) 31 ps after its reference edge, as the StrongARM regenerated; with 1e-16, the gear
+#     method, itl4 = 100, gmin, rshunt, abstol or vntol up to 3e-5 it stopped
+#     there too; 1e-17 and 1e-18 went through (28.74 / 28.60 ps; 28.63 at a 0.25 ps step), as
+#     did vntol = 1e-4 (28.98 ps) and, with ref_clk's wire (R21), the default (29.33 ps);
+#   - the transistor run's lead-in (reference off) stopped in the ring at 13.2 ns at the
+#     default, and at 10.8 ns with vntol = 1e-4; with 1e-17 it went through in 27 wall minutes
+#     (2.6 times tt's points; tt's lead-in 8.8 minutes on the same machine), and with 1e-18 it
+#     had not ended after 39.6 CPU minutes: the ten cycles after it would take the run to
+#     about 80 minutes, beyond CI's budget;
+#   - KLU (tried at tt: the lead-in in 0.95 of the time, and it needs a resistor on the
+#     reference's two control nodes for the .ic) did not change that.
+# The settling run at ff with 1e-17 and the ACQUIRE gains scaled by the logic (FINE_CFG below;
+# registers 1.5 and 3/32 then, applied 2.625 and 0.164 codes) meets the lock limit: 4.98 ps over
+# the last 32 of 80 cycles, settled in 76 ns (outside CI, 2026-12-21). So the
+# bench keeps the default at ff, where it stops in its first runs (signoff/pending,
+# lock_corners: three attempts in doc/failures.md); tclsh scripts/loop.tcl -chgtol_ff 1e-17
 # runs it with the cure.
 array set TR_CHGTOL {tt 1e-14 ss 1e-14 ff 1e-14}
 # band to start the search from at each corner: the band that step 1 found for the channel in
 # the CI run of commit 3d12bf2 (46, 60, 19), so that its first two runs are the band's own
 # (from 45, 58, 18 it took two and four runs more; the search and its result are the same)
 array set BAND_GUESS {tt 46 ss 60 ff 19}
-# the logic's gains (fine codes a decision; register formats in rtl/rufel_pkg.sv)
+# the logic's gains (fine codes a decision, as the registers hold them; register formats in
+# rtl/rufel_pkg.sv). The logic scales them by FINE_REF/kf (below), so the edge moves the same
+# in time a decision at every corner, and the code moves less where the fine step is larger:
+# at ss (kf 25, r 0.5586) 1.5 and 3/32 became 0.838 codes, a flipped decision moved the code by
+# 1.73 codes, under the two codes from which a move is judged in the DCO's period
+# (loopmeas::fine_moves), and the ss run judged none (MIN_MOVES; signoff sim of this bench,
+# 2026-12-21). 2.25 and 9/64 (the same ratio, 16) give 1.26 codes at ss (a flip 2.6 codes),
+# 2.09 at tt (kf 15) and 3.94 at ff (kf 8).
 set G          1.0
-set ACQ_BETA   1.5
-set ACQ_ALPHA  [expr {3.0 / 32}]
+set ACQ_BETA   2.25
+set ACQ_ALPHA  [expr {9.0 / 64}]
 set ACQ_CYCLES 1000          ;# ACQUIRE all through these short runs
+# FINE_CFG (rtl/rufel_pkg.sv): the preset start scales the ACQUIRE gains as a cold start would
+# (rtl/rufel_bscale.sv), by r = FINE_REF/kf in Q4.8, scaled up no further than ACQ_BETA_MAX and
+# ACQ_ALPHA_MAX (64 and 8 codes, read from rtl/rufel_pkg.sv; these gains are far below them).
+# FINE_REF is the model's (model::FINE_REF, 14: the typical DCO's kf at the band of 5.0 GHz,
+# where the gains were set); kf (FINE_CFG's KF_PRESET) is the count this corner's DCO gives at
+# the channel's band, from step 1's fitted law (compile_logic). The gains the logic then
+# applies, ACQ_BETA_APPLIED and ACQ_ALPHA_APPLIED (fine codes, exact: the Q.20 integers over
+# 2^20, logic_scaled), and ACQ_KF are set by compile_logic, after step 1; the filter-law check
+# (tr_figures) and the model comparison read them.
+set FINE_REF   $model::FINE_REF
+set fh [open [file join $root rtl rufel_pkg.sv]]; set pkg_text [read $fh]; close $fh
+foreach acq_bound {ACQ_BETA_MAX ACQ_ALPHA_MAX} {
+    if {![regexp "$acq_bound\\s*=\\s*28'h(\[0-9A-Fa-f_\]+);" $pkg_text -> acq_hex]} {
+        error "loop: no $acq_bound in rtl/rufel_pkg.sv"
+    }
+    set $acq_bound [scan [string map {_ ""} $acq_hex] %x]   ;# Q.20 integers
+}
 
 array set OPT [list -cycles 10 -settle 1 -chgtol_ff $TR_CHGTOL(ff)]
 if {[llength $argv] % 2} { error "loop: options come in pairs" }
@@ -153,14 +190,42 @@ proc q {value frac bits} {
     return $v
 }
 
+# A gain register x (its Q.20 integer, 28 bits) as rtl/rufel_bscale.sv applies it: r =
+# FINE_REF/kf as its restoring division gives it (R = floor(256*FINE_REF/kf), Q4.8; 4095 where
+# FINE_REF/kf >= 16), times x with the 8 bits below dropped, clamped to 2^28 - 1, and no higher
+# than max(x, xmax) (xmax: ACQ_BETA_MAX or ACQ_ALPHA_MAX for the ACQUIRE gains, 2^28 - 1 for
+# TRACK's); FINE_REF or kf 0: x as written.
+proc logic_scaled {x fine_ref kf xmax} {
+    foreach {v name hi} [list $x register 268435455 $fine_ref FINE_REF 1023 $kf kf 1023 $xmax bound 268435455] {
+        if {![string is integer -strict $v] || $v < 0 || $v > $hi} { error "loop: the $name '$v' is not an integer in 0..$hi" }
+    }
+    if {$fine_ref == 0 || $kf == 0} { return $x }
+    set R [expr {256 * $fine_ref >= 4096 * $kf ? 4095 : (256 * $fine_ref) / $kf}]
+    expr {min((wide($x) * $R) >> 8, 268435455, max($x, $xmax))}
+}
+
 # The logic's image through rtl/Makefile's vvp recipe (loopbeh::build_logic), in a folder of its
 # own for each run: the preset codes, gains and CTRL register, RATIO_LAT = 0 (the transistor
-# divider loads the ratio sampled at the edge that starts the interval).
+# divider loads the ratio sampled at the edge that starts the interval), and FINE_CFG = FINE_REF
+# | kf << 16 (the header's FINE_CFG). kf: the count the channel's band gives at this corner,
+# (f(fine 0) - f(fine 255)) * 16 / 250 MHz rounded (model::preset_kf), from step 1's two runs at
+# fine c0 and c1 through the law that step 4 fits (dco_fit::law: the period linear in the code),
+# so that the model's phase step, which takes kf from the same law, applies the same gains.
+# Sets ACQ_KF, ACQ_BETA_APPLIED and ACQ_ALPHA_APPLIED (the header's FINE_CFG) and prints them.
 proc compile_logic {run ctrl band fine} {
-    global FCW G ACQ_BETA ACQ_ALPHA ACQ_CYCLES
+    global FCW G ACQ_BETA ACQ_ALPHA ACQ_CYCLES FINE_REF ACQ_BETA_MAX ACQ_ALPHA_MAX c0 f0 c1 f1 ftarget
+    global ACQ_KF ACQ_BETA_APPLIED ACQ_ALPHA_APPLIED
+    set ACQ_KF [model::preset_kf [dco_fit::law $band $c0 $f0 $c1 $f1 $ftarget] $band]
+    set ACQ_BETA_APPLIED [expr {[logic_scaled [q $ACQ_BETA 20 32] $FINE_REF $ACQ_KF $ACQ_BETA_MAX] / 1048576.0}]
+    set ACQ_ALPHA_APPLIED [expr {[logic_scaled [q $ACQ_ALPHA 20 32] $FINE_REF $ACQ_KF $ACQ_ALPHA_MAX] / 1048576.0}]
+    puts "logic_fine_ref = $FINE_REF"
+    puts "logic_kf = $ACQ_KF"
+    puts [format "acq_beta_applied = %.7f" $ACQ_BETA_APPLIED]
+    puts [format "acq_alpha_applied = %.7f" $ACQ_ALPHA_APPLIED]
     loopbeh::build_logic $run [list RATIO_LAT 0 CTRL $ctrl \
         FCW [q $FCW 16 32] BAND $band PRESET_INT [q $fine 20 32] G [q $G 14 32] \
-        ACQ_BETA [q $ACQ_BETA 20 32] ACQ_ALPHA [q $ACQ_ALPHA 20 32] ACQ_CYCLES $ACQ_CYCLES]
+        ACQ_BETA [q $ACQ_BETA 20 32] ACQ_ALPHA [q $ACQ_ALPHA 20 32] ACQ_CYCLES $ACQ_CYCLES \
+        FINE_CFG [expr {$FINE_REF | ($ACQ_KF << 16)}]]
 }
 
 # The preset voltages of the bias: the current reference's operating point at this corner (its
@@ -221,6 +286,7 @@ proc write_deck {path vvp tlead tend tmax place} {
 
 # The detector's reference buffer delay: the source's mid-swing rising edge to ref_clk's, in a
 # short deck of the detector alone with the loop deck's reference source and next-stage loads
+# (ref_clk's and late's own wire too, as analog/rufel_analog.sp gives them)
 # and the same maximum step and charge tolerance (its second edge, 4 ns after the supplies are
 # up). At ff with the default charge tolerance it stopped at 5.531 ns, 31 ps after that edge,
 # as the StrongARM regenerated inside one 3.9 ps step; with 1e-18 (-chgtol_ff) the steps there
@@ -251,6 +317,8 @@ Nl1n lts late 0 0 nmos_rvt l=20n nfin=2
 Nl1p lts late vdl vdl pmos_rvt l=20n nfin=2
 Clate late 0 {0.5f*cscale}
 Clts lts 0 {cwire}
+Cwclk ref_clk 0 {cwire}
+Cwlate late 0 {cwire}
 .option chgtol=$::TR_CHGTOL($::corner)
 .tran 1p 6n 0 $tmax uic
 .meas tran tbuf_rc when v(ref_clk)='vdd/2' rise=2
@@ -354,10 +422,12 @@ puts "dco_fine = [format %.3f $fine]"
 puts "kdco_mhz = [format %.4f [expr {$kdco / 1e6}]]"
 
 # ---- 2: the settling run, alongside ----
+# with the transistor run's gain registers (the logic scales both runs' alike by its kf)
 set f_preset [expr {$f0 - $kdco * ($fine - $c0)}]
 if {$OPT(-settle)} {
     start_run settle [list tclsh [file join $root scripts loop_settle.tcl] -band $band -fine $fine \
-                          -f0 $f_preset -kdco $kdco -chgtol $TR_CHGTOL($corner)] [file join $dir settle.out]
+                          -f0 $f_preset -kdco $kdco -chgtol $TR_CHGTOL($corner) \
+                          -g $G -acq_beta $ACQ_BETA -acq_alpha $ACQ_ALPHA] [file join $dir settle.out]
 }
 
 # ---- 3: the transistor run ----
@@ -391,7 +461,7 @@ start_run tr [list ngspice -b [file join $dir loop.sp]] [file join $dir loop.log
 # The transistor run's figures, from its files; any failure is an error.
 proc tr_figures {} {
     global dir vdd TR_CYCLES TR_ERR START_TOL LOCK_LIMIT SIGN_MARGIN MIN_JUDGED MIN_MOVES
-    global LATE_LEAD FN_SETTLE corner FIRST_UPDATE fine_tr ACQ_ALPHA ACQ_BETA
+    global LATE_LEAD FN_SETTLE corner FIRST_UPDATE fine_tr ACQ_ALPHA_APPLIED ACQ_BETA_APPLIED
     set log [file join $dir loop.log]
     set fh [open $log r]; set text [read $fh]; close $fh
     foreach pattern {{FATAL} {(?m)^\s*Error.*} {(?m)^ERROR.*} {simulation\(s\) aborted}
@@ -450,9 +520,10 @@ proc tr_figures {} {
     lassign [loopmeas::fine_moves $pairs $dec [dict get $f time] $bits $dco $half $LATE_LEAD $FN_SETTLE] \
         moves dir_code dir_dco notes
     foreach n $notes { puts "direction: $n" }
-    # every update against the loop filter's law (ACQUIRE gains all through these cycles)
+    # every update against the loop filter's law (ACQUIRE gains all through these cycles, as
+    # the logic applies them: compile_logic)
     lassign [loopmeas::pi_law $pairs $dec [dict get $f time] $bits $half $LATE_LEAD $FN_SETTLE \
-                 $fine_tr $ACQ_ALPHA $ACQ_BETA $FIRST_UPDATE] law_judged law_wrong notes
+                 $fine_tr $ACQ_ALPHA_APPLIED $ACQ_BETA_APPLIED $FIRST_UPDATE] law_judged law_wrong notes
     foreach n $notes { puts "law: $n" }
     puts "tr_init_err_ps = [format %.2f [expr {1e12 * $e0}]]"
     puts "tr_err_ps = [format %.2f [expr {1e12 * $peak}]]"
@@ -527,9 +598,12 @@ flush stdout
 # ---- 4: the model against the transistor run, on the same phase step ----
 # The model's behavioural loop (scripts/model.tcl, model::phase_step) started as the
 # transistor run was: the same band, FCW, gains and integrator (the preset fine code), its DCO
-# scaled to the DCO period measured in the transistor run's lead-in, and the same start error.
-# Its fitted numbers from this bench's runs at this corner (header, step 4). agree_pct: the
-# largest difference of the two error courses over the cycles as a percentage of that step.
+# scaled to the transistor DCO's period in the lead-in against the reference's (the same
+# frequency error), the same start error, and edge 0 on the DTC edge of the same divider cycle
+# (the same modulator state and DTC codes; checked, model::phase_match, with the figures
+# align_*). Its fitted numbers from this bench's runs at this corner (header, step 4). agree_pct: the
+# largest difference of the two error courses over their slew to zero as a percentage of that
+# step (at the end, below).
 if {[catch {
     set cwire [need_env SIGNOFF_CWIRE]
     set t0 [clock seconds]
@@ -559,22 +633,90 @@ if {[catch {
     puts [format "char_bbpd_cpu_s = %.1f" $char::cpu_of(bbpd)]
     set start [dict create band $band fcw $FCW g $G acq_beta $ACQ_BETA acq_alpha $ACQ_ALPHA \
                    acq_cycles $ACQ_CYCLES]
-    # the model's reference is 250 MHz: its DCO is set to 1/(FCW*250 MHz), which puts it in
-    # the transistor run's place, whose reference was FCW times its DCO's period (the same
-    # ratio, no frequency error; the time axis 0.24 % apart at tt)
-    set merr [model::phase_step $fitted $start $fine_tr [expr {$TREF / $FCW}] \
-                  [dict get $TR_RESULT step_ps] $TR_CYCLES [file join $dir model_step]]
-    set agree [loopmeas::agreement [dict get $TR_RESULT errors_ps] $merr [dict get $TR_RESULT step_ps]]
+    # The divider cycle of the transistor run's edge 0, counted as the logic's clk_div domain
+    # counts them: its div_r falling edges from the reset's release (rst_n through vdd/2 at
+    # TRST + 10 ps). That count is the modulator's state on the edge (rtl/rufel_cosim.sv: the
+    # MASH's first step on the third), so the model, whose divider and reset start otherwise,
+    # aims its edge 0 at the same cycle, not at a time (model::phase_step, aim). Its cycles:
+    # loop_count.dat (ck_div div_r p0..p4 late) and loop_edges.dat (ref_clk dtc_out), the
+    # whole run; the compared edges paired as tr_figures pairs them (from the first reference
+    # edge after tr0), which must give its errors again.
+    set half [expr {$vdd / 2.0}]
+    set cd [edges::read_wrdata [file join $dir loop_count.dat] 8]
+    set ct [dict get $cd time]
+    set drise [edges::crossings $ct [dict get $cd col2] $half rise]
+    set pbits [list [dict get $cd col7] [dict get $cd col6] [dict get $cd col5] [dict get $cd col4] [dict get $cd col3]]
+    set ratios [lmap t $drise { loopmeas::code_at $ct $pbits $half $t }]
+    set ed [edges::read_wrdata [file join $dir loop_edges.dat] 2]
+    set dtc_tr [edges::crossings [dict get $ed time] [dict get $ed col2] $half rise]
+    set tr_cyc [model::tr_cycles $drise [edges::crossings $ct [dict get $cd col2] $half fall] \
+                    $ratios $dtc_tr [expr {$TRST + 10e-12}]]
+    set fh [open [file join $dir place.cir]]; set pl [read $fh]; close $fh
+    if {![regexp {(?m)^let tr0_ns = (\S+)$} $pl -> tr0] || ![string is double -strict $tr0]} { error "no tr0_ns in place.cir" }
+    if {![regexp {(?m)^let trp_ns = (\S+)$} $pl -> trp] || ![string is double -strict $trp]} { error "no trp_ns in place.cir" }
+    set trp [expr {$trp * 1e-9}]
+    set tfirst [lindex [loopmeas::rises [dict get $ed time] [dict get $ed col1] $half [expr {$tr0 * 1e-9}]] 0]
+    if {$tfirst eq ""} { error "no reference edge after tr0" }
+    set pairs [loopmeas::edge_errors [file join $dir loop_edges.dat] $half $trp \
+                   [expr {$tfirst - $trp / 4}] [expr {$tfirst + ($TR_CYCLES + 0.1) * $trp}]]
+    set tr_falls {}
+    if {[llength $pairs] != [llength [dict get $TR_RESULT errors_ps]]} { error "the compared edges paired again are [llength $pairs], not the transistor run's [llength [dict get $TR_RESULT errors_ps]]" }
+    foreach p $pairs e [dict get $TR_RESULT errors_ps] {
+        if {abs(1e12 * [lindex $p 1] - $e) > 1e-3} { error "the compared edges paired again differ from the transistor run's figures" }
+        lappend tr_falls [model::cycle_of $tr_cyc [expr {1e12 * ([lindex $p 0] + [lindex $p 1])}]]
+    }
+    set aim [lindex $tr_falls 0]
+    if {$aim < 3} { error "the transistor run's edge 0 is in divider cycle $aim, before the modulator's first step" }
+    # The model's reference is 250 MHz and its DCO period tdco_m: the transistor run's
+    # reference period trp over its DCO's period is the model's 4 ns over tdco_m, so both start
+    # with the same frequency error. The transistor DCO's period: a least-squares line through
+    # its ck_div edges from TLEAD - 10 ns to the reference's start (tr0 less a quarter period),
+    # at the preset code; the placement's own mean, from the first and last edge of the last
+    # 10 ns, carries their interpolation error (model::period_lsq), which the transistor run's
+    # reference keeps as a frequency error (36 ppm in the signoff sim at tt of 2026-12-21). The
+    # time axes are then 0.27 % apart at tt (model_tdco_ps against tr_dco_period_ps).
+    set tdco_tr [model::period_lsq [edges::crossings $ct [dict get $cd col1] $half rise] \
+                     [expr {$TLEAD - 10e-9}] [expr {$tr0 * 1e-9 - $trp / 4}] 40]
+    set tdco_m [expr {$TREF * $tdco_tr / $trp}]
+    set merr [model::phase_step $fitted $start $fine_tr $tdco_m \
+                  [dict get $TR_RESULT step_ps] $TR_CYCLES [file join $dir model_step] $aim]
     set fh [open [file join $dir model_errors.txt] w]
     puts $fh "# model from the transistor run's start, corner $corner: reference edge, time error (ps)"
     set k 0
     foreach e $merr { puts $fh [format "%d %.3f" $k $e]; incr k }
     close $fh
+    # both courses on the same cycles, ratios and codes (model::phase_match), else no figure
+    set align [model::phase_match $tr_cyc $tr_falls [dict get $model::last_phase_step cycles] \
+                   [dict get $model::last_phase_step falls]]
 } msg]} { fail "the model comparison failed: $msg" }
+puts [format "tr_dco_period_ps = %.5f" [expr {$tdco_tr * 1e12}]]
+puts [format "tr_ref_freq_err_ppm = %.1f" [expr {($trp / ($FCW * $tdco_tr) - 1) * 1e6}]]
+puts [format "model_tdco_ps = %.5f" [expr {$tdco_m * 1e12}]]
+puts "align_cycle = $aim"
+puts "align_tr_cycles = [join $tr_falls { }]"
+puts "align_ratios = [join [dict get $align ratios] { }]"
+puts "align_model_codes = [join [dict get $align codes] { }]"
+puts [format "align_delay_mean_ps = %.2f" [dict get $align delay_mean_ps]]
+puts "align_delay_diff_ps = [join [lmap d [dict get $align delay_diff_ps] {format %.2f $d}] { }]"
 puts "model_errors_ps = [join [lmap e $merr {format %.2f $e}] { }]"
 puts "model_step_cpu_s = [format %.1f [dict get $model::last_phase_step cpu_s]]"
 puts "model_dco_err_ppm = [format %.1f [dict get $model::last_phase_step dco_err_ppm]]"
 puts "model_compare_wall_s = [expr {[clock seconds] - $t0}]"
 puts "loop_wall_s = [expr {[clock seconds] - $T_START}]"
 puts "loop_cpu_s = [format %.1f [own_cpu]]"
-puts "agree_pct = [format %.1f $agree]"
+# agree_pct (review finding R17, loopmeas::agreement): the largest course difference over the
+# slewing edges, those before either course comes within one proportional step p of zero, as a
+# share of the step; no figure (exit 1) unless both courses cross zero, at most one edge apart,
+# with at least 3 slewing edges. p (ps) = the ACQUIRE proportional gain as the logic applies it
+# (ACQ_BETA_APPLIED: ACQ_BETA times FINE_REF/kf with the logic's truncations, compile_logic)
+# * step 1's kdco * TREF / (FCW * FREF).
+set pstep [expr {$ACQ_BETA_APPLIED * $kdco * $TREF / ($FCW * $FREF) * 1e12}]
+puts "agree_pstep_ps = [format %.3f $pstep]"
+if {[catch {loopmeas::agreement [dict get $TR_RESULT errors_ps] $merr [dict get $TR_RESULT step_ps] $pstep} agree]} {
+    fail "the model comparison failed: $agree"
+}
+puts "agree_edges = [dict get $agree edges]"
+puts "agree_cross_tr_edge = [dict get $agree cross_tr]"
+puts "agree_cross_model_edge = [dict get $agree cross_model]"
+puts "agree_worst_edge = [dict get $agree worst_edge]"
+puts "agree_pct = [format %.1f [dict get $agree pct]]"

@@ -42,9 +42,8 @@
 #    update takes). Each gives the DCO's mean period over edges 25..85 (before the loop moves
 #    the fine code, which is then the preset's integer part) and the start edge's time error.
 #    The DCO's f_b0 is scaled until that period is the fitted law's within 20 ppm (the
-#    trapezoidal rule slows a continuous-time oscillator by about (w*h)^2/12 at step h: 1.35e-3
-#    at 5.08 GHz and 3.987 ps, measured here as 1349 to 1355 ppm, 6.9 MHz; the first
-#    run starts with that taken out), and the reference is moved until the start edge's
+#    model's DCO, a phase state, runs at its law at any step, so the first run starts from
+#    the law's f_b0), and the reference is moved until the start edge's
 #    error is init_ps within 2 ps (the DTC edges before the loop starts do not depend on the
 #    reference). At most five runs; once a run's DCO is within 20 ppm, its correction is taken
 #    without a run more, and the run of step 4 is held to both tolerances on its own start.
@@ -67,8 +66,7 @@
 # matrix the solver then fails (`Timestep too small`). Seen here with 1 and 2 ps steps.
 # At 3.987 ps the transistor DTC's own delay (in_dtc to its crossing) is within 0.5 ps of its
 # value at 1 ps steps, and pg_beh places in_dtc 1.2 ps later on average, within +-0.9 ps (its
-# input bridge sees the DCO's edges only at time points): typical, nine codes 0 to 175. The
-# DCO's trapezoidal slowing is taken out by step 3.
+# input bridge sees the DCO's edges only at time points): typical, nine codes 0 to 175.
 # Exit 1 on a simulation error (the log is read: ngspice can stop with exit code 0), a FATAL
 # from d_cosim, a missing file, missing edges, a start edge before the modulator runs, or a
 # run that never settles within settle_ps.
@@ -509,14 +507,26 @@ proc settle::main {argv} {
     # ---- 2: the logic ----
     # RATIO_LAT 0: the behavioural divider (model/div_beh.v) counts the ratio sampled at the
     # edge that starts the interval, as the transistor divider does (latency 0); the transistor
-    # run builds the same logic
+    # run builds the same logic. FINE_CFG as the transistor run's (scripts/loop.tcl,
+    # compile_logic), so that the logic applies the same ACQUIRE gains: FINE_REF the model's
+    # (model::FINE_REF) and KF_PRESET model::preset_kf of the transistor DCO's law (the period
+    # linear in the code) through the preset point, -f0 at -fine with -kdco Hz a code there.
+    # (This run's own DCO is linear in the code; the transistor run's law comes from two runs
+    # 16 codes apart, its slope about 0.3 % from this one's: the same kf unless the count falls
+    # within about 0.05 of a half.)
+    if {[info commands ::model::preset_kf] eq ""} { uplevel #0 [list source [file join $root scripts model.tcl]] }
+    set kt [expr {$opt(-kdco) / ($opt(-f0) * $opt(-f0))}]
+    set kf [model::preset_kf [dict create per_b0 [expr {1.0 / $opt(-f0) + $kt * (128.0 - $opt(-fine))}] \
+                                  per_b1 0.0 per_b2 0.0 kper0 $kt kper1 0.0 f_ref $opt(-f0)] $opt(-band)]
+    puts "settle_logic_kf = $kf"
     set vvp [loopbeh::build_logic [file join $run rtl] [list RATIO_LAT 0 \
         FCW [scan [loopbeh::fcw_hex $opt(-fcw)] %x] BAND $opt(-band) \
         PRESET_INT [scan [loopbeh::q20 $opt(-fine)] %x] \
         G [expr {round($opt(-g) * 16384.0)}] \
         ACQ_BETA [scan [loopbeh::q20 $opt(-acq_beta)] %x] \
         ACQ_ALPHA [scan [loopbeh::q20 $opt(-acq_alpha)] %x] \
-        ACQ_CYCLES [expr {int($opt(-cycles)) + 100}]]]
+        ACQ_CYCLES [expr {int($opt(-cycles)) + 100}] \
+        FINE_CFG [expr {$model::FINE_REF | ($kf << 16)}]]]
     # irreversible=1 and a delay longer than the step: the logic is advanced last over each
     # step and never cuts one short (model/beh_cores.sp says why)
     set card [list ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5p irreversible=1" \
@@ -525,10 +535,8 @@ proc settle::main {argv} {
     # ---- 3: set-up: the DCO's frequency and the reference's phase ----
     # before the loop starts the fine code is the preset's integer part
     set f_pre [expr {$opt(-f0) - $opt(-kdco) * (floor($opt(-fine)) - $opt(-fine))}]
-    # the trapezoidal rule's slowing at the largest step, taken out to start with
-    set wh [expr {2 * acos(-1) * $opt(-f0) * $opt(-tmax)}]
-    set fb0 [expr {[fb0 $opt(-f0) $opt(-kdco) $opt(-band) $opt(-fine) $opt(-r_band)]
-                   / (1 - $wh * $wh / 12)}]
+    # the law's f_b0: the DCO (a phase state) needs no pre-warp for the step
+    set fb0 [fb0 $opt(-f0) $opt(-kdco) $opt(-band) $opt(-fine) $opt(-r_band)]
     set tdref $opt(-tdref)
     set lo 19e-9
     set hi [expr {$lo + $tref}]

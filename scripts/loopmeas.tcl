@@ -45,14 +45,32 @@ proc loopmeas::edge_errors {path vh period tfrom tto} {
     edges::pair_errors $ref $dtc $period
 }
 
-# Mean period of the rising edges in `edges` (at least nmin of them).
+# Mean period of the rising edges in `edges` (at least nmin of them, and 2): the least-squares
+# slope of edge time over edge index. Each edge is read by interpolation between time points
+# (3.9 ps apart in the loop deck), which scatters it by up to about 0.4 ps; the first and last
+# edges alone made the lead-in's period 197.4597 ps where the slope over its 50 edges gives
+# 197.4526 ps (tt, signoff sim of the loop bench, 2026-12-21): a reference 36 ppm long, its
+# error drifting 0.15 ps a cycle.
 proc loopmeas::mean_period {edges nmin} {
-    if {[llength $edges] < $nmin} { error "loopmeas: [llength $edges] edges, fewer than the $nmin needed for a period" }
-    expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}
+    if {[llength $edges] < max(2, $nmin)} { error "loopmeas: [llength $edges] edges, fewer than the [expr {max(2, $nmin)}] needed for a period" }
+    set n [llength $edges]
+    set t0 [lindex $edges 0]
+    set sx 0.0; set sy 0.0
+    set k 0
+    foreach t $edges { set sx [expr {$sx + $k}]; set sy [expr {$sy + ($t - $t0)}]; incr k }
+    set mx [expr {$sx / $n}]; set my [expr {$sy / $n}]
+    set sxy 0.0; set sxx 0.0
+    set k 0
+    foreach t $edges {
+        set sxy [expr {$sxy + ($k - $mx) * ($t - $t0 - $my)}]
+        set sxx [expr {$sxx + ($k - $mx) * ($k - $mx)}]
+        incr k
+    }
+    expr {$sxy / $sxx}
 }
 
 # Where the reference goes, from the lead-in's DTC edges and DCO edges (rising crossings):
-# the DCO's period tdco (mean over its edges in the last `win` of the lead-in, at least 20:
+# the DCO's period tdco (least-squares mean over its edges in the last `win` of the lead-in, at least 20:
 # the ring settles from power-up, at ss by 0.33 ps a period with a time constant of about
 # 3.5 ns, and a mean from 2 ns on was 0.066 ps long, a reference 1.3 ps a cycle slow); the
 # reference period fcw*tdco, so that the loop starts with no frequency error; its first edge
@@ -221,20 +239,66 @@ proc loopmeas::pi_law {pairs dec fn_t fn_bits vh lead settle i0 alpha beta first
     list $judged $wrong $notes
 }
 
-# Model against transistors on the same phase step: the largest difference of the two error
-# courses (the same reference edges, 0..n) as a percentage of the step. Both lists in the
-# same unit; they must be equally long, the step not 0.
-proc loopmeas::agreement {tr model step} {
+# Model against transistors on the same phase step (review finding R17). The step response
+# of a bang-bang loop is its slew to zero; once near zero each decision turns on the
+# detector's threshold and one flipped decision parts the courses by twice a proportional
+# step. So the figure compares the slew only:
+#   tr, model  the two time-error courses at the detector (ps), one value a reference edge
+#              0..n, edge 0 the start; equally long, numbers
+#   step       the phase step (ps, not 0): its sign is the courses' sign before they cross
+#   p          one proportional step (ps, > 0): the edge move that one proportional step of
+#              the loop filter gives in a reference cycle (beta * Hz a code * Tref / f0)
+# Definitions, for each course e(0..n):
+#   within p of zero  |e(m)| <= p
+#   crosses zero      its first crossing is the first edge m whose error has the opposite
+#                     sign of the step, or is zero (e(m) * sign(step) <= 0)
+#   slewing edges     edges 0..k-1, k the first edge at which either course is within p of
+#                     zero or has crossed it (a course that moves more than 2p in a cycle
+#                     steps over the band |e| <= p; its crossing edge ends the slew too)
+# agree_pct = 100 * max over the slewing edges of |tr(m) - model(m)| / |step|.
+# There is no figure (error, saying which condition failed) unless both courses cross zero
+# within the edges given, their first crossings are at most one edge apart, and there are
+# at least 3 slewing edges. Returns a dict: pct, edges (k), cross_tr, cross_model (the first
+# crossing edges), worst_edge (the edge of the largest difference).
+proc loopmeas::agreement {tr model step p} {
     if {[llength $tr] != [llength $model] || [llength $tr] < 2} {
         error "loopmeas: error courses of [llength $tr] and [llength $model] edges"
     }
-    if {![string is double -strict $step] || $step == 0} { error "loopmeas: a phase step of '$step'" }
-    set worst 0.0
-    foreach a $tr b $model {
-        set d [expr {abs($a - $b)}]
-        if {$d > $worst} { set worst $d }
+    foreach v [concat $tr $model] {
+        if {![string is double -strict $v]} { error "loopmeas: an error course holds '$v', not a number" }
     }
-    expr {100.0 * $worst / abs($step)}
+    if {![string is double -strict $step] || $step == 0} { error "loopmeas: a phase step of '$step'" }
+    if {![string is double -strict $p] || $p <= 0} { error "loopmeas: a proportional step of '$p' (ps, must be > 0)" }
+    set s [expr {$step > 0 ? 1.0 : -1.0}]
+    set n [llength $tr]
+    set cross {}
+    foreach c [list $tr $model] name {transistor model} {
+        set x ""
+        for {set m 0} {$m < $n} {incr m} {
+            if {[lindex $c $m] * $s <= 0} { set x $m; break }
+        }
+        if {$x eq ""} {
+            error "loopmeas: no agreement figure: the $name course does not cross zero in edges 0..[expr {$n - 1}]"
+        }
+        lappend cross $x
+    }
+    lassign $cross ctr cmo
+    if {abs($ctr - $cmo) > 1} {
+        error "loopmeas: no agreement figure: the first zero crossings are [expr {abs($ctr - $cmo)}] edges apart (transistors edge $ctr, model edge $cmo; at most 1)"
+    }
+    set k [expr {min($ctr, $cmo)}]
+    for {set m 0} {$m < $k} {incr m} {
+        if {abs([lindex $tr $m]) <= $p || abs([lindex $model $m]) <= $p} { set k $m; break }
+    }
+    if {$k < 3} {
+        error "loopmeas: no agreement figure: $k slewing edges (edges before either course comes within [format %.3f $p] ps of zero), at least 3 needed"
+    }
+    set worst 0.0; set wm 0
+    for {set m 0} {$m < $k} {incr m} {
+        set d [expr {abs([lindex $tr $m] - [lindex $model $m])}]
+        if {$d > $worst} { set worst $d; set wm $m }
+    }
+    dict create pct [expr {100.0 * $worst / abs($step)}] edges $k cross_tr $ctr cross_model $cmo worst_edge $wm
 }
 
 # ---- the `place` command (run from ngspice's shell) ----

@@ -6,27 +6,38 @@
 #
 # For the loop bench's model/transistor comparison, source this file and call
 #
-#   model::phase_step fitted start integrator tdco step_ps cycles ?dir?
+#   model::phase_step fitted start integrator tdco step_ps cycles ?dir? ?aim?
 #
 #   fitted      the dict that model::characterise returns at this corner (its CPU is the
 #               bench's char_cpu_s), or model::fitted_from with given numbers:
 #               DCO law, DTC law, detector threshold and delay
 #   start       dict of the logic's presets: band, fcw (and optionally g 1.0, acq_beta 1.5,
-#               acq_alpha 0.09375, acq_cycles 1000, trk_beta, trk_alpha: fine codes a decision)
+#               acq_alpha 0.09375, acq_cycles 1000, trk_beta, trk_alpha: fine codes a decision
+#               as the registers hold them; fine_ref, kf: FINE_CFG's counts, by default the
+#               model's FINE_REF and model::preset_kf of the fitted law at the band, as the
+#               loop bench's preset start; fine_ref 0 for gains unscaled)
 #   integrator  the integrator's preset (fine codes; its integer part is the fine code before
 #               the loop starts)
-#   tdco        the DCO period (s) at that band and fine code, measured in the transistor
-#               run's lead-in: the model's DCO is scaled to it (and checked in a set-up run)
+#   tdco        the DCO period (s) at that band and fine code: the model's DCO is scaled to
+#               it (and checked in a set-up run); the loop bench gives 4 ns times the
+#               transistor run's DCO period over its reference period, the same ratio
 #   step_ps     the phase step: reference edge 0 comes step_ps before the DTC edge (the time
 #               error t(dtc_out) - t(ref_clk) at the detector's pins starts at +step_ps)
 #   cycles      reference cycles after edge 0
 #   dir         run folder (default: $SIGNOFF_DIR/phase_step)
+#   aim         the divider cycle whose DTC edge edge 0 is aimed at, counted as the logic's
+#               clk_div domain counts its div_r falling edges from the reset's release (the
+#               modulator's first step is on the third): the transistor run's (scripts/loop.tcl,
+#               step 4), so both start in the same modulator state with the same DTC codes on
+#               the compared edges; "" (default): the first DTC edge after 22 ns
 #
-# It returns the time errors (ps) of reference edges 0..cycles, the first one the step. The
-# reference starts on the first DTC edge after 22 ns (the modulator and the code pipeline are
-# running by then); the logic (LOAD = 0, RATIO_LAT = 0) holds its clock-reference side in reset
-# until the reference comes, so its first PI update is on reference edge 2 (rtl/rufel_cosim.sv),
-# as in the transistor run.
+# It returns the time errors (ps) of reference edges 0..cycles, the first one the step, and
+# leaves in model::last_phase_step the CPU, the set-up's DCO error (ppm), the run's divider
+# cycles (model::phase_cycles: fall index, ratio, DTC code, edges) and the cycle of each
+# compared edge (falls); it fails if edge 0 is not on the aimed cycle. The modulator and the
+# code pipeline are running before edge 0 either way; the logic (LOAD = 0, RATIO_LAT = 0)
+# holds its clock-reference side in reset until the reference comes, so its first PI update
+# is on reference edge 2 (rtl/rufel_cosim.sv), as in the transistor run.
 #
 # The bench itself (model::main):
 # 1. Characterisation (scripts/model_char.tcl, two ngspice processes at once): the transistor
@@ -34,7 +45,8 @@
 #    channel's period (gain, offset from div_r's clock edge, INL), the detector's threshold
 #    and output delay. The fits are printed with their numbers.
 # 2. bandwidth_mhz: the tracking loop linearised (scripts/model_meas.tcl, meas::bandwidth) at
-#    the bands of the lowest and highest channels (4.0 and 6.0 GHz), the worse of the two.
+#    the bands of the lowest and highest channels (4.0 and 6.0 GHz), both TRACK gains as the
+#    logic scales them, at two detector jitters (estimated, seen): the worse of the four.
 # 3. The behavioural loop (bench/model.sp; model::loop_figures), two runs at a time:
 #    cold start at FCW 20 + 1/128 (cold_lock_us), cold start at 20.3125 then a 5 % FCW step
 #    (relock_us); the spur (spur_dbc) from the cold run's last two modulator periods, after its
@@ -51,15 +63,19 @@
 # g_right_in_clamps, g_lock, g_lock_err_pct, g_end, g_end_err_pct, cal_fail, band_fail,
 # state_end), the channels the runs ran at (cold_ratio_mean, relock_pre_ratio_mean before the
 # relock write, relock_ratio_mean: the divider's mean ratio over two modulator periods, which
-# must be the FCW written, else the run's figure is withheld), *_cpu_s, bench_wall_s.
+# must be the FCW written, else the run's figure is withheld), cold_f_end_ppm and
+# relock_f_end_ppm (the DCO's mean frequency over the same windows against FCW x fref: a
+# loop that does not follow its divider shows there), *_cpu_s, bench_wall_s.
 # CPU and wall time: the figures char_cpu_s, cold_cpu_s, relock_cpu_s, model_cpu_s and
 # bench_wall_s of each run (the datasheet gives those of the last CI run).
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable FREF 250e6
-    variable TMAX 4e-12          ;# the model deck's largest step (the DCO is pre-warped for it)
-    variable HEDGE 0.25e-12      ;# the largest step at a rising crossing of the DCO clock
+    variable TMAX 4e-12          ;# the model deck's largest step
+    variable TLAND 0.1e-12       ;# the DCO's time point after each rising crossing (its tland)
+    variable HEDGE 0.25e-12      ;# its largest step within WEDGE of each rising crossing: with
+    variable WEDGE 2e-12         ;# larger ones d_cosim lost core outputs (model/dco_va.va)
 }
 source [file join $model::root scripts model_char.tcl]
 source [file join $model::root scripts model_meas.tcl]
@@ -105,43 +121,106 @@ proc model::build_logic {dir params} {
     return $vvp
 }
 
-# The presets of a start dict as rufel_cosim parameters.
+# The presets of a start dict as rufel_cosim parameters. fine_ref and kf (counts, 0..1023;
+# default 0, no scaling) go to FINE_CFG as FINE_REF | KF_PRESET << 16 (rtl/rufel_pkg.sv): the
+# logic then applies the gains times r = FINE_REF/kf (ACQUIRE's scaled up no further than 64
+# and 8 codes; rufel_bscale).
 proc model::logic_params {start integrator} {
     set s [dict merge {g 1.0 acq_beta 1.5 acq_alpha 0.09375 acq_cycles 1000
-                       trk_beta 0.09375 trk_alpha 0.046875 ctrl 5} $start]
+                       trk_beta 0.09375 trk_alpha 0.046875 ctrl 5 fine_ref 0 kf 0} $start]
     foreach k {band fcw} { if {![dict exists $s $k]} { error "model: the start lacks $k" } }
+    foreach k {fine_ref kf} {
+        set v [dict get $s $k]
+        if {![string is integer -strict $v] || $v < 0 || $v > 1023} { error "model: the start's $k '$v' is not a count 0..1023" }
+    }
     dict with s {
         list CTRL $ctrl FCW [q $fcw 16 32] BAND $band PRESET_INT [q $integrator 20 32] \
             G [q $g 14 32] ACQ_BETA [q $acq_beta 20 32] ACQ_ALPHA [q $acq_alpha 20 32] \
-            TRK_BETA [q $trk_beta 20 32] TRK_ALPHA [q $trk_alpha 20 32] ACQ_CYCLES $acq_cycles
+            TRK_BETA [q $trk_beta 20 32] TRK_ALPHA [q $trk_alpha 20 32] ACQ_CYCLES $acq_cycles \
+            FINE_CFG [expr {$fine_ref | ($kf << 16)}]
     }
+}
+
+# The kf a cold start's band search would count at band b of a DCO law (char::dco_f): the
+# count at fine 0 less the count at fine 255 over 32 reference cycles in Johnson steps of 2
+# DCO cycles, (f(0) - f(255)) * 16 / FREF, rounded to a whole count. The loop bench's preset
+# start takes it as KF_PRESET from the law of its step 1 (scripts/loop.tcl, compile_logic),
+# the phase step from the same law in its fitted dict, so both apply the same gains.
+proc model::preset_kf {law band} {
+    variable FREF
+    set kf [expr {round(([char::dco_f $law $band 0] - [char::dco_f $law $band 255]) * 16 / $FREF)}]
+    if {$kf < 1 || $kf > 1023} { error "model: the fine step counts $kf at band $band, outside 1..1023" }
+    return $kf
 }
 
 # ---- the loop deck ----
 
+# The time (s) at which a model deck's reset source (the line `vrst NODE 0 pwl(...)`, values 0
+# or {vdd}, times as numbers with an optional f, p, n or u) last rises through vdd/2: the
+# logic's reset release (its 100 ohm and wire load add 0.03 ps, its adc_bridge 1 ps; left
+# out). Fails on a missing or garbled line or a source that never rises.
+proc model::rst_release {text vdd} {
+    if {![regexp -line {^vrst\s+\S+\s+0\s+pwl\(([^)]*)\)\s*$} $text -> body]} {
+        error "model: the deck has no reset source 'vrst NODE 0 pwl(...)'"
+    }
+    set tok [regexp -all -inline {\S+} $body]
+    if {[llength $tok] < 4 || [llength $tok] % 2} { error "model: the reset's pwl '$body' is not time-value pairs" }
+    set pts {}
+    foreach {t v} $tok {
+        if {![regexp {^([0-9.]+(?:[eE][-+]?\d+)?)([fpnu]?)$} $t -> num unit] || ![string is double -strict $num]} {
+            error "model: the reset's pwl time '$t' is not a time"
+        }
+        set t [expr {$num * [dict get {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6} $unit]}]
+        if {$v eq "{vdd}"} { set v $vdd } elseif {![string is double -strict $v]} {
+            error "model: the reset's pwl value '$v' is neither 0 nor {vdd}"
+        }
+        lappend pts $t $v
+    }
+    set half [expr {$vdd / 2.0}]
+    set at ""
+    foreach {t0 v0} [lrange $pts 0 end-2] {t1 v1} [lrange $pts 2 end] {
+        if {$t1 < $t0} { error "model: the reset's pwl times go back ($t0 then $t1)" }
+        if {$v0 < $half && $v1 >= $half} { set at [expr {$t0 + ($half - $v0) * ($t1 - $t0) / ($v1 - $v0)}] }
+    }
+    if {$at eq ""} { error "model: the reset's pwl never rises through vdd/2" }
+    return $at
+}
+
 # bench/model.sp filled: the fitted DCO (f_b0 scaled by fscale), the core's card, the logic.
-# opts: tstop, nref, log, ref_after, ref_lead, tref0 (s or ps as named), en (DCO enable lines),
+# opts: tstop, nref, log, ref_after, ref_lead, tref0 (s or ps as named), ref_fall (the
+# reference aimed at the DTC edge of the divider cycle whose div_r falling edge is the
+# ref_fall-th after the logic's reset; loop_core's header), clog (the core's code record
+# file, "": none), en (DCO enable lines),
 # stop (1: the logic is the writer, model/model_cosim.sv, whose last output, its stop flag in
 # irq's place, goes to node stop through dac_bridge, and `stop when v(stop)` above vdd/2
-# ends the run).
+# ends the run). The core is given the time the deck's reset rises through vdd/2 (rst_at,
+# model::rst_release).
 proc model::deck {fitted vvp opts} {
     variable root
     variable TMAX
+    variable TLAND
     variable HEDGE
+    variable WEDGE
     variable FREF
     set o [dict merge [dict create fscale 1.0 nref 0 ref_after_ps 0 ref_lead_ps 10 stop 0 \
+                           ref_fall 0 clog "" \
                            tref0_ps 20000 en "ven en_s 0 pwl(0 0 0.1n 0 0.12n {vdd})\nren en_s en 100"] $opts]
     foreach k {tstop log} { if {![dict exists $o $k]} { error "model::deck: $k is needed" } }
     foreach p [list [dict get $o log] $vvp] { lower_ok $p }
+    if {[dict get $o clog] ne ""} { lower_ok [dict get $o clog] }
+    set rf [dict get $o ref_fall]
+    if {![string is integer -strict $rf] || $rf < 0} { error "model::deck: ref_fall '$rf' is not a count" }
+    if {$rf > 0 && [dict get $o ref_after_ps] > 0} { error "model::deck: ref_after and ref_fall both given" }
     set dco [dict get $fitted dco]
     set dtc [dict get $fitted dtc]
     # the period law; fscale scales the frequency (every period over fscale)
     set fs [dict get $o fscale]
-    set card [format ".model dco_fit dco_va per_b0=%.10e per_b1=%.10e per_b2=%.10e kper0=%.10e kper1=%.10e hwarp=%g hedge=%g xedge=0.05" \
+    set card [format ".model dco_fit dco_va per_b0=%.10e per_b1=%.10e per_b2=%.10e kper0=%.10e kper1=%.10e tland=%g hedge=%g wedge=%g" \
                   [expr {[dict get $dco per_b0] / $fs}] [expr {[dict get $dco per_b1] / $fs}] \
                   [expr {[dict get $dco per_b2] / $fs}] [expr {[dict get $dco kper0] / $fs}] \
-                  [expr {[dict get $dco kper1] / $fs}] $TMAX $HEDGE]
-    set args [list +tin_ps=[expr {1.0 + $TMAX * 1e12 / 2}] +tout_ps=5 \
+                  [expr {[dict get $dco kper1] / $fs}] $TLAND $HEDGE $WEDGE]
+    # tin: the adc_bridge's 1 ps and the DCO's time point tland after each crossing
+    set args [list +tin_ps=[expr {1.0 + $TLAND * 1e12}] +tout_ps=5 \
                   +d_div=[dict get $fitted d_div_ps] +d0=[dict get $dtc d0_ps] \
                   +kg=[dict get $dtc kg]]
     set i 0
@@ -149,11 +228,13 @@ proc model::deck {fitted vvp opts} {
     lappend args +tref0=[dict get $o tref0_ps] +tref=[expr {1e12 / $FREF}] \
         +nref=[dict get $o nref] +skew=[dict get $fitted skew_ps] \
         +d_late=[dict get $fitted late_ps] +ref_after=[dict get $o ref_after_ps] \
-        +ref_lead=[dict get $o ref_lead_ps] +log:[dict get $o log]
-    set sa [join [lmap a $args {format {"%s"} $a}] " "]
-    set core ".model core_m d_cosim simulation=\"[file join $root model build loop_core.so]\" delay=5e-12 irreversible=3\n+ sim_args=\[$sa\]"
+        +ref_lead=[dict get $o ref_lead_ps] +ref_fall=$rf +log:[dict get $o log]
     set logic ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[\"$vvp\"\]"
     set fh [open [file join $root bench model.sp]]; set t [read $fh]; close $fh
+    lappend args +rst_at=[format %.3f [expr {[rst_release $t [dict get $fitted vdd]] * 1e12}]]
+    if {[dict get $o clog] ne ""} { lappend args +clog:[dict get $o clog] }
+    set sa [join [lmap a $args {format {"%s"} $a}] " "]
+    set core ".model core_m d_cosim simulation=\"[file join $root model build loop_core.so]\" delay=5e-12 irreversible=3\n+ sim_args=\[$sa\]"
     if {[dict get $o stop]} {
         set stop [list d_stop "astop \[d_stop\] \[stop\] m_dac\ncstop stop 0 {cwire}" \
                       [format "save stop\nstop when v(stop) > %g" [expr {[dict get $fitted vdd] / 2.0}]]]
@@ -243,8 +324,164 @@ proc model::dco_period {rec t0 t1} {
 }
 
 # ---- the phase step (the loop bench's comparison; header above) ----
-proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""}} {
+
+# The divider cycles of a phase-step run: its record dict (D lines: E0's index and fitted time)
+# and its code record (loop_core's C lines; # comments), d_div (ps), the logic's reset release rst (ps) and
+# the DCO period tdco (s). Returns a list of dicts, one a cycle with a DTC edge, in order:
+#   n       E0's DCO edge index        fall   the index of the cycle's div_r falling edge
+#   p       the ratio sampled at E0            among those after rst (0: before it)
+#   c       the DTC code in use        t_fall, t_rise, t_dtc  div_r's edges and the DTC edge (ps)
+# Fails on a garbled or empty code record, a cycle whose E0 has no D line, falling-edge
+# indices that do not count up by one, or a div_r falling edge within 50 ps of rst (the count
+# would turn on the bridge's delay).
+proc model::phase_cycles {rec clog d_div rst tdco} {
+    if {![file readable $clog]} { error "model: no code record $clog" }
+    set fh [open $clog]; set text [read $fh]; close $fh
+    set d0 [dict create]
+    foreach d [dict get $rec D] { dict set d0 [lindex $d 0] [lindex $d 1] }
+    # every div_r falling edge, from the D lines (E2 + d_div, E2 two periods after E0)
+    foreach d [dict get $rec D] {
+        set tf [expr {[lindex $d 1] + 2e12 * $tdco + $d_div}]
+        if {abs($tf - $rst) < 50} { error [format "model: a div_r falling edge at %.1f ps, within 50 ps of the reset's release at %.1f ps" $tf $rst] }
+    }
+    set out {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[lindex $f 0] ne "C" || [llength $f] != 7} { error "model: garbled code record '$line' in $clog" }
+        lassign [lrange $f 1 end] n fall p c tf tx
+        foreach v [list $n $fall $p $c] { if {![string is integer -strict $v] || $v < 0} { error "model: garbled code record '$line' in $clog" } }
+        foreach v [list $tf $tx] { if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "model: garbled code record '$line' in $clog" } }
+        if {![dict exists $d0 $n]} { error "model: the code record's cycle at DCO edge $n has no divider record" }
+        if {[llength $out] && $fall > 0 && [dict get [lindex $out end] fall] > 0 && $fall != [dict get [lindex $out end] fall] + 1} {
+            error "model: divider cycle $fall follows cycle [dict get [lindex $out end] fall] in $clog"
+        }
+        lappend out [dict create n $n fall $fall p $p c $c t_fall $tf t_rise [expr {[dict get $d0 $n] + $d_div}] t_dtc $tx]
+    }
+    if {![llength $out]} { error "model: empty code record $clog" }
+    return $out
+}
+
+# The divider cycles of a transistor run, as model::phase_cycles gives the model's: from div_r's
+# rising and falling edges, the ratio on p at each rising edge, the DTC's rising edges and the
+# logic's reset release rst (all s). A cycle runs from a rising edge of div_r to the next; its
+# falling edge is the first in it, its DTC edge the one in it (none: t_dtc ""; the data's last
+# rising edge starts no cycle). fall: the index of that falling edge among all falling edges
+# after rst (0 before). Returns a list of dicts fall p t_rise t_fall t_dtc (ps). Fails on a
+# cycle with no falling edge or two DTC edges, a ratio list of another length than the rising
+# edges, or a falling edge within 50 ps of rst.
+proc model::tr_cycles {rises falls ratios dtc rst} {
+    if {[llength $ratios] != [llength $rises]} { error "model: [llength $ratios] ratios for [llength $rises] divider edges" }
+    if {[llength $rises] < 2} { error "model: [llength $rises] divider edges, no whole cycle" }
+    set after {}
+    foreach t $falls {
+        if {abs($t - $rst) < 50e-12} { error [format "model: a div_r falling edge at %.1f ps, within 50 ps of the reset's release at %.1f ps" [expr {$t * 1e12}] [expr {$rst * 1e12}]] }
+        if {$t > $rst} { lappend after $t }
+    }
+    set out {}
+    for {set k 0} {$k + 1 < [llength $rises]} {incr k} {
+        set a [lindex $rises $k]; set z [lindex $rises $k+1]
+        set tf [lmap t $falls { expr {$t > $a && $t < $z ? $t : [continue]} }]
+        if {![llength $tf]} { error [format "model: the divider cycle from %.1f ps has no falling edge" [expr {$a * 1e12}]] }
+        set tf [lindex $tf 0]
+        set td [lmap t $dtc { expr {$t > $a && $t <= $z ? $t : [continue]} }]
+        if {[llength $td] > 1} { error [format "model: the divider cycle from %.1f ps holds %d DTC edges" [expr {$a * 1e12}] [llength $td]] }
+        set fall [expr {$tf > $rst ? [lsearch -exact -real $after $tf] + 1 : 0}]
+        lappend out [dict create fall $fall p [lindex $ratios $k] t_rise [expr {$a * 1e12}] \
+                         t_fall [expr {$tf * 1e12}] t_dtc [expr {[llength $td] ? [lindex $td 0] * 1e12 : ""}]]
+    }
+    return $out
+}
+
+# The mean period (s) of a clock from its rising edges (s, in order, none missed) in [t0, t1):
+# the slope of a least-squares line through them against their count, at least nmin of them.
+# A transistor run's edges, interpolated between time points of up to 3.9 ps, scatter by up to
+# 0.4 ps; a mean from the first and last edge alone carries their two errors. On the lead-in of
+# a 3-cycle transistor loop run at tt (2026-12-21): 197.4597 ps from the edges of its last 10 ns
+# by the first and last (loopmeas::place), 197.4526 ps by the line, and the line from 2, 5, 10
+# or 17 ns on within 0.0002 ps of that.
+proc model::period_lsq {edges t0 t1 nmin} {
+    set w [lmap t $edges { expr {$t >= $t0 && $t < $t1 ? $t : [continue]} }]
+    if {[llength $w] < max(3, $nmin)} { error "model: [llength $w] clock edges between $t0 and $t1 s, fewer than [expr {max(3, $nmin)}]" }
+    set k -1
+    lindex [char::lsq [lmap t $w { incr k }] $w] 1
+}
+
+# The fall index (model::tr_cycles, model::phase_cycles) of the cycle whose DTC edge is at t
+# (ps, within 0.01 ps); fails if no cycle's is.
+proc model::cycle_of {cycles t} {
+    foreach c $cycles {
+        if {[dict get $c t_dtc] ne "" && abs([dict get $c t_dtc] - $t) < 0.01} { return [dict get $c fall] }
+    }
+    error [format "model: no divider cycle has its DTC edge at %.3f ps" $t]
+}
+
+# The first cycles of the model's phase step against the transistor run's (scripts/loop.tcl,
+# step 4): both courses must be on the DTC edges of the same divider cycles, counted as the
+# logic counts them (fall: the modulator's state there, loop_core's header), and run through
+# the same ratios and DTC codes. tr, model: cycle lists (model::tr_cycles, model::phase_cycles);
+# tr_falls, model_falls: the cycle of each compared edge 0..n in each run (model::cycle_of).
+#   cycles  both runs' compared edges on the cycles a, a+1, .. a+n, a the transistor run's first
+#   ratios  each of those cycles with the same ratio in both (and cycles a-3 .. a-1 where both
+#           runs have them)
+#   codes   the transistor run records no code; the delay of each cycle's DTC edge from its
+#           div_r rising edge, transistor less model, must stay within tol_ps (10) of its mean
+#           over the cycles. At the loop bench's channel (FCW 20.3125, a fraction of 5/16) the
+#           code moves by 40 or 48 codes a cycle, over 60 ps, so a code pipeline one cycle apart
+#           or another modulator state shows; the two DTC laws' gain and INL (a few ps over the
+#           range) and the two DCO periods (12 of them, nearly the same each cycle, so mostly
+#           in the mean) do not. A channel whose code moves less a cycle needs a smaller tol_ps.
+# Returns a dict: cycle (a), ratios, codes (the model's, a .. a+n), delay_diff_ps (less its
+# mean, each cycle), delay_mean_ps. Fails, saying where, on any miss.
+proc model::phase_match {tr tr_falls model model_falls {tol_ps 10.0}} {
+    if {[llength $tr_falls] < 2} { error "model: phase_match needs two compared edges or more" }
+    set aim [lindex $tr_falls 0]
+    set n [expr {[llength $tr_falls] - 1}]
+    set want {}
+    for {set k 0} {$k <= $n} {incr k} { lappend want [expr {$aim + $k}] }
+    if {$tr_falls ne $want} { error "model: the transistor run's compared edges are in divider cycles $tr_falls, not $want" }
+    if {$model_falls ne $want} {
+        error "model: the model's compared edges are in divider cycles $model_falls, the transistor run's in $want"
+    }
+    foreach name {tr model} {
+        set byf($name) [dict create]
+        foreach c [set $name] { if {[dict get $c fall] > 0} { dict set byf($name) [dict get $c fall] $c } }
+    }
+    set ratios {}; set codes {}; set diffs {}
+    for {set f [expr {$aim - 3}]} {$f <= $aim + $n} {incr f} {
+        set in [expr {$f >= $aim}]
+        foreach name {tr model} {
+            if {$in && (![dict exists $byf($name) $f] || [dict get $byf($name) $f t_dtc] eq "")} {
+                error "model: the [expr {$name eq "tr" ? "transistor run" : "model"}] has no DTC edge in divider cycle $f"
+            }
+        }
+        if {!([dict exists $byf(tr) $f] && [dict exists $byf(model) $f])} continue
+        set ptr [dict get $byf(tr) $f p]
+        set pmo [dict get $byf(model) $f p]
+        if {$ptr != $pmo} {
+            error "model: divider cycle $f has ratio $ptr in the transistor run and $pmo in the model: the two runs are in different modulator states"
+        }
+        if {!$in} continue
+        lappend ratios $pmo
+        lappend codes [dict get $byf(model) $f c]
+        lappend diffs [expr {([dict get $byf(tr) $f t_dtc] - [dict get $byf(tr) $f t_rise])
+                             - ([dict get $byf(model) $f t_dtc] - [dict get $byf(model) $f t_rise])}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$diffs] / [llength $diffs]}]
+    set rel [lmap d $diffs { expr {$d - $mean} }]
+    set f $aim
+    foreach d $rel {
+        if {abs($d) > $tol_ps} {
+            error [format "model: in divider cycle %d the DTC edge's delay from div_r differs %.2f ps from the runs' mean difference (%.2f ps, tolerance %.1f): another code reaches the DTC" $f $d $mean $tol_ps]
+        }
+        incr f
+    }
+    dict create cycle $aim ratios $ratios codes $codes delay_diff_ps $rel delay_mean_ps $mean
+}
+
+proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""} {aim ""}} {
     variable FREF
+    variable root
     if {$dir eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} { error "model::phase_step: no run folder" }
         set dir [file join $::env(SIGNOFF_DIR) phase_step]
@@ -256,7 +493,15 @@ proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""}} {
     if {$tdco < 1e-10 || $tdco > 5e-10} { error "model::phase_step: tdco $tdco s is no DCO period" }
     if {$step_ps <= -100 || $step_ps >= 100} { error "model::phase_step: step $step_ps ps outside +-100 ps" }
     if {$cycles < 1 || $cycles > 400} { error "model::phase_step: cycles $cycles outside 1..400" }
+    if {$aim ne "" && (![string is integer -strict $aim] || $aim < 3 || $aim > 400)} {
+        error "model::phase_step: aim '$aim' is no divider cycle after the modulator's first step (3..400)"
+    }
     set band [dict get $start band]
+    # FINE_CFG as the loop bench's preset start has it (scripts/loop.tcl, compile_logic): the
+    # model's FINE_REF and the kf of the fitted DCO law at the band, unless the start gives them
+    variable FINE_REF
+    if {![dict exists $start fine_ref]} { dict set start fine_ref $FINE_REF }
+    if {![dict exists $start kf]} { dict set start kf [preset_kf [dict get $fitted dco] $band] }
     set vvp [build_logic [file join $dir rtl] [logic_params $start $integrator]]
     # the DCO law scaled so that the preset's integer code runs at tdco
     set fn [expr {floor($integrator)}]
@@ -275,16 +520,35 @@ proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""}} {
         set fscale [expr {$fscale * $per / $tdco}]
         if {abs($per / $tdco - 1) <= 5e-6} break
     }
-    # the run
+    # the run: edge 0 on the first DTC edge after 22 ns, or (aim) on that of divider cycle aim
+    # counted as the logic's clk_div domain counts them (loop_core's header), to tstop past the
+    # next cycle's divider edge after the last reference edge
     set log [file join $dir run.rec]
-    set tstop [format %.4gn [expr {22 + 4.0 * ($cycles + 2) + 1}]]
-    lassign [run $dir run [deck $fitted $vvp [dict create fscale $fscale tstop $tstop \
-        log $log nref [expr {$cycles + 1}] ref_after_ps 22000 ref_lead_ps $step_ps]] $log] rec cpu1
+    set clog [file join $dir run.clog]
+    file delete -force $clog
+    set o [dict create fscale $fscale log $log nref [expr {$cycles + 1}] ref_lead_ps $step_ps clog $clog]
+    if {$aim eq ""} {
+        dict set o ref_after_ps 22000
+        dict set o tstop [format %.4gn [expr {22 + 4.0 * ($cycles + 2) + 1}]]
+    } else {
+        dict set o ref_fall $aim
+        dict set o tstop [format %.4gn [expr {3 + 4.0 * 1.01 * ($aim + $cycles + 3)}]]
+    }
+    lassign [run $dir run [deck $fitted $vvp $o] $log] rec cpu1
     set per2 [dco_period $rec 3000 21000]
     set errs [meas::errors $rec]
     if {[llength $errs] < $cycles + 1} { error "model::phase_step: [llength $errs] reference edges, not [expr {$cycles + 1}]" }
+    # the divider cycles (model::phase_cycles) and the cycle of each compared DTC edge
+    set fh [open [file join $root bench model.sp]]; set msp [read $fh]; close $fh
+    set rst [rst_release $msp [dict get $fitted vdd]]
+    set cyc [phase_cycles $rec $clog [dict get $fitted d_div_ps] [expr {$rst * 1e12}] $tdco]
+    set falls [lmap r [lrange [dict get $rec R] 0 $cycles] { cycle_of $cyc [lindex $r 2] }]
+    if {$aim ne "" && [lindex $falls 0] != $aim} {
+        error "model::phase_step: edge 0 is on the DTC edge of divider cycle [lindex $falls 0], not the aimed $aim"
+    }
     variable last_phase_step
-    set last_phase_step [dict create cpu_s [expr {$cpu0 + $cpu1}] dco_err_ppm [expr {($per2 / $tdco - 1) * 1e6}]]
+    set last_phase_step [dict create cpu_s [expr {$cpu0 + $cpu1}] dco_err_ppm [expr {($per2 / $tdco - 1) * 1e6}] \
+                             cycles $cyc falls $falls]
     lrange $errs 0 $cycles
 }
 
@@ -413,17 +677,21 @@ namespace eval model {
     variable SIGMA_TERMS {dco_4ns 0.32 dtc_pg 0.5 bbpd_ref 0.4}
 }
 
-# The tracking gains at a channel, as the chip has them after a cold start (review case R6,
-# rtl/rufel_bscale.sv): the registers keep their reset values (TRK_BETA, TRK_ALPHA, read from
-# rtl/rufel_pkg.sv), the chip team writes FINE_REF, the band search's fine-step count kf
+# The tracking gains at a channel, as the chip has them after a cold start (review cases R6,
+# R19; rtl/rufel_bscale.sv): the registers keep their reset values (TRK_BETA, TRK_ALPHA, read
+# from rtl/rufel_pkg.sv), the chip team writes FINE_REF, the band search's fine-step count kf
 # (fine 0 less fine 255 over 32 reference cycles, in Johnson steps of 2 DCO cycles) where
 # TRK_BETA was set: FINE_REF = 14, the typical DCO's kf at the band of 5.0 GHz (9.2 at 4.0 GHz
-# and 20.8 at 6.0 GHz; model bench at tt, 2026-12-20). The logic then tracks with
-#   r        = FINE_REF/kf          (Q4.8, truncated)
-#   beta_trk = TRK_BETA * r         (fine codes a decision)
-# with kf the count this corner's DCO gives at the channel's band (the fitted law, rounded
-# to a whole count). Returns a dict: trk_beta trk_alpha fine_ref kf r beta_trk kdco f0 band
-# (kdco: this corner's fitted Hz a code there, which the loop then has).
+# and 20.8 at 6.0 GHz; model bench at tt, 2026-12-20). The logic then tracks with both gains
+# scaled, in its fixed point (model::bscale_r, model::bscale_gain):
+#   R         = floor(256*FINE_REF/kf)   (r = R/256, Q4.8; R = 4095 where FINE_REF/kf >= 16)
+#   beta_trk  = floor(TRK_BETA*R/256)    (the registers' Q.20 integers, clamped to 2^28 - 1)
+#   alpha_trk = floor(TRK_ALPHA*R/256)
+# FINE_REF = 0 leaves both as written. kf is the count this corner's DCO gives at the
+# channel's band (the fitted law, rounded to a whole count). Returns a dict: trk_beta
+# trk_alpha (the registers) fine_ref kf r r_q8 beta_trk alpha_trk (as the logic applies them;
+# all gains in fine codes a decision) kdco f0 band (kdco: this corner's fitted Hz a code
+# there, which the loop then has).
 namespace eval model { variable FINE_REF 14 }
 proc model::reg_reset {name} {
     variable root
@@ -434,6 +702,24 @@ proc model::reg_reset {name} {
     }
     expr {[scan [string map {_ ""} $hex] %x] / 1048576.0}
 }
+# r = FINE_REF/kf as rufel_bscale divides it: the Q4.8 integer R, truncated (its restoring
+# division gives floor(256*FINE_REF/kf)), 4095 where FINE_REF/kf >= 16. Both are the logic's
+# 10-bit fields, 1..1023 here (0 means no scaling: the caller's case).
+proc model::bscale_r {fine_ref kf} {
+    foreach {v n} [list $fine_ref FINE_REF $kf kf] {
+        if {![string is integer -strict $v] || $v < 1 || $v > 1023} { error "model: $n = '$v' is not a count in 1..1023" }
+    }
+    if {256 * $fine_ref >= 4096 * $kf} { return 4095 }
+    expr {(256 * $fine_ref) / $kf}
+}
+# A gain register x (the Q.20 integer, 28 bits) times R (Q4.8) as rufel_bscale's scale():
+# the product's 8 bits below dropped, clamped to 2^28 - 1.
+proc model::bscale_gain {x R} {
+    if {![string is wideinteger -strict $x] || $x < 0 || $x >= (1 << 28)} { error "model: gain register '$x' is not a 28-bit integer" }
+    if {![string is integer -strict $R] || $R < 0 || $R > 4095} { error "model: r = '$R' is not a Q4.8 code in 0..4095" }
+    set prod [expr {wide($x) * $R}]
+    expr {$prod >= (wide(1) << 36) ? (1 << 28) - 1 : $prod >> 8}
+}
 proc model::track_gains {fitted fcw} {
     variable FREF
     variable FINE_REF
@@ -443,10 +729,18 @@ proc model::track_gains {fitted fcw} {
     set kd [char::dco_kdco $law $b]
     set kf [expr {round(([char::dco_f $law $b 0] - [char::dco_f $law $b 255]) * 16 / $FREF)}]
     if {$kf < 1} { error "model: the fine step counts $kf at band $b" }
-    set r [expr {min(4095, int(256.0 * $FINE_REF / $kf)) / 256.0}]
-    set tb [reg_reset TRK_BETA]
-    dict create trk_beta $tb trk_alpha [reg_reset TRK_ALPHA] fine_ref $FINE_REF kf $kf r $r \
-        beta_trk [expr {$tb * $r}] kdco $kd f0 $f0 band $b
+    set xb [expr {wide(round([reg_reset TRK_BETA] * 1048576))}]
+    set xa [expr {wide(round([reg_reset TRK_ALPHA] * 1048576))}]
+    if {$FINE_REF == 0} {
+        set R 256; set yb $xb; set ya $xa
+    } else {
+        set R [bscale_r $FINE_REF $kf]
+        set yb [bscale_gain $xb $R]
+        set ya [bscale_gain $xa $R]
+    }
+    dict create trk_beta [expr {$xb / 1048576.0}] trk_alpha [expr {$xa / 1048576.0}] \
+        fine_ref $FINE_REF kf $kf r [expr {$R / 256.0}] r_q8 $R \
+        beta_trk [expr {$yb / 1048576.0}] alpha_trk [expr {$ya / 1048576.0}] kdco $kd f0 $f0 band $b
 }
 
 # rufel_logic and the writer (model/model_cosim.sv) under Icarus, from rtl/Makefile's source
@@ -763,6 +1057,19 @@ proc model::loop_report {fitted res crb rrb} {
         if {[lindex $d 1] < $t_wr} { set d } else continue }]
     set chan(relock) [expr {[channel_try relock_pre [dict create D $dpre] $FCW_RELOCK \
                                  [expr {2 * [meas::mash_period $FCW_RELOCK]}]] && $chan(relock)}]
+    # the DCO's mean frequency over the same windows against the channel, FCW x fref: the
+    # divider keeps the FCW's ratios whatever the loop does, so a run whose DCO ends off its
+    # channel (a band whose fine range misses it) shows here and not in the ratio (the model
+    # bench at ff in the working tree of 2026-12-21, signoff sim: relock +55473.7 ppm, its
+    # band 26 in place of 22, cold 0.0; its relock deck rerun with the quadrature DCO of
+    # commit a62ff18: -0.06)
+    foreach {t f w} [list cold $FCW_SPUR [expr {2 * $per}] relock $fcw2 [expr {2 * [meas::mash_period $fcw2]}]] {
+        if {[catch {meas::end_freq [lindex [dict get $res $t] 0] $w} fe]} {
+            puts "# $t: no end frequency ($fe)"
+        } else {
+            puts [format "%s_f_end_ppm = %.1f" $t [expr {($fe / ($f * $FREF) - 1) * 1e6}]]
+        }
+    }
     # cold start
     set rec [lindex [dict get $res cold] 0]
     set cold_ok 0
@@ -848,27 +1155,40 @@ proc model::main {} {
     puts [format "char_cpu_s = %.1f" $cpu_char]
 
     # ---- 2: bandwidth, linearised tracking loop at the lowest and highest channels ----
+    # Two detector-input jitters (review finding R19): the estimate from the plan's budget
+    # terms (SIGMA_TERMS, rss) and sigma_e = 1.2 ps, the rms of everything else the detector
+    # sees as the LMS's loop gain measured it in the closed-loop logic bench (rtl/rufel_pkg.sv,
+    # "LMS noise": c = 10.5 to 11.2). A lower jitter gives a higher bandwidth; until a noise
+    # budget gives the jitter, bandwidth_mhz is the worse (higher) of the two, over both
+    # channels.
     set s2 0.0
     foreach {n v} $SIGMA_TERMS { set s2 [expr {$s2 + $v * $v}] }
     set sigma [expr {sqrt($s2) * 1e-12}]
-    puts "# run: linearised tracking loop (no simulation): fitted Hz a code at the channel's band, the TRACK gains after a cold start (TRK_BETA*FINE_REF/kf, TRK_ALPHA), detector gain sqrt(2/pi)/sigma"
-    puts "# detector-input jitter estimate (ps rms): $SIGMA_TERMS, rss [format %.3f [expr {$sigma * 1e12}]]"
+    set sigma_seen 1.2e-12
+    puts "# run: linearised tracking loop (no simulation): fitted Hz a code at the channel's band, both TRACK gains after a cold start as the logic scales them (TRK_BETA*r, TRK_ALPHA*r, r = FINE_REF/kf in Q4.8, truncated), detector gain sqrt(2/pi)/sigma"
+    puts "# detector-input jitter estimate (ps rms): $SIGMA_TERMS, rss [format %.3f [expr {$sigma * 1e12}]]; seen: sigma_e of the LMS measurement"
+    puts [format "bw_sigma_ps = %.3f" [expr {$sigma * 1e12}]]
+    puts [format "bw_sigma_seen_ps = %.3f" [expr {$sigma_seen * 1e12}]]
     set bws {}
     foreach {name fcw} [list lo $FCW_LO hi $FCW_HI] {
         set tg [track_gains $fitted $fcw]
         dict with tg {
-            set bw [meas::bandwidth $kdco $f0 $beta_trk $trk_alpha $sigma $FREF]
+            set bw [meas::bandwidth $kdco $f0 $beta_trk $alpha_trk $sigma $FREF]
+            set bw_seen [meas::bandwidth $kdco $f0 $beta_trk $alpha_trk $sigma_seen $FREF]
             puts [format "bw_%s_band = %d" $name $band]
             puts [format "bw_%s_kdco_mhz = %.4f" $name [expr {$kdco / 1e6}]]
             puts [format "bw_%s_kf = %d" $name $kf]
+            puts [format "bw_%s_r = %.6f" $name $r]
             puts [format "bw_%s_beta_trk = %.6f" $name $beta_trk]
+            puts [format "bw_%s_alpha_trk = %.8f" $name $alpha_trk]
             puts [format "bw_%s_step_ps = %.4f" $name [expr {$beta_trk * $kdco / ($FREF * $f0) * 1e12}]]
             puts [format "bw_%s_mhz = %.3f" $name [expr {$bw / 1e6}]]
+            puts [format "bw_%s_seen_mhz = %.3f" $name [expr {$bw_seen / 1e6}]]
         }
-        lappend bws $name $bw
+        lappend bws $name $bw ${name}_seen $bw_seen
     }
     lassign [meas::worst $bws] wname wbw
-    puts "# bandwidth: the worse of the two channels ($wname)"
+    puts "# bandwidth: the worse (higher) of the two channels at the two jitters ($wname)"
     puts [format "bandwidth_mhz = %.3f" [expr {$wbw / 1e6}]]
 
     # ---- 3: the behavioural loop ----

@@ -27,6 +27,14 @@
 #                                D records (DCO edges between divider edges): the channel a
 #                                run actually ran at (over whole periods of MASH-1 it is the
 #                                FCW exactly); fails with fewer than n + 1 divider edges
+#   meas::end_freq rec n         the DCO's mean frequency (Hz) over the last n intervals of
+#                                the D records: DCO edges over time between the first and
+#                                last of those divider edges. A loop that holds its channel
+#                                runs at FCW*fref there, whatever its ratios; one whose
+#                                divider keeps the FCW's ratios while its DCO cannot follow
+#                                (e.g. a band whose fine range misses the channel) does not.
+#                                Fails with fewer than n + 1 divider edges or edges that do
+#                                not advance in count and time
 #   meas::mash_period fcw        reference cycles of one period of MASH-1's 16-bit
 #                                accumulator at fcw: 2^16/gcd(frac*2^16, 2^16); fails on an
 #                                integer channel or a fraction off the 16-bit grid
@@ -283,6 +291,16 @@ proc meas::mean_ratio {rec n} {
     set n1 [lindex $d end 0]
     if {$n1 <= $n0} { error "meas: the divider edges do not advance" }
     expr {double($n1 - $n0) / $n}
+}
+
+proc meas::end_freq {rec n} {
+    set d [dict get $rec D]
+    if {![string is integer -strict $n] || $n < 1} { error "meas: the frequency window '$n' is not a positive count" }
+    if {[llength $d] < $n + 1} { error "meas: [llength $d] divider edges, fewer than the window's [expr {$n + 1}]" }
+    lassign [lindex $d end-$n] n0 t0
+    lassign [lindex $d end] n1 t1
+    if {$n1 <= $n0 || $t1 <= $t0} { error "meas: the divider edges do not advance" }
+    expr {double($n1 - $n0) / (($t1 - $t0) * 1e-12)}
 }
 
 proc meas::mash_period {fcw} {

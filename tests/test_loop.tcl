@@ -42,18 +42,29 @@ check "place: DTC edges after the lead-in don't count" [fails {loopmeas::place {
 check "place: a lead-in far past the last edge fails" [fails {loopmeas::place $dtc $dco 20 6e-12 20e-12 24e-9}]
 check "place: ten DCO edges are too few" [fails {loopmeas::place $dtc [lrange $dco 0 9] 20 6e-12 20e-12 16e-9}]
 # A ring settling from power-up: the period 200 ps plus 4 ps * exp(-(t - 2 ns)/1 ns); the
-# placement takes the last 10 ns before the lead-in's end (200.008 ps), not the mean from the
-# first edge (200.32 ps: a reference slipping 6 ps a cycle at fcw 20)
+# placement takes the least-squares period of the last 10 ns before the lead-in's end
+# (200.0042 ps), not that of all edges from the first (200.126 ps: a reference slipping 2.5 ps
+# a cycle at fcw 20)
 set dset {}
 set te 2e-9
 while {$te < 16e-9} { lappend dset $te; set te [expr {$te + 200e-12 + 4e-12 * exp(-($te - 2e-9) / 1e-9)}] }
 set ps [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9]
-check "place: a settling ring's period from the last 10 ns, 200.008 ps" [near [dict get $ps tdco] 200.008e-12 0.002e-12]
-check "place: the window is an argument (5 ns: 200.001 ps; 13 ns: 200.125 ps)" \
-    [expr {[near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 2e-12 5e-9] tdco] 200.001e-12 0.001e-12]
-           && [near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 20e-12 13e-9] tdco] 200.125e-12 0.002e-12]}]
+check "place: a settling ring's period from the last 10 ns, 200.0042 ps" [near [dict get $ps tdco] 200.0042e-12 0.0005e-12]
+check "place: the window is an argument (5 ns: 200.0001 ps; 13 ns: 200.0528 ps)" \
+    [expr {[near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 2e-12 5e-9] tdco] 200.0001e-12 0.0005e-12]
+           && [near [dict get [loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 20e-12 13e-9] tdco] 200.0528e-12 0.001e-12]}]
 check "place: DCO edges after the lead-in's end don't count" \
-    [near [dict get [loopmeas::place $dtc [concat $dset [seq 16.01e-9 190e-12 20]] 20 6e-12 20e-12 16e-9] tdco] 200.008e-12 0.002e-12]
+    [near [dict get [loopmeas::place $dtc [concat $dset [seq 16.01e-9 190e-12 20]] 20 6e-12 20e-12 16e-9] tdco] 200.0042e-12 0.0005e-12]
+# Edges read with scatter: 200 ps edges with the first one 0.4 ps late and the last 0.4 ps
+# early (as interpolation between 3.9 ps time points leaves them); the least-squares period
+# keeps 200 ps within 0.004 ps where the first and last alone read 199.984 ps
+set dsc [seq 6e-9 200e-12 50]
+lset dsc 0 [expr {[lindex $dsc 0] + 0.4e-12}]
+lset dsc end [expr {[lindex $dsc end] - 0.4e-12}]
+check "mean_period: two scattered end edges move the period by under 0.004 ps" \
+    [near [loopmeas::mean_period $dsc 20] 200e-12 0.004e-12]
+check "mean_period: a known slope, 187.5 ps" [near [loopmeas::mean_period [seq 1e-9 187.5e-12 30] 20] 187.5e-12 1e-18]
+check "mean_period: one edge has no period" [fails {loopmeas::mean_period {1e-9} 1}]
 check "place: fewer than 20 DCO edges in the window fail" [fails {loopmeas::place $dtc $dset 20 6e-12 20e-12 16e-9 0.1e-9 2e-12 3e-9}]
 
 # ---- count (files: DCO clock 200 ps, div_r, p0..p4, late) ----
@@ -198,17 +209,101 @@ lassign [loopmeas::pi_law $pairs $decs $t $bits 0.35 50e-12 0.3e-9 158 $a 1.5 2]
 check "law: a code off the preset before the first update is wrong" [expr {$w >= 1}]
 check "law: a first update outside the edges fails" [fails {loopmeas::pi_law $pairs $decs $t $bits 0.35 50e-12 0.3e-9 158 $a 1.5 11}]
 
-# ---- model agreement ----
-check "agreement: largest difference 1.4 ps of a 7 ps step is 20 %" \
-    [near [loopmeas::agreement {7 5 3 1} {7 5.2 4.4 1.5} 7] 20.0 1e-9]
-check "agreement: the same differences in the other order" \
-    [near [loopmeas::agreement {7 5.2 4.4 1.5} {7 5 3 1} 7] 20.0 1e-9]
-check "agreement: the largest one wherever it is (first edge)" \
-    [near [loopmeas::agreement {7 5 3 1} {5.6 5 3 1} 7] 20.0 1e-9]
-check "agreement: a negative step is a step of its size" \
-    [near [loopmeas::agreement {-7 -5} {-7 -4.3} -7] 10.0 1e-9]
-check "agreement: courses of different lengths fail" [fails {loopmeas::agreement {7 5 3} {7 5} 7}]
-check "agreement: a zero step fails" [fails {loopmeas::agreement {7 5} {7 5} 0}]
+# ---- model agreement (loopmeas::agreement: the slew before either course nears zero) ----
+# the figure, its slewing edges and crossings; or the error's message
+proc agree {tr mo step p} {
+    if {[catch {loopmeas::agreement $tr $mo $step $p} a]} { return [list error $a] }
+    list [dict get $a pct] [dict get $a edges] [dict get $a cross_tr] [dict get $a cross_model] [dict get $a worst_edge]
+}
+proc agree_is {tr mo step p pct edges ctr cmo} {
+    lassign [agree $tr $mo $step $p] got k c1 c2
+    expr {$got ne "error" && [near $got $pct 1e-6] && $k == $edges && $c1 == $ctr && $c2 == $cmo}
+}
+proc agree_fails {tr mo step p pattern} {
+    lassign [agree $tr $mo $step $p] e msg
+    expr {$e eq "error" && [string match $pattern $msg]}
+}
+# the largest difference over all edges (the figure before R17), to show what a case tests
+proc all_edges_pct {tr mo step} {
+    set w 0.0
+    foreach a $tr b $mo { set w [expr {max($w, abs($a - $b))}] }
+    expr {100.0 * $w / abs($step)}
+}
+# p = 0.9 ps. The transistors cross at edge 4 (-1.0) without coming within p (1.0, then
+# -1.0); the model comes within p at edge 4 (0.3) and crosses at 5: slewing edges 0..3,
+# differences 0, 0.2, 1.4, 1.0: 1.4 of 7 ps is 20 %.
+set A  {7 5.0 3.0 1.0 -1.0 -1.5 0.5 -1.0 0.5 -1.0 0.5}
+set B  {7 5.2 4.4 2.0  0.3 -1.2 -2.7 -1.2 0.3 -1.2 0.3}
+check "agreement: 1.4 ps of a 7 ps step at edge 2 is 20 %, over edges 0..3 (crossings 4 and 5)" [agree_is $A $B 7 0.9 20.0 4 4 5]
+check "agreement: the courses in the other order (crossings 5 and 4)" [agree_is $B $A 7 0.9 20.0 4 5 4]
+check "agreement: the worst edge is edge 2" [expr {[lindex [agree $A $B 7 0.9] 4] == 2}]
+check "agreement: the largest difference wherever it is (edge 0: 1.4 ps, 20 %)" \
+    [agree_is $A [lreplace $A 0 0 5.6] 7 0.9 20.0 4 4 4]
+check "agreement: ... and in the other order" [agree_is [lreplace $A 0 0 5.6] $A 7 0.9 20.0 4 4 4]
+# a decision flipped near zero: the model at 0.3 ps (edge 4) and -1.2 ps (edge 5) decides the
+# other way from there on: the courses part by 3 ps after the slew; the figure stays 20 %,
+# where the largest difference over all edges reads over 40 %
+set Bf {7 5.2 4.4 2.0  0.3 -1.2 0.3 2.0 0.3 -1.2 0.3}
+check "agreement: a decision flipped near zero leaves the figure alone (20 %)" [agree_is $A $Bf 7 0.9 20.0 4 4 5]
+check "agreement: ... in the other order too" [agree_is $Bf $A 7 0.9 20.0 4 5 4]
+check "agreement: (the figure over all edges would read [format %.1f [all_edges_pct $A $Bf 7]] %, over 40 %)" \
+    [expr {[all_edges_pct $A $Bf 7] > 40}]
+# a slew 30 % slow: the transistors fall 2.25 ps a cycle, the model 1.575 (0.7 times); p =
+# 0.2 ps; the transistors step over the band |e| <= p (0.25, then -2.0) and cross at edge 4,
+# the model at 5: edges 0..3, differences 0, 0.675, 1.35, 2.025: 28.93 %, over the 20 % limit
+set Ts {7 4.75 2.5 0.25 -2.0 -1.0 0.5 -0.5 0.5 -0.5 0.5}
+set Ms {7 5.425 3.85 2.275 0.7 -0.875 -0.5 0.5 -0.5 0.5 -0.5}
+check "agreement: a slew 30 % slow reads 28.93 % (edges 0..3), over 20 %" [agree_is $Ts $Ms 7 0.2 28.928571 4 4 5]
+check "agreement: ... the model 30 % fast against slow transistors, the same" [agree_is $Ms $Ts 7 0.2 28.928571 4 5 4]
+# crossings two edges apart: no figure
+set Cl {7 6.0 5.0 4.0 2.5 1.0 -0.5 -1.5 -0.5 0.5 -0.5}
+check "agreement: crossings at edges 4 and 6 give no figure" [agree_fails $A $Cl 7 0.9 "*crossings are 2 edges apart*"]
+check "agreement: ... nor at 6 and 4" [agree_fails $Cl $A 7 0.9 "*crossings are 2 edges apart*"]
+# no crossing in the edges given
+set Nc {7 6.0 5.0 4.0 3.0 2.5 2.2 2.0 1.8 1.6 1.5}
+check "agreement: a model that never crosses zero gives no figure" [agree_fails $A $Nc 7 0.9 "*the model course does not cross zero*"]
+check "agreement: ... nor transistors that never cross" [agree_fails $Nc $A 7 0.9 "*the transistor course does not cross zero*"]
+# fewer than three slewing edges: the transistors within p at edge 2 (0.5)
+set F1 {7 3.0 0.5 -1.0 0.5 -0.5 0.5 -0.5 0.5 -0.5 0.5}
+set F2 {7 3.5 1.5 -0.5 0.5 -0.5 0.5 -0.5 0.5 -0.5 0.5}
+check "agreement: two slewing edges give no figure" [agree_fails $F1 $F2 7 0.9 "*2 slewing edges*at least 3*"]
+check "agreement: ... in the other order" [agree_fails $F2 $F1 7 0.9 "*2 slewing edges*at least 3*"]
+# three are enough: within p at edge 3 (0.5); differences 0, 0.5, 0.7: 10 %
+set T3 {7 4.5 2.0 0.5 -1.0 0.5 -0.5 0.5 -0.5 0.5 -0.5}
+set M3 {7 5.0 2.7 1.2 -0.5 0.5 -0.5 0.5 -0.5 0.5 -0.5}
+check "agreement: three slewing edges give a figure (10 %)" [agree_is $T3 $M3 7 0.9 10.0 3 4 4]
+check "agreement: |e| = p is within p (edge 3 at 0.5 ps, p = 0.5: edges 0..2)" [agree_is $T3 $M3 7 0.5 10.0 3 4 4]
+check "agreement: a course that starts within p (a step of 0.8 ps) gives no figure" \
+    [agree_fails {0.8 0.2 -0.5 0.5} {0.8 0.3 -0.4 0.5} 0.8 0.9 "*0 slewing edges*"]
+# a negative step: the same courses mirrored
+set An [lmap v $A {expr {-$v}}]; set Bn [lmap v $B {expr {-$v}}]
+check "agreement: a negative step, mirrored courses: 20 %" [agree_is $An $Bn -7 0.9 20.0 4 4 5]
+check "agreement: ... in the other order" [agree_is $Bn $An -7 0.9 20.0 4 5 4]
+check "agreement: the mirrored courses against a positive step cross at once: no figure" [agree_fails $An $Bn 7 0.9 "*0 slewing edges*"]
+# garbled input
+check "agreement: courses of different lengths fail" [fails {loopmeas::agreement {7 5 3} {7 5} 7 0.9}]
+check "agreement: a non-number in a course fails" [fails {loopmeas::agreement [lreplace $A 3 3 x] $B 7 0.9}]
+check "agreement: an empty value in a course fails" [fails {loopmeas::agreement $A [lreplace $B 5 5 {}] 7 0.9}]
+check "agreement: a zero step fails" [fails {loopmeas::agreement $A $B 0 0.9}]
+check "agreement: a garbled step fails" [fails {loopmeas::agreement $A $B 7ps 0.9}]
+check "agreement: p = 0 fails" [fails {loopmeas::agreement $A $B 7 0}]
+check "agreement: p < 0 fails" [fails {loopmeas::agreement $A $B 7 -0.9}]
+check "agreement: a missing p fails" [fails {loopmeas::agreement $A $B 7 ""}]
+# recorded courses (tests/cases/loop_agree_courses.txt; p = 1.5 codes * 1.475 MHz, the fitted
+# step at band 60 that the same record names, * 4 ns / 5.078125 GHz = 1.743 ps; the outcome of
+# the first case turns on the crossings alone, not on p)
+set fh [open [file join $here cases loop_agree_courses.txt]]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^(\w+)\s+(.*)$} $line -> name vals]} { set course($name) $vals }
+}
+close $fh
+set pss [expr {1.5 * 1.475e6 * 4e-9 / 5.078125e9 * 1e12}]
+check "agreement: the recorded ss run (outside CI, 2026-12-21): crossings at 5 and 7, no figure" \
+    [agree_fails $course(ss_rec_tr) $course(ss_rec_model) 7.41 $pss "*crossings are 2 edges apart (transistors edge 5, model edge 7*"]
+check "agreement: the first three edges of the CI run of 57afced at ss set 25.71 % (1.91 of 7.43 ps, edge 2; edges 0..4)" \
+    [agree_is $course(ss_ci_tr) $course(ss_ci_model) 7.43 $pss [expr {100 * 1.91 / 7.43}] 5 5 6]
+check "agreement: ... in the other order" \
+    [agree_is $course(ss_ci_model) $course(ss_ci_tr) 7.43 $pss [expr {100 * 1.91 / 7.43}] 5 6 5]
 
 # ---- value_at ----
 check "value_at: between samples" [near [loopmeas::value_at {0 1 2} {0 10 20} 1.5] 15 1e-12]
@@ -362,6 +457,66 @@ check "dco law: a frequency that rises with the code fails" [fails {dco_fit::law
 check "dco law: both runs at one code fail" [fails {dco_fit::law 46 150 $f0 150 $f1 5e9}]
 check "dco law: a garbled frequency fails" [fails {dco_fit::law 46 150 abc 166 $f1 5e9}]
 check "dco law: a band outside 0..63 fails" [fails {dco_fit::law 64 150 $f0 166 $f1 5e9}]
+
+# ---- the ACQUIRE gains as the logic applies them (scripts/loop.tcl, logic_scaled) ----
+# loop.tcl runs only under signoff: its proc is read out of the file and defined here
+proc proc_from {path name} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set i [string first "\nproc $name " $text]
+    if {$i < 0} { error "no proc $name in $path" }
+    set def ""
+    foreach line [split [string range $text [expr {$i + 1}] end] \n] {
+        append def $line \n
+        if {[info complete $def]} { uplevel #0 $def; return }
+    }
+    error "proc $name in $path does not end"
+}
+proc_from [file join $here .. scripts loop.tcl] logic_scaled
+# ACQ_BETA 1.5 codes = 1572864, ACQ_ALPHA 3/32 = 98304 (Q.20); FINE_REF 14; the bounds
+# 64 codes = 67108864 and 8 codes = 8388608; TRACK's bound the field, 268435455
+set B64 67108864; set A8 8388608; set F28 268435455
+check "scaled: kf 8, r = 3584/8 = 448 (1.75, above 1): 1.5 codes -> 2.625 (2752512)" \
+    [expr {[logic_scaled 1572864 14 8 $B64] == 2752512}]
+check "scaled: kf 15, R = floor(3584/15) = 238 (0.93, below 1): 98305 -> 91392.6 -> 91392" \
+    [expr {[logic_scaled 98305 14 15 $A8] == 91392}]
+check "scaled: kf 28, r = 0.5: 1.5 codes -> 0.75 (786432)" [expr {[logic_scaled 1572864 14 28 $B64] == 786432}]
+check "scaled: 32 codes at r = 2 (kf 7): 64 codes, at the bound" \
+    [expr {[logic_scaled 33554432 14 7 $B64] == $B64}]
+check "scaled: 32 codes at R 716 (kf 5, 2.8): held at 64 codes, not 89.5" \
+    [expr {[logic_scaled 33554432 14 5 $B64] == $B64}]
+check "scaled: 4 codes at R 716 under the integral bound: held at 8 codes, not 11.2" \
+    [expr {[logic_scaled 4194304 14 5 $A8] == $A8}]
+check "scaled: 32 codes at r = 1.75: 56 codes, under the bound" \
+    [expr {[logic_scaled 33554432 14 8 $B64] == 58720256}]
+check "scaled: 64 codes (the reset gain) at r = 1.75: as written" [expr {[logic_scaled $B64 14 8 $B64] == $B64}]
+check "scaled: 64 codes at r = 0.5: 32 codes" [expr {[logic_scaled $B64 14 28 $B64] == 33554432}]
+check "scaled: 100 codes (above the bound) at r = 1.75: as written" \
+    [expr {[logic_scaled 104857600 14 8 $B64] == 104857600}]
+check "scaled: 100 codes at r = 0.5: 50 codes" [expr {[logic_scaled 104857600 14 28 $B64] == 52428800}]
+check "scaled: R 716 under TRACK's bound: 1572864 * 716 / 256 = 4399104" \
+    [expr {[logic_scaled 1572864 14 5 $F28] == 4399104}]
+check "scaled: truncated, 98305 * 448 / 256 = 172033.75 -> 172033" \
+    [expr {[logic_scaled 98305 14 8 $A8] == 172033}]
+check "scaled: FINE_REF 1023 / kf 1 saturates at R 4095: 256 -> 4095" [expr {[logic_scaled 256 1023 1 $F28] == 4095}]
+check "scaled: clamped to the 28-bit field (2^27 * 2)" [expr {[logic_scaled 134217728 14 7 $F28] == $F28}]
+check "scaled: FINE_REF 0 leaves the gain as written" [expr {[logic_scaled 1572864 0 8 $B64] == 1572864}]
+check "scaled: kf 0 leaves the gain as written" [expr {[logic_scaled 1572864 14 0 $B64] == 1572864}]
+check "scaled: a garbled kf fails" [fails {logic_scaled 1572864 14 8x $B64}]
+check "scaled: a fractional kf fails" [fails {logic_scaled 1572864 14 7.5 $B64}]
+check "scaled: a register past 28 bits fails" [fails {logic_scaled 268435456 14 8 $B64}]
+set fh [open [file join $here .. rtl rufel_pkg.sv]]; set pkg [read $fh]; close $fh
+check "scaled: the bounds of loop.tcl's reading are rufel_pkg's 64 and 8 codes" \
+    [expr {[regexp {ACQ_BETA_MAX\s*=\s*28'h400_0000;} $pkg] && [regexp {ACQ_ALPHA_MAX\s*=\s*28'h080_0000;} $pkg]}]
+
+# ---- the preset kf from a DCO law (scripts/model.tcl, model::preset_kf; compile_logic) ----
+source [file join $here .. scripts model.tcl]
+# period 200 ps at fine 128 and 36 fs a code: f(0) = 1/195.392 ps, f(255) = 1/204.572 ps,
+# 229.66 MHz apart: 14.70 counts over 32 cycles of 250 MHz in steps of 2 DCO cycles -> 15;
+# 18 fs a code: 114.78 MHz, 7.35 -> 7
+set lk [dict create per_b0 200e-12 per_b1 0.0 per_b2 0.0 kper0 36e-15 kper1 0.0 f_ref 5e9]
+check "preset kf: 36 fs a code at 200 ps gives 15 (14.70)" [expr {[model::preset_kf $lk 46] == 15}]
+check "preset kf: 18 fs a code gives 7 (7.35)" [expr {[model::preset_kf [dict replace $lk kper0 18e-15] 46] == 7}]
+check "preset kf: a step that counts below 1 fails" [fails {model::preset_kf [dict replace $lk kper0 1e-15] 46}]
 
 puts "failures = $failures"
 exit [expr {$failures > 0}]

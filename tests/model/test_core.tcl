@@ -41,7 +41,7 @@ ven en 0 pwl(0 0 0.1n 0 0.12n 0.7)
 [code_v bd 6 {0 29}]
 [code_v fn 8 {0 131}]
 ndco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck ckp cko dco_t
-.model dco_t dco_va f_b0=3.3e9 r_band=1.015 kdco_ref=1e6 kexp=2 hwarp=4e-12 hedge=0.25e-12 xedge=0.05
+.model dco_t dco_va f_b0=3.3e9 r_band=1.015 kdco_ref=1e6 kexp=2
 cck ck 0 0.3f
 [code_v p 5 $p_steps]
 [code_v s 4 [concat {*}[lmap {t v} $code_steps {list $t [expr {$v >> 4}]}]]]

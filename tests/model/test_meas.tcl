@@ -187,6 +187,29 @@ check "mean_ratio: the last 5 intervals hold no carry: 20.0" [near [meas::mean_r
 check "mean_ratio: the last 6 intervals hold the carry: 20.1667" [near [meas::mean_ratio [dict create D $D] 6] [expr {121 / 6.0}] 1e-12]
 check "mean_ratio: a window longer than the record fails" [fails {meas::mean_ratio [dict create D $D] 11}]
 check "mean_ratio: a zero window fails" [fails {meas::mean_ratio [dict create D $D] 0}]
+# the DCO's end frequency: the same counts, the first 5 intervals at 5.0 GHz, the last 5 at
+# 5.5 GHz (t in ps): the first 5 hold 101 cycles (20200 ps), the last 5 hold 100
+# (18181.818 ps)
+set D {}; set n 0; set t 1000.0; set k 0
+foreach r {20 20 20 20 21 20 20 20 20 20} {
+    lappend D [list $n $t]
+    incr n $r
+    set t [expr {$t + $r * 1e12 / ($k < 5 ? 5.0e9 : 5.5e9)}]
+    incr k
+}
+lappend D [list $n $t]
+set fe5 [meas::end_freq [dict create D $D] 5]
+set fe10 [meas::end_freq [dict create D $D] 10]
+check [format "end_freq: the last 5 intervals at 5.5 GHz (%.6g Hz)" $fe5] [near $fe5 5.5e9 1]
+check [format "end_freq: all 10, 201 cycles in 38381.818 ps, 5.23685 GHz (%.6g Hz)" $fe10] \
+    [near $fe10 [expr {201 / ((101 / 5.0e9) + (100 / 5.5e9))}] 1]
+check "end_freq: a window longer than the record fails" [fails {meas::end_freq [dict create D $D] 11}]
+check "end_freq: a zero window fails" [fails {meas::end_freq [dict create D $D] 0}]
+check "end_freq: a garbled window fails" [fails {meas::end_freq [dict create D $D] 2.5}]
+check "end_freq: divider edges whose time does not advance fail" \
+    [fails {meas::end_freq [dict create D {{0 1000.0} {20 1000.0}}] 1}]
+check "end_freq: divider edges whose count does not advance fail" \
+    [fails {meas::end_freq [dict create D {{20 1000.0} {20 5000.0}}] 1}]
 check "mash_period: 20 + 1/128 repeats every 128 cycles" [expr {[meas::mash_period [expr {20 + 1.0 / 128}]] == 128}]
 check "mash_period: 21.328125 (21 + 21/64) every 64, not 1/frac = 3" [expr {[meas::mash_period 21.328125] == 64}]
 check "mash_period: 20.5 every 2" [expr {[meas::mash_period 20.5] == 2}]

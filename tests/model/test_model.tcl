@@ -15,15 +15,6 @@ set fh [open [file join $run .spiceinit] w]; puts $fh "set num_threads=1"; close
 
 # ---------------------------------------------------------------- deck helpers
 set VDD 0.7
-# DC sources for a code: bits name0..name(n-1) of value.
-proc code_src {name value n} {
-    global VDD
-    set out {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend out "v$name$i $name$i 0 [expr {($value >> $i) & 1 ? $VDD : 0}]"
-    }
-    join $out \n
-}
 # PWL sources for a code that steps through values at given times (20 ps ramps).
 proc code_pwl {name n steps} {
     global VDD

@@ -430,11 +430,14 @@ endtask
 // frequency of the band nearest 5 % below (FCW to 2^-16; the step is +5.1 % and +6.1 %);
 // the relock's ACQUIRE aimed at eight phases (-1750 + 500*k ps, as case C1). Each
 // relock within RELOCK_MAX (250) cycles, then relock_to's checks; the cold start within
-// COLD_MAX. Prints the cycles of each.
+// COLD_MAX. Prints the cycles of each. +seed_off=N (outside the bench: vvp -n
+// build/tb_closed.vvp +case=relock_slow +seed_off=1000) adds N to every sub-run's seed, for
+// the statistics of its starts beyond the bench's fixed seeds.
 localparam real SLOW_OFF = 0.005;   // the relock channel's offset from its band's centre
 task automatic case_relock_slow();
   real fstep[2], offs[2], bests[2], fcw0s[2], aim, f1, g, best, kft;
-  int  b0, b1, fref, n;
+  int  b0, b1, fref, n, seed_off;
+  if (!$value$plusargs("seed_off=%d", seed_off)) seed_off = 0;
   fstep[0] = 0.4;
   fstep[1] = 0.25;
   offs[0]  = -SLOW_OFF;
@@ -461,7 +464,7 @@ task automatic case_relock_slow();
                             int'(aim)));
         check(best > 0.0 && band_nearest(f1) >= 0, "no fscale for the case's channels");
         if (best > 0.0) begin
-          setup_model(KD_TT, best, 141 + n);
+          setup_model(KD_TT, best, 141 + n + seed_off);
           b1  = band_nearest(f1);
           kft = (m.f_of(b1, 0) - m.f_of(b1, 255)) * 64.0e-9;   // typical kf, fstep 1
           fref = int'(kft + 0.5);

@@ -133,13 +133,19 @@ the other):
   (fine-code moves against their decision, at the logic's pins and in the DCO's period), the
   filter-law check of every update, power_mw and the CPU a point; then agree_pct, the model
   (`scripts/model.tcl`, model::phase_step) started the same way, with numbers fitted from this
-  bench's own runs.
+  bench's own runs: aimed at the same divider cycle (the same modulator state, ratios and DTC
+  codes on every compared edge, checked) and with the transistor run's own reference error.
+  The step response of a bang-bang loop is its slew to zero, so agree_pct is the largest course
+  difference over the edges before either course first comes within one proportional step of
+  zero, as a share of the step; both courses must cross zero within the ten cycles, at most one
+  edge apart, with at least three slewing edges compared, or there is no figure and the bench
+  fails.
 
 The transistor run places its own reference in the same run: the lead-in stops at 27 ns
 (`stop when time > 27n`), writes the DTC and DCO edges so far, and `scripts/loopmeas.tcl`
 (`place`, called by ngspice's `shell`) sets the reference through `alter` of the two sources its
-expression reads: the period FCW times the DCO's in-loop period (the loop starts with no
-frequency error), the first edge 7 ps before the DTC edge that follows the last one; the run then
+expression reads: the period FCW times the DCO's in-loop period (a least-squares period over
+the lead-in's last 10 ns, so the loop starts with no frequency error), the first edge 7 ps before the DTC edge that follows the last one; the run then
 resumes (d_cosim keeps its state). Maximum step 3.9 ps (50 steps a DCO cycle), with the logic's
 card at 5 ps delay and irreversible = 1 (at 1 ps the logic was rewound 5 times in 4 cycles).
 At tt (signoff sim, 2026-12-21, 7 to 9 processes on 8 cores): 33.6 wall and 53.4 CPU minutes;
@@ -159,8 +165,10 @@ The lock transient (settling and transistor runs, tt, drawn by `make lock-plot` 
 `scripts/model.tcl` (bench `model`) characterises the blocks at its corner on transistors (DCO
 period law f(b, fine) = 1/(Tc(b) + kT(b)*(fine - 128)), the DTC delay law
 D(c) = d0 - kg*c*Tdco/128 + inl(c), the detector's threshold and delays), fits the behavioural
-loop (a continuous-time Verilog-A DCO, one Verilator core for divider, PG and ICS-DTC, detector
-and frequency counter, and the chip's RTL through d_cosim) and runs a cold start (its last 256 reference
+loop (a Verilog-A DCO whose state is its phase, d(phase)/dt = f(band, fine), so that the
+trapezoidal rule is exact for a constant frequency at any step, with a time point just past each
+rising crossing; one Verilator core for divider, PG and ICS-DTC, detector and frequency counter;
+and the chip's RTL through d_cosim) and runs a cold start (its last 256 reference
 cycles, after the chip's own calibration, give the spur), a relock and the linearised tracking loop. It prints the fitted numbers beside the laws.
 `tests/logic/closed` closes the logic's loops around the same equations written as an
 event-driven SystemVerilog model (`model/sv/`) with typed-in typical figures, for the logic's

@@ -149,6 +149,28 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   detector's windows were not quiet in time; the cold start before it differs from the one
   before this change, so the relock starts elsewhere).
 
+- **ACQUIRE gains fixed at a slow fine step.** The loop bench's settling run at ff (fine step
+  0.4985 MHz a code at FCW 20.3125, 0.56 of tt's 0.8946) missed the 10 ps lock limit: 13.32 ps
+  over the last 32 of 80 cycles (2.97 ps with its ACQUIRE gains, 1.5 and 3/32 code, scaled by
+  that ratio by hand; outside CI, 2026-12-21). Cause: FINE_CFG scaled the TRACK gains only.
+  Scaled by r = FINE_REF/kf in full, the register map's 64 and 8 codes overshoot the fine range
+  at r = 4 (18 of 32 relocks over 250 in relock_slow). Tried: r capped at 2 (the 64 codes then
+  swing fn over the whole range from mid-scale): relock_slow 1 of 32 over 250 (2 before); over
+  160 relocks from five seed sets (+seed_off, outside the bench) 13 against 15, caps 1.5 and 3
+  13 and 15; but the bench's failures 8 -> 12 (6 g readings at cold starts' lock flags in
+  relock_slow against 1, a matter of its fixed seeds: 9 of 160 against 13 over the five sets),
+  and the model bench at ff never locked its cold start (signoff sim, 2026-12-21): 64 and 8
+  codes at r = 1.75 made 112 and 14, the re-acquisition off the calibration fraction (the
+  channel 60 codes from the calibration point) held the integrator at the top rail with a
+  divider slip every 10 cycles. Fix (rufel_bscale): ACQUIRE gains times r, but scaled up no
+  further than 64 and 8 codes (or the value written, if higher): the swing +-64 stays in range
+  for an integrator in the middle half. The register map's gains then scale only down, small
+  ones (the loop bench's) in full; a preset kf (FINE_CFG[25:16], KF_PRESET) lets a preset start
+  (the loop bench's runs, the model's phase step) scale as a cold start would. The closed-loop
+  bench is as before (failures = 8, relock_slow 2 of 32; the logs of the 17 cases the same);
+  the model bench at ff gives 3.132 us to lock and -58.62 dBc, as with the logic before (its
+  relock gave no figure either way in that working tree). The loop bench not rerun here.
+
 ## Model bench
 - **A 4 ps step made the d_cosim blocks rewind** (XSPICE time behind the co-simulation's time).
   Fix: the cards' delay 5 ps, longer than the step.
@@ -230,6 +252,57 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the loop bench's comparison runs of 2026-12-21): the Verilog-A oscillator's period at a given
   scale moves with the solver's step pattern. Fix: model::phase_step repeats its set-up with the
   scale corrected until the period is within 5 ppm (at most five set-ups, about 1.5 s each).
+- **The model's DCO ran at a frequency set by the solver's step pattern** (review R16). Cause:
+  its state was a quadrature pair (x, y), which the trapezoidal rule slows by (w*h)^2/12 at
+  step h; the pre-warp for the 4 ps maximum step left every shorter step's share, so each
+  breakpoint that cut a step moved the frequency. Measured with that model (tests/model decks
+  at a 4 ps step, band 29, fine 130, 196.855 ps by the law; 2026-12-21): 196.8499 ps alone
+  (-28 ppm), 196.7688 ps beside a 53 ps pulse source (-440 ppm, 1.8 ps a reference cycle),
+  -637 ppm beside a 37 ps one, -841 ppm beside 53, 37 ps and 4 ns together; and the loop
+  bench's phase step (model::phase_step from typed-in typical fits) rerun with the DTC gain
+  moved by 1e-6 moved edge 7 by 0.400 ps (the same cause as the entry above). Fix: the state is
+  the phase in cycles, dphi/dt = f, which the trapezoidal rule integrates exactly for a
+  constant f at any step (no pre-warp; hwarp, hedge and xedge gone from the cards); the clock is
+  vdd/2*(1 + tanh(kout*sin(2*pi*phi))); a $bound_step puts a time point 0.1 ps (tland) after each
+  rising crossing, so the core sees each edge at most 0.1 ps late (its tin is 1.1 ps: the
+  bridge's 1 ps and tland); en low holds the phase a quarter cycle before a crossing, and the
+  steps through an en edge are 0.05 ps. After it (make -C model test, 2026-12-21): the mean
+  period 196.855447 ps alone, within 0.002 ppm of the law, and within 0.18 ppm of that beside
+  each pulse source and all three; every first time point past a crossing 0.035 to 0.1001 ps
+  after it; the first edge 49.24 ps after en rises (a quarter period 49.21 ps), from the start
+  and after a hold; the phase step's two courses within 0.0001 ps (tests/model/test_dco.tcl,
+  test_phase_step.tcl). The model bench at tt (signoff sim, 2026-12-21): cold_lock 3.140 us,
+  relock 0.688 us, spur -51.16 dBc, bandwidth 3.940 MHz (3.140, 0.776, -51.80 and 3.532
+  before; the bandwidth comes from the fits and the TRACK gains, which R19 changed in the same
+  tree, and not from the model's DCO), model_cpu_s 206.7 (cold 103.9, relock 102.8). The behavioural
+  decks' dco_beh keeps tland = 0 (no point on the crossings), since the settling run's pg_core
+  card takes back a bridge and half a 4 ps step (tin_ps = 3) on the DCO clock and on xing alike.
+- **With the phase-state DCO the relock at ff gave no figure: counter steps lost before the
+  logic.** The model bench at ff in the working tree of 2026-12-21 (signoff sim): cold_lock
+  3.132 us, spur -58.62 dBc, bandwidth 3.907 MHz, and no relock_us: the lock flag did not rise
+  in the 2 us after the FCW write. The relock's prediction gave band 27 and its two steps band
+  26 (5.68 GHz at fine 128, about 5.60 GHz at fine 255) for a channel of 5.332 GHz, band 22 by
+  the fitted law (fine 111 there); the integrator then swung into its top rail about every 18
+  cycles, the gear stayed in stage 0, and the DCO ended 55474 ppm above the channel while the
+  divider kept the FCW's ratios (relock_ratio_mean 21.328125). Cause, from the relock deck
+  rerun with a trace of the logic's inputs: of the core's Johnson-counter changes (jc,
+  model/loop_core.v) 302 of 2377 bit changes in the first 1.2 us never reached the logic, and
+  are missing on the XSPICE nodes d_jc* themselves (eprvcd) though the core's record has them;
+  the windows' sums then read low (81 in place of 83 at band 20 of the binary search, which
+  kept the bit), the cold search's slope came out 2 counts (4 with the DCO before), and the
+  relock's found + (16*FCW - C)/slope gave 19 + 8 in place of 19 + 4. With the quadrature DCO
+  of commit a62ff18 (steps of at most 0.25 ps near each rising crossing, hedge) and the same
+  logic: 0 of 2114 lost, band 22, relock 0.744 us (the bench in a copy: cold 3.348 us, spur
+  -53.06 dBc, bandwidth 3.907 MHz). With the phase state and tland = 0: 386 of 2377 lost. With
+  the phase state plus steps of at most 0.25 ps within 2 ps of each rising crossing (a trial
+  card, outside the project): 0 of 2616 lost over the whole relock run, band 22, relock
+  0.792 us. How ngspice drops those outputs was not traced. Fix: the DCO model's steps are at
+  most 0.25 ps within 2 ps of each rising crossing (its hedge and wedge, set in model::deck's
+  card), beside the landing point; the phase state keeps the frequency exact whatever the
+  steps. The bench now prints the DCO's end
+  frequency against the channel (cold_f_end_ppm, relock_f_end_ppm), so that a run whose loop
+  does not follow its divider shows it. Not checked: whether the tt figures of the
+  phase-state DCO above (relock 0.688 us) came from runs that lost counter steps too.
 
 ## Phase detector, output buffer
 - **StrongARM stall.** When dtc_out rose during evaluation near the threshold, the falling
@@ -330,6 +403,15 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **The DTC bench's delays move with the step**, about 0.24 ps per ps (code 0 at 6 GHz, tt:
   711.28 / 711.58 / 711.87 ps at 1.25 / 2.5 / 3.5 ps; sim 2026-12-21). Not mended: the bench keeps
   2.5 ps (1.5 ps at ff), and its figures carry about 0.3 ps of step error against 1.25 ps.
+- **The DTC bench's CPU could not be cut by a third without moving its delays.** Its cost is
+  the 2.5 ps grid (1.5 ps at ff) plus the short steps after every source corner, 3 to 3.5 Newton
+  iterations a point, and 88 % of the CPU in the devices' evaluation. Every change of the grid
+  moved the delays by more than the 0.05 ps a code the bench was held to: truncation control
+  (chgtol 1e-15 to 1e-17, 5 ps at most) by -0.33 to +1.29 ps at 0.67 to 1.5 times the CPU; the
+  clock and div_r as breakpoint-free sources of the same waveform by up to +0.12 ps for 11 %
+  fewer iterations (sim 2026-12-21; figures in the deck). Fix, in part: KLU and vntol 0.1 mV on
+  the same grid, 12 % less CPU at tt side by side and @FF@ at ff, delays within 0.03 ps. Open:
+  a third less needs the delays to move with the grid, which the bench does not yet allow.
 
 ## Closed loop
 - **No operating point for the whole loop.** Gmin and source stepping failed and the transient
@@ -438,7 +520,12 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   -acq_beta 2.6919 -acq_alpha 0.16824: the gains scaled by 0.8946 MHz over the corner's fine
   step, as TRACK's are in the chip): settle_lock_err_ps 2.97, mean -1.05 ps, within 10 ps from
   72 ns (1779 s of CPU, set-up and pg deck 744 s). Not yet in scripts/loop.tcl: the same
-  scaling at ss (0.595 times) has not been run.
+  scaling at ss (0.595 times) has not been run. Since then in the logic (Closed-loop logic
+  bench, "ACQUIRE gains fixed at a slow fine step"): the loop bench's runs preset FINE_CFG with
+  FINE_REF 14 and the kf of the channel's band from step 1's fit, so the logic applies the
+  gains times 14/kf (far below its bounds of 64 and 8 codes): from the fine steps above about
+  255*kdco*16/250 MHz = 14.6, 8.7 and 8.1 counts, kf 15, 9 and 8, r 0.93, 1.55 and 1.75 at tt,
+  ss and ff (tt's gains 7 % down); the loop bench not rerun with it.
 - **The behavioural pg's delays were typical at every corner (review R11).** Fix: the settling
   run first runs bench/loop_pg.sp (the transistor pg and DTC at the corner, clocked at the
   channel's period, three codes) and gives pg_beh's card those delays (settle::pg_delays,
@@ -550,3 +637,69 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the model's DCO off by 20 to 97 ppm after one rescale, and at ss one decision on -1.41 ps that
   the model's threshold (-0.26 ps) turned the other way (Model bench, the detector's threshold).
   Fixes: the set-up repeated to 5 ppm, and the threshold from the DTC's own edge.
+- **The model's first cycles parted from the transistors' (review R17): another modulator state
+  and a frequency error the model did not have.** Two causes, found on a 3-cycle transistor
+  run and the bench's own run at tt (2026-12-21). (1) The transistor run's reference is placed
+  on the DTC edge after its 27 ns lead-in, in the divider cycle whose div_r falling edge is the
+  8th after the logic's reset (the logic's clk_div domain counts those edges; the MASH steps
+  from the third on); model::phase_step aimed at the first DTC edge after 22 ns, in cycle 6:
+  its compared edges carried the DTC codes 72, 32, 120, 80, ... where the transistors' carried
+  120, 80, 40, 128, ..., so the DTC gain and INL errors of the two laws fell on other codes (at
+  ss, fitted kg 0.98975, the model's code step 32 -> 120 at edge 2 leaves 1.4 ps of residue,
+  most of the 1.9 ps its course rose there; not rerun). (2) loopmeas::place takes the DCO's period from the first and last of its
+  edges in the lead-in's last 10 ns, whose interpolation between time points of up to 3.9 ps
+  scatters by up to 0.4 ps: 197.4597 ps against 197.4526 ps by a least-squares line, so the
+  transistor run's reference was 36 ppm long (its error falls 0.15 ps a cycle from that alone),
+  while the model's DCO was set to 4 ns/FCW, with none. Fix (scripts/loop.tcl, step 4;
+  scripts/model.tcl; model/loop_core.v): the model aims its edge 0 at the transistor run's
+  divider cycle, counted from its own reset (loop_core's +ref_fall, +rst_at from bench/model.sp's
+  reset source); its DCO period is 4 ns times the transistor DCO's least-squares period over
+  its reference period (model::period_lsq; the placement itself unchanged); and the comparison
+  fails unless both runs' compared edges are in the same cycles with the same ratios (p0..p4 at
+  each div_r edge in the transistor run, the core's new code record in the model) and the same
+  codes (each cycle's DTC delay from div_r, transistor less model, within 10 ps of its mean: a
+  code one cycle off moves it 60 ps or more at this channel; model::phase_match). The code
+  pipeline is the same in both (the model's ratios and codes follow the logic's equations,
+  ratio 20 + c(F-3) and code 152 - 8*(5(F-4) mod 16) in cycle F, tests/model/test_phase_step).
+  Loop bench at tt (signoff sim, 2026-12-21, 27.1 wall minutes, 3,088 CPU s): transistors
+  6.25 6.49 5.94 4.40 3.00 2.14 0.37 -1.00 -2.37 -4.28 -4.06 ps, model 6.25 5.88 5.41 4.68 2.94
+  1.63 0.76 -0.98 -2.85 -3.86 -3.86 ps, agree_pct 9.7 % (worst at edge 1); edge 0 in cycle 8,
+  codes 120 80 40 128 88 48 136 96 56 144 104. Step 4 rerun on that run's files (outside the
+  bench): neither fix 16.5 %, the aim alone 11.6 %, the period alone 11.6 %, both 9.6 %. Left:
+  the two runs' DTC delays part by -0.74 to +0.95 ps over those codes, falling with the code
+  (the pg deck's law from codes 0, 88 and 175 at an ideal clock, kg 0.99579); the same rerun
+  with kg 0.4 % and 0.8 % higher gave 5.7 % and 7.1 % and flattened that to +-0.71 and
+  +-0.47 ps. ss and ff not run with the fix.
+- **The ff loop does not fit CI (lock_corners, three attempts).** At ff (-40 C) the transistor
+  deck stops with "timestep too small" at ngspice's default charge tolerance: the buffer-delay
+  deck at the StrongARM's regeneration (trouble at ref_in; 1e-16, the gear method, itl4 = 100,
+  gmin, rshunt, abstol and vntol up to 3e-5 stopped there too), and the transistor run's
+  lead-in in the ring at 13.2 ns (10.8 ns with vntol = 1e-4), both outside CI, 2026-12-21.
+  Attempt 1 (an earlier run): chgtol 1e-18 lets every deck through, but the settling run
+  missed the lock limit (13.32 ps) with typical ACQUIRE gains, and the transistor run's lead-in
+  was unfinished after 39.6 CPU minutes. Attempt 2: ACQUIRE's gains scaled in the logic by
+  FINE_REF/kf (Closed-loop logic bench, "ACQUIRE gains fixed at a slow fine step") and chgtol
+  1e-17: the settling run meets the limit, 4.98 ps over the last 32 of 80 cycles, settled in
+  76 ns (registers 1.5 and 3/32, applied 2.625 and 0.164 codes); the transistor run's lead-in
+  took 27 wall minutes (2.6 times tt's points; 8.8 at tt on the same machine), so the run would
+  take about 80 minutes, beyond CI's budget. Attempt 3: the default tolerance with the
+  detector's failure cured (vntol = 1e-4 in the buffer-delay deck: 28.98 ps against 28.63 ps
+  at a 0.25 ps step; or ref_clk's own wire, review R21, with which the default goes through
+  there at 29.33 ps) fails in the ring instead; KLU (0.95 of the lead-in's time at tt, and it
+  needs a resistor on the reference's two control nodes for the .ic) does not change that. The
+  bench keeps the default at ff and stops in its first runs; lock_corners stays open at ff with
+  the settling run's 4.98 ps as its best figure (signoff/pending). Next: a ring that the solver
+  takes at -40 C with larger steps, or the ff transistor run as a recorded make target.
+- **No judged DCO move at ss with the ACQUIRE gains scaled.** With the logic scaling ACQUIRE's
+  gains by FINE_REF/kf, ss's kf 25 (a fine step of 1.50 MHz against 0.89 at tt) made the
+  bench's 1.5 and 3/32 codes 0.838 and 0.052: a flipped decision moved the code by 1.73 codes,
+  under the two codes from which loopmeas::fine_moves judges a move in the DCO's period, and
+  the ss run judged none (MIN_MOVES 1; signoff sim of the loop bench at ss, 2026-12-21; every
+  other figure right: errors 7.59 to -3.33 ps, no count, sign, law or direction error). Fix:
+  the bench's registers 2.25 and 9/64 (the same ratio), 1.26 codes at ss (a flip 2.6 codes),
+  2.09 at tt and 3.94 at ff.
+- **The transistor run started 1.36 ps off its aim at tt** (5.64 against 7.00 ps) once
+  rufel_analog gave ref_clk its own wire (review R21): the buffer-delay deck that places the
+  reference had no such wire, so ref_clk in the loop came 1.36 ps later than the deck said.
+  Fix: the buffer-delay deck, the detector bench and the model's detector deck carry ref_clk's
+  and late's wire as rufel_analog does.
