@@ -193,18 +193,22 @@ Cw9 vbp 0 {cwire}
 *   tt  CPU 1249 -> 1101 s; delays within 0.01 ps a code (the 4 GHz file's resolution), range
 *       340.59 -> 340.58 ps, step 1.94835 -> 1.94834 ps, step6 and powers within 0.005 %,
 *       inl_sample 0.812 -> 0.832 ps (codes 0 and 47 each 0.01 ps)
-*   ff  CPU 1744 -> 1553 s; delays +0.00 to +0.03 ps, range 340.97 ps both, step +0.002 %,
+*   ff  CPU 1774 -> 1589 s; delays +0.00 to +0.03 ps, range 340.97 ps both, step +0.002 %,
 *       pg power -0.015 %, inl_sample 0.823 -> 0.845 ps
-*   ss  @SS@
+*   ss  the 4 GHz run (the other deck was ended by a SIGTERM from outside in its 6 GHz run):
+*       delays within 0.01 ps, range 338.51 -> 338.50 ps, step 1.93766 -> 1.93764 ps,
+*       inl_sample 0.685 -> 0.695 ps; both solvers reach the operating point by source
+*       stepping once gmin stepping has failed
 * KLU found the operating point at tt, ss and ff. Where it finds none, the run leaves an empty
 * plot and the deck fails (no figures, status 1; tried with two sources in parallel): a deck
 * can't switch solvers.
 * Not taken: the time grid sets the delays to about 0.1 ps. 6 GHz run alone at tt (2026-12-21),
-* against 711.58 / 597.58 / 484.78 ps at codes 0 / 88 / 175 and 419 s of CPU:
-*   chgtol 1e-17, at most 5 ps   632 s (4448 rejected steps), delays -0.16 to -0.33 ps
-*   chgtol 1e-16, at most 5 ps   397 s, delays +0.29 to +0.36 ps
-*   chgtol 1e-15, at most 5 ps   281 s, delays +1.19 to +1.29 ps, pg power +0.5 %
-*   chgtol 1e-18, at most 5 ps   stopped at 690 s of CPU, unfinished
+* against 711.58 / 597.58 / 484.78 ps at codes 0 / 88 / 175 and 38006 iterations (419 s):
+*   chgtol 1e-17, at most 5 ps   1.55 times the iterations (4448 rejected steps), delays -0.16
+*                                to -0.33 ps
+*   chgtol 1e-16, at most 5 ps   0.95 times, delays +0.29 to +0.36 ps
+*   chgtol 1e-15, at most 5 ps   0.67 times, delays +1.19 to +1.29 ps, pg power +0.5 %
+*   chgtol 1e-18, at most 5 ps   stopped unfinished after 1.65 times the CPU
 * Both clocks at tt: the clock and div_r as B sources of the same waveform (no breakpoints):
 * 11 % fewer iterations, delays +0.01 to +0.12 ps, pg power +0.16 %; source stepping alone for
 * the operating point: 1.7 % fewer iterations, a different operating point (delays 0.01 ps).

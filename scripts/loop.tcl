@@ -132,7 +132,7 @@ set TR_STEP    3.9e-12       ;# the transistor run's maximum step: 50 steps a DC
 # The settling run at ff with 1e-17 and the ACQUIRE gains scaled by the logic (FINE_CFG below;
 # registers 1.5 and 3/32 then, applied 2.625 and 0.164 codes) meets the lock limit: 4.98 ps over
 # the last 32 of 80 cycles, settled in 76 ns (outside CI, 2026-12-21). So the
-# bench keeps the default at ff, where it stops in its first runs (signoff/pending,
+# bench keeps the default at ff and stops before its runs (below, after cd; signoff/pending,
 # lock_corners: three attempts in doc/failures.md); tclsh scripts/loop.tcl -chgtol_ff 1e-17
 # runs it with the cure.
 array set TR_CHGTOL {tt 1e-14 ss 1e-14 ff 1e-14}
@@ -412,6 +412,15 @@ proc run_output {name} {
 
 cd $dir
 set T_START [clock seconds]
+
+# At ff with the default tolerance the runs stop in the ring and at the detector (TR_CHGTOL's
+# comment); with ref_clk's wire the buffer-delay deck goes through there, and the bench then
+# spent about 40 core-minutes of CI on a pg deck, a set-up and a lead-in that stop (the CI run
+# of commit 980317b). So it stops here and says so; -chgtol_ff 1e-17 runs it (about 80 minutes
+# for the transistor run; signoff/pending, lock_corners).
+if {$corner eq "ff" && $TR_CHGTOL(ff) >= 1e-14} {
+    fail "at ff the transistor deck stops at ngspice's default charge tolerance (the ring in the lead-in, the detector at a reference edge), and with 1e-17 the transistor run takes about 80 minutes, beyond CI's budget: no ff run here (tclsh scripts/loop.tcl -chgtol_ff 1e-17 runs it; doc/failures.md, Transistor run)"
+}
 
 # ---- 1: the DCO at this corner ----
 set ftarget [expr {$FCW * $FREF}]

@@ -407,11 +407,12 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the 2.5 ps grid (1.5 ps at ff) plus the short steps after every source corner, 3 to 3.5 Newton
   iterations a point, and 88 % of the CPU in the devices' evaluation. Every change of the grid
   moved the delays by more than the 0.05 ps a code the bench was held to: truncation control
-  (chgtol 1e-15 to 1e-17, 5 ps at most) by -0.33 to +1.29 ps at 0.67 to 1.5 times the CPU; the
-  clock and div_r as breakpoint-free sources of the same waveform by up to +0.12 ps for 11 %
-  fewer iterations (sim 2026-12-21; figures in the deck). Fix, in part: KLU and vntol 0.1 mV on
-  the same grid, 12 % less CPU at tt side by side and @FF@ at ff, delays within 0.03 ps. Open:
-  a third less needs the delays to move with the grid, which the bench does not yet allow.
+  (chgtol 1e-15 to 1e-17, 5 ps at most) by -0.33 to +1.29 ps at 0.67 to 1.55 times the
+  iterations; the clock and div_r as breakpoint-free sources of the same waveform by up to
+  +0.12 ps for 11 % fewer iterations (sim 2026-12-21; figures in the deck). Fix, in part: KLU
+  and vntol 0.1 mV on the same grid, 12 % less CPU at tt and 10 % at ff (each run beside the
+  other deck), delays within 0.03 ps. Open: a third less needs the delays to move with the
+  grid, which the bench does not yet allow.
 
 ## Closed loop
 - **No operating point for the whole loop.** Gmin and source stepping failed and the transient
@@ -687,7 +688,7 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   at a 0.25 ps step; or ref_clk's own wire, review R21, with which the default goes through
   there at 29.33 ps) fails in the ring instead; KLU (0.95 of the lead-in's time at tt, and it
   needs a resistor on the reference's two control nodes for the .ic) does not change that. The
-  bench keeps the default at ff and stops in its first runs; lock_corners stays open at ff with
+  bench keeps the default at ff and stops before its runs, saying so; lock_corners stays open at ff with
   the settling run's 4.98 ps as its best figure (signoff/pending). Next: a ring that the solver
   takes at -40 C with larger steps, or the ff transistor run as a recorded make target.
 - **No judged DCO move at ss with the ACQUIRE gains scaled.** With the logic scaling ACQUIRE's
