@@ -282,7 +282,10 @@ the case now, or which part will, and is on the pending list until then.
        53 ps, 37 ps and 4 ns agree within 0.18 ppm (the old model: -440 to -841 ppm); the period
        law within 0.002 ppm; the first edge a quarter period after en. tests/model/
        test_phase_step.tcl: the phase step with the DTC gain moved by 1e-6 moves the course by
-       0.0001 ps (the old model 0.400 ps). Every model row reran on it in the CI run (README).
+       0.0001 ps (the old model 0.400 ps). Every model row reran on it in the CI run of commit
+       980317b (README); with only the landing point d_cosim lost core outputs in a relock at ff,
+       so the model also steps at most 0.25 ps within 2 ps of each crossing (signoff/pending,
+       model_events).
    * - R17
      - a row that can't be judged
      - agree_pct over all ten edges was set by one decision flipped near zero after both
@@ -299,7 +302,10 @@ the case now, or which part will, and is on the pending list until then.
        aims at the transistor run's divider cycle and model::phase_match fails the comparison
        unless both runs' compared edges carry the same cycles, ratios and codes
        (tests/model/test_phase_step.tcl); the lead-in's period by least squares
-       (loopmeas::mean_period, tests/test_loop.tcl). Loop bench at every corner (README).
+       (loopmeas::mean_period, tests/test_loop.tcl). Loop bench: 9.1 % at tt and 8.8 % at ss in
+       the CI run of commit 980317b (16.5 % at tt with neither the aim nor the reference error
+       matched, on the same run's files); ff has no transistor run (signoff/pending,
+       lock_corners).
    * - R18
      - relock without margin
      - RELOCK reloads the integrator at 128.0 and leaves the divider at any phase: the relock
@@ -332,7 +338,7 @@ the case now, or which part will, and is on the pending list until then.
        domain (an 8-fin inverter and 2 fF) in the loop decks and the divider bench; the
        detector's decks (bbpd bench, the model's detector deck, the loop bench's buffer-delay
        deck) carry ref_clk's and late's own wire too.
-     - divider bench (divider.sp) and loop bench at every corner in CI (README); the transistor
+     - divider bench (divider.sp) and loop bench at tt and ss in CI (README); the transistor
        run's placement depends on the buffer-delay deck having ref_clk's load: without its wire
        the run started 1.36 ps off its aim at tt (sim, 2026-12-21).
    * - R22

@@ -33,37 +33,37 @@ the model. Open rows stay on `signoff/pending`, which CI prints. Since this vers
 with the wire loads doubled (0.30 fF a net at tt, spread with the capacitors) in place of
 extracted layout; the figures at the specification's 0.15 fF come back in a margins table later.
 
-Figures from runs on this machine at the doubled wire loads. "CI a62ff18" = `.ci/run` on a clean
-clone of commit a62ff18 with an empty HOME (2026-12-21); "sim" = `signoff sim
+Figures from runs on this machine at the doubled wire loads. "CI 980317b" = `.ci/run` on a clean
+clone of commit 980317b with an empty HOME (2026-12-21); "sim" = `signoff sim
 signoff/rufel.toml BENCH` on a working tree, as named. The CI run of each commit recomputes every
 row at every corner, and its report in `build/signoff/rufel/` governs.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lowest output frequency (lowest band, top fine code) | <= 4.0 GHz | 3.916 GHz (worst) | ff | dco bench, CI a62ff18 | transistors |
-| highest output frequency (top band, fine 0) | >= 6.0 GHz | 6.194 GHz (worst; 6.151 GHz once the ring has settled, signoff/pending dco_settled) | ss | dco bench, CI a62ff18 | transistors |
-| least band overlap | >= 10 % | 40.45 % (worst) | ff | dco bench, CI a62ff18 | transistors |
-| DTC range at 4 GHz | >= 250 ps | 338.51 ps (worst) | ss | dtc bench, CI a62ff18 | transistors |
-| DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI a62ff18 | transistors |
+| lowest output frequency (lowest band, top fine code) | <= 4.0 GHz | 3.916 GHz (worst) | ff | dco bench, CI 980317b | transistors |
+| highest output frequency (top band, fine 0) | >= 6.0 GHz | 6.194 GHz (worst; 6.151 GHz once the ring has settled, signoff/pending dco_settled) | ss | dco bench, CI 980317b | transistors |
+| least band overlap | >= 10 % | 40.45 % (worst) | ff | dco bench, CI 980317b | transistors |
+| DTC range at 4 GHz | >= 250 ps | 338.50 ps (worst) | ss | dtc bench, CI 980317b | transistors |
+| DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI 980317b | transistors |
 | DTC INL, 10 seeds at ss | <= 1.5 ps | open | ss | dtc_mismatch bench, not built | - |
-| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 4.38 / 5.95 ps; ff open | tt / ss | loop bench, CI a62ff18 (PG delays from the corner) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
-| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.30, 6.56, -4.49 / +7.43, 7.43, -5.49 ps | tt / ss | loop bench, CI a62ff18 | transistors |
-| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 6, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI a62ff18 | transistors |
-| power of the analog blocks in the loop | <= 30 mW | 2.920 mW | tt | loop bench, CI a62ff18 | transistors |
-| model against transistors, ten cycles from the same step | <= 20 % | 28.5 % / 44.5 % (missed; best 16.2 % at tt in the CI run of commit 3d12bf2); ff open | tt / ss | loop bench, CI a62ff18 | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.140 / 3.396 / 3.416 us | tt / ss / ff | model bench, CI a62ff18 (channel checked: mean ratio 20.0078) | model |
-| relock after a 5 % FCW step | <= 1 us | 0.776 / 0.776 / 0.740 us | tt / ss / ff | model bench, CI a62ff18 | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.532 / 3.975 / 3.144 MHz | tt / ss / ff | model bench, CI a62ff18 (linearised loop, detector jitter estimated) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -51.80 / -46.69 / -58.93 dBc | tt / ss / ff | model bench, CI a62ff18 (the cold run's last 256 reference cycles) | model |
-| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.51 / -0.02 / +0.74 % | tt / ss / ff | model bench, CI a62ff18 (RB_G read back) | model |
+| lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 5.08 / 5.92 ps; ff open (best 4.98 ps, the settling run alone with chgtol 1e-17, outside CI; signoff/pending lock_corners) | tt / ss | loop bench, CI 980317b (PG delays from the corner; ACQUIRE gains scaled by the logic) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
+| transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.39, 6.76, -3.16 / +7.59, 7.59, -2.90 ps | tt / ss | loop bench, CI 980317b | transistors |
+| transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 7, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 980317b | transistors |
+| power of the analog blocks in the loop | <= 30 mW | 2.927 mW | tt | loop bench, CI 980317b | transistors |
+| model against transistors on the same phase step: largest difference over the slewing edges, share of the step | <= 20 % | 9.1 % / 8.8 %; ff open (no transistor run there) | tt / ss | loop bench, CI 980317b (the model aimed at the transistor run's divider cycle) | model and transistors |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.144 / 3.128 / 3.136 us | tt / ss / ff | model bench, CI 980317b (channel checked: mean ratio 20.0078; the DCO's end frequency within 0.1 ppm of it) | model |
+| relock after a 5 % FCW step | <= 1 us | 0.712 / 0.776 / 0.792 us | tt / ss / ff | model bench, CI 980317b | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 980317b (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -55.99 / -47.94 / -52.22 dBc | tt / ss / ff | model bench, CI 980317b (the cold run's last 256 reference cycles) | model |
+| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.63 / +0.02 / +0.33 % | tt / ss / ff | model bench, CI 980317b (RB_G read back) | model |
 | logic: closed-loop bench (17 cases around the event model) | 0 failed checks | 8 (six g readings 0.27 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relock_slow: 2 of 32 relocks over 250 cycles at 0.25 and 0.4 of the typical fine step) | - | `make -s -C tests/logic/closed bench`, 2026-12-21 | logic and event model |
 | logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..935 / 162..242 cycles (typical fine step) | - | the same bench | logic and event model |
-| cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md | model |
+| cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md (before the phase-state DCO; not rerun) | model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
-| phase detector threshold at the pins | +-2 ps (own) | -0.90 to -0.26 ps (driven by an inverter pair; -1.44 / -1.70 ps at tt / ss with the DTC's own output path, signoff/pending bbpd_edge) | all | bbpd bench, CI a62ff18 | transistors |
-| divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI a62ff18 | transistors |
-| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI a62ff18 | transistors |
-| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through the code drivers | +-0.5 ps (own) | -0.51 / -0.94 / -0.24 ps (missed at tt and ss) and -0.26 / -0.44 / -0.13 ps | tt / ss / ff | dco_carry bench, CI a62ff18 | transistors |
+| phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
+| divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI 980317b (div_r loaded as the clk_div clock root) | transistors |
+| output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI 980317b | transistors |
+| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through the code drivers | +-0.5 ps (own) | -0.51 / -0.94 / -0.24 ps (missed at tt and ss) and -0.26 / -0.44 / -0.13 ps | tt / ss / ff | dco_carry bench, CI 980317b | transistors |
 | jitter, flow (route, slack, logic power), DTC INL with mismatch | see limits | open | - | not built yet | - |
 
 The block datasheet, with every corner that was run, is `doc/datasheet.md`.
@@ -86,33 +86,32 @@ doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient 
 
 ### Minutes a bench and corner
 
-Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit a62ff18, with an
-empty HOME, on 2026-12-21: the whole run 52.7 minutes (SIGNOFF OPEN, exit 0, spec 32 of 42,
-both faults caught), of which the build and the project's own tests about 4.3, the benches of
-`signoff run` 39.3 (its benches in parallel, up to eight jobs at once, the loop and model benches
-two ngspice processes each, so 10 to 11 processes on 8 cores in the first half), and the planted
-faults 9.1. Wall minutes of each bench's run folder, from its first file to its last.
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 980317b, with an
+empty HOME, on 2026-12-21: the whole run 58.2 wall minutes and 312 CPU minutes (SIGNOFF OPEN,
+exit 0, spec 32 of 42, both faults caught), of which the build and the project's own tests about
+4.4, the benches of `signoff run` 44.8 (up to eight jobs at once, the loop and model benches two
+ngspice processes each, so up to 12 processes on 8 cores in the first half), and the planted
+faults 9.0. Wall minutes of each bench's run folder, from its first file to its last.
 
 | bench | tt | ss | ff | threads | note |
 |---|---|---|---|---|---|
-| dco | 12.3 | 12.7 | 13.9 | 1 | tuning curves, every band; a run's step its expected period / 120 |
-| dtc | 27.8 | 30.3 | 39.3 | 1 | 1.5 ps steps at ff: the longest job |
-| loop | 37.3 | 38.6 | 1.1 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison from the bench's own fits; ff stops at its buffer-delay deck (signoff/pending) |
-| model | 9.3 | 10.1 | 12.4 | 2 | |
-| divider | 7.3 | 6.9 | 8.2 | 1 | |
-| fcnt | 2.1 | 2.2 | 3.1 | 1 | |
-| dco_carry | 3.3 | 3.4 | 3.2 | 1 | review R13 |
-| bbpd | 1.2 | 1.2 | 1.1 | 1 | |
-| outbuf | 0.0 | 0.1 | 0.0 | 1 | |
-| logic | 4.0 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
-| faults | 9.1 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
+| dco | 17.7 | 16.8 | 19.2 | 1 | tuning curves, every band; a run's step its expected period / 120 |
+| dtc | 31.8 | 32.2 | 41.3 | 1 | 1.5 ps steps at ff: the longest job; KLU and vntol 0.1 mV (10 to 12 % less CPU, bench/dtc.sp) |
+| loop | 43.5 | 44.8 | 14.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff 14.0 in that run (runs that stop at the default tolerance), since commit 3fdab05 it stops before its runs (about 0.1, not yet measured in CI) |
+| model | 12.6 | 12.6 | 11.0 | 2 | the phase-state DCO, steps of 0.25 ps near each crossing |
+| divider | 6.7 | 6.5 | 7.5 | 1 | div_r loaded as the clk_div clock root (R21) |
+| fcnt | 2.1 | 2.2 | 2.4 | 1 | |
+| dco_carry | 3.0 | 3.0 | 2.9 | 1 | review R13 |
+| bbpd | 1.1 | 1.0 | 1.0 | 1 | |
+| outbuf | 0.1 | 0.1 | 0.0 | 1 | |
+| logic | 3.6 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
+| faults | 9.0 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
 
-Against the CI run of commit 3d12bf2 (70 minutes): the DCO bench takes each run's step from its
-period and lets the truncation control work (chgtol 1e-18), the DTC bench computes its code
-sources once, the loop bench's model comparison fits its numbers from the bench's own runs
-instead of a second characterisation, the model bench's runs stop once a failure is read, and
-the bbpd, fcnt and divider benches take longer steps where their figures held. The DTC bench at
-ff and the loop bench are now the critical path.
+Against the CI run of commit a62ff18 (52.7 minutes): the loop bench now runs its ff corner
+into the lead-in (14 minutes on two cores; removed since, see the loop row), its transistor runs
+took 43 to 45 wall minutes for 25 CPU minutes with up to 12 processes on the 8 cores, and the
+model bench's DCO takes short steps near each crossing; the DTC bench's KLU paid back 10 to 12 %.
+The DTC bench at ff and the loop bench are the critical path.
 
 ## The closed loop: two runs
 
