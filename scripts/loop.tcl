@@ -680,10 +680,13 @@ if {[catch {
     # reference period trp over its DCO's period is the model's 4 ns over tdco_m, so both start
     # with the same frequency error. The transistor DCO's period: a least-squares line through
     # its ck_div edges from TLEAD - 10 ns to the reference's start (tr0 less a quarter period),
-    # at the preset code; the placement's own mean, from the first and last edge of the last
-    # 10 ns, carries their interpolation error (model::period_lsq), which the transistor run's
-    # reference keeps as a frequency error (36 ppm in the signoff sim at tt of 2026-12-21). The
-    # time axes are then 0.27 % apart at tt (model_tdco_ps against tr_dco_period_ps).
+    # at the preset code (model::period_lsq). The placement's period, from the first and last
+    # edge of the last 10 ns, carried their interpolation error as a frequency error of the
+    # reference (36 ppm in the signoff sim at tt of 2026-12-21); since it takes a least-squares
+    # line too (loopmeas::mean_period) the two agree within a ppm (tr_ref_freq_err_ppm -0.2 and
+    # 0.7 at tt and ss in the CI run of commit 980317b), and the frequency error is kept equal
+    # in any case. The time axes are 0.27 % apart at tt (model_tdco_ps against
+    # tr_dco_period_ps).
     set tdco_tr [model::period_lsq [edges::crossings $ct [dict get $cd col1] $half rise] \
                      [expr {$TLEAD - 10e-9}] [expr {$tr0 * 1e-9 - $trp / 4}] 40]
     set tdco_m [expr {$TREF * $tdco_tr / $trp}]

@@ -79,6 +79,7 @@ namespace eval model {
 }
 source [file join $model::root scripts model_char.tcl]
 source [file join $model::root scripts model_meas.tcl]
+source [file join $model::root scripts loopmeas.tcl]
 
 # ---- the fitted numbers ----
 
@@ -394,17 +395,17 @@ proc model::tr_cycles {rises falls ratios dtc rst} {
 }
 
 # The mean period (s) of a clock from its rising edges (s, in order, none missed) in [t0, t1):
-# the slope of a least-squares line through them against their count, at least nmin of them.
+# the slope of a least-squares line through them against their count (loopmeas::mean_period,
+# which the placement of the loop bench's reference uses too), at least nmin of them and 3.
 # A transistor run's edges, interpolated between time points of up to 3.9 ps, scatter by up to
 # 0.4 ps; a mean from the first and last edge alone carries their two errors. On the lead-in of
 # a 3-cycle transistor loop run at tt (2026-12-21): 197.4597 ps from the edges of its last 10 ns
-# by the first and last (loopmeas::place), 197.4526 ps by the line, and the line from 2, 5, 10
-# or 17 ns on within 0.0002 ps of that.
+# by the first and last (the placement then), 197.4526 ps by the line, and the line from 2, 5,
+# 10 or 17 ns on within 0.0002 ps of that.
 proc model::period_lsq {edges t0 t1 nmin} {
     set w [lmap t $edges { expr {$t >= $t0 && $t < $t1 ? $t : [continue]} }]
     if {[llength $w] < max(3, $nmin)} { error "model: [llength $w] clock edges between $t0 and $t1 s, fewer than [expr {max(3, $nmin)}]" }
-    set k -1
-    lindex [char::lsq [lmap t $w { incr k }] $w] 1
+    loopmeas::mean_period $w 3
 }
 
 # The fall index (model::tr_cycles, model::phase_cycles) of the cycle whose DTC edge is at t
