@@ -44,7 +44,8 @@ NGSPICE  ?= ngspice
 # package first, top levels last
 LOGIC_SRC := rufel_pkg.sv rufel_sync2.sv rufel_hs_src.sv rufel_hs_dst.sv rufel_regs.sv \
              rufel_jcnt.sv rufel_band.sv rufel_bscale.sv rufel_lms.sv rufel_lockdet.sv \
-             rufel_seq.sv rufel_gear.sv rufel_slip.sv rufel_pi.sv rufel_divctl.sv rufel_logic.sv
+             rufel_seq.sv rufel_rlpre.sv rufel_gear.sv rufel_slip.sv rufel_pi.sv rufel_divctl.sv \
+             rufel_logic.sv
 COSIM_SRC := $(LOGIC_SRC) rufel_cosim.sv
 
 IVFLAGS := -g2012 -Wall -I$(TESTS)

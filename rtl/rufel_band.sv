@@ -27,6 +27,13 @@
 //   neighbour towards the target are counted over 16 cycles; if they bracket the target the
 //   nearer is taken, else the second. A neighbour past 0..63: the end band's fine range is
 //   counted as in the cold search; within it the end band is taken, else fail, the band held.
+// The relock's first window waits REL_SETTLE more edges (the counter was off in TRACK, and
+//   its restart must be out of the count: review R25).
+// law_load (a preset start given PRESET_LAW): found = band, c_found = law_c, slope =
+//   law_slope, slope_ok, as if a search had found them. self_load (a relock the logic starts
+//   by itself from the current band, R26): found = bd, c_found = 16*FCW rounded, so that the
+//   relock that follows predicts the current band. nudge_up / nudge_dn (idle): bd one band
+//   up / down, within 0..63 (the relock's check of the band taken against its fine range).
 // Fine step (fine_meas, review case R6): after the bracketing the chosen band is counted at
 //   fine code 0 and at 255, 32 cycles each (one settle edge more, for fn to follow), and
 //   kf = count(0) - count(255) is kept (kf_ok) for the proportional gain's scaling
@@ -54,6 +61,12 @@ module rufel_band
     input  logic [3:0]  settle,
     input  logic [4:0]  inc,
     input  logic        fine_meas,   // measure the fine step after the cold search
+    input  logic        law_load,    // take found, c_found, slope from a preset law
+    input  logic [9:0]  law_c,
+    input  logic [9:0]  law_slope,
+    input  logic        self_load,   // take found = bd, c_found = 16*FCW (a relock from here)
+    input  logic        nudge_up,
+    input  logic        nudge_dn,
     output logic        fine_on,     // the fine code is fine_code (else mid-scale)
     output logic [7:0]  fine_code,
     output logic [9:0]  kf,          // count at fine 0 minus count at fine 255, 32 cycles
@@ -112,8 +125,9 @@ module rufel_band
   logic        slow;
 
   // the fine windows wait one edge more: the fine code reaches fn one edge after bd moves
+  localparam int REL_SETTLE = 4;
   assign s_eff  = ((settle < 4'(SETTLE_MIN)) ? 6'(SETTLE_MIN) : {2'b00, settle})
-                + {5'h00, fine_on};
+                + {5'h00, fine_on} + ((st == B_REL1) ? 6'(REL_SETTLE) : 6'd0);
   assign w_len  = 7'd1 << m_lw;
   assign m_last = ({1'b0, m_cnt} == 7'(s_eff) + w_len - 7'd1);
   assign total  = m_sum + {5'b00000, inc};
@@ -230,6 +244,14 @@ module rufel_band
         m_cnt    <= 6'd0;
         m_sum    <= 10'd0;
         m_lw     <= lw_of(3'd0);
+      end else if (law_load) begin
+        found    <= band;
+        c_found  <= law_c;
+        slope    <= law_slope;
+        slope_ok <= (law_c != 10'd0) && (law_slope != 10'd0);
+      end else if (self_load) begin
+        found   <= bd;
+        c_found <= 10'({1'b0, fcw[20:12]} + {9'h0, fcw[11]});
       end else if (go_relock) begin
         st      <= B_DIV;
         fcnt_en <= 1'b1;
@@ -417,6 +439,10 @@ module rufel_band
             done    <= 1'b1;
             // bracketed (step 1 slow, step 2 not, or the reverse): the nearer; else step 2
             if (slow_cur != slow) bd <= (lo_slow == pk) ? bd : cur;
+          end
+          B_IDLE: begin
+            if (nudge_up && bd != 6'd63) bd <= bd + 6'd1;
+            else if (nudge_dn && bd != 6'd0) bd <= bd - 6'd1;
           end
           default: ;
         endcase

@@ -1,6 +1,9 @@
 // RUFEL logic co-simulation wrapper for ngspice's d_cosim (Icarus through ivlng, or a shared
 // library that ngspice's vlnggen builds with Verilator). One input vector and one output
-// vector, because vlnggen orders a module's ports its own way. Both shims map the FIRST node
+// vector, because vlnggen orders a module's ports its own way. The divider hold dh is not
+// carried (the 32 bits are full): the decks built on this wrapper run preset starts with no
+// FCW write, where dh stays low (model/model_cosim.sv carries it in bias_en's place).
+// Both shims map the FIRST node
 // of a d_cosim port list to the vector's MOST significant bit. The Icarus shim carries at
 // most 32 bits a port: din has 16, dout 32.
 //
@@ -218,6 +221,9 @@ module rufel_cosim
   // and G as a write would); LOAD = 1: the plain reset values, the loader writes the rest.
   localparam bit PRE = (LOAD == 0);
 
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic dh_nc;
+  /* verilator lint_on UNUSEDSIGNAL */
   rufel_logic #(
       .RATIO_LAT      (RATIO_LAT),
       .CODE_LAT       (CODE_LAT),
@@ -255,7 +261,8 @@ module rufel_cosim
       .dco_en (dco_en),
       .bias_en(bias_en),
       .lock   (lock),
-      .irq    (irq)
+      .irq    (irq),
+      .dh     (dh_nc)    // not carried: preset starts without FCW writes never raise it
   );
 
   assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, bias_en, lock, irq};

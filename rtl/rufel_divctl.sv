@@ -29,7 +29,14 @@
 // pairing on the clk_ref side (rufel_lms).
 // Slips (rufel_slip, the phase capture): a step of the gray count slip_dn lowers one ratio
 // by 1, of slip_up raises one by 1 (below, where the counts cross); N[j] above then reads
-// int + c[j] -/+ 1 for that one edge.
+// int + c[j] -/+ 1 for that one edge. No slip down at ratio 16 (15 would leave the DTC's
+// reset too short, review R22), a slip up may make 26; a request not applied within
+// SLIP_DROP falling edges is dropped.
+// Realignment (relock, review R18): rl_req (level, clk_ref domain, through a synchroniser)
+// rising: this falling edge puts out n1 (held still by the caller) as the ratio, the slips
+// applied are set to the synchronised counts (no old slip replays), and RATIO_LAT + 1 falling
+// edges later, inside the interval that counts n1, dh_div rises: with rufel_seq's dh_ref it
+// holds the divider (dh). It falls on the first falling edge after the divider runs again.
 // Reset: acc = 0, rq = 0, ratio = RATIO_RST (the FCW's integer part: no carry), code 88
 // (s = 5, df = 8), acc_out 1/2 (code 88's acc at g = 1); the delay lines hold acc 0 and
 // RATIO_RST; the slip counts (synchronised and applied) 0. The first falling edge after
@@ -49,6 +56,9 @@ module rufel_divctl
     input  logic [GW-1:0] g,         // Q2.14, from the handshake
     input  logic [2:0]    slip_dn,   // gray counts of divider slips (rufel_slip, clk_ref)
     input  logic [2:0]    slip_up,
+    input  logic          rl_req,    // realignment request (clk_ref domain, level)
+    input  logic [4:0]    n1,        // first ratio of the realignment (held with rl_req)
+    output logic          dh_div,    // the divider hold's clk_div half
     output logic [4:0]    ratio,
     output logic [3:0]    s,
     output logic [3:0]    df,
@@ -71,17 +81,28 @@ module rufel_divctl
   assign acc_next   = sum[FCW_FB-1:0];
   // Divider slips (rufel_slip): each count step of slip_dn lowers one ratio by 1 (the edge
   // comes a DCO period earlier), of slip_up raises one by 1, one slip an edge, lowering
-  // first; a raise waits while it would give 26 (integer part 24 with a carry), so the ratio
-  // stays within 15..25. The counts cross on two flops each (gray: one bit changes at a
-  // time). The MASH and the DTC code do not see a slip.
+  // first; a lowering waits while it would give 15, a raise while it would give 27, and either
+  // is dropped after SLIP_DROP edges of waiting, so the ratio stays within 16..26 (R22). The
+  // counts cross on two flops each (gray: one bit changes at a time). The MASH and the DTC
+  // code do not see a slip.
+  localparam int SLIP_DROP = 4;             // falling edges a blocked slip may wait
   logic [2:0] dn_s2, up_s2;                 // synchronised gray counts (rufel_sync2, a bit each)
   logic [2:0] dn_c, up_c;                   // slips applied (gray)
-  logic       do_dn, do_up;
+  logic       dn_pend, up_pend, do_dn, do_up, dn_drop, up_drop;
+  logic [2:0] dn_wait, up_wait;             // edges a pending slip has waited
   logic [4:0] ratio_mash;
+  logic       rq_s, rq_q;                   // rl_req synchronised, and one edge older
+  logic       rl_go;                        // the realignment starts on this edge
   assign ratio_mash = fcw[20:16] + {4'b0000, carry};
-  assign do_dn      = (dn_s2 != dn_c);
-  assign do_up      = !do_dn && (up_s2 != up_c) && (ratio_mash != 5'd25);
-  assign ratio_next = do_dn ? ratio_mash - 5'd1 : do_up ? ratio_mash + 5'd1 : ratio_mash;
+  assign rl_go      = rq_s && !rq_q;
+  assign dn_pend    = (dn_s2 != dn_c);
+  assign up_pend    = (up_s2 != up_c);
+  assign do_dn      = dn_pend && (ratio_mash > 5'd16) && !rl_go;
+  assign do_up      = !do_dn && up_pend && (ratio_mash < 5'd26) && !rl_go;
+  assign dn_drop    = dn_pend && !do_dn && (32'(dn_wait) + 1 >= SLIP_DROP);
+  assign up_drop    = up_pend && !do_up && (32'(up_wait) + 1 >= SLIP_DROP);
+  assign ratio_next = rl_go ? n1 : do_dn ? ratio_mash - 5'd1 : do_up ? ratio_mash + 5'd1
+                    : ratio_mash;
 
   function automatic logic [2:0] gray_inc(input logic [2:0] gc);
     logic [2:0] b;
@@ -96,13 +117,41 @@ module rufel_divctl
     rufel_sync2 #(.NEG(1'b1)) u_dn (.clk(clk_div), .rst_n, .d(slip_dn[i]), .q(dn_s2[i]));
     rufel_sync2 #(.NEG(1'b1)) u_up (.clk(clk_div), .rst_n, .d(slip_up[i]), .q(up_s2[i]));
   end
+  rufel_sync2 #(.NEG(1'b1)) u_rq (.clk(clk_div), .rst_n, .d(rl_req), .q(rq_s));
 
+  // realignment: n1 out on rl_go, dh_div up RATIO_LAT + 1 edges later (the edge after the one
+  // that latches n1 in the divider), down on the edge after the divider runs again
+  logic [1:0] hcnt;
+  logic       h_arm;
   always_ff @(negedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      dn_c  <= '0; up_c  <= '0;
+      dn_c <= '0; up_c <= '0; dn_wait <= '0; up_wait <= '0;
+      rq_q <= 1'b0; h_arm <= 1'b0; hcnt <= '0; dh_div <= 1'b0;
     end else begin
-      if (do_dn) dn_c <= gray_inc(dn_c);
-      if (do_up) up_c <= gray_inc(up_c);
+      rq_q <= rq_s;
+      if (rl_go) begin
+        dn_c <= dn_s2;
+        up_c <= up_s2;
+        dn_wait <= '0;
+        up_wait <= '0;
+      end else begin
+        if (do_dn) dn_c <= gray_inc(dn_c);
+        else if (dn_drop) dn_c <= dn_s2;
+        if (do_up) up_c <= gray_inc(up_c);
+        else if (up_drop) up_c <= up_s2;
+        dn_wait <= (dn_pend && !do_dn && !dn_drop) ? dn_wait + 3'd1 : 3'd0;
+        up_wait <= (up_pend && !do_up && !up_drop) ? up_wait + 3'd1 : 3'd0;
+      end
+      if (dh_div) dh_div <= 1'b0;
+      else if (rl_go) begin
+        h_arm <= 1'b1;
+        hcnt  <= 2'(RATIO_LAT);
+      end else if (h_arm) begin
+        if (hcnt == 2'd0) begin
+          h_arm  <= 1'b0;
+          dh_div <= 1'b1;
+        end else hcnt <= hcnt - 2'd1;
+      end
     end
   end
 

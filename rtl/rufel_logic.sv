@@ -67,7 +67,9 @@ module rufel_logic
     parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
     parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
     parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF,
-    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET
+    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET,
+    parameter logic [31:0]   RELOCK_CFG_RST = RST_RELOCK_CFG,
+    parameter logic [31:0]   PRESET_LAW_RST = RST_PRESET_LAW
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -87,7 +89,8 @@ module rufel_logic
     output logic        dco_en,
     output logic        bias_en,
     output logic        lock,
-    output logic        irq
+    output logic        irq,
+    output logic        dh           // divider hold (relock realignment)
 );
 
   // ---- reset values that follow the registers ----
@@ -132,7 +135,21 @@ module rufel_logic
   logic [7:0]    fine_code;
   logic [IW-1:0] beta_trk, alpha_trk, pi_load_val;   // TRACK gains per band (rufel_bscale)
   logic [IW-1:0] beta_acq, alpha_acq;                // ACQUIRE gains per band (rufel_bscale)
-  logic [24:0]   status;
+  logic [26:0]   status;
+  logic [31:0]   relock_cfg;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]   preset_law;     // its fields [9:0] and [25:16]
+  logic          inv_ok;         // 1/kf ready (for benches)
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic          rl_late, self_f, ev_late, ev_self;
+  logic          law_ok, law_load, self_load, nudge_up, nudge_dn;
+  logic          rl_req, dh_ref, dh_div, dh_div_s;
+  logic [5:0]    b0;
+  logic [IW-1:0] i0, pre_val;
+  logic [20:0]   fcw0;
+  logic          pre_lo, pre_hi;
+  logic [4:0]    n1;
+  logic [9:0]    kf_use;
   logic [IW-1:0] integ;
   logic [3:0]    state;
   logic          gear, load, update, rail_lo, rail_hi;
@@ -166,7 +183,7 @@ module rufel_logic
   // LMS slews; [24:20]: the LMS's mu shift in use
   logic trk_gains;
   assign trk_gains = pre_run ? gear : (gear && !shift_busy);
-  assign status = {mu_now, gear_k, lms_slew, shift_busy, cal_tmp, slope_ok, lms_hold, trk_gains, rail_hi,
+  assign status = {self_f, rl_late, mu_now, gear_k, lms_slew, shift_busy, cal_tmp, slope_ok, lms_hold, trk_gains, rail_hi,
                    rail_lo, cal_fail, band_fail, lost, lock, state};
 
   rufel_regs #(
@@ -186,7 +203,9 @@ module rufel_logic
       .LOCK_CFG_RST  (LOCK_CFG_RST),
       .SEQ_CFG_RST   (SEQ_CFG_RST),
       .FINE_REF_RST  (FINE_REF_RST),
-      .KF_PRESET_RST (KF_PRESET_RST)
+      .KF_PRESET_RST (KF_PRESET_RST),
+      .RELOCK_CFG_RST(RELOCK_CFG_RST),
+      .PRESET_LAW_RST(PRESET_LAW_RST)
   ) u_regs (
       .clk       (clk_ref),
       .rst_n     (rst_ref_n),
@@ -209,8 +228,10 @@ module rufel_logic
       .seq_cfg   (seq_cfg),
       .fine_ref  (fine_ref),
       .kf_pre    (kf_pre),
+      .relock_cfg(relock_cfg),
+      .preset_law(preset_law),
       .fcw_wr    (fcw_wr),
-      .ev        ({ev_cal, ev_band, ev_loss, ev_lock}),
+      .ev        ({ev_self, ev_late, ev_cal, ev_band, ev_loss, ev_lock}),
       .irq       (irq),
       .status    (status),
       .rb_bd     (bd),
@@ -242,6 +263,25 @@ module rufel_logic
       .acq_cycles (acq_cycles),
       .lms_cfg    (lms_cfg),
       .seq_cfg    (seq_cfg),
+      .relock_cfg (relock_cfg),
+      .law_ok     (law_ok),
+      .c_found    (c_found),
+      .bd         (bd),
+      .integ      (integ),
+      .g          (g_work),
+      .pre_val    (pre_val),
+      .pre_lo     (pre_lo),
+      .pre_hi     (pre_hi),
+      .dh_div_s   (dh_div_s),
+      .law_load   (law_load),
+      .self_load  (self_load),
+      .nudge_up   (nudge_up),
+      .nudge_dn   (nudge_dn),
+      .rl_req     (rl_req),
+      .dh_ref     (dh_ref),
+      .b0         (b0),
+      .i0         (i0),
+      .fcw0       (fcw0),
       .srch_done  (srch_done),
       .srch_fail  (srch_fail),
       .slope_ok   (slope_ok),
@@ -284,8 +324,40 @@ module rufel_logic
       .ev_lock    (ev_lock),
       .ev_loss    (ev_loss),
       .ev_band    (ev_band),
-      .ev_cal     (ev_cal)
+      .ev_cal     (ev_cal),
+      .rl_late    (rl_late),
+      .self_f     (self_f),
+      .ev_late    (ev_late),
+      .ev_self    (ev_self)
   );
+
+  // ---- relock arithmetic: the integrator preset and the first ratio (R18) ----
+  assign law_ok = (preset_law[9:0] != 10'd0) && (preset_law[25:16] != 10'd0);
+  assign kf_use = kf_ok ? kf : kf_pre;
+  rufel_rlpre u_rlpre (
+      .clk   (clk_ref),
+      .rst_n (rst_ref_n),
+      .kf    (kf_use),
+      .b0    (b0),
+      .i0    (i0),
+      .fcw0  (fcw0),
+      .b1    (bd),
+      .fcw1  (fcw),
+      .slope (slope),
+      .rl_a  (relock_cfg[7:0]),
+      .rl_b  (relock_cfg[15:8]),
+      .inv_ok(inv_ok),
+      .preset(pre_val),
+      .lo    (pre_lo),
+      .hi    (pre_hi),
+      .n1    (n1)
+  );
+
+  // ---- the divider hold: set on clk_div after a div_r, released on clk_ref ----
+  rufel_sync2 #(.NEG(1'b0)) u_dh_sync (
+      .clk(clk_ref), .rst_n(rst_ref_n), .d(dh_div), .q(dh_div_s)
+  );
+  assign dh = dh_div && dh_ref;
 
   // ---- band search on the DCO counter ----
   rufel_jcnt u_jcnt (
@@ -308,6 +380,12 @@ module rufel_logic
       .settle   (seq_cfg[11:8]),
       .inc      (inc),
       .fine_meas(fine_meas),
+      .law_load (law_load),
+      .law_c    (preset_law[9:0]),
+      .law_slope(preset_law[25:16]),
+      .self_load(self_load),
+      .nudge_up (nudge_up),
+      .nudge_dn (nudge_dn),
       .fine_on  (fine_on),
       .fine_code(fine_code),
       .kf       (kf),
@@ -483,6 +561,9 @@ module rufel_logic
       .g      (hs_dst_q[GW-1:0]),
       .slip_dn(slip_dn),
       .slip_up(slip_up),
+      .rl_req (rl_req),
+      .n1     (n1),
+      .dh_div (dh_div),
       .ratio  (ratio),
       .s      (s),
       .df     (df),

@@ -345,6 +345,8 @@ package rufel_pkg;
   localparam logic [4:0] A_RB_SEARCH = 5'h14;
   localparam logic [4:0] A_RB_SLOPE  = 5'h15;
   localparam logic [4:0] A_RB_FINE   = 5'h16;
+  localparam logic [4:0] A_RELOCK_CFG = 5'h17;
+  localparam logic [4:0] A_PRESET_LAW = 5'h18;
 
   // ---- CTRL bits ----
   localparam int C_RUN = 0;
@@ -373,6 +375,8 @@ package rufel_pkg;
   localparam logic [31:0] RST_SEQ_CFG   = 32'h3220_6440;  // bias 64, settle 4, stage 6, reacq 32, 2, 3
   localparam logic [9:0]  RST_FINE_REF  = 10'd0;          // no fine-step measurement
   localparam logic [9:0]  RST_KF_PRESET = 10'd0;          // no preset fine step
+  localparam logic [31:0] RST_RELOCK_CFG = 32'h3E40_2D48;  // RL_A 9.0, RL_B 0.176, rails 64, budget 248
+  localparam logic [31:0] RST_PRESET_LAW = 32'h0;          // no preset band law
   // ACQUIRE's bounds on its gains scaled up by r = FINE_REF/kf (rufel_bscale says why): the
   // register map's reset gains, 64 and 8 codes
   localparam logic [IW-1:0] ACQ_BETA_MAX  = 28'h400_0000;  // 64 codes
@@ -401,6 +405,7 @@ package rufel_pkg;
   localparam logic [3:0] ST_LOST        = 4'd7;
   localparam logic [3:0] ST_RELOCK      = 4'd8;
   localparam logic [3:0] ST_FAILED      = 4'd9;
+  localparam logic [3:0] ST_ALIGN       = 4'd10;
 
   // ---- band search ----
   localparam logic [5:0] BAND_FIRST = 6'd32;   // first trial of the binary search, BIAS's band

@@ -2,8 +2,8 @@
 // Writes take wdata on the rising edge of clk_ref when wr = 1, with the FCW integer part
 // clamped to 16..24 and g to G_MIN..G_MAX; rdata is a combinational read of addr.
 // fcw_wr is high for the cycle after an FCW write (the sequencer's relock request). The IRQ
-// register's flags are set by the event pulses (ev[3:0]: lock rose, lock lost, band_fail,
-// cal_fail) and cleared by writing 1 (an event on the same edge wins); irq = CTRL.irq_en and
+// register's flags are set by the event pulses (ev[5:0]: lock rose, lock lost, band_fail,
+// cal_fail, a relock past its budget, a fallback or relock the logic started by itself) and cleared by writing 1 (an event on the same edge wins); irq = CTRL.irq_en and
 // any flag, registered.
 // The reset values are parameters (*_RST, defaults the RST_* constants of rufel_pkg); FCW_RST
 // and G_RST go through the same clamps as a write, so a register never holds what a write
@@ -30,7 +30,9 @@ module rufel_regs
     parameter logic [31:0]   LOCK_CFG_RST   = RST_LOCK_CFG,
     parameter logic [31:0]   SEQ_CFG_RST    = RST_SEQ_CFG,
     parameter logic [9:0]    FINE_REF_RST   = RST_FINE_REF,
-    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET
+    parameter logic [9:0]    KF_PRESET_RST  = RST_KF_PRESET,
+    parameter logic [31:0]   RELOCK_CFG_RST = RST_RELOCK_CFG,
+    parameter logic [31:0]   PRESET_LAW_RST = RST_PRESET_LAW
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -54,12 +56,14 @@ module rufel_regs
     output logic [31:0]   seq_cfg,
     output logic [9:0]    fine_ref,
     output logic [9:0]    kf_pre,      // FINE_CFG's KF_PRESET
+    output logic [31:0]   relock_cfg,
+    output logic [31:0]   preset_law,
     output logic          fcw_wr,
     // events, irq
-    input  logic [3:0]    ev,
+    input  logic [5:0]    ev,
     output logic          irq,
     // status and readback
-    input  logic [24:0]   status,
+    input  logic [26:0]   status,
     input  logic [5:0]    rb_found,
     input  logic [9:0]    rb_count,
     input  logic [9:0]    rb_slope,
@@ -71,7 +75,7 @@ module rufel_regs
     input  logic [GW-1:0] rb_g
 );
 
-  logic [3:0] irq_f;
+  logic [5:0] irq_f;
 
   // Reset values of FCW and g after the write-side clamps.
   localparam logic [4:0] FCW_INT_R = (FCW_RST[20:16] < FCW_INT_MIN) ? FCW_INT_MIN
@@ -105,12 +109,14 @@ module rufel_regs
       seq_cfg    <= SEQ_CFG_RST;
       fine_ref   <= FINE_REF_RST;
       kf_pre     <= KF_PRESET_RST;
+      relock_cfg <= RELOCK_CFG_RST;
+      preset_law <= PRESET_LAW_RST;
       fcw_wr     <= 1'b0;
-      irq_f      <= 4'h0;
+      irq_f      <= 6'h0;
       irq        <= 1'b0;
     end else begin
       fcw_wr <= wr && (addr == A_FCW);
-      irq_f  <= (irq_f & ~((wr && (addr == A_IRQ)) ? wdata[3:0] : 4'h0)) | ev;
+      irq_f  <= (irq_f & ~((wr && (addr == A_IRQ)) ? wdata[5:0] : 6'h0)) | ev;
       irq    <= ctrl[C_IRQ_EN] && (|irq_f);
       if (wr) begin
       case (addr)
@@ -127,6 +133,8 @@ module rufel_regs
         A_LMS_CFG:    lms_cfg    <= wdata;
         A_LOCK_CFG:   lock_cfg   <= wdata;
         A_SEQ_CFG:    seq_cfg    <= wdata;
+        A_RELOCK_CFG: relock_cfg <= wdata;
+        A_PRESET_LAW: preset_law <= {6'h0, wdata[25:16], 6'h0, wdata[9:0]};
         A_FINE_CFG: begin
           fine_ref <= wdata[9:0];
           kf_pre   <= wdata[25:16];
@@ -154,9 +162,11 @@ module rufel_regs
       A_LMS_CFG:    rdata = lms_cfg;
       A_LOCK_CFG:   rdata = lock_cfg;
       A_SEQ_CFG:    rdata = seq_cfg;
-      A_IRQ:        rdata = {28'h0, irq_f};
+      A_IRQ:        rdata = {26'h0, irq_f};
       A_FINE_CFG:   rdata = {6'h0, kf_pre, 6'h0, fine_ref};
-      A_STATUS:     rdata = {7'h0, status};
+      A_STATUS:     rdata = {5'h0, status};
+      A_RELOCK_CFG: rdata = relock_cfg;
+      A_PRESET_LAW: rdata = preset_law;
       A_RB_CODES:   rdata = {16'h0, rb_fn, 2'b00, rb_bd};
       A_RB_INT:     rdata = {4'h0, rb_int};
       A_RB_G:       rdata = {16'h0, rb_g};

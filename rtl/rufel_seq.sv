@@ -27,13 +27,34 @@
 //   LOCKED      lock = 1; loud_ok or an integrator rail -> LOST. lms_settle pulses as the
 //               lock flag rises: the LMS no longer returns to its slew (rufel_lms).
 //   LOST        lost = 1; LMS held; quiet_ok -> LOCKED.
-//   RELOCK      integrator held at 128.0; rufel_band's done -> reacq ACQUIRE, fail -> FAILED.
+//   RELOCK      integrator held at 128.0; rufel_band's done -> ALIGN, fail -> FAILED.
+//   ALIGN       (review R18) the integrator preset from the locked point and the band law
+//               (rufel_rlpre); a preset the band's fine range can't hold moves the band one
+//               step towards it (once) and is taken again; then the realignment: rl_req up
+//               until the divider's hold (dh_div, synchronised) is seen, released (dh_ref
+//               low) on the next edge, at least two reference cycles (16 DCO periods at
+//               4 GHz) after the hold; three edges later reacq ACQUIRE. A hold not seen
+//               within 32 edges is given up (ACQUIRE all the same).
 //   FAILED      band_fail or cal_fail; PI (as CALIBRATE), LMS stopped; an FCW write -> BIAS.
-// An FCW write in TRACK, LOCKED or LOST after a cold start: RELOCK (go_relock) if the search
-// measured a slope, reacq ACQUIRE with the integrator kept if force_band; a write in the
-// other running states of a cold start (BIAS .. CALIBRATE, RELOCK and its ACQUIRE) is held
-// pending and acted on when TRACK is reached; after a preset start no state change (the FCW
-// moves as in version 1).
+// An FCW write in TRACK, LOCKED or LOST after the first lock of a cold start, or of a preset
+// start given the band law (law_ok): RELOCK (go_relock) if the law is known, reacq ACQUIRE
+// with the integrator kept if force_band; a write before the first lock of a cold start
+// restarts it (BIAS); a write during a relock (RELOCK .. its ACQUIRE and CALIBRATE) is held
+// pending and acted on when TRACK is reached; after a preset start without the law no state
+// change (the FCW moves as in version 1).
+// Rails (R24, R25, R26): an update with the integrator at a rail, or with a rail within the
+// last 16 updates, counts into rail_run (PI updates in a row at a rail). rail_run reaching RAIL_N in ACQUIRE, CALIBRATE or TRACK falls
+// back to the full search (BIAS; a second fallback since the FCW write: FAILED with
+// band_fail). LOST held for RAIL_N updates (a drift past the fine range rails the integrator
+// and the lock detector flags loss; once the phase slips, the decisions alternate and the
+// rail comes and goes) starts a relock from the current band (self_load, then go_relock).
+// Either sets self (STATUS) and its event. A relock (written or self-started) or a fallback
+// starts the budget timer; no LOCKED within RL_BUDGET*4 cycles sets rl_late and its event.
+// No LMS update while a rail was seen within the last 16 updates; the calibration fraction
+// lies on the side of the channel that the band's fine range holds (the band's fine-128
+// count against the target: above it the channel sits above fine 128, and a faster fraction
+// moves it back to the middle); CALIBRATE ends in cal_fail if g moved by more than 1/64
+// over its last quarter (g has not settled).
 // Gears: gear (0 ACQUIRE, 1 the rest) selects the PI gains after a preset start, as in
 // version 1. After a cold start the gains come from rufel_gear, which shift_go restarts: a
 // pulse with the edge that enters ACQUIRE (from BIAS, BAND_SEARCH, RELOCK, CALIBRATE, TRACK,
@@ -71,7 +92,26 @@ module rufel_seq
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [31:0]   lms_cfg,     // field used here: [31:20]
     input  logic [31:0]   seq_cfg,     // fields used here: [7:0], [23:16]
+    input  logic [31:0]   relock_cfg,  // fields used here: [23:16] RAIL_N, [31:24] RL_BUDGET
     /* verilator lint_on UNUSEDSIGNAL */
+    input  logic          law_ok,      // PRESET_LAW given: a preset start arms the relock
+    input  logic [9:0]    c_found,     // the found band's fine-128 count (calibration side)
+    input  logic [5:0]    bd,          // the band in use (the locked point)
+    input  logic [IW-1:0] integ,       // the integrator (the locked point)
+    input  logic [GW-1:0] g,           // g in use (CALIBRATE's settle check)
+    input  logic [IW-1:0] pre_val,     // rufel_rlpre: the preset for the band taken
+    input  logic          pre_lo,      // ... below the band's fine range
+    input  logic          pre_hi,      // ... above it
+    input  logic          dh_div_s,    // the divider's hold, synchronised
+    output logic          law_load,
+    output logic          self_load,
+    output logic          nudge_up,
+    output logic          nudge_dn,
+    output logic          rl_req,
+    output logic          dh_ref,
+    output logic [5:0]    b0,          // the locked point, for rufel_rlpre
+    output logic [IW-1:0] i0,
+    output logic [20:0]   fcw0,
     // band search
     input  logic          srch_done,
     input  logic          srch_fail,
@@ -120,7 +160,11 @@ module rufel_seq
     output logic          ev_lock,
     output logic          ev_loss,
     output logic          ev_band,
-    output logic          ev_cal
+    output logic          ev_cal,
+    output logic          rl_late,     // a relock or fallback missed its budget
+    output logic          self_f,      // a fallback or self-started relock since the write
+    output logic          ev_late,
+    output logic          ev_self
 );
 
   localparam bit PRE_R = CTRL_RST[C_RUN] && CTRL_RST[C_PRESET];
@@ -133,6 +177,29 @@ module rufel_seq
   logic        pre;     // started by a preset start
   logic        cold;    // started by a cold start (relock armed)
   logic        reacq;   // the ACQUIRE in progress is a re-acquisition
+  logic        lk1;     // locked at least once since the start (a write relocks)
+  logic        cal_up;  // the calibration fraction is above the channel's integer
+  logic [7:0]  rail_run;    // PI updates in a row at a rail
+  logic [7:0]  lost_run;    // PI updates in LOST
+  logic [3:0]  rail_cool;   // updates since the last rail, up to 15 (the LMS waits)
+  logic        fb1;         // fallen back once since the FCW write
+  logic        rl_on;       // the budget timer runs
+  logic [9:0]  rl_t;        // its count
+  logic        self_pend;   // go_relock on the next edge (after self_load)
+  logic [GW-1:0] g_q;       // g at three quarters of CALIBRATE
+  logic        g_snap;
+  logic [2:0]  a_step;      // ALIGN's step
+  logic [5:0]  a_cnt;       // edges in the step
+  logic        nudged;
+  logic        g_moved;
+  logic [GW:0] g_d;
+  assign g_d     = (g >= g_q) ? {1'b0, g - g_q} : {1'b0, g_q - g};
+  assign g_moved = g_snap && (g_d > 17'd256);
+  // ALIGN's band check: the preset off the band's fine range moves the band once
+  logic a_eval;
+  assign a_eval   = (state == ST_ALIGN) && (a_step == 3'd0) && (a_cnt == 6'd3);
+  assign nudge_up = a_eval && !nudged && pre_lo;
+  assign nudge_dn = a_eval && !nudged && pre_hi && !pre_lo;
 
   // ---- state classes ----
   logic s_loop;         // the PI runs
@@ -148,19 +215,32 @@ module rufel_seq
   assign pre_run  = pre;
   assign update   = s_loop && run && !hold;
   assign load     = (state == ST_RESET) || (state == ST_BIAS) || (state == ST_BAND_SEARCH)
-                 || (state == ST_RELOCK);
-  assign load_val = ((state == ST_RESET) && !(run && !preset)) ? preset_int : MID_INT;
+                 || (state == ST_RELOCK) || (state == ST_ALIGN);
+  assign load_val = ((state == ST_RESET) && !(run && !preset)) ? preset_int
+                  : (state == ST_ALIGN) ? pre_val : MID_INT;
 
   // ---- FCW: the calibration fraction, the 1/256 hold ----
+  // the calibration fraction: n + 1/8 (cal_up) or n - 1/8, n the integer nearest the FCW;
+  // up where the band's fine-128 count is at or above the target (the channel sits above
+  // fine 128: a faster fraction moves it towards the middle), else down; never outside the
+  // integer parts 16..24
   logic near16;
+  logic [4:0] n_int;
+  logic       up_side;
   assign near16  = (fcw[15:12] == 4'h0) || (fcw[15:12] == 4'hF);
-  assign fcw_eff = cal_tmp ? {fcw[20:16], fcw[15] ? 16'hE000 : 16'h2000} : fcw;
+  assign n_int   = fcw[20:16] + {4'h0, fcw[15]};
+  assign up_side = (n_int < 5'd17)
+                || (({c_found, 16'h0} >= {1'b0, fcw, 4'h0}) && (n_int <= FCW_INT_MAX));
+  assign fcw_eff = !cal_tmp ? fcw
+                 : cal_up   ? {n_int, 16'h2000}
+                 :            {n_int - 5'd1, 16'hE000};
   assign lms_hold = (fcw_eff[15:8] == 8'h00) || (fcw_eff[15:8] == 8'hFF);
 
   // ---- LMS ----
   assign lms_load    = (state == ST_RESET) || (state == ST_BIAS) || !lms_en;
   assign lms_mean_en = (state == ST_CALIBRATE) || (state == ST_TRACK) || (state == ST_LOCKED);
-  assign lms_run     = lms_en && run && !hold && !lms_hold && lms_mean_en;
+  assign lms_run     = lms_en && run && !hold && !lms_hold && lms_mean_en
+                    && (rail_cool == 4'hF) && !rail;
   // the lock flag waits while the LMS slews (g far from the right g, or on its way to a
   // clamp), unless the LMS is held or off
   logic lms_busy;
@@ -185,15 +265,27 @@ module rufel_seq
   // CALIBRATE for its first half at most
   assign lms_wait    = shift_coarse && !((state == ST_CALIBRATE) && (cnt >= (cal_len >> 1)));
 
-  logic bias_last, relock_req;
+  logic bias_last, relock_req, armed, restart, rail_full, late_now;
+  logic [7:0] rail_n;
+  assign rail_n     = (relock_cfg[23:16] == 8'h0) ? 8'hFF : relock_cfg[23:16];
+  assign rail_full  = rail && (rail_run + 8'h1 >= rail_n) && armed;
+  logic lost_full;
+  assign lost_full  = (state == ST_LOST) && (lost_run + 8'h1 >= rail_n) && armed;
+  assign late_now   = rl_on && (rl_t >= {relock_cfg[31:24], 2'b00});
   assign bias_last  = (state == ST_BIAS) && (cnt + 16'h1 >= bias_len);
-  // an FCW write after a cold start is honoured: at once in TRACK, LOCKED or LOST, else
-  // (BIAS .. CALIBRATE, RELOCK) held pending until TRACK is reached
+  // the relock is armed after a cold start, or a preset start given the band law, once the
+  // loop has locked; an FCW write is honoured at once in TRACK, LOCKED or LOST, held pending
+  // through a relock (RELOCK .. its ACQUIRE and CALIBRATE) until TRACK; before the first
+  // lock of a cold start it restarts the cold start
   logic relock_pend;
-  assign relock_req = (fcw_wr || relock_pend) && cold
+  assign armed      = cold || (pre && law_ok);
+  assign relock_req = (fcw_wr || relock_pend) && armed && lk1
                    && ((state == ST_TRACK) || (state == ST_LOCKED) || (state == ST_LOST));
+  assign restart    = fcw_wr && cold && !lk1
+                   && ((state == ST_BAND_SEARCH) || (state == ST_ACQUIRE)
+                    || (state == ST_CALIBRATE) || (state == ST_TRACK) || (state == ST_LOST));
   assign go_cold    = run && bias_last && !force_band;
-  assign go_relock  = run && relock_req && !force_band && slope_ok;
+  assign go_relock  = run && ((relock_req && !force_band && slope_ok) || self_pend);
   assign srch_stop  = !run;
   // bd: the register's band while stopped, after a preset start and with force_band; the
   // first trial band from the edge that starts a cold start and through BIAS
@@ -254,7 +346,18 @@ module rufel_seq
           end
         end
         ST_ACQUIRE: begin
-          if (!hold) begin
+          if (restart) begin
+            n_state = ST_BIAS;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+            n_cal_tmp = 1'b0;
+          end else if (rail_full && !hold) begin
+            n_state = fb1 ? ST_FAILED : ST_BIAS;
+            n_fb    = fb1;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+            n_cal_tmp = 1'b0;
+          end else if (!hold) begin
             n_cnt = cnt + 16'h1;
             if (cnt + 16'h1 >= acq_len) begin
               n_cnt = 16'h0;
@@ -271,11 +374,22 @@ module rufel_seq
           if (clamp_now) begin
             n_state = ST_FAILED;
             n_fc    = 1'b1;
+          end else if (restart) begin
+            n_state = ST_BIAS;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+            n_cal_tmp = 1'b0;
+          end else if (rail_full && !hold) begin
+            n_state = fb1 ? ST_FAILED : ST_BIAS;
+            n_fb    = fb1;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+            n_cal_tmp = 1'b0;
           end else if (!hold) begin
             n_cnt = cnt + 16'h1;
             if (cal_last) begin
               n_cnt = 16'h0;
-              if (lms_busy) begin
+              if (lms_busy || g_moved) begin
                 // the LMS still slews: no right g within the clamps was found
                 n_state = ST_FAILED;
                 n_fc    = 1'b1;
@@ -291,10 +405,24 @@ module rufel_seq
           if (clamp_now) begin
             n_state = ST_FAILED;
             n_fc    = 1'b1;
+          end else if (restart) begin
+            n_state = ST_BIAS;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+            n_cal_tmp = 1'b0;
           end else if (relock_req && (force_band || slope_ok)) begin
             n_cnt   = 16'h0;
             n_reacq = 1'b1;
             n_state = force_band ? ST_ACQUIRE : ST_RELOCK;
+          end else if (rail_full && !hold && (state == ST_TRACK)) begin
+            n_state = fb1 ? ST_FAILED : ST_BIAS;
+            n_fb    = fb1;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b0;
+          end else if (lost_full && update && slope_ok && !force_band) begin
+            n_cnt   = 16'h0;
+            n_reacq = 1'b1;
+            n_state = ST_RELOCK;
           end else if (state == ST_LOCKED) begin
             if (loud_ok || rail) n_state = ST_LOST;
           end else if (quiet_ok && !shift_busy && !lms_busy) begin
@@ -306,6 +434,16 @@ module rufel_seq
             n_state = ST_FAILED;
             n_fb    = 1'b1;
           end else if (srch_done) begin
+            n_state = ST_ALIGN;
+            n_cnt   = 16'h0;
+            n_reacq = 1'b1;
+          end
+        end
+        ST_ALIGN: begin
+          // a_step 0: the preset settles (three edges; the band moved once if the preset is
+          // off its range, three edges more), 2: rl_req until the hold is seen, 3: released;
+          // ACQUIRE's first update three edges after the release
+          if ((a_step == 3'd3) && (a_cnt >= 6'd1)) begin
             n_state = ST_ACQUIRE;
             n_cnt   = 16'h0;
             n_reacq = 1'b1;
@@ -323,6 +461,9 @@ module rufel_seq
       endcase
     end
   end
+
+  assign law_load  = (state == ST_RESET) && run && preset && law_ok;
+  assign self_load = (state == ST_LOST) && (n_state == ST_RELOCK) && !relock_req;
 
   // the lock flag rises (a pulse): from then on the LMS's gear goes on down to its last mu
   // but no longer returns to the slew (rufel_lms)
@@ -353,6 +494,29 @@ module rufel_seq
       ev_cal    <= 1'b0;
       dco_en    <= 1'b0;
       bias_en   <= 1'b0;
+      lk1       <= 1'b0;
+      cal_up    <= 1'b1;
+      rail_run  <= '0;
+      lost_run  <= '0;
+      rail_cool <= 4'hF;
+      fb1       <= 1'b0;
+      rl_on     <= 1'b0;
+      rl_t      <= '0;
+      rl_late   <= 1'b0;
+      self_f    <= 1'b0;
+      ev_late   <= 1'b0;
+      ev_self   <= 1'b0;
+      self_pend <= 1'b0;
+      g_q       <= '0;
+      g_snap    <= 1'b0;
+      a_step    <= '0;
+      a_cnt     <= '0;
+      nudged    <= 1'b0;
+      rl_req    <= 1'b0;
+      dh_ref    <= 1'b1;
+      b0        <= BAND_FIRST;
+      i0        <= MID_INT;
+      fcw0      <= RST_FCW;
     end else begin
       state     <= n_state;
       cnt       <= n_cnt;
@@ -374,10 +538,109 @@ module rufel_seq
         pre  <= run && preset;
         cold <= run && !preset;
       end
-      // pending relock: a write outside TRACK, LOCKED, LOST and FAILED while running
-      if (!run || relock_req || n_state == ST_FAILED || state == ST_FAILED)
+      // ---- relock, rails, budget (review R18, R24, R25, R26) ----
+      begin
+        logic fb_now, self_now, rl_start, to_bias;
+        fb_now   = (n_state == ST_BIAS) && rail_full
+                && ((state == ST_ACQUIRE) || (state == ST_CALIBRATE) || (state == ST_TRACK));
+        self_now = self_load;
+        rl_start = ((n_state == ST_RELOCK) && (state != ST_RELOCK)) || fb_now;
+        to_bias  = (n_state == ST_BIAS) && (state != ST_BIAS);
+        // a relock or fallback leaves the preset start's version 1 gears for the cold start's
+        if (rl_start) begin
+          pre  <= 1'b0;
+          cold <= 1'b1;
+        end
+        if (!run || to_bias) lk1 <= 1'b0;
+        else if (n_state == ST_LOCKED) lk1 <= 1'b1;
+        // the locked point (b0, i0, fcw0): the last LOCKED edge before an FCW write, or where a
+        // relock by itself starts
+        if (self_now || ((state == ST_LOCKED) && !fcw_wr)) begin
+          b0   <= bd;
+          i0   <= integ;
+          fcw0 <= fcw;
+        end
+        self_pend <= self_now;
+        // the calibration side, taken as the cold start's ACQUIRE begins
+        if (n_cal_tmp && !cal_tmp) cal_up <= up_side;
+        // rails
+        if (!s_loop || !run) begin
+          rail_run  <= '0;
+          rail_cool <= 4'hF;
+        end else if (update) begin
+          // at a rail: clipped on this update or within the last 16 (a slipping phase
+          // brings the integrator off the rail and back)
+          rail_run  <= (rail || (rail_cool != 4'hF))
+                       ? ((rail_run == 8'hFF) ? rail_run : rail_run + 8'h1) : 8'h0;
+          rail_cool <= rail ? 4'h0 : ((rail_cool == 4'hF) ? rail_cool : rail_cool + 4'h1);
+        end
+        if (state != ST_LOST) lost_run <= '0;
+        else if (update && (lost_run != 8'hFF)) lost_run <= lost_run + 8'h1;
+        if (!run || fcw_wr || (n_state == ST_LOCKED)) fb1 <= 1'b0;
+        else if (fb_now) fb1 <= 1'b1;
+        // budget timer and flags
+        if (!run || (n_state == ST_LOCKED) || (n_state == ST_FAILED)) begin
+          rl_on <= 1'b0;
+          rl_t  <= '0;
+        end else if (rl_start) begin
+          rl_on <= 1'b1;
+          rl_t  <= '0;
+        end else if (rl_on && (rl_t != 10'h3FF)) rl_t <= rl_t + 10'h1;
+        ev_late <= late_now && !rl_late;
+        if (!run || fcw_wr) rl_late <= 1'b0;
+        else if (late_now) rl_late <= 1'b1;
+        ev_self <= (fb_now || self_now) && !self_f;
+        if (!run || fcw_wr) self_f <= 1'b0;
+        else if (fb_now || self_now) self_f <= 1'b1;
+        // CALIBRATE's settle check: g at three quarters of it
+        if (state != ST_CALIBRATE) g_snap <= 1'b0;
+        else if (!g_snap && ((ccnt >= cal_len - (cal_len >> 2)) || (cnt >= cal_len + (cal_len >> 3)))) begin
+          g_snap <= 1'b1;
+          g_q    <= g;
+        end
+        // ALIGN
+        if ((n_state == ST_ALIGN) && (state != ST_ALIGN)) begin
+          a_step <= 3'd0;
+          a_cnt  <= 6'd0;
+          nudged <= 1'b0;
+        end else if (state == ST_ALIGN) begin
+          case (a_step)
+            3'd0: begin
+              a_cnt <= a_cnt + 6'd1;
+              if (a_eval) begin
+                if (!nudged && (pre_lo || pre_hi)) begin
+                  nudged <= 1'b1;
+                  a_cnt  <= 6'd0;
+                end else begin
+                  a_step <= 3'd2;
+                  a_cnt  <= 6'd0;
+                  rl_req <= 1'b1;
+                end
+              end
+            end
+            3'd2: begin
+              a_cnt <= a_cnt + 6'd1;
+              if (dh_div_s || (a_cnt == 6'd31)) begin
+                rl_req <= 1'b0;
+                a_step <= 3'd3;
+                a_cnt  <= 6'd0;
+              end
+            end
+            default: a_cnt <= a_cnt + 6'd1;
+          endcase
+        end else begin
+          rl_req <= 1'b0;
+        end
+        // the hold's clk_ref half: low from the edge that sees the hold (the release: at
+        // least two reference cycles after the hold rose, through the synchroniser) while
+        // the hold lasts; a hold seen outside the request is let go the same way
+        dh_ref <= !dh_div_s;
+      end
+      // pending relock: a write during a relock, acted on when TRACK is reached
+      if (!run || relock_req || restart || n_state == ST_FAILED || state == ST_FAILED
+          || n_state == ST_BIAS)
         relock_pend <= 1'b0;
-      else if (fcw_wr && cold && !relock_req)
+      else if (fcw_wr && armed && lk1 && !relock_req)
         relock_pend <= 1'b1;
     end
   end

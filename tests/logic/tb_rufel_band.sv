@@ -19,6 +19,8 @@
 //   6. relock: a 5 % FCW step up and down from a found band: the nearer band, within the
 //      cycle budget (8 + 2*(4 + 16) + 2 cycles);
 //   6b. the relock's prediction with a steep slope (40 counts a band), up and down;
+//   9. law_load takes found, count and slope (none with a zero count), self_load found = bd
+//      and the count 16*FCW rounded, nudge_up / nudge_dn move bd by one;
 //   7. the 32-cycle count of the found band (RB_SEARCH) against the model's cycles;
 //   7b. the fine step (R6): count at fine 0 minus count at fine 255 against the model (the
 //      DCO slows 0.04 % a fine code here, and fn follows fine_code one edge late, as the
@@ -44,12 +46,15 @@ module tb_rufel_band;
   logic        fcnt_en, busy, done, fail, slope_ok;
   logic [9:0]  c_found, slope, kf;
   logic        fine_meas = 1'b0, fine_on, kf_ok;
+  logic        law_load = 1'b0, self_load = 1'b0, nudge_up = 1'b0, nudge_dn = 1'b0;
+  logic [9:0]  law_c = 10'd0, law_slope = 10'd0;
   logic [7:0]  fine_code;
 
   rufel_jcnt u_j (.clk, .rst_n, .jc, .inc);
   rufel_band #(.BAND_RST(6'd17)) u_b (
       .clk, .rst_n, .use_reg, .band, .park, .go_cold, .go_relock, .stop, .fcw, .settle, .inc,
-      .fine_meas, .fine_on, .fine_code, .kf, .kf_ok,
+      .fine_meas, .law_load, .law_c, .law_slope, .self_load, .nudge_up, .nudge_dn,
+      .fine_on, .fine_code, .kf, .kf_ok,
       .bd, .fcnt_en, .busy, .done, .fail, .slope_ok, .found, .c_found, .slope
   );
 
@@ -296,7 +301,8 @@ module tb_rufel_band;
         wait_end(400);
         check(done && !fail, $sformatf("relock to FCW %.3f: done %b fail %b", real'(w) / 65536.0,
                                        done, fail));
-        check(ncyc <= 8 + 2 * (4 + 16) + 2, $sformatf("relock: %0d cycles (<= 50)", ncyc));
+        // the first window waits 4 settle edges more (R25: the counter restarts)
+        check(ncyc <= 8 + 2 * (4 + 16) + 4 + 2, $sformatf("relock: %0d cycles (<= 54)", ncyc));
         if (exp_tie) check(int'(bd) == exp_lo || int'(bd) == exp_hi,
                            $sformatf("relock: bd %0d, bracketing %0d/%0d", bd, exp_lo, exp_hi));
         else check(int'(bd) == exp_b, $sformatf("relock to %.4f GHz: bd %0d, expected %0d",
@@ -362,6 +368,45 @@ module tb_rufel_band;
     stop = 1'b0;
     @(negedge clk);
     check(!busy && !fcnt_en, "stop: idle and fcnt_en 0");
+
+    // ---- 9. the preset law, the relock from the current band, the nudges (R18, R25, R26) ----
+    band = 6'd23;
+    law_c = 10'd333;
+    law_slope = 10'd7;
+    @(negedge clk);
+    law_load = 1'b1;
+    @(negedge clk);
+    law_load = 1'b0;
+    check(found == 6'd23 && c_found == 10'd333 && slope == 10'd7 && slope_ok,
+          $sformatf("law_load: found %0d, count %0d, slope %0d, slope_ok %b", found, c_found,
+                    slope, slope_ok));
+    law_c = 10'd0;
+    @(negedge clk);
+    law_load = 1'b1;
+    @(negedge clk);
+    law_load = 1'b0;
+    check(!slope_ok, "law_load with a zero count: no slope");
+    cold(21'h14_5000, 0.0, "self_load FCW 20.3125");
+    fcw = 21'h14_5C00;                 // 20.359375: 16*FCW = 325.75
+    @(negedge clk);
+    self_load = 1'b1;
+    @(negedge clk);
+    self_load = 1'b0;
+    check(found == bd && c_found == 10'd326,
+          $sformatf("self_load: found %0d (bd %0d), count %0d (326)", found, bd, c_found));
+    begin
+      logic [5:0] b;
+      b = bd;
+      @(negedge clk);
+      nudge_up = 1'b1;
+      @(negedge clk);
+      nudge_up = 1'b0;
+      check(bd == b + 6'd1, $sformatf("nudge_up: bd %0d from %0d", bd, b));
+      nudge_dn = 1'b1;
+      @(negedge clk);
+      nudge_dn = 1'b0;
+      check(bd == b, $sformatf("nudge_dn: bd %0d back to %0d", bd, b));
+    end
 
     report("band", 0);
   end

@@ -44,6 +44,12 @@
 //      runs, and each ACQUIRE entry of a cold start or relock restarts it at stage 0;
 //   T. the register map's reset gains (ACQUIRE 64 and 8 codes, TRACK 1/16 and 1/512):
 //      cold start within 1000 cycles, relock by 5 % within 250, no other gain written.
+//   U. relock and rails: an FCW write in ACQUIRE before the first lock restarts the cold
+//      start (BIAS) and locks on the new band; a relock past RL_BUDGET (8: 32 cycles) sets
+//      STATUS[25] and IRQ[4] and still locks; the DCO 7 % fast in lock rails the integrator:
+//      LOST, a relock by itself (STATUS[26], IRQ[5]), lock on the band nearest (through the
+//      fallback to the full search when the drift is beyond the relock's reach); a preset
+//      start given PRESET_LAW relocks on an FCW write within 250 cycles.
 // With RST_CASE = 1 (rtl/Makefile target seqrst) the cold start comes from reset itself:
 // CTRL_RST 0x31, FCW 20.3125 and the gains as reset values.
 // Prints "failures = N" and "seq: N passed, N failed" ("seqrst: ..." with RST_CASE = 1).
@@ -60,7 +66,10 @@ module tb_rufel_seq
 
   logic clk_ref = 1'b0, clk_div = 1'b0;
   always #2.0 clk_ref = ~clk_ref;
-  always #2.0312 clk_div = ~clk_div;
+  // div_r stops while the divider is held (dh: the relock's realignment, review R18); dh
+  // rises after a falling edge, so div_r stays low through the hold
+  logic dh;
+  always #2.0312 clk_div = (dh === 1'b1) ? clk_div : ~clk_div;
   logic        rst_n = 1'b0, late = 1'b0, wr = 1'b0;
   logic [11:0] jc = 12'h0;
   logic [4:0]  addr = 5'h0;
@@ -80,7 +89,7 @@ module tb_rufel_seq
       .TRK_ALPHA_RST(RST_CASE ? 28'h001_0000 : RST_TRK_ALPHA)
   ) dut (
       .clk_ref, .clk_div, .rst_n, .late, .jc, .addr, .wdata, .wr, .rdata, .bd, .fn, .ratio,
-      .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq
+      .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq, .dh
   );
 
   `include "tb_check.svh"
@@ -295,6 +304,7 @@ module tb_rufel_seq
     check(n_acq_entries == 2 && !shift_no_start,
           $sformatf("A, B: the gear shift started at stage 0 on each ACQUIRE entry (%0d entries)",
                     n_acq_entries));
+    $display("info: B relock 20.3125 -> 21.328125: ALIGN %0d cycles", st_len[ST_ALIGN]);
     $display("info: B relock 20.3125 -> 21.328125: RELOCK %0d cycles, ACQUIRE %0d, LOCKED at %0d",
              st_len[ST_RELOCK], st_len[ST_ACQUIRE], got);
 
@@ -334,8 +344,15 @@ module tb_rufel_seq
     cold_start(32'h0014_0080, 32'h31);  // 20 + 1/512
     wait_state(ST_CALIBRATE, 1000);
     repeat (40) @(posedge clk_ref);
-    check(dut.cal_tmp && dut.u_div.fcw == 21'h14_2000,
-          $sformatf("D: CALIBRATE on 20.125 at the clk_div side (%h)", dut.u_div.fcw));
+    // the calibration fraction on the side the band's fine range holds (R24): 20.125 where
+    // the band's fine-128 count is at or above the target, else 19.875
+    begin
+      logic up;
+      up = ({dut.u_band.c_found, 16'h0} >= {1'b0, 21'h14_0080, 4'h0});
+      check(dut.cal_tmp && dut.u_div.fcw == (up ? 21'h14_2000 : 21'h13_E000),
+            $sformatf("D: CALIBRATE on %s at the clk_div side (%h)",
+                      up ? "20.125" : "19.875", dut.u_div.fcw));
+    end
     wait_state(ST_LOCKED, 1500);
     check(got <= 1000, $sformatf("D: 20 + 1/512 to LOCKED in %0d cycles (<= 1000)", got));
     check(!dut.cal_tmp && dut.u_div.fcw == 21'h14_0080,
@@ -517,6 +534,83 @@ module tb_rufel_seq
     check(st_first[ST_RELOCK] == 1 && got <= 250,
           $sformatf("T: reset gains: relock LOCKED after %0d (<= 250)", got));
     $display("info: T reset gains: relock LOCKED at %0d", got);
+
+    // ---- U. relock and rails (review R18, R25, R26) ----
+    setup_gains();
+    // U1. an FCW write before the first lock restarts the cold start
+    cold_start(32'h0014_5000, 32'h31);
+    wait_state(ST_ACQUIRE, 400);
+    wreg(A_FCW, 32'h0014_CCCD);        // 20.8: band 20 at fine 128
+    mark();
+    wait_state(ST_BIAS, 4);
+    check(dut.state == ST_BIAS, $sformatf("U1: a write in ACQUIRE before the first lock: BIAS (state %0d)",
+                                          dut.state));
+    wait_state(ST_LOCKED, 1500);
+    nb = nearest_band(20.8);
+    check(got <= 1000 && int'(bd) == nb,
+          $sformatf("U1: the restarted cold start LOCKED after %0d, band %0d (nearest %0d)", got, bd, nb));
+    // U2. a relock past its budget (RL_BUDGET 8: 32 cycles) sets rl_late and IRQ[4], and locks
+    repeat (50) @(posedge clk_ref);
+    wreg(A_IRQ, 32'h3F);
+    wreg(A_RELOCK_CFG, 32'h0840_2D48);
+    wreg(A_FCW, 32'h0016_0000);        // 22.0
+    mark();
+    wait_state(ST_RELOCK, 4);
+    wait_state(ST_LOCKED, 600);
+    rreg(A_STATUS, r);
+    check(got <= 250 && r[25] && !r[26], $sformatf("U2: relock LOCKED after %0d, STATUS rl_late %b self %b",
+                                                   got, r[25], r[26]));
+    rreg(A_IRQ, r);
+    check(r[4] && irq, $sformatf("U2: IRQ %b, irq %b", r[5:0], irq));
+    wreg(A_RELOCK_CFG, RST_RELOCK_CFG);
+    wreg(A_IRQ, 32'h3F);
+    // U3. the DCO drifts 7 % fast in lock (beyond the fine range): the integrator rails, LOST,
+    // then after RAIL_N updates in LOST a relock by itself, STATUS[26] and IRQ[5]; its local
+    // search reaches one band, so a drift of several bands then rails in ACQUIRE or TRACK and
+    // falls back to the full search: lock again within 1500 cycles
+    repeat (50) @(posedge clk_ref);
+    fscale = 1.07;
+    mark();
+    wait_state(ST_LOST, 200);
+    check(dut.state == ST_LOST, $sformatf("U3: LOST after the drift (%0d cycles)", got));
+    wait_state(ST_RELOCK, 300);
+    check(dut.state == ST_RELOCK, $sformatf("U3: a relock by itself (at %0d)", got));
+    wait_state(ST_LOCKED, 1500);
+    rreg(A_STATUS, r);
+    nb = nearest_band(22.0);
+    check(lock && r[26] && int'(bd) == nb,
+          $sformatf("U3: LOCKED again after %0d, self %b, band %0d (nearest %0d)", got, r[26], bd, nb));
+    rreg(A_IRQ, r);
+    check(r[5] && r[1], $sformatf("U3: IRQ %b (loss and self)", r[5:0]));
+    fscale = 1.0;
+    $display("info: U3 drift 7 %%: LOST at %0d, self relock at %0d, BIAS at %0d, LOCKED at %0d, band %0d",
+             st_first[ST_LOST], st_first[ST_RELOCK], st_first[ST_BIAS], got, bd);
+    // U4. a preset start given the band law relocks on an FCW write (review R18's preset start)
+    wreg(A_CTRL, 32'h0);
+    wreg(A_FCW, 32'h0014_5000);        // 20.3125: band 19 (5.1 GHz at fine 128), fine 139
+    wreg(A_BAND, 32'd19);
+    wreg(A_PRESET_INT, 32'h08B0_0000);
+    wreg(A_FINE_CFG, 32'd33 << 16);    // kf of band 19 (64*5.1*0.0004*255 = 33.3)
+    wreg(A_PRESET_LAW, (32'd6 << 16) | 32'd326);
+    th = 0.05;
+    wreg(A_CTRL, 32'h15);              // run, preset, lms_en
+    mark();
+    wait_state(ST_LOCKED, 600);
+    check(lock, $sformatf("U4: the preset start LOCKED after %0d", got));
+    repeat (50) @(posedge clk_ref);
+    wreg(A_FCW, 32'h0015_5400);        // 21.328125
+    mark();
+    wait_state(ST_RELOCK, 4);
+    check(dut.state == ST_RELOCK, "U4: RELOCK after the preset start's lock");
+    wait_state(ST_ACQUIRE, 200);
+    $display("info: U4 preset law: ACQUIRE from integrator %.2f", real'(dut.integ) / 1048576.0);
+    wait_state(ST_LOCKED, 600);
+    nb = nearest_band(21.328125);
+    check(got <= 250 && int'(bd) == nb,
+          $sformatf("U4: relock from the preset start LOCKED after %0d (<= 250), band %0d (nearest %0d), integrator %.2f",
+                    got, bd, nb, real'(dut.integ) / 1048576.0));
+    wreg(A_PRESET_LAW, 32'h0);
+    wreg(A_FINE_CFG, 32'h0);
 
     report("seq", 0);
   end

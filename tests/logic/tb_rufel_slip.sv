@@ -10,9 +10,12 @@
 //      gives one edge of ratio 19, each up slip one
 //      of 21, no other ratio than 19, 20, 21, and the sum of the ratios over the run is
 //      20*N - dn + up (nothing lost or doubled across the clocks);
-//   3. the top, FCW 24 + 1/2 (carries on every second edge, ratio 24 and 25): up slips never
-//      give 26, each lands on a no-carry edge (25 there), and the sum is 24.5*N + up;
-//   4. the bottom, FCW 16 + 0: dn slips give 15, never less.
+//   3. the top, FCW 24 + 1/2 (carries on every second edge, ratio 24 and 25): up slips give
+//      25 or 26, never 27, and the sum is 24.5*N + up (review R22: a slip up may make 26);
+//   4. the bottom, FCW 16 + 0: no dn slip is applied (15 would close the DTC's reset window,
+//      R22): no ratio below 16, every request dropped, the sum 16*N;
+//   5. realignment (R18): rl_req with n1 = 9 gives one edge of ratio 9, then dh_div rises
+//      RATIO_LAT + 1 (2) falling edges after it, for one edge (this bench's div_r runs on).
 // Prints "failures = N" and "slip: N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -31,8 +34,9 @@ module tb_rufel_slip;
   logic [15:0] acc_out;
 
   rufel_slip u_slip (.clk(clk_ref), .rst_n, .en, .update, .late, .rail, .dn_g, .up_g);
+  logic        rl_req = 1'b0, dh_div;
   rufel_divctl u_div (.clk_div, .rst_n, .fcw, .g(16'h4000), .slip_dn(dn_g), .slip_up(up_g),
-                      .ratio, .s, .df, .acc_out);
+                      .rl_req, .n1(5'd9), .dh_div, .ratio, .s, .df, .acc_out);
 
   // ------------------------------------------------------------------ checking
   `include "tb_check.svh"
@@ -209,8 +213,8 @@ module tb_rufel_slip;
       counting = 0;
       u0 = nup;
       check(u0 == 6, $sformatf("3: up slips asked %0d (6)", u0));
-      check(rmax <= 25 && n_hi == 0 && rmin >= 24,
-            $sformatf("3: ratios %0d..%0d, %0d edges of 26 (24..25, none)", rmin, rmax, n_hi));
+      check(rmax <= 26 && rmin >= 24,
+            $sformatf("3: ratios %0d..%0d (24..26)", rmin, rmax));
       check(2 * rsum == 49 * nedge + 2 * u0 || 2 * rsum == 49 * nedge + 2 * u0 + 1
             || 2 * rsum == 49 * nedge + 2 * u0 - 1,
             $sformatf("3: sum of %0d ratios %0d (24.5*N + up = %.1f)", nedge, rsum,
@@ -231,9 +235,28 @@ module tb_rufel_slip;
       update = 1'b0;
       settle_div();
       counting = 0;
-      check(ndn == 6 && n_lo == 6 && rmin == 15 && rmax == 16,
-            $sformatf("4: dn %0d, edges of 15: %0d (6, 6), ratios %0d..%0d (15..16)", ndn, n_lo,
-                      rmin, rmax));
+      check(ndn == 6 && n_lo == 0 && rmin == 16 && rmax == 16 && rsum == 16 * nedge,
+            $sformatf("4: dn %0d asked, edges of 15: %0d (none), ratios %0d..%0d (16), sum %0d (16*N = %0d)",
+                      ndn, n_lo, rmin, rmax, rsum, 16 * nedge));
+    end
+
+    // ---- 5. realignment: n1 once, then dh_div ----
+    fcw = {5'd20, 16'h0};
+    repeat (12) @(negedge clk_div);
+    begin : align
+      int k9, kdh, n9, ndh;
+      n9 = 0; ndh = 0; k9 = -1; kdh = -1;
+      rl_req = 1'b1;
+      for (int k = 0; k < 12; k++) begin
+        @(negedge clk_div);
+        #0.5;
+        if (ratio == 5'd9) begin n9++; k9 = k; end
+        if (dh_div) begin ndh++; if (kdh < 0) kdh = k; end
+      end
+      rl_req = 1'b0;
+      check(n9 == 1 && ndh == 1 && kdh == k9 + 2,
+            $sformatf("5: edges of ratio 9: %0d (1), dh_div edges %0d (1), %0d edges after n1 (2)",
+                      n9, ndh, kdh - k9));
     end
 
     report("slip", 0);
