@@ -35,8 +35,13 @@
 //   gains scaled by the band's fine step, R6), rufel_slip (divider slips in
 //   the shift's capture stage), rufel_pi (loop filter), rufel_lms (DTC gain, fed by
 //   rufel_divctl's acc_out across the clocks with the
-//   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), and rufel_divctl (clk_div;
-//   it takes the slip counts through its own synchronisers).
+//   known phase of lock, PAIR_LAT), rufel_lockdet (lock and loss), rufel_rlpre (the relock's
+//   integrator preset and first ratio, R18), and rufel_divctl (clk_div; it takes the slip
+//   counts and the realignment request through its own synchronisers).
+// dh (divider hold, R18): dh_div (clk_div, falling edge) and dh_ref (clk_ref, rising edge,
+//   low from the edge that sees dh_div through a synchroniser) ANDed: it rises right after a
+//   falling edge of div_r and falls right after a rising edge of clk_ref, one flop changing
+//   at a time, and is low outside a relock's ALIGN.
 // The preset start (CTRL run + preset) behaves as in version 1, cycle for cycle, on every
 // pin: bd, fn, ratio, s, df, dco_en, bias_en; fcnt_en stays 0; lock may rise once the lock
 // detector has seen its quiet windows after ACQUIRE; irq only with irq_en. (With FINE_CFG's

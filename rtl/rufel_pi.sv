@@ -3,13 +3,16 @@
 //
 //   e[n]  = -1 if late = 1 (reference first: the DCO is slow; a higher fine code lowers the
 //           frequency, so a late decision must lower fn), +1 if late = 0
-//   I[n]  = clip(I[n-1] + alpha*e[n], 0, 256 - 2^-20)          integrator, Q8.20 codes
+//   I[n]  = clip(I[n-1] + alpha*e[n], 0, 255)                   integrator, Q8.20 codes
 //   y[n]  = I[n] + beta*e[n]                                    y = beta*e + alpha*sum(e)
 //   v[n]  = y[n] + r[n-1];  fn[n] = clip(floor(v[n]), 0, 255);  r[n] = v[n] - floor(v[n])
 //
 // so the mean of fn follows y (first-order noise shaping of the fraction at f_ref). late is
 // sampled on the rising edge of clk_ref and fn changes right after that same edge.
-// rail_lo / rail_hi: the last update of I was clipped at 0 / at the top.
+// rail_lo / rail_hi: the last update of I was clipped at 0 / at the top. The top is 255.0,
+// the highest fine code, not 256 - 2^-20: from 255.0 up fn is 255 whatever the fraction, so
+// a higher I would only delay rail_hi (by 1/alpha updates: 512 at the TRACK gain).
+// tests/logic/tb_rufel_logic.sv checks every update against this law, rails included.
 // Reset: I = INT_RST, r = 0, fn = floor(INT_RST).
 `timescale 1ns / 1ps
 
@@ -32,7 +35,7 @@ module rufel_pi
     output logic          rail_hi
 );
 
-  localparam logic signed [IW+1:0] I_TOP = {2'b00, {IW{1'b1}}};  // 256 - 2^-20
+  localparam logic signed [IW+1:0] I_TOP = {2'b00, 8'd255, {IFB{1'b0}}};  // 255.0
 
   logic [IFB-1:0] r;  // dither residue, fraction of a code
 

@@ -25,10 +25,13 @@
 //                                         cold start, then in TRACK and LOCKED); 0: g = G
 //                                     [5] irq_en: irq = OR of the IRQ register's flags
 // 0x02  FCW         RW   0x00140000   [20:16] integer part, clamped to 16..24 on write
-//                                     [15:0]  fraction (FCW = int + frac/2^16). After a
-//                                     cold start a write starts the relock (in TRACK,
-//                                     LOCKED, LOST at once, in the other running states when
-//                                     TRACK is reached); in FAILED it restarts from BIAS
+//                                     [15:0]  fraction (FCW = int + frac/2^16). After the
+//                                     first lock of a cold start (or of a preset start
+//                                     given PRESET_LAW) a write starts the relock (in
+//                                     TRACK, LOCKED, LOST at once; during a relock when
+//                                     TRACK is reached); before the first lock of a cold
+//                                     start it restarts the cold start (BIAS); in FAILED it
+//                                     restarts from BIAS
 // 0x03  BAND        RW   0x00000020   [5:0] band code: preset or forced band
 // 0x04  PRESET_INT  RW   0x08000000   [27:0] integrator preset, fine-code units, Q8.20
 //                                     (its integer part is the preset fine code)
@@ -63,7 +66,9 @@
 //                                     windows for lock (2), [31:28] loss windows (3)
 // 0x0E  IRQ         W1C  0x00000000   sticky event flags, a write of 1 clears a flag:
 //                                     [0] lock rose, [1] lock lost, [2] band_fail,
-//                                     [3] cal_fail
+//                                     [3] cal_fail, [4] a relock (or fallback) missed its
+//                                     budget, [5] a fallback to the full search or a
+//                                     relock the logic started by itself
 // 0x0F  FINE_CFG    RW   0x00000000   [9:0] FINE_REF: the fine step (count at fine 0 minus
 //                                     count at fine 255, 32 cycles) for which the gain
 //                                     registers are set; not 0: the cold search measures
@@ -82,13 +87,17 @@
 //                                     later (the division); as a reset value at once
 // 0x10  STATUS      RO   -            [3:0] state (below), [4] lock, [5] lost, [6] band_fail,
 //                                     [7] cal_fail, [8] rail_lo, [9] rail_hi (integrator
-//                                     clipped at 0 or at 255.99 on its last update),
+//                                     clipped at 0 or at 255.0 on its last update),
 //                                     [10] TRACK gains in use (after a cold start: the gear
 //                                     shift has ended), [11] LMS held (FCW within 1/256 of
 //                                     an integer), [12] band slope measured (relock armed),
 //                                     [13] calibration fraction in use, [14] gear shift
 //                                     running, [19:16] its stage k (rufel_gear), [15] the
-//                                     LMS in its slew stage, [24:20] its mu shift in use
+//                                     LMS in its slew stage, [24:20] its mu shift in use,
+//                                     [25] rl_late: the last relock or fallback did not lock
+//                                     within RL_BUDGET (cleared by an FCW write), [26] self:
+//                                     a fallback or a relock by itself since the last FCW
+//                                     write
 // 0x11  RB_CODES    RO   -            [5:0] bd, [15:8] fn
 // 0x12  RB_INT      RO   -            [27:0] integrator, Q8.20
 // 0x13  RB_G        RO   -            [15:0] g in use on the clk_ref side, Q2.14
@@ -98,9 +107,26 @@
 //                                     that bracketed the target, over 32 cycles
 // 0x16  RB_FINE     RO   -            [9:0] kf measured (0: none), [27:16] r = FINE_REF/kf
 //                                     in use, Q4.8 (kf measured, else KF_PRESET; 0: none)
+// 0x17  RELOCK_CFG  RW   0x3E402D48   [7:0] RL_A, Q5.3 DCO periods (9.0) and [15:8] RL_B,
+//                                     Q0.8 DCO periods per unit of FCW (0.176): the first
+//                                     ratio after the realignment's hold, N1 =
+//                                     round(2*FCW - RL_A - RL_B*FCW) (less FCW's integer
+//                                     part above 31; rufel_rlpre); [23:16] RAIL_N (64): PI
+//                                     updates at a rail (clipped within the last 16) that
+//                                     send ACQUIRE, CALIBRATE or TRACK back to the full
+//                                     search, and updates in LOST that start a relock by
+//                                     itself; [31:24] RL_BUDGET, 4 reference cycles a unit
+//                                     (62: 248 cycles, 0.99 us), the relock's budget
+// 0x18  PRESET_LAW  RW   0x00000000   [9:0] C_PRESET: BAND's count at fine 128 over 32
+//                                     reference cycles (Johnson steps, 16*f/f_ref),
+//                                     [25:16] SLOPE_PRESET: the count of band + 1 minus
+//                                     band's. Both non-zero: a preset start arms the relock
+//                                     as a cold start does (found band BAND, kf from
+//                                     KF_PRESET); 0: version 1 (a write moves the FCW only)
 //
 // States (STATUS[3:0]): 0 RESET, 1 BIAS, 2 BAND_SEARCH, 3 ACQUIRE, 4 CALIBRATE, 5 TRACK,
-// 6 LOCKED, 7 LOST, 8 RELOCK (the relock's local band steps), 9 FAILED.
+// 6 LOCKED, 7 LOST, 8 RELOCK (the relock's local band steps), 9 FAILED, 10 ALIGN (the
+// relock's integrator preset and phase realignment).
 //
 // ---------------------------------------------------------------- the start-up contract
 // Times are rising edges of clk_ref (reference cycles, 4 ns), defaults of the registers.
@@ -133,15 +159,20 @@
 //                With force_band the search is skipped (bd = BAND, no slope, no relock).
 //   ACQUIRE      integrator loaded with 128.0 on entry; ACQ_CYCLES (128) PI updates; the
 //                gear shift starts on entry (below, Gears) and runs on into the states that
-//                follow until it ends. If the FCW fraction is within 1/16 of an integer, the
-//                loop runs here and in CALIBRATE on the calibration fraction (the integer
-//                part plus 1/8, or plus 7/8 for fractions above 1/2; STATUS[13]).
+//                follow until it ends. If the FCW fraction is within 1/16 of an integer n,
+//                the loop runs here and in CALIBRATE on the calibration fraction n + 1/8 or
+//                n - 1/8 (STATUS[13]), on the side the band's fine range holds (R24): + where
+//                the band's fine-128 count is at or above the target (the channel sits above
+//                fine 128), else -; never an integer part outside 16..24.
 //   CALIBRATE    (lms_en only) LMS_CFG[31:20] (256) LMS updates taken, at most 1.5 times
 //                as many cycles (384): the shift's gains, LMS with its gear from the slew;
 //                the LMS takes no update while the loop's phase sits off (its balance
-//                gate: fewer than 3 or more than 13 of the last 16 decisions late). Then, if
-//                the calibration fraction was in use, the FCW moves to the channel, g
-//                kept, and ACQUIRE runs again for SEQ_CFG[23:16] (32).
+//                gate: fewer than 3 or more than 13 of the last 16 decisions late), nor
+//                while the integrator was at a rail within the last 16 updates (R24). It
+//                ends in FAILED with cal_fail if the LMS still slews or g moved by more than
+//                1/64 over its last quarter (g not settled). Then, if the calibration
+//                fraction was in use, the FCW moves to the channel, g kept, and ACQUIRE runs
+//                again for SEQ_CFG[23:16] (32).
 //   TRACK        the shift's gains, then the TRACK gains; LMS with the TRACK mu (held
 //                within 1/256 of an integer).
 //   LOCKED       lock = 1: the lock detector, started at the end of the (last) ACQUIRE,
@@ -153,7 +184,12 @@
 //                after its slew) but no longer returns to the slew.
 //   LOST         lost = 1, lock = 0: SEQ_CFG[31:28] (3) loss windows in a row, or an
 //                integrator rail. PI goes on (TRACK gains), LMS held; quiet windows again
-//                return to LOCKED.
+//                return to LOCKED; RAIL_N (64) updates in LOST start a relock by itself from
+//                the current band (R26: a drift past the fine range), STATUS[26], IRQ[5].
+//   Rails (R25): RAIL_N updates in a row with the integrator at a rail (clipped within
+//                the last 16) in ACQUIRE, CALIBRATE or TRACK fall back to the full search
+//                (BIAS, g from G), STATUS[26], IRQ[5]; a second fallback before lock ends
+//                in FAILED with band_fail.
 //   FAILED       band_fail or cal_fail (g reached 0.75 or 1.35): lock = 0 for good, PI
 //                goes on with the TRACK gains, LMS stopped, band held. run 0 -> 1, or an
 //                FCW write (the cold start again from BIAS, g from G), leaves it.
@@ -267,28 +303,43 @@
 //   TRACK), dco_en = bias_en = 1; no search, no CALIBRATE, no slope (an FCW write only
 //   moves the FCW, no relock); the LMS runs in TRACK only if lms_en; the lock detector
 //   runs from the end of ACQUIRE (lock can rise, TRACK gains kept in LOCKED and LOST).
+//   With PRESET_LAW given (C_PRESET and SLOPE_PRESET not 0) and KF_PRESET, an FCW write
+//   after its lock relocks as after a cold start (below), and the loop goes on with the
+//   cold start's gears and rails from then on.
 //   With FINE_CFG's FINE_REF and KF_PRESET set, its ACQUIRE and TRACK gains are scaled by
 //   r = FINE_REF/KF_PRESET as a cold start's by the measured kf (ACQUIRE's bounded).
-// Relock (an FCW write while TRACK, LOCKED or LOST after a cold start; slope measured):
+// Relock (an FCW write while TRACK, LOCKED or LOST after the first lock of a cold start, or
+// of a preset start given PRESET_LAW; review R18):
 //   edge 0 takes the write; from edge 1: state RELOCK, lock = 0, fcnt_en = 1, LMS held,
 //   integrator at 128.0; edges 2 .. 8 predict the band (bd from edge 8):
 //     b = b_found + round((16*FCW_new - C)/slope), C the found band's 32-cycle count;
-//   then two local steps of S + 16 edges: the predicted band, then its neighbour towards
-//   the target; the nearer of the two is taken (the second if they do not bracket).
-//   RELOCK lasts 48 edges. Then ACQUIRE from 128.0 for SEQ_CFG[23:16] (32) updates with
-//   the gear shift restarted, g kept, then TRACK; lock after the detector's two quiet
-//   windows (80 decisions) once the shift has ended. To the lock flag: 48 + 32 + 80 = 160
-//   edges (0.64 us) at best; the shift itself takes about 100 to 190 updates from a random
-//   phase (below), so typically 48 + 150 = 200 edges: 162 to 242 in 11 relocks of the
-//   closed-loop bench (20.3125 to 21.328125 from eight start phases, 20.0 to 21.0 and
-//   20 + 1/1024 to 21 + 1/1024); 210 in the sequencer's unit bench. In the gear's capture
-//   stage a run of 4 equal decisions with the integrator at a rail slips the divider by one
-//   DCO period (rufel_slip, at most one slip in 10 updates; the ratio stays in 15..25).
-//   The predicted band is clamped to 0..63; a second step past 0 or 63 sets band_fail and
-//   FAILED. A write during the relock is held and served by a second relock once TRACK is
-//   reached. The prediction
-//   always starts from the cold search's band and count (drift since then is left to the
-//   two steps); the fine step (R6) is not measured again.
+//   then two local steps: the predicted band (S + 4 + 16 edges: the counter restarts),
+//   then its neighbour towards the target (S + 16); the nearer of the two is taken (the
+//   second if they do not bracket). RELOCK lasts 52 edges. Then ALIGN (state 10):
+//     integrator preset from the last locked point (b0, I0 at FCW0) by the band law,
+//       I1 = I0 + (slope*(b - b0) - 16*(FCW - FCW0))*255/kf   (kf measured or KF_PRESET;
+//       without a kf: 128.0); an I1 outside 0..255.0 moves the band one step towards it
+//       (once) and is taken again (the band checked against its fine range, R25);
+//     realignment: rl_req to clk_div, which puts out the first ratio N1 (RELOCK_CFG) and
+//       sets the applied slip counts to the synchronised ones, then holds the divider (dh)
+//       from the falling edge of div_r inside that interval; the edge that sees the hold
+//       through the synchroniser (two reference cycles or more after it: the DTC event in
+//       flight has finished) releases it; the DTC edge that ends the interval (or the next)
+//       lands about on the reference edge two cycles after the release, within about a
+//       DCO period whatever the phase before;
+//   ALIGN lasts about 12 edges; ACQUIRE's first update three edges after the release, for
+//   SEQ_CFG[23:16] (32) updates with the gear shift restarted, g kept, then TRACK; lock
+//   after the detector's two quiet windows (80 decisions) once the shift has ended. To the
+//   lock flag: 52 + 12 + 32 + 80 = 176 edges (0.70 us) at best. In the gear's capture
+//   stage a run of 4 equal decisions with the integrator at a rail slips the divider by
+//   one DCO period (rufel_slip, at most one slip in 10 updates); no slip down at ratio 16,
+//   a slip up may make 26, a slip waiting 4 divider edges is dropped (R22): the ratio
+//   stays in 16..26. The predicted band is clamped to 0..63; a second step past 0 or 63
+//   sets band_fail and FAILED. A write during the relock is held and served by a second
+//   relock once TRACK is reached. No lock within RL_BUDGET (248 edges) sets STATUS[25] and
+//   IRQ[4] (R25). The prediction starts from the search's band and count (drift since then
+//   is left to the two steps); the fine step (R6) is not measured again. Figures: the
+//   closed-loop bench and the model bench (README).
 // Counter (fcnt) timing the search needs: jc is a 12-stage Johnson code of the DCO cycles
 //   divided by 2 (one bit changes a step, 24 steps = 48 DCO cycles a wrap), restarted from
 //   the zero state within a few DCO cycles of fcnt_en rising (right after a clk_ref edge),
@@ -306,7 +357,10 @@
 //   live while FAILED (the IRQ flags keep them); gear 1 in CALIBRATE, TRACK, LOCKED, LOST
 //   and FAILED.
 // irq (pin) = irq_en and any IRQ flag; a flag is set on the event (lock rising, LOCKED ->
-//   LOST, band_fail, cal_fail) and cleared by writing 1 to it.
+//   LOST, band_fail, cal_fail, a relock past its budget, a fallback or relock by itself)
+//   and cleared by writing 1 to it.
+// Divider hold (pin dh, R18): high only in ALIGN, from a falling edge of div_r (clk_div) to
+//   the release on a rising edge of clk_ref; the divider keeps its count while it is high.
 `timescale 1ns / 1ps
 
 // A package of constants: some serve only the testbenches (or one block), so unused ones

@@ -8,7 +8,7 @@
 //   I1 = I0 + (slope*(b1 - b0) - 16*(FCW1 - FCW0)) * 255/kf
 // N12 below is the bracket in Q.12 counts (16*FCW in Q.12 is the FCW word itself), 1/kf is
 // inv = floor(2^20/kf), made by a restoring division whenever kf changes (21 edges), so
-// Delta (Q8.20 codes) = N12*255*inv >> 12. lo / hi: I1 below 0 or above 255.99 (the band
+// Delta (Q8.20 codes) = N12*255*inv >> 12. lo / hi: I1 below 0 or above 255.0 (the band
 // can't hold the channel by its law); preset is I1 clamped into the range. With no kf (no
 // fine-step measurement, no KF_PRESET) the law has no fine step: preset 128.0, lo = hi = 0.
 //
@@ -95,6 +95,7 @@ module rufel_rlpre
   assign k29  = $signed({8'h0, inv}) * 29'sd255;
   assign prod = 59'(n12) * 59'(k29);
   assign i1   = $signed({20'h0, i0}) + 48'(prod_q >>> 12);
+  localparam logic signed [47:0] I_TOP = {20'h0, 8'd255, {IFB{1'b0}}};   // rufel_pi's top
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -105,10 +106,10 @@ module rufel_rlpre
     end else begin
       prod_q <= prod;
       lo     <= inv_ok && (i1 < 48'sd0);
-      hi     <= inv_ok && (i1 > $signed({20'h0, {IW{1'b1}}}));
+      hi     <= inv_ok && (i1 > I_TOP);
       preset <= !inv_ok ? MID_INT
               : (i1 < 48'sd0) ? '0
-              : (i1 > $signed({20'h0, {IW{1'b1}}})) ? {IW{1'b1}}
+              : (i1 > I_TOP) ? I_TOP[IW-1:0]
               : i1[IW-1:0];
     end
   end

@@ -231,7 +231,7 @@ module tb_rufel_logic;
   real m_i, m_r, m_ab, m_aa, m_tb, m_ta;
   int  m_fn, m_upd, m_acq;
   bit  m_rail_lo, m_rail_hi;
-  localparam real TOP = 256.0 - 1.0 / 1048576.0;
+  localparam real TOP = 255.0;    // rufel_pi: the integrator clips at the highest fine code
 
   function automatic real q20(input logic [31:0] v);
     return real'(v[27:0]) / 1048576.0;
@@ -622,7 +622,7 @@ module tb_rufel_logic;
     pi_wreg(A_CTRL, 32'h5, 1'b0, "hold release");   // this edge still holds
     for (int k = 0; k < 14; k++) pi_cycle(k[1], 1'b1, "after hold");
 
-    // ---- 11. rails: integrator clips at 255.99 and 0 ----
+    // ---- 11. rails: integrator clips at 255.0 and 0 ----
     pi_wreg(A_TRK_ALPHA, 32'h0080_0000, 1'b1, "alpha write");  // 8 codes from the next edge
     m_ta = 8.0;
     for (int k = 0; k < 40; k++) pi_cycle(1'b0, 1'b1, "to the top rail");
