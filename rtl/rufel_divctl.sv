@@ -33,7 +33,9 @@
 // reset too short, review R22), a slip up may make 26; a request not applied within
 // SLIP_DROP falling edges is dropped.
 // Realignment (relock, review R18): rl_req (level, clk_ref domain, through a synchroniser)
-// rising: this falling edge puts out n1 (held still by the caller) as the ratio, the slips
+// rising: this falling edge puts out n1 = round(x1) as the ratio (x1 held still by the
+// caller; above 31 the aim moves to the next edge: n1 = round(x1 - FCW), its interval the
+// modulator's own, about FCW), the slips
 // applied are set to the synchronised counts (no old slip replays), and RATIO_LAT + 1 falling
 // edges later, inside the interval that counts n1, dh_div rises: with rufel_seq's dh_ref it
 // holds the divider (dh). It falls on the first falling edge after the divider runs again.
@@ -57,7 +59,7 @@ module rufel_divctl
     input  logic [2:0]    slip_dn,   // gray counts of divider slips (rufel_slip, clk_ref)
     input  logic [2:0]    slip_up,
     input  logic          rl_req,    // realignment request (clk_ref domain, level)
-    input  logic [4:0]    n1,        // first ratio of the realignment (held with rl_req)
+    input  logic [13:0]   x1,        // the realignment's aim, Q6.8 DCO periods (held with rl_req)
     output logic          dh_div,    // the divider hold's clk_div half
     output logic [4:0]    ratio,
     output logic [3:0]    s,
@@ -95,6 +97,21 @@ module rufel_divctl
   logic       rl_go;                        // the realignment starts on this edge
   assign ratio_mash = fcw[20:16] + {4'b0000, carry};
   assign rl_go      = rq_s && !rq_q;
+  // the first ratio of the realignment
+  logic [14:0] y1;               // x1, Q6.8, + 1/2 for rounding
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [14:0] y2;               // y1 less the FCW (its integer bits used)
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [4:0]  n1;
+  assign y1 = {1'b0, x1} + 15'd128;
+  assign y2 = y1 - {2'b00, fcw[20:8]};
+  always_comb begin
+    if (y1[14:8] < 7'd8)                 n1 = 5'd8;        // below the divider's range
+    else if (y1[14:8] <= 7'd31)          n1 = y1[12:8];
+    else if (y2[14] || y2[14:8] < 7'd8)  n1 = 5'd8;
+    else if (y2[14:8] <= 7'd31)          n1 = y2[12:8];
+    else                                 n1 = 5'd31;
+  end
   assign dn_pend    = (dn_s2 != dn_c);
   assign up_pend    = (up_s2 != up_c);
   assign do_dn      = dn_pend && (ratio_mash > 5'd16) && !rl_go;

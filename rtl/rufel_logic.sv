@@ -153,7 +153,7 @@ module rufel_logic
   logic [IW-1:0] i0, pre_val;
   logic [20:0]   fcw0;
   logic          pre_lo, pre_hi;
-  logic [4:0]    n1;
+  logic [13:0]   x1;
   logic [9:0]    kf_use;
   logic [IW-1:0] integ;
   logic [3:0]    state;
@@ -355,7 +355,7 @@ module rufel_logic
       .preset(pre_val),
       .lo    (pre_lo),
       .hi    (pre_hi),
-      .n1    (n1)
+      .x1    (x1)
   );
 
   // ---- the divider hold: set on clk_div after a div_r, released on clk_ref ----
@@ -567,7 +567,7 @@ module rufel_logic
       .slip_dn(slip_dn),
       .slip_up(slip_up),
       .rl_req (rl_req),
-      .n1     (n1),
+      .x1     (x1),
       .dh_div (dh_div),
       .ratio  (ratio),
       .s      (s),

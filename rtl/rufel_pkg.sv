@@ -107,11 +107,11 @@
 //                                     that bracketed the target, over 32 cycles
 // 0x16  RB_FINE     RO   -            [9:0] kf measured (0: none), [27:16] r = FINE_REF/kf
 //                                     in use, Q4.8 (kf measured, else KF_PRESET; 0: none)
-// 0x17  RELOCK_CFG  RW   0x3E402D48   [7:0] RL_A, Q5.3 DCO periods (9.0) and [15:8] RL_B,
+// 0x17  RELOCK_CFG  RW   0x3E402D3C   [7:0] RL_A, Q5.3 DCO periods (7.5) and [15:8] RL_B,
 //                                     Q0.8 DCO periods per unit of FCW (0.176): the first
 //                                     ratio after the realignment's hold, N1 =
-//                                     round(2*FCW - RL_A - RL_B*FCW) (less FCW's integer
-//                                     part above 31; rufel_rlpre); [23:16] RAIL_N (64): PI
+//                                     round(2*FCW - RL_A - RL_B*FCW) (less the FCW above
+//                                     31; rufel_rlpre); [23:16] RAIL_N (64): PI
 //                                     updates at a rail (clipped within the last 16) that
 //                                     send ACQUIRE, CALIBRATE or TRACK back to the full
 //                                     search, and updates in LOST that start a relock by
@@ -429,7 +429,7 @@ package rufel_pkg;
   localparam logic [31:0] RST_SEQ_CFG   = 32'h3220_6440;  // bias 64, settle 4, stage 6, reacq 32, 2, 3
   localparam logic [9:0]  RST_FINE_REF  = 10'd0;          // no fine-step measurement
   localparam logic [9:0]  RST_KF_PRESET = 10'd0;          // no preset fine step
-  localparam logic [31:0] RST_RELOCK_CFG = 32'h3E40_2D48;  // RL_A 9.0, RL_B 0.176, rails 64, budget 248
+  localparam logic [31:0] RST_RELOCK_CFG = 32'h3E40_2D3C;  // RL_A 7.5, RL_B 0.176, rails 64, budget 248
   localparam logic [31:0] RST_PRESET_LAW = 32'h0;          // no preset band law
   // ACQUIRE's bounds on its gains scaled up by r = FINE_REF/kf (rufel_bscale says why): the
   // register map's reset gains, 64 and 8 codes

@@ -16,10 +16,15 @@
 // interval and counts on from a reference edge; the DTC edge that ends the interval comes
 // its remaining count plus the path's latency later, L = 12*Tdco + 0.14 ns + Tdtc (review
 // R18: 3.67 ns at 4 GHz, 2.73 ns at 6 GHz), i.e. L/Tdco about 12 + 0.176*FCW. Aimed at the
-// reference edge two cycles after the release:
-//   N1 = round(2*FCW - RL_A - RL_B*FCW)        RL_A (Q5.3) = L's constant less the 3 edges
-// above 31 the second DTC edge is aimed there instead (N1 less FCW's integer part: the
-// interval after it is the modulator's own, about FCW); clamped to the divider's 8..31.
+// reference edge two cycles after the release, in DCO periods:
+//   x1 = 2*FCW - RL_A - RL_B*FCW   (Q6.8)     RL_A (Q5.3): L's constant less the edges
+//                                             counted before the hold, less half a period
+// rufel_divctl takes N1 = round(x1), or round(x1 - FCW) for the next edge above 31. The
+// reset RL_A, 7.5, centres the DTC edge that starts ACQUIRE on its reference edge in the
+// closed-loop bench's event model (relock_phase at FCW 21.328125: -4 to -164 ps, one DCO
+// period of spread from the release's phase against the DCO; 9.0 gave -191 to -352 ps;
+// a copy of the bench, 2026-12-21). The modulator's acc of that edge was tried in N1
+// (round(x1 -+ acc)): the spread did not shrink (-191 to -467 ps), so it is left out.
 // Outputs are registered: a change of an input shows two edges later.
 `timescale 1ns / 1ps
 
@@ -41,7 +46,7 @@ module rufel_rlpre
     output logic [IW-1:0] preset,
     output logic          lo,
     output logic          hi,
-    output logic [4:0]    n1
+    output logic [13:0]   x1         // Q6.8 DCO periods, 0 if negative
 );
 
   // ---- inv = floor(2^20 / kf), restoring division, one quotient bit an edge ----
@@ -120,18 +125,14 @@ module rufel_rlpre
   logic [20:0]        bf;        // RL_B*FCW, Q.16 (used to Q.8)
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [15:0] x8;        // N1 before rounding, Q.8
-  logic signed [7:0]  xr;
-  logic signed [7:0]  x2;
   assign f8 = fcw1[20:8];
   assign bf = {13'h0, rl_b} * {8'h0, f8};
   assign x8 = $signed({2'b00, f8, 1'b0}) - $signed({3'b000, rl_a, 5'h00})
             - $signed({3'b000, bf[20:8]});
-  assign xr = 8'((x8 + 16'sd128) >>> 8);
-  assign x2 = (xr > 8'sd31) ? xr - $signed({3'b000, fcw1[20:16]}) : xr;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) n1 <= 5'd20;
-    else        n1 <= (x2 < 8'sd8) ? 5'd8 : (x2 > 8'sd31) ? 5'd31 : x2[4:0];
+    if (!rst_n) x1 <= 14'd5120;                       // 20.0
+    else        x1 <= (x8 < 16'sd0) ? 14'd0 : x8[13:0];
   end
 
 endmodule

@@ -14,8 +14,9 @@
 //      25 or 26, never 27, and the sum is 24.5*N + up (review R22: a slip up may make 26);
 //   4. the bottom, FCW 16 + 0: no dn slip is applied (15 would close the DTC's reset window,
 //      R22): no ratio below 16, every request dropped, the sum 16*N;
-//   5. realignment (R18): rl_req with n1 = 9 gives one edge of ratio 9, then dh_div rises
-//      RATIO_LAT + 1 (2) falling edges after it, for one edge (this bench's div_r runs on).
+//   5. realignment (R18): rl_req with x1 = 9.0 at FCW 20 gives one edge of ratio 9, then
+//      dh_div rises RATIO_LAT + 1 (2) falling edges after it, for one edge (this bench's
+//      div_r runs on); at FCW 20 + 3/4 one edge of ratio 9 too.
 // Prints "failures = N" and "slip: N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -36,7 +37,7 @@ module tb_rufel_slip;
   rufel_slip u_slip (.clk(clk_ref), .rst_n, .en, .update, .late, .rail, .dn_g, .up_g);
   logic        rl_req = 1'b0, dh_div;
   rufel_divctl u_div (.clk_div, .rst_n, .fcw, .g(16'h4000), .slip_dn(dn_g), .slip_up(up_g),
-                      .rl_req, .n1(5'd9), .dh_div, .ratio, .s, .df, .acc_out);
+                      .rl_req, .x1(14'd2304), .dh_div, .ratio, .s, .df, .acc_out);
 
   // ------------------------------------------------------------------ checking
   `include "tb_check.svh"
@@ -257,6 +258,23 @@ module tb_rufel_slip;
       check(n9 == 1 && ndh == 1 && kdh == k9 + 2,
             $sformatf("5: edges of ratio 9: %0d (1), dh_div edges %0d (1), %0d edges after n1 (2)",
                       n9, ndh, kdh - k9));
+    end
+    repeat (12) @(negedge clk_div);
+    fcw = {5'd20, 16'hC000};
+    repeat (12) @(negedge clk_div);
+    begin : align_frac
+      int nlo, r1;
+      nlo = 0; r1 = -1;
+      rl_req = 1'b1;
+      for (int k = 0; k < 12; k++) begin
+        @(negedge clk_div);
+        #0.5;
+        if (ratio < 5'd16) begin nlo++; r1 = int'(ratio); end
+      end
+      rl_req = 1'b0;
+      check(nlo == 1 && r1 == 9,
+            $sformatf("5: FCW 20.75: %0d edges below 16 (1), ratio %0d (9, whatever the modulator's acc)",
+                      nlo, r1));
     end
 
     report("slip", 0);

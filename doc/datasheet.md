@@ -15,8 +15,59 @@ produces is also written to `build/signoff/rufel/` by each run.
 | clk_out | out | 4.0 to 6.0 GHz clock into 50 fF plus wire |
 | en | in | enable of the oscillator and the bias |
 | vdd, vss | supply | 0.7 V +-5 % |
-| register port | in/out | addr[4:0], wdata[31:0], wr, rdata[31:0] on clk_ref (map in `rtl/rufel_pkg.sv`) |
-| lock, irq | out | lock flag and interrupt (on lock, loss, band_fail, cal_fail when enabled; STATUS and IRQ registers) |
+| register port | in/out | addr[4:0], wdata[31:0], wr, rdata[31:0] on clk_ref (map below; every field in `rtl/rufel_pkg.sv`) |
+| lock, irq | out | lock flag and interrupt (on lock, loss, band_fail, cal_fail, a relock past its budget, a fallback or relock by itself, when enabled; STATUS and IRQ registers) |
+
+## Registers
+
+| addr | name | access | reset | what |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x52464C02 | "RFL", version 2 |
+| 0x01 | CTRL | RW | 0x00 | [0] run, [1] hold, [2] preset, [3] force_band, [4] lms_en, [5] irq_en; 0x31 is the cold start |
+| 0x02 | FCW | RW | 0x00140000 | 5.16 frequency control word, integer part clamped to 16..24; a write after the first lock relocks |
+| 0x03 | BAND | RW | 0x20 | preset or forced band |
+| 0x04 | PRESET_INT | RW | 0x08000000 | integrator preset, Q8.20 fine codes |
+| 0x05 | G | RW | 0x4000 | DTC gain g, Q2.14, 0.75..1.35: the LMS's start |
+| 0x06..0x09 | ACQ_BETA, ACQ_ALPHA, TRK_BETA, TRK_ALPHA | RW | 64, 8, 1/16, 1/512 codes | loop filter gains, Q8.20 codes |
+| 0x0A | ACQ_CYCLES | RW | 128 | ACQUIRE's length after a start |
+| 0x0B | LMS_CFG | RW | 0x10060E66 | the LMS's mu gear and CALIBRATE's length (256 updates) |
+| 0x0C | LOCK_CFG | RW | 0x0C142010 | lock detector thresholds (64-decision windows) |
+| 0x0D | SEQ_CFG | RW | 0x32206440 | BIAS cycles, band settle, gear stage length, ACQUIRE after a relock, windows for lock and loss |
+| 0x0E | IRQ | W1C | 0 | [0] lock rose, [1] lock lost, [2] band_fail, [3] cal_fail, [4] a relock missed its budget, [5] a fallback or relock by itself |
+| 0x0F | FINE_CFG | RW | 0 | [9:0] FINE_REF (gain scaling by the measured fine step), [25:16] KF_PRESET |
+| 0x10 | STATUS | RO | - | [3:0] state, [4] lock, [5] lost, [6] band_fail, [7] cal_fail, [8]/[9] integrator rail low/high, [10] TRACK gains, [11] LMS held, [12] relock armed, [13] calibration fraction, [14] gear shift, [15] LMS slew, [19:16] gear stage, [24:20] LMS mu, [25] rl_late, [26] self |
+| 0x11..0x16 | RB_CODES, RB_INT, RB_G, RB_SEARCH, RB_SLOPE, RB_FINE | RO | - | readback: band and fine code, integrator, g, the search's band, count and slope, kf and r |
+| 0x17 | RELOCK_CFG | RW | 0x3E402D3C | [7:0] RL_A 7.5 and [15:8] RL_B 0.176 DCO periods: the realignment's first ratio N1 = round(2*FCW - RL_A - RL_B*FCW); [23:16] RAIL_N 64: updates at a rail before the fallback, updates in LOST before a relock by itself; [31:24] RL_BUDGET 62: 248 reference cycles |
+| 0x18 | PRESET_LAW | RW | 0 | [9:0] BAND's count at fine 128 over 32 cycles (16*f/f_ref), [25:16] the count step to band + 1: a preset start given them relocks on an FCW write |
+
+States (STATUS[3:0]): 0 RESET, 1 BIAS, 2 BAND_SEARCH, 3 ACQUIRE, 4 CALIBRATE, 5 TRACK, 6 LOCKED,
+7 LOST, 8 RELOCK, 9 FAILED, 10 ALIGN.
+
+## Start-up and relock
+
+Cold start (loop stopped, one write a cycle): FCW, then CTRL = 0x31; wait for irq: lock
+(LOCKED), or band_fail / cal_fail (FAILED). In reference cycles (4 ns) with the defaults: BIAS
+64, band search about 132 (206 with FINE_CFG), ACQUIRE 128, CALIBRATE 256 LMS updates (at
+most 384 cycles), then TRACK until the lock detector's two quiet windows: 581 cycles (2.3 us)
+at best. Near an integer channel ACQUIRE and CALIBRATE run on n + 1/8 or n - 1/8, the side the
+band's fine range holds, then ACQUIRE again (32) on the channel. An FCW write before the first
+lock restarts the cold start.
+
+Relock (an FCW write after the first lock; or after a preset start given PRESET_LAW and
+KF_PRESET):
+
+| step | reference cycles | what |
+|---|---|---|
+| RELOCK | 52 | band predicted from the band law (7), the predicted band counted (4 + 4 + 16), its neighbour towards the target (4 + 16); the nearer taken |
+| ALIGN | about 12 | integrator preset from the last locked point by the band law (a preset off the band's fine range moves the band once); the divider held after a div_r (pin dh) and released on a reference edge at least two cycles later, its first ratio from RELOCK_CFG so that the DTC edge lands on a reference edge within about a DCO period |
+| ACQUIRE | 32 | gear shift restarted from the ACQUIRE gains, g kept; divider slips at a rail, never a ratio below 16 |
+| TRACK to LOCKED | 80 or more | the lock detector's two quiet windows once the gear shift has ended |
+
+Budget 1 us (248 cycles, RL_BUDGET): a relock not locked by then sets STATUS[25] and IRQ[4].
+Rails: 64 updates at a rail in ACQUIRE, CALIBRATE or TRACK fall back to the full search; 64
+updates in LOST (a drift past the fine range) start a relock by itself from the current band;
+either sets STATUS[26] and IRQ[5]. Relock times from every start phase: Loop figures (model)
+and Logic figures (closed-loop bench).
 
 ## Block figures (transistors, each block's own bench)
 
