@@ -40,7 +40,14 @@
 //   code against 1.32 at tt (the ngspice model bench), is fstep 0.25 to 0.5.
 // Divider (divider bench: latency 0 cycles): the ratio sampled at div_r's rising edge k sets
 //   the interval from edge k to edge k+1. div_r stays high 3 DCO cycles (this model's choice;
-//   the divider rows ask at least 1.9 high and 4 low).
+//   the divider rows ask at least 1.9 high and 4 low). dh (the logic's divider hold, the
+//   relock's realignment): a rising DCO edge with dh high is not counted and the count is
+//   kept (the next div_r edge, and div_r's fall if still to come, move one DCO edge later);
+//   the DCO, the counter fcnt, the PG's taps and the DTC run on, so a DTC event in flight
+//   finishes. Kept for the bench: the ratio applied at each div_r edge (rat_hist, rat_x),
+//   moved to hrat_hist when its interval held the divider, with that interval's DCO periods
+//   (hper_min, hper_max); the edges held (held_n), the holds (holds) and the longest
+//   (hold_max, DCO edges).
 // PG and DTC (dtc bench, tt: step 1.948 ps at 4 GHz against Tdco/128 = 1.953 ps; latency
 //   div_r to dtc_out at code 0, 4 GHz, 3.67 ns, split as the architecture's latency budget
 //   writes it, 12*Tdco + 0.14 ns + Tdtc(0): t0 = 3.67 - 3.00 - 0.14 = 0.53 ns). The PG
@@ -66,6 +73,8 @@
 //   counts from the third Johnson clock edge; the /2 flop keeps its phase (fcnt_c0 sets the
 //   phase it starts in). fcnt_mode 1: free-running, never reset, from the DCO-cycle count
 //   fcnt_c0 (0..47); fcnt_en = 0 holds it.
+//   fcnt_kick(d): d DCO cycles added to the counter's state at once (negative: taken off),
+//   a disturbed count (review case R25: a relock whose first local count is off).
 // Reference: 250 MHz, first rising edge at t_ref0_ps. ref_step(d): a phase step of the
 //   reference, d ps late (0 <= d < T_REF): the low half that begins next lasts T_REF/2 + d,
 //   so the next rising edge and every one after it come d later (review case C1: relock from
@@ -86,7 +95,8 @@ module rufel_loop_model (
     input  logic [3:0]  df,
     input  logic        fcnt_en,
     input  logic        dco_en,
-    input  logic        bias_en
+    input  logic        bias_en,
+    input  logic        dh
 );
 
   // ---------------------------------------------------------------- typed-in figures (tt)
@@ -348,6 +358,34 @@ module rufel_loop_model (
 
   initial div_r = 1'b0;
 
+  // divider statistics since the last clear_div_stats(): the ratio applied at each div_r edge
+  // (rat_hist by value, rat_x unknown; an interval that held the divider moves its ratio to
+  // hrat_hist, with its DCO periods edge to edge in hper_min, hper_max), the DCO edges held
+  // (held_n), the holds (holds), the longest hold (hold_max, DCO edges) and the edges that
+  // saw dh unknown (dh_x)
+  integer rat_hist[0:31], hrat_hist[0:31];
+  integer rat_x = 0, held_n = 0, holds = 0, hold_len = 0, hold_max = 0, dh_x = 0;
+  integer hper_min = 1000000, hper_max = 0;
+  integer rat_last = -1, held_at_div = 0;   // the last applied ratio, held_n at its edge
+  bit     held_q = 1'b0;
+  task automatic clear_div_stats();
+    for (int r = 0; r < 32; r++) begin
+      rat_hist[r] = 0;
+      hrat_hist[r] = 0;
+    end
+    hper_min = 1000000;
+    hper_max = 0;
+    rat_last = -1;
+    rat_x    = 0;
+    held_n   = 0;
+    held_at_div = 0;
+    holds    = 0;
+    hold_len = 0;
+    hold_max = 0;
+    dh_x     = 0;
+  endtask
+  initial clear_div_stats();
+
   always @(bias_en) t_bias_on = (bias_en === 1'b1) ? $realtime : -1.0;
 
   function automatic bit bias_ok();
@@ -366,6 +404,21 @@ module rufel_loop_model (
     t = $realtime;
     fcnt_edge();
     if (n == clr_at) dtc_out = 1'b0;
+    // the divider hold: this edge is not counted, the divider's count kept
+    if (dh !== 1'b0 && dh !== 1'b1) dh_x++;
+    if (dh === 1'b1) begin
+      next_div++;
+      if (div_lo_at >= n) div_lo_at++;
+      held_n++;
+      if (!held_q) begin
+        holds++;
+        hold_len = 0;
+      end
+      hold_len++;
+      if (hold_len > hold_max) hold_max = hold_len;
+      held_q = 1'b1;
+    end else
+      held_q = 1'b0;
     if (n == div_lo_at) div_r = 1'b0;
     if (n == tap12_at) begin
       tdco = (t - t_mdiv) / 12.0;
@@ -376,6 +429,20 @@ module rufel_loop_model (
       // div_r edge k: the ratio sampled now sets the interval to edge k+1; the PG takes the
       // code for edge k+1 and uses the one it took on edge k-1.
       next_div  = n + ((^ratio === 1'bx) ? 20 : ((ratio < 5'd8) ? 8 : int'(ratio)));
+      if (held_n != held_at_div && rat_last >= 0 && m_div >= 0) begin
+        rat_hist[rat_last]--;
+        hrat_hist[rat_last]++;
+        if (n - m_div < hper_min) hper_min = n - m_div;
+        if (n - m_div > hper_max) hper_max = n - m_div;
+      end
+      held_at_div = held_n;
+      if (^ratio === 1'bx) begin
+        rat_x++;
+        rat_last = -1;
+      end else begin
+        rat_hist[ratio]++;
+        rat_last = int'(ratio);
+      end
       code_use  = code_next;
       code_next = clip_code(s, df);
       m_div     = n;
@@ -457,6 +524,11 @@ module rufel_loop_model (
     end
     fc_en_q = (fcnt_en === 1'b1);
   end
+
+  task automatic fcnt_kick(input integer d);
+    fc_cnt = ((fc_cnt + d) % 48 + 48) % 48;
+    jc     = johnson(fc_cnt / 2);
+  endtask
 
   task automatic fcnt_edge();
     if (fcnt_en !== 1'b1) return;

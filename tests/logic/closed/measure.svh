@@ -52,6 +52,12 @@ task automatic case_measure();
   check($abs(aim_step(1500.0, -1500.0) - 3000.0) < 1e-9, "aim_step +1500 -> -1500");
   check($abs(aim_step(250.0, 250.0)) < 1e-9, "aim_step on the aim: no step");
 
+  sub = "wrap_ps";
+  // a time error wrapped to the nearest reference edge, both signs, and one left alone
+  check($abs(wrap_ps(2500.0) + 1500.0) < 1e-9 && $abs(wrap_ps(-2100.0) - 1900.0) < 1e-9 &&
+        $abs(wrap_ps(1999.0) - 1999.0) < 1e-9 && $abs(wrap_ps(-7750.0) - 250.0) < 1e-9,
+        "wrap_ps 2500, -2100, 1999, -7750");
+
   sub = "f_off";
   // 20.3125 * 250 MHz = 5.078125 GHz: 5078.125 cycles in 1 us; 100 ppm more; none in 0 ns
   check($abs(f_off(5078.125, 1000.0, 20.3125)) < 1e-12, "f_off on the channel");
@@ -96,6 +102,19 @@ task automatic case_measure();
   check(m.f_of(20, 0) > m.f_of(20, 255), "a higher fine code lowers the frequency");
   check(m.f_of(21, 128) > m.f_of(20, 128), "a higher band raises the frequency");
   check($abs(m.g_right() * m.kdtc - 1.0) < 1e-12, "right g = 1/kdtc");
+  // fine_for, the law's inverse: the codes back from the law's frequencies, at the typical
+  // step and at half of it, where the same frequency lies twice as far from fine 128
+  check($abs(fine_for(20, m.f_of(20, 37)) - 37.0) < 1e-6 &&
+        $abs(fine_for(44, m.f_of(44, 230)) - 230.0) < 1e-6, "fine_for at fstep 1");
+  begin : fine_half
+    real fa;
+    fa = m.f_of(30, 100);
+    m.fstep = 0.5;
+    check($abs(fine_for(30, fa) - 72.0) < 1e-6 && $abs(fine_for(30, m.f_of(30, 9)) - 9.0) < 1e-6,
+          $sformatf("fine_for at fstep 0.5: %.4f (72), %.4f (9)", fine_for(30, fa),
+                    fine_for(30, m.f_of(30, 9))));
+    m.fstep = 1.0;
+  end
   // the dco bench's other figures, which the fit does not use, by its own definitions (fine
   // 0 and 255 of each band): largest step (fine 0), least fine range in steps to the next
   // band, least overlap of adjacent fine ranges as a share of the lower band's; and every
@@ -201,6 +220,82 @@ task automatic case_measure();
         $sformatf("interval after a ratio of 17: %.3f ps, 17 Tdco %.3f ps", t1 - t0,
                   17.0 * tdco));
 
+  sub = "hold";
+  // dh high over DCO edges 6 to 15 of an interval at ratio 20 (set at 5.5 Tdco, cleared at
+  // 15.5): those ten edges do not count and the count is kept, so the interval is 30 Tdco;
+  // div_r still falls at 3 Tdco and the DTC edge of that div_r edge keeps its latency at code
+  // 88 (the PG and the DTC run on). Then edges 2 to 5 held (1.5 to 5.5 Tdco): div_r falls at
+  // 7 Tdco (its count of 3 held too) and the interval is 24 Tdco.
+  begin : hold_known
+    real tf, tdt, lat, iv1;
+    int  h0, e0;
+    h0 = mt.holds;
+    e0 = mt.held_n;
+    mt.clear_div_stats();
+    @(posedge t_div);
+    t0 = $realtime * 1000.0;
+    fork
+      begin
+        #(5.5 * tdco / 1000.0);
+        t_dh = 1'b1;
+        #(10.0 * tdco / 1000.0);
+        t_dh = 1'b0;
+      end
+      begin
+        @(negedge t_div);
+        tf = $realtime * 1000.0;
+      end
+      begin
+        @(posedge mt.dtc_out);
+        tdt = $realtime * 1000.0;
+      end
+    join
+    @(posedge t_div);
+    t1 = $realtime * 1000.0;
+    lat = 12.0 * tdco + 670.0 - 88.0 * tdco / 128.0 * 0.9;
+    check($abs((t1 - t0) - 30.0 * tdco) < 0.01,
+          $sformatf("interval %.3f ps with edges 6..15 held at ratio 20, 30 Tdco %.3f ps",
+                    t1 - t0, 30.0 * tdco));
+    check($abs((tf - t0) - 3.0 * tdco) < 0.01,
+          $sformatf("div_r fell %.3f ps after its rise, 3 Tdco %.3f ps", tf - t0, 3.0 * tdco));
+    check($abs((tdt - t0) - lat) < 0.01,
+          $sformatf("DTC edge %.3f ps after div_r through the hold, latency %.3f ps", tdt - t0,
+                    lat));
+    check(mt.holds == h0 + 1 && mt.held_n == e0 + 10,
+          $sformatf("%0d holds and %0d edges held counted, 1 and 10", mt.holds - h0,
+                    mt.held_n - e0));
+    iv1 = (t1 - t0) / tdco;
+    t0 = t1;
+    fork
+      begin
+        #(1.5 * tdco / 1000.0);
+        t_dh = 1'b1;
+        #(4.0 * tdco / 1000.0);
+        t_dh = 1'b0;
+      end
+      begin
+        @(negedge t_div);
+        tf = $realtime * 1000.0;
+      end
+    join
+    @(posedge t_div);
+    t1 = $realtime * 1000.0;
+    check($abs((tf - t0) - 7.0 * tdco) < 0.01 && $abs((t1 - t0) - 24.0 * tdco) < 0.01,
+          $sformatf("edges 2..5 held: div_r fell at %.3f, next rise at %.3f ps (7 and 24 %s",
+                    tf - t0, t1 - t0, $sformatf("Tdco: %.3f, %.3f ps)", 7.0 * tdco,
+                                                 24.0 * tdco)));
+    $display("info measure/hold: interval %.4f Tdco with 10 edges held, %.4f with 4 held %s",
+             iv1, (t1 - t0) / tdco, "(ratio 20)");
+    // the bench's ratio figures: both held intervals moved to hrat_hist with their periods
+    // (24 and 30), the interval started at the last edge and the next (no hold) in rat_hist
+    @(posedge t_div);
+    check(mt.hrat_hist[20] == 2 && mt.rat_hist[20] == 2 && mt.hper_min == 24 &&
+          mt.hper_max == 30 && mt.rat_x == 0,
+          $sformatf("ratio figures: held %0d, unheld %0d at 20, held periods %0d..%0d %s",
+                    mt.hrat_hist[20], mt.rat_hist[20], mt.hper_min, mt.hper_max,
+                    "(2, 2, 24..30)"));
+  end
+
   sub = "dtc";
   // code used on edge k+1 is the one sampled on edge k: set it, let two edges pass
   {t_s, t_df} = 8'd0;
@@ -283,6 +378,18 @@ task automatic case_measure();
   check(ok && t_jc == 12'h800, $sformatf("restart: jc %h after 50 DCO cycles, 800", t_jc));
   t_fen = 1'b0;
   t_den = 1'b0;
+  // a disturbed count (fcnt_kick): from 2 DCO cycles, +12 is state 7 (jc 07f), then -20 wraps
+  // to 42 cycles, state 21 (jc e00)
+  #5;
+  mt.fc_cnt = 2;
+  mt.fcnt_kick(12);
+  #0.001;
+  ok = (mt.fc_cnt == 14 && t_jc == 12'h07F);
+  mt.fcnt_kick(-20);
+  #0.001;
+  check(ok && mt.fc_cnt == 42 && t_jc == 12'hE00,
+        $sformatf("counter kicks +12, -20 from 2: %0d cycles, jc %h (42, e00)", mt.fc_cnt,
+                  t_jc));
 
   sub = "ref_step";
   // a reference phase step of 1234.5 ps: one interval 5234.5 ps, then 4000 ps again, and the

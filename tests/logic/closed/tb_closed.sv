@@ -21,6 +21,18 @@
 //              0.3 % count resolution and a margin)
 //   phase      (case C1) the loop enters ACQUIRE at the phase the case aims it at, within
 //              C1_AIM: the stimulus did what the case says
+//   ratio      (every sub-run that ran the loop, R22) no divider ratio below RATIO_MIN (16)
+//              or above RATIO_MAX (26), and none unknown, applied at any div_r edge from
+//              reset to the sub-run's end; its figure: the ratios seen and their range. The
+//              interval that holds the divider (a relock's realignment) is judged apart: at
+//              least RATIO_MIN DCO periods edge to edge, its first ratio N1 at most 31
+//   silent     (cases relock_edge, drift_rail; R25, R26) from a sub-run's first lock on, no
+//              more than SILENT_MAX cycles in a row with no lock, no lost, no rl_late
+//              (STATUS[25]) and no failure flag
+//   hold       the divider hold (dh) never high for more than DH_MAX reference cycles in a
+//              row (the realignment releases it on a reference edge after at least 16 DCO
+//              periods), never unknown at a DCO edge, and (cold_judged) never raised by a
+//              cold start
 `timescale 1ns / 1ps
 
 module tb_closed;
@@ -36,6 +48,9 @@ module tb_closed;
   localparam int  RELOCK_MAX = 250;       // reference cycles: relock, 1 us
   localparam int  OBS        = 250;       // reference cycles watched after a lock
   localparam real T_REF_NS   = 4.0;
+  localparam int  RATIO_MIN  = 16;        // R22: no ratio below 16 (the DTC's reset window)
+  localparam int  RATIO_MAX  = 26;        // a slip up may make 26 (the divider counts to 31)
+  localparam int  DH_MAX     = 8;         // reference cycles dh may stay high in a row
 
   // Cold start as rtl/rufel_pkg.sv's start-up contract gives it: FCW (and G), then CTRL =
   // 0x31 (run, lms_en, irq_en).
@@ -52,15 +67,16 @@ module tb_closed;
   wire  [7:0]  fn;
   wire  [4:0]  ratio;
   wire  [3:0]  s, df;
-  wire         fcnt_en, dco_en, bias_en, lock, irq;
+  wire         fcnt_en, dco_en, bias_en, lock, irq, dh;
 
   rufel_logic #(.RATIO_LAT(0), .CODE_LAT(1)) dut (
       .clk_ref(ref_clk), .clk_div(div_r), .rst_n, .late, .jc, .addr, .wdata, .wr, .rdata,
-      .bd, .fn, .ratio, .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq
+      .bd, .fn, .ratio, .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq, .dh
   );
 
   rufel_loop_model m (
-      .ref_clk, .div_r, .late, .jc, .bd, .fn, .ratio, .s, .df, .fcnt_en, .dco_en, .bias_en
+      .ref_clk, .div_r, .late, .jc, .bd, .fn, .ratio, .s, .df, .fcnt_en, .dco_en, .bias_en,
+      .dh
   );
 
   // A second model with its inputs from the bench: the model's own known-answer checks.
@@ -68,12 +84,13 @@ module tb_closed;
   logic [7:0] t_fn = 8'd128;
   logic [4:0] t_ratio = 5'd20;
   logic [3:0] t_s = 4'd5, t_df = 4'd8;
-  logic       t_fen = 1'b0, t_den = 1'b0, t_ben = 1'b0;
+  logic       t_fen = 1'b0, t_den = 1'b0, t_ben = 1'b0, t_dh = 1'b0;
   wire        t_ref, t_div, t_late;
   wire [11:0] t_jc;
   rufel_loop_model mt (
       .ref_clk(t_ref), .div_r(t_div), .late(t_late), .jc(t_jc), .bd(t_bd), .fn(t_fn),
-      .ratio(t_ratio), .s(t_s), .df(t_df), .fcnt_en(t_fen), .dco_en(t_den), .bias_en(t_ben)
+      .ratio(t_ratio), .s(t_s), .df(t_df), .fcnt_en(t_fen), .dco_en(t_den), .bias_en(t_ben),
+      .dh(t_dh)
   );
 
   // ------------------------------------------------------------------ checking
@@ -138,6 +155,8 @@ module tb_closed;
   logic [31:0] st = 32'h0;
   bit   ever_lost = 0, ever_calfail = 0, ever_bandfail = 0, ever_lock = 0, st_x = 0;
   bit   ever_calfrac = 0;          // STATUS[13]: the calibration fraction in use
+  bit   ever_rllate = 0;           // STATUS[25]: a relock or fallback late (rl_late)
+  bit   ever_self = 0;             // STATUS[26]: the logic relocked or fell back by itself
   int   ncyc = 0;                  // reference cycles since the sub-run's reset
   always @(posedge ref_clk) begin
     ncyc++;
@@ -150,9 +169,42 @@ module tb_closed;
         if (st[6]) ever_bandfail = 1;
         if (st[7]) ever_calfail = 1;
         if (st[13] === 1'b1) ever_calfrac = 1;
+        if (st[25] === 1'b1) ever_rllate = 1;
+        if (st[26] === 1'b1) ever_self = 1;
       end
     end
     if (lock === 1'b1) ever_lock = 1;
+  end
+
+  // Silent state (R25, R26), armed by a case after a lock: the longest run of reference
+  // cycles with no lock, no lost, no rl_late and no band_fail or cal_fail (STATUS as last
+  // read, lock from the pin).
+  bit silent_on = 0;
+  int silent_run = 0, silent_max = 0;
+  always @(posedge ref_clk) begin
+    #1.2;
+    if (silent_on && rst_n) begin
+      if (lock !== 1'b1 && st[5] !== 1'b1 && st[25] !== 1'b1 && st[6] !== 1'b1 &&
+          st[7] !== 1'b1)
+        silent_run++;
+      else
+        silent_run = 0;
+      if (silent_run > silent_max) silent_max = silent_run;
+    end
+  end
+  task automatic silent_arm();
+    silent_run = 0;
+    silent_max = 0;
+    silent_on = 1;
+  endtask
+
+  // The divider hold: the longest run of reference cycles with dh high, and the holds seen
+  int dh_run = 0, dh_runmax = 0;
+  always @(posedge ref_clk) begin
+    #0.5;
+    if (dh === 1'b1) dh_run++;
+    else dh_run = 0;
+    if (dh_run > dh_runmax) dh_runmax = dh_run;
   end
 
   // time error of every DTC edge while the watch is on
@@ -171,12 +223,21 @@ module tb_closed;
   // err_ps, against the nearest reference edge) is kept as acq_err and the reference is stepped
   // d = (e0 - e) mod 4 ns later from its next rising edge on, which moves the error to e; the
   // error of the first DTC edge after that stepped edge is kept as acq_first.
-  bit  acq_armed = 0, acq_seen = 0, acq_hit = 0;
+  // acq_probe() keeps the same two errors without stepping the reference (the relock's own
+  // phase at ACQUIRE, review R18).
+  bit  acq_armed = 0, acq_seen = 0, acq_hit = 0, acq_nostep = 0;
   real acq_target = 0.0, acq_err = 0.0, acq_step = 0.0, acq_first = 0.0;
   task automatic acq_aim(input real e);
     acq_target = e;
     acq_seen = 0;
     acq_hit = 0;
+    acq_nostep = 0;
+    acq_armed = 1;
+  endtask
+  task automatic acq_probe();
+    acq_seen = 0;
+    acq_hit = 0;
+    acq_nostep = 1;
     acq_armed = 1;
   endtask
   task automatic acq_off();
@@ -193,8 +254,8 @@ module tb_closed;
     if (acq_armed && !acq_seen && rst_n && !busy && st[3:0] === ST_ACQUIRE) begin
       acq_seen = 1;
       acq_err  = m.err_ps;
-      acq_step = aim_step(acq_err, acq_target);
-      m.ref_step(acq_step);
+      acq_step = acq_nostep ? 0.0 : aim_step(acq_err, acq_target);
+      if (!acq_nostep) m.ref_step(acq_step);
       @(posedge ref_clk);
       @(m.n_dtc);
       acq_first = m.err_ps;
@@ -212,18 +273,84 @@ module tb_closed;
 
   // ------------------------------------------------------------------ sub-run frame
   // Reset the logic with the model's knobs already set; the model starts with the clocks.
+  // The sub-run before it is closed first (end_sub).
+  bit sub_open = 0;
   task automatic begin_sub(input string name);
+    end_sub();
     sub = name;
     rst_n = 1'b0;
     ever_lost = 0; ever_calfail = 0; ever_bandfail = 0; ever_lock = 0; st_x = 0;
-    ever_calfrac = 0;
+    ever_calfrac = 0; ever_rllate = 0; ever_self = 0;
     wrapped = 0; err_on = 0;
+    silent_on = 0;
     m.start();
     repeat (4) @(posedge ref_clk);
+    m.clear_div_stats();
+    dh_run = 0;
+    dh_runmax = 0;
+    sub_open = 1;
     @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
     ncyc = 0;
+  endtask
+
+  // Close a sub-run: the divider's checks over all of it, from reset (ratio, hold). A sub-run
+  // whose loop never ran (no div_r edge) has no ratio to judge: said, not counted. The
+  // interval that holds the divider (the relock's realignment) counts its first ratio N1
+  // (the release's, rufel_pkg's relock) besides the edges held: it is judged by its DCO
+  // periods edge to edge, at least RATIO_MIN (the DTC's reset window, R22), and N1 by the
+  // divider's 5-bit count, at most 31; its N1 values are printed.
+  task automatic end_sub();
+    int n, lo, hi, nout, nh, hlo, hhi, hout;
+    if (!sub_open) return;
+    sub_open = 0;
+    n = m.rat_x;
+    lo = 99;
+    hi = -1;
+    nout = m.rat_x;
+    nh = 0;
+    hlo = 99;
+    hhi = -1;
+    hout = 0;
+    for (int r = 0; r < 32; r++) begin
+      n += m.rat_hist[r];
+      nh += m.hrat_hist[r];
+      if (m.rat_hist[r] > 0) begin
+        if (r < lo) lo = r;
+        if (r > hi) hi = r;
+        if (r < RATIO_MIN || r > RATIO_MAX) nout += m.rat_hist[r];
+      end
+      if (m.hrat_hist[r] > 0) begin
+        if (r < hlo) hlo = r;
+        if (r > hhi) hhi = r;
+      end
+    end
+    if (n + nh == 0) begin
+      $display("info %s/%s: ratio: no div_r edge in the sub-run", case_name, sub);
+      return;
+    end
+    $display("info %s/%s: ratio: %0d div_r edges, ratios %0d to %0d applied, %0d %s%0d)",
+             case_name, sub, n, lo, hi, nout,
+             $sformatf("outside %0d..%0d or unknown (15: %0d, 26: %0d, unknown: ", RATIO_MIN,
+                       RATIO_MAX, m.rat_hist[15], m.rat_hist[26]), m.rat_x);
+    check(nout == 0, $sformatf("ratio: %0d of %0d div_r edges applied a ratio outside %0d..%0d %s",
+                               nout, n, RATIO_MIN, RATIO_MAX,
+                               $sformatf("or unknown (lowest %0d, highest %0d)", lo, hi)));
+    if (nh > 0) begin
+      $display("info %s/%s: ratio: %0d held intervals, N1 %0d to %0d, %0d to %0d DCO periods %s",
+               case_name, sub, nh, hlo, hhi, m.hper_min, m.hper_max, "edge to edge");
+      check(m.hper_min >= RATIO_MIN && hhi <= 31,
+            $sformatf("ratio: a held interval of %0d DCO periods (least %0d), N1 up to %0d %s",
+                      m.hper_min, RATIO_MIN, hhi, "(most 31)"));
+    end
+    if (m.holds > 0 || dh_runmax > 0)
+      $display("info %s/%s: hold: %0d holds, %0d DCO edges held, longest %0d DCO edges, %s",
+               case_name, sub, m.holds, m.held_n, m.hold_max,
+               $sformatf("dh high %0d reference cycles at most in a row", dh_runmax));
+    check(dh_runmax <= DH_MAX, $sformatf("hold: dh high %0d reference cycles in a row (limit %0d)",
+                                         dh_runmax, DH_MAX));
+    check(m.dh_x == 0, $sformatf("hold: dh unknown at %0d DCO edges", m.dh_x));
   endtask
 
   // Wait for lock = 1 for at most n reference cycles; returns the cycles taken or -1.
@@ -366,6 +493,7 @@ module tb_closed;
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     sub = "-";
     run_case(case_name);
+    end_sub();
     if (failures == 0)
       $display("case %s: pass", case_name);
     else

@@ -88,6 +88,29 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   the relock's steps alike (rtl/rufel_band.sv; tb_rufel_band case 5: targets within the end
   bands' fine ranges found, beyond them failed).
 
+- **The relock's integrator preset without a fine step.** The band law's preset divides by kf;
+  with no fine-step measurement and no KF_PRESET the first rufel_rlpre took Delta = 0, so the
+  relock started from the old channel's integrator (138.75 where 112.5 was right in the
+  sequencer's unit bench, case B: 259 cycles against 210). Fix: without a kf the preset is
+  128.0, as before the law (case B: 243 cycles).
+- **A relock by itself on a held rail never came.** The first rule started the relock from LOST
+  after RAIL_N updates in a row at a rail; with the DCO 7 % off in the sequencer's unit bench
+  (case U3) the phase slipped, the decisions alternated, the integrator left the rail and came
+  back, and the run sat in LOST. Fix: LOST held for RAIL_N updates starts it, and a rail
+  within the last 16 updates counts as at the rail for the fallback (case U3: loss at 92, the
+  relock by itself at 156, the fallback to the full search at 548, lock at 1290 cycles).
+- **rail_hi one code late.** The integrator clipped at 256 - 2^-20 while fn is 255 from 255.0
+  up, so at the TRACK gain rail_hi came about 230 cycles after the DCO left its range (the
+  closed-loop bench's drift case, found there). Fix: the integrator clips at 255.0.
+- **The realignment's first ratio from the plan's latency law.** RL_A 9.0 (12 DCO periods less
+  the 3 counted before the hold, plus half a period for the release's phase) left ACQUIRE's
+  first DTC edge 191 to 352 ps early in the closed-loop bench's event model (relock_phase at
+  FCW 21.328125; at the slow fine step 2 of 8 relocks over 250 cycles). Tried: the
+  modulator's acc of that edge in N1 (round(x1 - acc) and round(x1 + acc)): the spread did
+  not shrink (-191 to -467 and -13 to -352 ps). Fix: RL_A 7.5 (-4 to -164 ps; the slow step's
+  8 relocks 178 to 226 cycles). The model bench's latency is the transistors' fit; RL_A is a
+  register for that reason.
+
 ## Closed-loop logic bench
 - **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
   2.3 % elsewhere: 12 % least overlap against the DCO bench's 59 %. Cause: where a binary bank's
