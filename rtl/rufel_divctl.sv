@@ -103,15 +103,16 @@ module rufel_divctl
   logic [14:0] y2;               // y1 less the FCW (its integer bits used)
   /* verilator lint_on UNUSEDSIGNAL */
   logic [4:0]  n1;
+  logic [6:0]  y1i, y2i;         // their integer parts
   assign y1 = {1'b0, x1} + 15'd128;
   assign y2 = y1 - {2'b00, fcw[20:8]};
-  always_comb begin
-    if (y1[14:8] < 7'd8)                 n1 = 5'd8;        // below the divider's range
-    else if (y1[14:8] <= 7'd31)          n1 = y1[12:8];
-    else if (y2[14] || y2[14:8] < 7'd8)  n1 = 5'd8;
-    else if (y2[14:8] <= 7'd31)          n1 = y2[12:8];
-    else                                 n1 = 5'd31;
-  end
+  assign y1i = y1[14:8];
+  assign y2i = y2[14:8];
+  // below the divider's range 8, else the first edge's form up to 31, else the next edge's
+  assign n1 = (y1i < 7'd8)  ? 5'd8
+            : (y1i <= 7'd31) ? y1i[4:0]
+            : (y2i < 7'd8)  ? 5'd8
+            : (y2i <= 7'd31) ? y2i[4:0] : 5'd31;
   assign dn_pend    = (dn_s2 != dn_c);
   assign up_pend    = (up_s2 != up_c);
   assign do_dn      = dn_pend && (ratio_mash > 5'd16) && !rl_go;
