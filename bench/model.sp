@@ -33,11 +33,17 @@ RUFEL model: behavioural loop fitted at this corner (Verilog-A DCO, model core, 
 * outputs come at computed times and cut the analog step there, is advanced first.
 *
 * d_cosim wiring (first node = most significant bit of the vector):
-*   core in : [ck p4..p0 s3..s0 df3..df0 fcnt_en lock]
+*   core in : [dh ck p4..p0 s3..s0 df3..df0 fcnt_en lock]
 *   core out: [div_r dtc_out ref_clk late jc11..jc0]
 *   logic in : [ref_clk div_r rst_n late jc11..jc0]
-*   logic out: [bd5..bd0 fn7..fn0 p4..p0 s3..s0 df3..df0 fcnt_en dco_en bias_en lock irq]
-*              (irq is the writer's stop in the cold and relock decks)
+*   logic out: [bd5..bd0 fn7..fn0 p4..p0 s3..s0 df3..df0 fcnt_en dco_en dh lock irq]
+*              (irq is the writer's stop in the cold and relock decks; the writer,
+*              model/model_cosim.sv, gives the logic's divider hold dh in bias_en's place,
+*              which no deck reads: the DTC's bias is fitted)
+* dh: the core's divider takes it at each DCO edge (the relock's realignment). As this file
+* stands (the preset decks, rtl/rufel_cosim.sv: no dh, its bit there is bias_en) the core's dh
+* is tied low and the logic's bit goes to d_bias_en, read by nothing; the cold and relock
+* decks (model::cold_deck) take the tie out and wire the writer's dh to the core as d_dh.
 .param vdd=@VDD@ cwire=@CWIRE@
 
 vdd vdd 0 {vdd}
@@ -61,11 +67,14 @@ cck_out ck_out 0 50f
 ain [ck rst_n] [d_ck d_rst] m_adc
 
 * ---- model core ----
-acore [d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_df3 d_df2 d_df1 d_df0 d_fcnt_en
+acore [d_dh d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_df3 d_df2 d_df1 d_df0 d_fcnt_en
 +      d_lock]
 +     [d_div_r d_dtc d_ref_clk d_late d_jc11 d_jc10 d_jc9 d_jc8 d_jc7 d_jc6 d_jc5 d_jc4 d_jc3
 +      d_jc2 d_jc1 d_jc0] core_m
 @CORE@
+* the core's dh tied low (removed with the writer: above)
+vdh_tie dh_tie 0 0
+adh_tie [dh_tie] [d_dh] m_adc
 
 * ---- the logic ----
 alogic [d_ref_clk d_div_r d_rst d_late d_jc11 d_jc10 d_jc9 d_jc8 d_jc7 d_jc6 d_jc5 d_jc4 d_jc3

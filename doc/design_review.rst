@@ -310,9 +310,16 @@ the case now, or which part will, and is on the pending list until then.
      - relock without margin
      - RELOCK reloads the integrator at 128.0 and leaves the divider at any phase: the relock
        time hangs on the start phase.
-     - Integrator preset from the locked one and the band law; phase realigned on a held
-       divider; slips bounded.
-     - Open (signoff/pending, review_R18 and relock_margin).
+     - Integrator preset from the locked point and the band law (rufel_rlpre); the phase
+       realigned on a held divider (pin dh; the model's and the event model's dividers hold;
+       the transistor divider's hold is open: signoff/pending, divider_hold), released on a
+       reference edge two or more cycles after the hold, the first ratio from RELOCK_CFG;
+       slips bounded (R22); a preset start given PRESET_LAW relocks as a cold start does.
+     - tb_rufel_seq (case U4: a relock from a preset start with the law), tb_rufel_slip (case 5:
+       the first ratio once, the hold after it), tb_rufel_band (case 9); the closed-loop bench's
+       relock_phase (8 start phases at the typical and at 0.25 of the typical fine step) and
+       every case's hold and ratio checks; the model bench's relock row, the worst over start
+       phases at the channel's and the slowest fine step, every corner (@MODEL_R18@).
    * - R19
      - bandwidth figure
      - model::track_gains scaled TRACK's proportional gain by FINE_REF/kf but not its integral
@@ -346,7 +353,10 @@ the case now, or which part will, and is on the pending list until then.
      - A slip down at FCW 16.x makes ratio 15, whose reset window at ss is 0.1 to 0.15 ns.
      - No slip at ratio 16; a slip up may make 26; a request not applied within a few updates
        dropped.
-     - Open (signoff/pending, review_R22).
+     - Logic built: tb_rufel_slip cases 3 (FCW 24.5: slips up give 25 and 26, never 27) and 4
+       (FCW 16.0: no ratio below 16, every request dropped); the closed-loop bench checks every
+       applied ratio in every case (16 to 26 outside the realignment's held interval). The DTC
+       bench's rows of the reset window at ratio 16 are open (signoff/pending, review_R22).
    * - R23
      - datasheet rows without a run
      - The all-code DTC INL came from a deck outside the project; carry rows named a run whose
@@ -360,20 +370,33 @@ the case now, or which part will, and is on the pending list until then.
        railed loop and ended 7 % off in g with no cal_fail.
      - Calibration fraction on the side the fine range holds; no LMS update at a rail; a settle
        check of g.
-     - Open (signoff/pending, review_R24).
+     - tb_rufel_seq case D (the fraction's side from the band's count against the target); the
+       closed-loop bench's cal_edge (cold starts at FCW 17 and 23 with the channel at fine 20 and
+       235 at 0.3 of the typical fine step: the side the band holds in all four, no rail, no
+       cal_fail; g at lock outside 0.25 % in one, a listed miss).
    * - R25
      - relock lost silently
      - A relock of +5 % took a band whose fine range tops out 0.45 % under the channel and sat at
        the rail with no flag.
      - Local counts after the counter settles; the band checked against its fine range; a held
        rail falls back to the full search; a relock past its budget flags.
-     - Open (signoff/pending, review_R25).
+     - Built: the first relock window 4 edges later (tb_rufel_band case 6), the band checked
+       by the band law's preset (one band step when outside), RAIL_N railed updates fall back
+       to the full search, RL_BUDGET sets STATUS[25] and IRQ[4] (tb_rufel_seq cases U2, U3); the
+       closed-loop bench's relock_edge (11 relocks of +-5 % at both ends of the range and a first
+       count disturbed by 12 DCO cycles: all locked within 250 cycles; that one on band 47 where
+       46 is nearest, a listed miss) and its silent-state check in every case.
    * - R26
      - loses lock on drift
      - A band's fine range (2.2 % at ff) can't hold +-5 mV and +-5 degrees of drift after lock.
      - A fine range that exceeds the band step by 3.4 %; beyond it the rail flags loss and the
        logic relocks by itself.
-     - Open (signoff/pending, review_R26 and case_C2_drift).
+     - Logic built: LOST held RAIL_N updates starts a relock from the current band, STATUS[26]
+       and IRQ[5] (tb_rufel_seq case U3, 7 % of drift: loss, the relock by itself, the fallback,
+       lock); the closed-loop bench's drift_rail (ramps of 0.55 % at 0.125 ppm a cycle across
+       either rail: loss, a relock by itself, lock again 267 and 240 cycles after the rail, no
+       silent run over 210 cycles; make -s -C tests/logic/closed bench, 2026-12-21). The
+       fine range's width (C2) is open (signoff/pending, review_R26 and case_C2_drift).
    * - X1
      - DTC fails at a crossing
      - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136

@@ -16,7 +16,7 @@ W_div_beh   := 6 1
 W_pgdtc_beh := 10 1
 W_bbpd_beh  := 2 2
 W_pg_beh    := 11 20
-W_loop_core := 16 16
+W_loop_core := 17 16
 BLOCKS      := div_beh pgdtc_beh bbpd_beh pg_beh loop_core
 
 all: $(B)/dco_va.osdi $(BLOCKS:%=$(B)/%.so) logic

@@ -3,7 +3,7 @@
 // (Verilator). Everything between the Verilog-A DCO and the logic, with the timing computed
 // from fitted DCO edge times, so that the deck can take large time steps.
 //
-//   in  = {ck, p4..p0, s3..s0, df3..df0, fcnt_en, lock}          (16 bits)
+//   in  = {dh, ck, p4..p0, s3..s0, df3..df0, fcnt_en, lock}      (17 bits)
 //   out = {div_r, dtc_out, ref_clk, late, jc11..jc0}             (16 bits)
 //
 // DCO edges. ck reaches the core through an adc_bridge, which sees a crossing only at a time
@@ -14,7 +14,11 @@
 //
 // Divider (latency 0, as the transistor divider): the ratio on p at div_r's rising edge k sets
 // the interval from edge k to edge k+1 (ratios below 8 count 8). div_r rises d_div after its
-// DCO edge and falls d_div after the DCO edge two periods later (E2).
+// DCO edge and falls d_div after the DCO edge two periods later (E2). The logic's divider hold
+// dh (its relock's realignment) is taken at each rising DCO edge: an edge with dh high does not
+// count (the count, and div_r's count to its fall, are kept), so an interval that holds h such
+// edges is its ratio + h DCO periods. The precharge generator's taps, the DTC and the counter
+// run on (every DCO edge is a tap).
 //
 // Precharge generator and ICS-DTC (P = 11, K = 8, M = 16). The code sampled on div_r edge k
 // (s, df; s above 10 counts as 10) is used on edge k+1. With c = 16*s + f, the precharge is
@@ -60,10 +64,11 @@
 // +ref_after= (0: off) +ref_fall= (0: off) +rst_at= (0) +ref_lead= (10)
 // +skew= (0) +d_late= (40) +d_jc= (30) +log: (no records)
 `timescale 1ps/1fs
-module loop_core(input wire [15:0] in, output wire [15:0] out);
+module loop_core(input wire [16:0] in, output wire [15:0] out);
   localparam integer NFIT = 16;
   localparam integer NT = 16;     // taps kept per divider cycle
 
+  wire       dh      = in[16];
   wire       ck      = in[15];
   wire [4:0] p       = in[14:10];
   wire [3:0] s_in    = in[9:6];
@@ -241,8 +246,11 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
       ntap = ntap + 1;
     end
 
-    // divider: this edge ends a count
-    if (cnt <= 1) begin
+    // divider: an edge with dh high is held (not counted); else this edge ends a count or
+    // counts down
+    if (dh) begin
+      // held: cnt and hi_left kept
+    end else if (cnt <= 1) begin
       cnt = (p < 5'd8) ? 8 : {27'd0, p};
       p_cyc = {27'd0, p};
       fall_cyc = 0;
@@ -258,7 +266,7 @@ module loop_core(input wire [15:0] in, output wire [15:0] out);
     end else begin
       cnt = cnt - 1;
     end
-    if (hi_left > 0) begin
+    if (!dh && hi_left > 0) begin
       hi_left = hi_left - 1;
       if (hi_left == 0) begin
         div_r <= #(after(tfit + d_div - tout)) 1'b0;

@@ -4,7 +4,10 @@
 //
 //   din[15] clk_ref  din[14] clk_div  din[13] rst_n  din[12] late  din[11:0] jc[11:0]
 //   dout[31:26] bd[5:0]  dout[25:18] fn[7:0]  dout[17:13] ratio[4:0]  dout[12:9] s[3:0]
-//   dout[8:5] df[3:0]    dout[4] fcnt_en  dout[3] dco_en  dout[2] bias_en  dout[1] lock
+//   dout[8:5] df[3:0]    dout[4] fcnt_en  dout[3] dco_en  dout[2] dh  dout[1] lock
+//   dh: the logic's divider hold (its relock's realignment), in place of rufel_cosim's
+//           bias_en, which no model deck reads (the DTC's bias is fitted); the deck wires it
+//           to the model core's divider (bench/model.sp, model::cold_deck)
 //   dout[0] stop (the run's outcome is known; below), where rufel_cosim has irq: the writer
 //           polls STATUS in place of the interrupt, and d_cosim's Icarus bridge hangs on an
 //           output vector wider than 32 bits, so the flag takes irq's place
@@ -129,7 +132,7 @@ module model_cosim
   logic [7:0] fn;
   logic [4:0] ratio;
   logic [3:0] s, df;
-  logic fcnt_en, dco_en, bias_en, lock, irq;
+  logic fcnt_en, dco_en, bias_en, lock, irq, dh;
 
   rufel_logic #(
       .RATIO_LAT(RATIO_LAT),
@@ -138,11 +141,11 @@ module model_cosim
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .late(late), .jc(jc),
       .addr(addr), .wdata(wdata), .wr(wr), .rdata(rdata),
       .bd(bd), .fn(fn), .ratio(ratio), .s(s), .df(df),
-      .fcnt_en(fcnt_en), .dco_en(dco_en), .bias_en(bias_en), .lock(lock), .irq(irq)
+      .fcnt_en(fcnt_en), .dco_en(dco_en), .bias_en(bias_en), .lock(lock), .irq(irq), .dh(dh)
   );
 
   logic stop;
-  assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, bias_en, lock, stop};
+  assign dout = {bd, fn, ratio, s, df, fcnt_en, dco_en, dh, lock, stop};
 
   // ---- stop: lock held N edges after the last write, or FAILED read (header) ----
   int lock_run;

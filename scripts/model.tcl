@@ -48,26 +48,32 @@
 #    the bands of the lowest and highest channels (4.0 and 6.0 GHz), both TRACK gains as the
 #    logic scales them, at two detector jitters (estimated, seen): the worse of the four.
 # 3. The behavioural loop (bench/model.sp; model::loop_figures), two runs at a time:
-#    cold start at FCW 20 + 1/128 (cold_lock_us), cold start at 20.3125 then a 5 % FCW step
-#    (relock_us); the spur (spur_dbc) from the cold run's last two modulator periods, after its
-#    own calibration, with this corner's DTC INL in the model. A run whose loop never reports
-#    lock prints no figure for its row. A run ends early once its outcome is known (the
-#    logic in FAILED; the relock run locked long enough for its channel check) and says so.
-# 4. The logic's register readback in both runs (model/model_cosim.sv polls STATUS and RB_G
+#    cold start at FCW 20 + 1/128 (cold_lock_us); relocks of +5 % from a preset lock at
+#    20.3125 and at 16.25 (the slowest fine step), the divided clock moved to start phases
+#    across the reference period before each (relock_k<k>_us, relock_slow_k<k>_us; relock_us
+#    the worst, review R18); the spur (spur_dbc) from the cold run's last two modulator
+#    periods, after its own calibration, with this corner's DTC INL in the model. A run whose
+#    loop never reports lock prints no figure for its row. A run ends early once its outcome
+#    is known (the logic in FAILED; a relock run locked long enough for its channel check)
+#    and says so.
+# 4. The logic's register readback in every run (model/model_cosim.sv polls STATUS and RB_G
 #    through the register port, every second reference cycle; model::readback_figures): the
 #    g in use at the lock flag and at the end, the right g of this corner's fitted DTC law
 #    (meas::g_right: 1/kg) and whether it lies inside the LMS clamps, cal_fail, band_fail and
 #    the state at the end. A missing or garbled readback fails the bench.
 # Figures: fit_* (the fitted numbers), bw_* and bandwidth_mhz, cold_lock_us, relock_us,
-# spur_dbc (spur_fund_dbc, spur_worst_mhz), cold_* and relock_* of the readback (g_right,
-# g_right_in_clamps, g_lock, g_lock_err_pct, g_end, g_end_err_pct, cal_fail, band_fail,
-# state_end), the channels the runs ran at (cold_ratio_mean, relock_pre_ratio_mean before the
-# relock write, relock_ratio_mean: the divider's mean ratio over two modulator periods, which
-# must be the FCW written, else the run's figure is withheld), cold_f_end_ppm and
-# relock_f_end_ppm (the DCO's mean frequency over the same windows against FCW x fref: a
-# loop that does not follow its divider shows there), *_cpu_s, bench_wall_s.
-# CPU and wall time: the figures char_cpu_s, cold_cpu_s, relock_cpu_s, model_cpu_s and
-# bench_wall_s of each run (the datasheet gives those of the last CI run).
+# spur_dbc (spur_fund_dbc, spur_worst_mhz), cold_* of the readback and relock_* of the worst
+# relock run's (g_right, g_right_in_clamps, g_lock, g_lock_err_pct, g_end, g_end_err_pct,
+# cal_fail, band_fail, state_end), each relock run's figure, preset lock, rl_late, self and
+# end state (relock_k<k>_*, relock_slow_k<k>_*), the channels the runs ran at
+# (cold_ratio_mean; <run>_pre_ratio_mean before a relock write and <run>_ratio_mean after it:
+# the divider's mean ratio over two modulator periods, which must be the FCW written, else
+# the run's figure is withheld), cold_f_end_ppm and <run>_f_end_ppm (the DCO's mean frequency
+# over the same windows against FCW x fref: a loop that does not follow its divider shows
+# there), *_cpu_s, bench_wall_s.
+# CPU and wall time: the figures char_cpu_s, cold_cpu_s, relock_cpu_s (all the relock runs
+# and their two alignment runs), model_cpu_s and bench_wall_s of each run (the datasheet
+# gives those of the last CI run).
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -774,12 +780,21 @@ proc model::wr {n cycle addr data} { format "+wr%d:%d:%02x:%08x" $n $cycle $addr
 #   late_ps  the DCO's enable follows dco_en late_ps later (an XSPICE buffer in the deck): the
 #            DCO starts that much later against the reference, so every divider edge after
 #            it comes about late_ps*f(band at the start)/f later
-#   hold     {t_ps width_ps}: the DCO's enable is held low from t_ps for width_ps (a B-source
-#            gate, 10 ps ramps): the DCO stops and starts again, so every DCO edge after it
-#            comes about width_ps later: a phase step of the divided clock
+#   hold     {t_ps width_ps ...}: the DCO's enable is held low from each t_ps for its width_ps
+#            (a B-source gate, 10 ps ramps; in time order, apart): the DCO stops and starts
+#            again, so every DCO edge after it comes about width_ps later: a phase step of the
+#            divided clock (the model's DCO, held, settles a quarter period before a rising
+#            crossing, the nearer one forward or back, and rises a quarter period after en:
+#            the step is width_ps less up to half a period or more by up to a quarter, exact
+#            where the gate starts half a period before a crossing: model::preset_align)
 # ctrl_edge (optional, "" for CTRL_EDGE): the edge that takes CTRL, FCW and FINE_CFG on the
 # two edges before it, counted as the logic's register port counts them (model::edge_time).
-proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} {ctrl_edge ""}} {
+# setup (optional, {cycle addr data ...}): the start's writes in place of those three (a
+# preset start: model::preset_writes; fcw and ctrl_edge then unused), before the writes of more.
+# The writer (model/model_cosim.sv) gives the logic's divider hold dh on the bit where
+# rufel_cosim has bias_en: the deck's tie of the core's dh input is taken out and that bit
+# wired to it as d_dh (bench/model.sp).
+proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} {ctrl_edge ""} {setup {}}} {
     variable FREF
     variable TREF0
     variable CTRL_EDGE
@@ -798,19 +813,22 @@ proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} 
         set en_src dco_en_late
     }
     if {[llength $hold]} {
-        if {[llength $hold] != 2} { error "model::cold_deck: hold '$hold' is not {t_ps width_ps}" }
-        lassign $hold th wh
-        foreach v [list $th $wh] {
-            if {![string is double -strict $v]} { error "model::cold_deck: hold '$hold' is not two numbers" }
+        if {[llength $hold] % 2} { error "model::cold_deck: hold '$hold' is not {t_ps width_ps ...}" }
+        set pwl "0 0"
+        set tprev 0.0
+        foreach {th wh} $hold {
+            foreach v [list $th $wh] {
+                if {![string is double -strict $v]} { error "model::cold_deck: hold '$hold' is not pairs of numbers" }
+            }
+            if {$th <= $tprev || $wh <= 0 || $wh > 20000 || ($th + $wh) * 1e-12 >= $tstop} {
+                error "model::cold_deck: hold '$hold' outside the run, out of order, overlapping or wider than 20000 ps"
+            }
+            set t1 [expr {$th * 1e-12}]
+            set t2 [expr {($th + $wh) * 1e-12}]
+            append pwl [format " %.6e 0 %.6e 1 %.6e 1 %.6e 0" $t1 [expr {$t1 + 10e-12}] $t2 [expr {$t2 + 10e-12}]]
+            set tprev [expr {$th + $wh + 10.0}]
         }
-        if {$th <= 0 || $wh <= 0 || $wh > 20000 || ($th + $wh) * 1e-12 >= $tstop} {
-            error "model::cold_deck: hold '$hold' outside the run or wider than 20000 ps"
-        }
-        set t1 [expr {$th * 1e-12}]
-        set t2 [expr {($th + $wh) * 1e-12}]
-        lappend en [format "vhold hold 0 pwl(0 0 %.6e 0 %.6e 1 %.6e 1 %.6e 0)" $t1 [expr {$t1 + 10e-12}] \
-                        $t2 [expr {$t2 + 10e-12}]] \
-            "bhold en_g 0 v={v($en_src)*(1-v(hold))}"
+        lappend en "vhold hold 0 pwl($pwl)" "bhold en_g 0 v={v($en_src)*(1-v(hold))}"
         set en_src en_g
     }
     lappend en "rdcoen $en_src en 100"
@@ -818,18 +836,31 @@ proc model::cold_deck {fitted dir tag fcw tstop {more {}} {late_ps 0} {hold {}} 
     # FCW, FINE_CFG, then CTRL = run + lms_en + irq_en; every other register at its reset
     if {$ctrl_edge eq ""} { set ctrl_edge $CTRL_EDGE }
     if {![string is integer -strict $ctrl_edge] || $ctrl_edge < 4} { error "model::cold_deck: ctrl_edge '$ctrl_edge' below 4" }
-    set w [list [wr 0 [expr {$ctrl_edge - 2}] 2 [q $fcw 16 32]] [wr 1 [expr {$ctrl_edge - 1}] 15 $FINE_REF] \
-               [wr 2 $ctrl_edge 1 0x31]]
-    set n 3
-    foreach {c a d} $more { lappend w [wr $n $c $a $d]; incr n }
+    if {![llength $setup]} {
+        set setup [list [expr {$ctrl_edge - 2}] 2 [q $fcw 16 32] [expr {$ctrl_edge - 1}] 15 $FINE_REF \
+                       $ctrl_edge 1 0x31]
+    }
+    if {[llength $setup] % 3} { error "model::cold_deck: setup '$setup' is not {cycle addr data ...}" }
+    set w {}
+    set n 0
+    foreach {c a d} [concat $setup $more] {
+        if {![string is integer -strict $c] || $c < 1} { error "model::cold_deck: write cycle '$c' is not an edge from 1" }
+        lappend w [wr $n $c $a $d]; incr n
+    }
     set sa [join [lmap a [concat [list $vvp] $w] {format {"%s"} $a}] " "]
     set log [file join $dir $tag.rec]
     set text [deck $fitted $vvp [dict create tstop [format %.6g $tstop] log $log \
         nref [expr {int(($tstop - $TREF0) * $FREF) + 1}] tref0_ps [expr {$TREF0 * 1e12}] \
         en [join $en \n] stop 1]]
-    # the writer in place of rufel_cosim
+    # the writer in place of rufel_cosim, its dh (bias_en's bit) on the core's dh input
     set text [regsub {\.model rufel_logic d_cosim [^\n]*\n\+ sim_args=\[[^\n]*\]} $text \
         ".model rufel_logic d_cosim simulation=\"ivlng\" delay=5e-12 irreversible=1\n+ sim_args=\[$sa\]"]
+    if {[regsub -all {d_dco_en d_bias_en d_lock} $text {d_dco_en d_dh d_lock} text] != 1} {
+        error "model::cold_deck: bench/model.sp's logic output has not one 'd_dco_en d_bias_en d_lock'"
+    }
+    if {[regsub -all -line {^(vdh_tie|adh_tie) .*\n} $text {} text] != 2} {
+        error "model::cold_deck: bench/model.sp has not the two lines that tie the core's dh low (vdh_tie, adh_tie)"
+    }
     list $text $log
 }
 
@@ -979,65 +1010,424 @@ proc model::env {name} {
 #           temporary fraction, g kept, this corner's DTC INL in the model): the DCO's phase
 #           over the run's last two modulator periods (256 reference cycles), which must start
 #           after the lock flag's rise and hold the time error within 10 ps -> spur_dbc
-#   relock  cold start at FCW 20.3125, then FCW x 1.05 written at edge RL_EDGE (3.8 us; the
-#           cold start must have locked by then), to RELOCK_SPAN after it -> relock_us
+#   relock  relocks from a preset lock, from start phases across the reference period and at
+#           the slowest fine step too (review R18): the logic's preset start at FCW_RELOCK with
+#           its relock armed (model::preset_writes: the fitted law's band, fine code, g, kf
+#           and band law), brought to lock (model::relock_decks: held, aligned to the
+#           reference, released), its lock flag up within PL_LOCK_CYCLES of its CTRL edge;
+#           then the gain registers back at their reset values, the divided clock's phase
+#           moved by k/8 of the reference period (model::cold_deck's hold: the DCO's enable
+#           held low k*500 ps from 100 ps after edge W - HOLD_BEFORE; k = 0 none) and FCW x
+#           1.05 written on edge W = PL_CTRL_EDGE + PL_LOCK_CYCLES, to RELOCK_SPAN after it
+#           -> relock_k<k>_us (model::relock_figure: the write to the lock flag's last rise);
+#           the same from FCW_SLOW -> relock_slow_k<k>_us. relock_us is the worst (largest)
+#           of them (model::relock_worst); a run with no figure leaves the row without one,
+#           and says which phase.
 # A run stops as soon as its outcome is known (model::with_stop; the writer prints why, and
-# the figures say where the run ended): both runs when a STATUS read gives FAILED, which the
+# the figures say where the run ended): every run when a STATUS read gives FAILED, which the
 # logic leaves only on an FCW write (a cold start that fails has no lock time, and a relock
-# is timed from lock, so neither run can give its figure after it); the relock run once its
-# lock flag has been high on RELOCK_HOLD reference edges in a row after the FCW write, enough
-# for the channel check's 128 divider intervals with a margin. The cold run otherwise goes
-# to its span: the spur's window is its last two modulator periods, about 1.2 us after the
-# lock flag, and a window that starts at the flag reads the spur up to 6.5 dB apart (the CI
-# run's records of commit 3d12bf2 cut there: tt -45.8 in place of -52.4 dBc).
+# is timed from lock, so no run can give its figure after it); a relock run once its lock
+# flag has been high after the FCW write on as many reference edges in a row as the channel
+# check's window has divider intervals (two modulator periods) and RELOCK_MARGIN more. The
+# cold run otherwise goes to its
+# span: the spur's window is its last two modulator periods, about 1.2 us after the lock
+# flag, and a window that starts at the flag reads the spur up to 6.5 dB apart (the CI run's
+# records of commit 3d12bf2 cut there: tt -45.8 in place of -52.4 dBc).
+#
+# The slowest fine step: a second channel pair, FCW_SLOW = 16.25 -> 17.0625 (4.06 -> 4.27
+# GHz), the +5 % relock whose bands have the slowest fitted step of the range at this corner
+# (the step in Hz, kT*f^2 with kT nearly flat over the bands, grows with the band; the bench
+# checks that it is below the channel's). Chosen over scaling the DCO law's kdco in the model
+# card: a scaled card is a DCO that no corner has (its fine range shrinks with the step while
+# the band step stays), while the pair keeps this corner's own law whole, and over the corners
+# the bench's runs at each put it at that corner's slowest step. At tt its band 37 steps 0.588
+# MHz a code at 4.06 GHz (the channel's band 46: 0.901 MHz at 5.08 GHz), 1.45e-4 of the
+# frequency a code, the plan's slowest step over the corners (0.7 MHz at 5 GHz) being 1.4e-4
+# (signoff sim at tt, 2026-12-21).
+# The phases: PL_PHASES at the channel's step, PL_SLOW_PHASES at the slowest. Cost (the
+# model bench at tt in make model-cases, 2026-12-21, these settings): a relock run 53 to 76
+# CPU s, 67 s on average (the cold run 159 s), the two alignment runs 6 s each; the 8 + 4
+# runs took relock_cpu_s 809 s and the bench 843 s of wall time (14.1 minutes; 12.6 with the
+# single relock run after a cold start before; an earlier run of these runs with 1.5-code
+# preset gains took 955 s on a busier machine). 8 phases at the slowest step too would add
+# about 230 CPU s, 2 minutes of wall time.
 namespace eval model {
+    # the model cases' C1 relock edge (scripts/model_cases.tcl): a cold start, then the write
     variable RL_EDGE 950
     # how long the cold and relock runs go on at most after the CTRL write and the FCW write:
     # past the rows' limits (4 and 1 us), so that a slower lock still gives its time
     variable COLD_SPAN 5.5e-6
     variable RELOCK_SPAN 2.0e-6
-    # reference edges with the lock flag high, after the last write, that end a run (0: none)
+    # reference edges with the lock flag high, after the last write, that end a run (0: none):
+    # the cold run none; a relock run 2 modulator periods of its new channel (the channel
+    # check's window: 128 divider intervals at 21.328125, 32 at 17.0625) and RELOCK_MARGIN
     variable COLD_HOLD 0
-    variable RELOCK_HOLD 160
+    variable RELOCK_MARGIN 32
+    variable FCW_SLOW 16.25
+    # the preset start's CTRL edge (its writes on the 15 edges before it: model::preset_writes)
+    # and the cycles from it to the relock's write, within which it must have raised its lock
+    # flag (before the gains go back on edge W - 6): at tt 162 and 146 cycles after its CTRL
+    # edge at 20.3125 and 16.25 (the model bench in make model-cases, 2026-12-21)
+    variable PL_CTRL_EDGE 16
+    variable PL_LOCK_CYCLES 210
+    # the preset start's alignment (model::preset_align): the held start's time error over
+    # edges PL_CTRL_EDGE + PL_ALIGN_FROM .. + PL_ALIGN_TO (after the divider has taken the
+    # FCW: up to 15 edges), the DCO's enable held low PL_ALIGN_GATE edges after the CTRL edge
+    # (+100 ps), the loop released (CTRL = 0x35) PL_ALIGN_GATE + 2 edges after it
+    variable PL_ALIGN_FROM 18
+    variable PL_ALIGN_TO 33
+    variable PL_ALIGN_GATE 34
+    # the preset start's TRACK gains (fine codes; the logic scales them by FINE_REF/KF_PRESET),
+    # ACQ_CYCLES 0 (straight to TRACK): from the aligned start (within a few ps) the half-code
+    # step holds the phase, and 1/128 code an update takes out the preset code's rounding
+    # (half a code at most) in tens of updates without a swing. Tried on the model (tt and ff
+    # fits, working tree of 2026-12-21): the loop bench's 3/32 and 3/64 codes swung +-35 to
+    # +-84 ps with a period of about 190 cycles; the reset 1/16 and 1/512 codes wandered +-70
+    # ps; 1.5 and 1/64 codes locked at 20.3125 and 16.25 but at 16.875 (a fraction of 7/8) the
+    # LMS kept going back to its slew and the flag never rose (make model-cases at tt). All
+    # three back at their reset values (rtl/rufel_pkg.sv) on edges W - 6 .. W - 4, so that the
+    # relock runs with the chip's gains.
+    variable PL_TRK_BETA 0.5
+    variable PL_TRK_ALPHA 0.0078125
+    # the phase move starts 100 ps after edge W - HOLD_BEFORE (k*500 ps at most 3.5 ns: it
+    # ends before the next reference edge)
+    variable HOLD_BEFORE 3
+    variable PL_PHASES {0 1 2 3 4 5 6 7}
+    variable PL_SLOW_PHASES {0 2 4 6}
 }
-proc model::loop_figures {fitted dir} {
+
+# The writes of the logic's preset start at fcw with its relock armed (the band law given in
+# PRESET_LAW; rufel_pkg's register map), from the fitted DCO and DTC laws, CTRL on ctrl_edge:
+#   FINE_CFG    FINE_REF | KF_PRESET << 16, KF_PRESET = model::preset_kf at the band, on edge
+#               ctrl_edge - 15 (a FINE_CFG write takes effect 13 edges later)
+#   ACQ_CYCLES 0, TRK_BETA PL_TRK_BETA, TRK_ALPHA PL_TRK_ALPHA   on edges ctrl_edge - 8 .. 6
+#   FCW; BAND   the band whose fitted centre is nearest (model::band_for); PRESET_INT  the
+#               fine code of fcw*FREF at that band by the law, rounded to a whole code; G  the
+#               right g of the fitted DTC gain (meas::g_right); PRESET_LAW  C_PRESET =
+#               round(16*f(band,128)/FREF) | SLOPE_PRESET = round(16*(f(band+1,128) -
+#               f(band,128))/FREF) << 16 (at band 63 the difference to band 62): on the five
+#               edges before ctrl_edge
+#   CTRL        0x37 (run, hold, preset, lms_en, irq_en: the loop held) on ctrl_edge
+# Returns a dict: band fine kf g c_preset slope_preset kdco (Hz a code at the band) writes
+# {cycle addr data ...}. Fails on a fine code outside 0..255, a count outside 1..1023 or a
+# ctrl_edge below 16.
+proc model::preset_writes {fitted fcw ctrl_edge} {
     variable FREF
+    variable FINE_REF
+    variable PL_TRK_BETA
+    variable PL_TRK_ALPHA
+    if {![string is integer -strict $ctrl_edge] || $ctrl_edge < 16} { error "model::preset_writes: ctrl_edge '$ctrl_edge' below 16" }
+    set law [dict get $fitted dco]
+    set f [expr {$fcw * $FREF}]
+    set b [band_for $law $f]
+    set kt [expr {[dict get $law kper0] + [dict get $law kper1] * $b}]
+    set fine [expr {round(128 + (1.0 / $f - 1.0 / [char::dco_f $law $b 128]) / $kt)}]
+    if {$fine < 0 || $fine > 255} { error "model::preset_writes: FCW $fcw needs fine code $fine at band $b" }
+    set kf [preset_kf $law $b]
+    set c [expr {round(16 * [char::dco_f $law $b 128] / $FREF)}]
+    # the top band has none above it: the difference to the band below stands in
+    set b0 [expr {$b < 63 ? $b : 62}]
+    set sl [expr {round(16 * ([char::dco_f $law [expr {$b0 + 1}] 128] - [char::dco_f $law $b0 128]) / $FREF)}]
+    foreach {v n} [list $c C_PRESET $sl SLOPE_PRESET] {
+        if {$v < 1 || $v > 1023} { error "model::preset_writes: $n counts $v, outside 1..1023" }
+    }
+    set g [meas::g_right [dict get $fitted dtc kg]]
+    set e [expr {$ctrl_edge - 5}]
+    set w [list [expr {$ctrl_edge - 15}] 0x0f [expr {$FINE_REF | ($kf << 16)}] \
+               [expr {$ctrl_edge - 8}] 0x0a 0 [expr {$ctrl_edge - 7}] 0x08 [q $PL_TRK_BETA 20 32] \
+               [expr {$ctrl_edge - 6}] 0x09 [q $PL_TRK_ALPHA 20 32] \
+               $e 0x02 [q $fcw 16 32] [expr {$e + 1}] 0x03 $b [expr {$e + 2}] 0x04 [q $fine 20 32] \
+               [expr {$e + 3}] 0x05 [q $g 14 32] [expr {$e + 4}] 0x18 [expr {$c | ($sl << 16)}] \
+               $ctrl_edge 0x01 0x37]
+    dict create band $b fine $fine kf $kf g $g c_preset $c slope_preset $sl \
+        kdco [char::dco_kdco $law $b] writes $w
+}
+
+# The reset value of a 16-bit register field RST_NAME = 16'dN in rtl/rufel_pkg.sv.
+proc model::reg_reset16 {name} {
+    variable root
+    set fh [open [file join $root rtl rufel_pkg.sv]]; set t [read $fh]; close $fh
+    if {![regexp [string map [list NAME $name] {RST_NAME\s*=\s*16'd(\d+)\s*;}] $t -> v]} {
+        error "model: no RST_$name (16'd...) in rtl/rufel_pkg.sv"
+    }
+    return $v
+}
+
+# The preset starts' alignment to the reference (model::relock_decks). The logic's preset
+# start has one ACQUIRE gear and then TRACK (version 1, no gear shift), and from an arbitrary
+# phase, up to 2 ns off, it does not lock (the model at ff in the working tree of 2026-12-21:
+# with the reset ACQUIRE gains, 64 and 8 codes, the phase was caught in about 50 cycles with
+# a +-35 ps cycle, and TRACK's gains then let the integrator's error run away at 4.7 ps a
+# cycle; with 1.5 and 3/32 codes the phase slipped through the period). So each relock run's
+# preset start is held (CTRL 0x37: the integrator, its fine code and the LMS frozen), the
+# DCO's enable is held low for the width that brings its time error to zero, and then the
+# loop is released (CTRL 0x35). The width comes from a short run of the same held start, to
+# PL_ALIGN_TO edges after the CTRL edge, one for each {tag fcw} of pairs, both at once: the
+# mean error e0 = t_dtc - t_ref over its edges PL_ALIGN_FROM .. PL_ALIGN_TO (unwrapped into
+# one reference period), which must hold within 100 ps (the DCO at the preset code, the
+# divider on the FCW). Up to the gate the relock runs are that run, edge for edge.
+# The gate: with en low the model's DCO (model/dco_va.va) relaxes to the nearest whole cycle
+# less a quarter and its first rising edge comes a quarter period T after en rises, so a gate
+# whose en falls half a period before a rising crossing (its 10 ps ramp at mid-swing 5 ps
+# after the gate's start) moves every later edge by width - T/4. It starts half a period
+# before the first crossing (fitted from the run's divider edges and its period T there) at
+# least 100 ps after edge PL_ALIGN_GATE after the CTRL edge, and width = ((-e0) mod tref) +
+# T/4 (one reference period more if that is below 300 ps: the relaxation takes tens of ps).
+# Returns {tag {t_ps width_ps e0_ps spread_ps cpu_s} ...}.
+proc model::preset_align {fitted dir pairs} {
+    variable PL_CTRL_EDGE
+    variable PL_ALIGN_FROM
+    variable PL_ALIGN_TO
+    variable PL_ALIGN_GATE
+    variable FREF
+    set t_end [edge_time [expr {$PL_CTRL_EDGE + $PL_ALIGN_TO}]]
+    set decks {}
+    foreach {tag fcw} $pairs {
+        set pre [preset_writes $fitted $fcw $PL_CTRL_EDGE]
+        lappend decks $tag [cold_deck $fitted $dir $tag $fcw [expr {$t_end * 1e-12 + 3e-9}] {} 0 {} "" [dict get $pre writes]]
+    }
+    set res [run_decks $dir $decks]
+    set t0 [edge_time [expr {$PL_CTRL_EDGE + $PL_ALIGN_FROM}]]
+    set tref [expr {1e12 / $FREF}]
+    set tmin [expr {[edge_time [expr {$PL_CTRL_EDGE + $PL_ALIGN_GATE}]] + 100.0}]
+    set out {}
+    foreach {tag fcw} $pairs {
+        lassign [dict get $res $tag] rec cpu
+        set e [align_errors $rec $t0 $t_end [expr {$PL_ALIGN_TO - $PL_ALIGN_FROM + 1}] $tref]
+        set lo [tcl::mathfunc::min {*}$e]; set hi [tcl::mathfunc::max {*}$e]
+        if {$hi - $lo > 100} {
+            error [format "model::preset_align: %s's time error moves from %.1f to %.1f ps over edges %d..%d after the CTRL edge: the DCO is off its channel at the preset code, or the divider not yet on the FCW" \
+                       $tag $lo $hi $PL_ALIGN_FROM $PL_ALIGN_TO]
+        }
+        set e0 [expr {[tcl::mathop::+ {*}$e] / [llength $e]}]
+        # the DCO's period and its last divider edge in the window
+        set T [expr {[dco_period $rec $t0 $t_end] * 1e12}]
+        set last ""
+        foreach d [dict get $rec D] { if {[lindex $d 1] <= $t_end} { set last [lindex $d 1] } }
+        if {$last eq "" || $last < $t0} { error "model::preset_align: $tag has no divider edge in its window" }
+        lappend out $tag [concat [align_gate $e0 $T $last $tmin $tref] [list $e0 [expr {$hi - $lo}] $cpu]]
+    }
+    return $out
+}
+
+# The alignment gate (model::preset_align) for a held start whose time error is e0 (ps), its
+# DCO period T and one of its rising DCO edges at t_edge (ps), starting no earlier than tmin,
+# reference period tref: {t_ps width_ps}. t_ps: half a period before the first rising edge
+# t_edge + j*T (j whole) with t_ps + 5 >= tmin, less the gate ramp's 5 ps; width_ps: ((-e0)
+# mod tref) + T/4, one tref more if below 300 ps.
+proc model::align_gate {e0 T t_edge tmin tref} {
+    foreach v [list $e0 $T $t_edge $tmin $tref] {
+        if {![string is double -strict $v]} { error "model::align_gate: '$v' is not a number" }
+    }
+    if {$T <= 0 || $tref <= 0} { error "model::align_gate: periods $T and $tref must be positive" }
+    set T [expr {double($T)}]
+    set j [expr {int(ceil(($tmin + 5.0 + $T / 2 - $t_edge) / $T))}]
+    set tg [expr {$t_edge + $j * $T - $T / 2 - 5.0}]
+    set w [expr {fmod(fmod(-$e0, $tref) + $tref, $tref) + $T / 4}]
+    if {$w < 300} { set w [expr {$w + $tref}] }
+    list $tg $w
+}
+
+# The time errors t_dtc - t_ref (ps) of a run's reference edges in [t0, t1] (ps), each moved by
+# whole reference periods tref to within half a period of the first (the DTC edge nearest a
+# reference edge changes sides where the error is near half a period); exactly n of them,
+# else it fails, as it does on an edge with no DTC edge beside it.
+proc model::align_errors {rec t0 t1 n tref} {
+    set e {}
+    foreach r [dict get $rec R] {
+        lassign $r k tr td
+        if {$tr < $t0 - 1 || $tr > $t1 + 1} continue
+        set x [expr {double($td) - $tr}]
+        if {abs($x) > $tref} { error "model: reference edge $k at $tr ps has no DTC edge beside it" }
+        if {[llength $e]} { set x [expr {$x + $tref * round(double([lindex $e 0] - $x) / $tref)}] }
+        lappend e $x
+    }
+    if {[llength $e] != $n} { error "model: [llength $e] reference edges between $t0 and $t1 ps, not $n" }
+    return $e
+}
+
+# The figure of one relock run: rec its records, t_hold (ps) where its phase move starts (the
+# write's edge when it has none), t_wr the write's edge (ps), chan_ok whether its divider ran
+# at its channels before and after the write (model::channel_try). Returns {us reason}: us
+# from the write to the lock flag's last rise (meas::lock_time), or "-" and why there is none:
+# the preset start's flag not up at t_hold, the run off its channels, or the flag not risen
+# after the write and high to the end.
+proc model::relock_figure {rec t_hold t_wr chan_ok} {
+    if {$t_hold > $t_wr} { error "model::relock_figure: the phase move at $t_hold ps comes after the write at $t_wr ps" }
+    set level 0
+    foreach l [dict get $rec L] {
+        lassign $l t v
+        if {$t > $t_hold} break
+        set level $v
+    }
+    if {$level != 1} { return [list - "the preset start had not locked by the phase move"] }
+    if {!$chan_ok} { return [list - "the run is not at its channels before and after the write"] }
+    if {[catch {meas::lock_time $rec $t_wr} lk]} { return [list - $lk] }
+    list [format %.3f [expr {$lk / 1e6}]] ""
+}
+
+# The relock row's figure from its runs: tags the runs that were due, figs {tag us ...} (us
+# from model::relock_figure: a number, or "-" for a run with none). Returns {tag us {}} of
+# the largest when every run has a figure, else {"" "" tags-without}: then the row has none.
+# Fails on no runs, a run due with no entry in figs, an entry for a run not due, or a figure
+# that is neither a number nor "-".
+proc model::relock_worst {tags figs} {
+    if {![llength $tags]} { error "model::relock_worst: no relock runs" }
+    if {[llength $figs] % 2} { error "model::relock_worst: figures '$figs' are not {tag us ...}" }
+    foreach {t v} $figs {
+        if {$t ni $tags} { error "model::relock_worst: a figure for $t, which is not one of the runs" }
+        if {$v ne "-" && (![string is double -strict $v] || [string match -nocase *n* $v])} {
+            error "model::relock_worst: $t's figure '$v' is not a number"
+        }
+    }
+    set none {}
+    set best ""
+    foreach t $tags {
+        if {![dict exists $figs $t]} { error "model::relock_worst: no figure for the run $t" }
+        set v [dict get $figs $t]
+        if {$v eq "-"} { lappend none $t; continue }
+        if {$best eq "" || $v > [lindex $best 1]} { set best [list $t $v] }
+    }
+    if {[llength $none]} { return [list "" "" $none] }
+    list {*}$best {}
+}
+
+# The relock runs' decks. runs: {tag {fcw F fcw2 F2 k K slow S gate {t_ps width_ps}} ...}: a
+# preset start at F (model::preset_writes), its alignment gate (model::preset_align), the
+# phase move k/8 of the reference period (0: none), FCW F2 written on edge W (slow: 1 for a
+# run at the slowest fine step, for the report). Each run's writes: the held preset start,
+# CTRL 0x35 (released) on edge PL_CTRL_EDGE + PL_ALIGN_GATE + 2; ACQ_CYCLES, TRK_BETA,
+# TRK_ALPHA back at their reset values on edges W - 6 .. W - 4; FCW F2 on edge W. The DCO's
+# enable held low for the gate, and for k*500 ps from 100 ps after edge W - HOLD_BEFORE
+# (k > 0). Each run stops once its lock flag has been high after the write on
+# model::chan_n(F2) + RELOCK_MARGIN reference edges in a row (or in FAILED). Returns {decks
+# specs}: decks {tag {text log rb} ...}, specs {tag {fcw fcw2 k slow t_hold t_wr preset gate}}
+# (t in ps; preset the dict of model::preset_writes).
+proc model::relock_decks {fitted dir runs} {
+    variable PL_CTRL_EDGE
+    variable PL_LOCK_CYCLES
+    variable PL_ALIGN_GATE
+    variable HOLD_BEFORE
+    variable RELOCK_SPAN
+    variable RELOCK_MARGIN
+    variable FREF
+    set w_edge [expr {$PL_CTRL_EDGE + $PL_LOCK_CYCLES}]
+    set rel_edge [expr {$PL_CTRL_EDGE + $PL_ALIGN_GATE + 2}]
+    if {$w_edge - 6 <= $rel_edge} { error "model: PL_LOCK_CYCLES $PL_LOCK_CYCLES leaves no room for the preset start" }
+    set t_wr [edge_time $w_edge]
+    set tref_ps [expr {1e12 / $FREF}]
+    set restore [list [expr {$w_edge - 6}] 0x0a [reg_reset16 ACQ_CYCLES] \
+                     [expr {$w_edge - 5}] 0x08 [expr {wide(round([reg_reset TRK_BETA] * 1048576))}] \
+                     [expr {$w_edge - 4}] 0x09 [expr {wide(round([reg_reset TRK_ALPHA] * 1048576))}]]
+    set th [expr {[edge_time [expr {$w_edge - $HOLD_BEFORE}]] + 100.0}]
+    set decks {}; set specs {}
+    foreach {tag r} $runs {
+        foreach key {fcw fcw2 k slow gate} { if {![dict exists $r $key]} { error "model: the relock run $tag lacks $key" } }
+        dict with r {}
+        if {![string is integer -strict $k] || $k < 0 || $k > 7} { error "model: relock phase '$k' is not 0..7" }
+        if {[llength $gate] != 2} { error "model: the $tag gate '$gate' is not {t_ps width_ps}" }
+        set pre [preset_writes $fitted $fcw $PL_CTRL_EDGE]
+        # the FCW written must sit on the register's 16-bit grid (the channel check compares
+        # the divider's mean ratio with it)
+        set nchan [chan_n $fcw2]
+        set more [concat [list $rel_edge 0x01 0x35] $restore [list $w_edge 0x02 [q $fcw2 16 32]]]
+        set hold [concat $gate [expr {$k ? [list $th [expr {$k * $tref_ps / 8}]] : {}}]]
+        set d [with_readback [with_stop [cold_deck $fitted $dir $tag $fcw [expr {$t_wr * 1e-12 + $RELOCK_SPAN}] \
+                                             $more 0 $hold "" [dict get $pre writes]] \
+                                  [expr {$nchan + $RELOCK_MARGIN}] 1] $dir $tag]
+        lappend decks $tag $d
+        lappend specs $tag [dict create fcw $fcw fcw2 $fcw2 k $k slow $slow \
+                                t_hold [expr {$k ? $th : $t_wr}] t_wr $t_wr preset $pre gate $gate]
+    }
+    list $decks $specs
+}
+
+# The divider intervals of a run's channel check at fcw: two modulator periods (the mean ratio
+# over whole periods is the FCW exactly), 32 at an integer channel. Fails on an FCW off the
+# register's 16-bit grid.
+proc model::chan_n {fcw} {
+    if {![string is double -strict $fcw]} { error "model: FCW '$fcw' is not a number" }
+    if {$fcw == floor($fcw)} { return 32 }
+    expr {2 * [meas::mash_period $fcw]}
+}
+
+proc model::loop_figures {fitted dir} {
     variable FCW_SPUR
     variable FCW_RELOCK
-    variable RL_EDGE
+    variable FCW_SLOW
     variable CTRL_EDGE
     variable COLD_SPAN
-    variable RELOCK_SPAN
     variable COLD_HOLD
-    variable RELOCK_HOLD
+    variable PL_CTRL_EDGE
+    variable PL_LOCK_CYCLES
+    variable HOLD_BEFORE
     set t_ctrl [edge_time $CTRL_EDGE]
-    set fcw2 [expr {$FCW_RELOCK * 1.05}]
     lassign [with_readback [with_stop [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
                                 $COLD_HOLD 1] $dir cold] ctext clog crb
-    lassign [with_readback [with_stop [cold_deck $fitted $dir relock $FCW_RELOCK [expr {[edge_time $RL_EDGE] * 1e-12 + $RELOCK_SPAN}] \
-                                           [list $RL_EDGE 2 [q $fcw2 16 32]]] $RELOCK_HOLD 1] $dir relock] rtext rlog rrb
-    set decks [list cold [list $ctext $clog] relock [list $rtext $rlog]]
-    puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold);\
-          cold start at FCW $FCW_RELOCK, FCW [format %.6f $fcw2] written at edge $RL_EDGE (relock);\
-          the spur from the cold run's last two modulator periods"
+    # each pair's preset start brought to the reference's phase (model::preset_align)
+    set al [preset_align $fitted $dir [list relock_align $FCW_RELOCK relock_slow_align $FCW_SLOW]]
+    set acpu 0.0
+    set gates {}
+    foreach {nm t} {relock relock_align relock_slow relock_slow_align} {
+        lassign [dict get $al $t] tg gw e0 spread c
+        puts [format "# %s: the held preset start's time error %.1f ps (range %.1f ps over edges %d..%d after its CTRL edge): the DCO's enable held low %.1f ps from %.3f ns in its relock runs" \
+                  $nm $e0 $spread $model::PL_ALIGN_FROM $model::PL_ALIGN_TO $gw [expr {$tg / 1e3}]]
+        puts [format "%s_cpu_s = %.1f" $t $c]
+        set acpu [expr {$acpu + $c}]
+        dict set gates $nm [list $tg $gw]
+    }
+    variable PL_PHASES
+    variable PL_SLOW_PHASES
+    set runs {}
+    foreach {name fcw phases slow} [list relock $FCW_RELOCK $PL_PHASES 0 relock_slow $FCW_SLOW $PL_SLOW_PHASES 1] {
+        foreach k $phases {
+            lappend runs ${name}_k$k [dict create fcw $fcw fcw2 [expr {$fcw * 1.05}] k $k slow $slow \
+                                         gate [dict get $gates $name]]
+        }
+    }
+    lassign [relock_decks $fitted $dir $runs] rdecks specs
+    # the two pairs' presets; the slowest fine step must be slower than the channel's
+    set pc ""; set ps ""
+    dict for {t s} $specs { if {[dict get $s slow]} { set ps [dict get $s preset] } else { set pc [dict get $s preset] } }
+    if {$pc eq "" || $ps eq ""} { error "model: the relock runs lack a phase at the channel's or at the slowest fine step" }
+    foreach {nm p} [list relock $pc relock_slow $ps] {
+        puts "# $nm: preset start at band [dict get $p band], fine [dict get $p fine], g [format %.4f [dict get $p g]], KF_PRESET [dict get $p kf], C_PRESET [dict get $p c_preset], SLOPE_PRESET [dict get $p slope_preset]"
+        puts [format "%s_kdco_mhz = %.4f" $nm [expr {[dict get $p kdco] / 1e6}]]
+    }
+    if {[dict get $ps kdco] >= [dict get $pc kdco]} {
+        error "model: the slow pair's band [dict get $ps band] steps [format %.4f [expr {[dict get $ps kdco] / 1e6}]] MHz a code, not below the channel's [format %.4f [expr {[dict get $pc kdco] / 1e6}]]"
+    }
+    set decks [list cold [list $ctext $clog]]
+    set rbs [dict create cold $crb]
+    foreach {t d} $rdecks {
+        lassign $d text log rb
+        lappend decks $t [list $text $log]
+        dict set rbs $t $rb
+    }
+    puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold), the spur from its\
+          last two modulator periods; relocks from a preset start (CTRL on edge $PL_CTRL_EDGE) at FCW $FCW_RELOCK\
+          and $FCW_SLOW, FCW x 1.05 written on edge [expr {$PL_CTRL_EDGE + $PL_LOCK_CYCLES}], the divided clock moved k/8 of\
+          the reference period from edge [expr {$PL_CTRL_EDGE + $PL_LOCK_CYCLES - $HOLD_BEFORE}]: [join [dict keys $specs] {, }]"
     set res [run_decks $dir $decks]
-    loop_report $fitted $res $crb $rrb
+    loop_report $fitted $res $rbs $specs $acpu
 }
 
 # The figures of the cold and relock runs (model::loop_figures) from their results {tag
-# {records cpu_s end_s reason} ...} and readback files; returns their CPU (s).
-proc model::loop_report {fitted res crb rrb} {
+# {records cpu_s end_s reason} ...}, readback files {tag file ...} and the relock runs' specs
+# (model::relock_decks), and the alignment runs' CPU acpu (s); returns the CPU of all (s).
+proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
     variable FREF
     variable FCW_SPUR
-    variable FCW_RELOCK
-    variable RL_EDGE
     variable CTRL_EDGE
+    variable PL_CTRL_EDGE
     set t_ctrl [edge_time $CTRL_EDGE]
-    set fcw2 [expr {$FCW_RELOCK * 1.05}]
-    set cpu 0.0
-    foreach t {cold relock} {
+    set cpu $acpu
+    set rcpu $acpu
+    foreach t [concat cold [dict keys $specs]] {
+        if {![dict exists $res $t]} { error "model: no result for the run $t" }
         lassign [dict get $res $t] - c tend why
         set cpu [expr {$cpu + $c}]
+        if {$t ne "cold"} { set rcpu [expr {$rcpu + $c}] }
         puts [format "%s_cpu_s = %.1f" $t $c]
         if {$why eq ""} {
             puts [format "# %s: ran to its end, %.3f us" $t [expr {$tend * 1e6}]]
@@ -1045,26 +1435,32 @@ proc model::loop_report {fitted res crb rrb} {
             puts [format "# %s: stopped at %.3f us, %s" $t [expr {$tend * 1e6}] $why]
         }
     }
+    puts [format "relock_cpu_s = %.1f" $rcpu]
     # the channel each run ran at: the divider's mean ratio over its last whole modulator
     # periods must be the FCW written (one carry off is 1/N off); a run that is not at its
     # channel, or too short to tell, gives no figure
     set per [meas::mash_period $FCW_SPUR]
     set chan(cold) [channel_try cold [lindex [dict get $res cold] 0] $FCW_SPUR [expr {2 * $per}]]
-    set chan(relock) [channel_try relock [lindex [dict get $res relock] 0] $fcw2 \
-                          [expr {2 * [meas::mash_period $fcw2]}]]
-    # and the relock run's cold start, before the write, at FCW_RELOCK (the 5 % step's start)
-    set t_wr [edge_time $RL_EDGE]
-    set dpre [lmap d [dict get [lindex [dict get $res relock] 0] D] {
-        if {[lindex $d 1] < $t_wr} { set d } else continue }]
-    set chan(relock) [expr {[channel_try relock_pre [dict create D $dpre] $FCW_RELOCK \
-                                 [expr {2 * [meas::mash_period $FCW_RELOCK]}]] && $chan(relock)}]
     # the DCO's mean frequency over the same windows against the channel, FCW x fref: the
     # divider keeps the FCW's ratios whatever the loop does, so a run whose DCO ends off its
     # channel (a band whose fine range misses it) shows here and not in the ratio (the model
     # bench at ff in the working tree of 2026-12-21, signoff sim: relock +55473.7 ppm, its
     # band 26 in place of 22, cold 0.0; its relock deck rerun with the quadrature DCO of
     # commit a62ff18: -0.06)
-    foreach {t f w} [list cold $FCW_SPUR [expr {2 * $per}] relock $fcw2 [expr {2 * [meas::mash_period $fcw2]}]] {
+    set fend [list cold $FCW_SPUR [expr {2 * $per}]]
+    # each relock run at its channel after the write, and before it (the preset start, up to
+    # the write's edge)
+    dict for {t s} $specs {
+        set rec [lindex [dict get $res $t] 0]
+        set fcw2 [dict get $s fcw2]
+        set ok [channel_try $t $rec $fcw2 [chan_n $fcw2]]
+        set t_wr [dict get $s t_wr]
+        set dpre [lmap d [dict get $rec D] { if {[lindex $d 1] < $t_wr} { set d } else continue }]
+        set ok_pre [channel_try ${t}_pre [dict create D $dpre] [dict get $s fcw] [chan_n [dict get $s fcw]]]
+        set chan($t) [expr {$ok && $ok_pre}]
+        lappend fend $t $fcw2 [chan_n $fcw2]
+    }
+    foreach {t f w} $fend {
         if {[catch {meas::end_freq [lindex [dict get $res $t] 0] $w} fe]} {
             puts "# $t: no end frequency ($fe)"
         } else {
@@ -1084,24 +1480,46 @@ proc model::loop_report {fitted res crb rrb} {
         puts "# cold: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge (cold run)"
         puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
     }
-    readback_figures cold $crb $fitted [expr {$cold_ok ? $t_lock : {}}]
-    # relock: the relock write's edge to the lock flag
-    set rec [lindex [dict get $res relock] 0]
-    set before 0
-    foreach l [dict get $rec L] { if {[lindex $l 1] == 1 && [lindex $l 0] < [edge_time $RL_EDGE]} { set before 1 } }
-    set rl_lock ""
-    puts "# relock: the cold start before the write [expr {$before ? {locked} : {had not locked}}]"
-    if {!$before} {
-        puts "# relock: no relock_us (a relock is timed from lock)"
-    } elseif {!$chan(relock)} {
-        puts "# relock: the run is not at its channels before and after the write: no relock_us"
-    } elseif {[catch {meas::lock_time $rec [edge_time $RL_EDGE]} lk]} {
-        puts "# relock: $lk (run to [format %.3f [expr {[lindex [dict get $res relock] 2] * 1e6 - [edge_time $RL_EDGE] / 1e6}]] us after the write): no relock_us"
-    } else {
-        puts [format "relock_us = %.3f" [expr {$lk / 1e6}]]
-        set rl_lock [expr {[edge_time $RL_EDGE] + $lk}]
+    readback_figures cold [dict get $rbs cold] $fitted [expr {$cold_ok ? $t_lock : {}}]
+    # relocks: each run's preset lock (the flag's first rise after its CTRL edge), its figure,
+    # then the worst
+    set t_pctrl [edge_time $PL_CTRL_EDGE]
+    set figs {}
+    dict for {t s} $specs {
+        set rec [lindex [dict get $res $t] 0]
+        set pl ""
+        foreach l [dict get $rec L] {
+            if {[lindex $l 0] > $t_pctrl && [lindex $l 1] == 1} { set pl [expr {[lindex $l 0] - $t_pctrl}]; break }
+        }
+        if {$pl ne "" && $pl < [dict get $s t_hold] - $t_pctrl} {
+            puts [format "%s_preset_lock_us = %.3f" $t [expr {$pl / 1e6}]]
+        }
+        lassign [relock_figure $rec [dict get $s t_hold] [dict get $s t_wr] $chan($t)] us why
+        set ph "phase [dict get $s k]/8[expr {[dict get $s slow] ? { at the slowest fine step} : {}}]"
+        if {$us eq "-"} {
+            puts "# $t ($ph): $why: no figure"
+        } else {
+            puts "${t}_us = $us"
+        }
+        set rb [meas::read_readback [dict get $rbs $t]]
+        puts "${t}_rl_late = [meas::ever_set $rb 25]"
+        puts "${t}_self = [meas::ever_set $rb 26]"
+        puts "${t}_state_end = [dict get [meas::status_fields [lindex [dict get $rb S] end 2]] state]"
+        lappend figs $t $us
     }
-    readback_figures relock $rrb $fitted $rl_lock
+    lassign [relock_worst [dict keys $specs] $figs] wt wus none
+    if {[llength $none]} {
+        set what [lmap t $none { format "%s (phase %d/8%s)" $t [dict get $specs $t k] \
+                                     [expr {[dict get $specs $t slow] ? { at the slowest fine step} : {}}] }]
+        puts "# relock: no figure from [join $what {, }]: no relock_us"
+        foreach t $none { readback_figures $t [dict get $rbs $t] $fitted "" }
+    } else {
+        set s [dict get $specs $wt]
+        puts "# relock: the worst of [llength [dict keys $specs]] relocks is $wt (phase [dict get $s k]/8[expr {[dict get $s slow] ? { at the slowest fine step} : {}}])"
+        puts "relock_us = $wus"
+        set rec [lindex [dict get $res $wt] 0]
+        readback_figures relock [dict get $rbs $wt] $fitted [expr {[dict get $s t_wr] + [meas::lock_time $rec [dict get $s t_wr]]}]
+    }
     # spur: the cold run's last two modulator periods, after its lock flag rose
     set rec [lindex [dict get $res cold] 0]
     if {!$cold_ok} {

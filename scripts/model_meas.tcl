@@ -21,7 +21,8 @@
 #                                status as a number, g as a real from its Q2.14 code)
 #   meas::rb_at rb kind t        the last value of kind (S or G) read at or before t (ps);
 #                                fails if none was read by then
-#   meas::status_fields status   a dict: state (0..9), state_name, lock, band_fail, cal_fail
+#   meas::status_fields status   a dict: state (0..10, rufel_pkg's ST_*), state_name, lock,
+#                                band_fail, cal_fail
 #   meas::ever_set rb bit        1 if any STATUS read had that bit set
 #   meas::mean_ratio rec n       the divider's mean ratio over the last n intervals of the
 #                                D records (DCO edges between divider edges): the channel a
@@ -266,9 +267,9 @@ proc meas::rb_at {rb kind t} {
 }
 
 proc meas::status_fields {status} {
-    set names {RESET BIAS BAND_SEARCH ACQUIRE CALIBRATE TRACK LOCKED LOST RELOCK FAILED}
+    set names {RESET BIAS BAND_SEARCH ACQUIRE CALIBRATE TRACK LOCKED LOST RELOCK FAILED ALIGN}
     set st [expr {$status & 15}]
-    if {$st > 9} { error "meas: STATUS state $st is no state" }
+    if {$st > 10} { error "meas: STATUS state $st is no state" }
     dict create state $st state_name [lindex $names $st] lock [expr {($status >> 4) & 1}] \
         band_fail [expr {($status >> 6) & 1}] cal_fail [expr {($status >> 7) & 1}]
 }

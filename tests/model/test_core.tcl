@@ -48,8 +48,8 @@ cck ck 0 0.3f
 [code_v f 4 [concat {*}[lmap {t v} $code_steps {list $t [expr {$v & 15}]}]]]
 vz z 0 0
 .model m_adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12
-ain \[ck p4 p3 p2 p1 p0 s3 s2 s1 s0 f3 f2 f1 f0 z z\] \[d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_f3 d_f2 d_f1 d_f0 d_en d_lock\] m_adc
-acore \[d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_f3 d_f2 d_f1 d_f0 d_en d_lock\]
+ain \[z ck p4 p3 p2 p1 p0 s3 s2 s1 s0 f3 f2 f1 f0 z z\] \[d_dh d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_f3 d_f2 d_f1 d_f0 d_en d_lock\] m_adc
+acore \[d_dh d_ck d_p4 d_p3 d_p2 d_p1 d_p0 d_s3 d_s2 d_s1 d_s0 d_f3 d_f2 d_f1 d_f0 d_en d_lock\]
 + \[d_div d_dtc d_rck d_late j11 j10 j9 j8 j7 j6 j5 j4 j3 j2 j1 j0\] core_t
 .model core_t d_cosim simulation=\"[file join $root model build loop_core.so]\" delay=5e-12 irreversible=3
 + sim_args=\[$sa\]

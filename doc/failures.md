@@ -111,6 +111,21 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   8 relocks 178 to 226 cycles). The model bench's latency is the transistors' fit; RL_A is a
   register for that reason.
 
+- **Relock at ff's slowest fine step over 1 us (three attempts).** The model bench's relock
+  row, the worst over start phases (R18), at ff: the channel's own step 0.712 to 0.716 us
+  over 8 phases, but the slowest step's pair (16.25 to 17.0625, band 2 to 6, 0.32 MHz a code,
+  KF_PRESET 5 and SLOPE_PRESET 3 counts) 1.092 to 1.416 us (signoff sim of the model bench at
+  ff on a copy of the working tree, 2026-12-21). Cause: at ff's lowest bands the band law's
+  counts are small integers (the whole fine range 5 counts over 32 cycles, a band 3), so the
+  preset from the locked point (four bands away) came 60 codes off (31.9 against 91.5), and
+  the gear shift's capture stage then took 100 and more updates. Attempts, each on the
+  bench's own relock decks at phases 4/8 and 0/8 with the logic rebuilt: (1) the law's preset
+  as built: 1.416 and 1.096 us; (2) the preset at 128.0 (no law): 0.968 and 1.032 us; (3) the
+  law with the gear's stages 3 updates long in place of 6: 0.968 and 1.288 us. None holds
+  1 us at both phases; rufel:spec:relock stays open at ff with 1.416 us (signoff/pending).
+  Next: the law's counts over longer windows (kf and the band step over 128 cycles at the
+  cold start, or learnt from each relock's two locked points).
+
 ## Closed-loop logic bench
 - **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
   2.3 % elsewhere: 12 % least overlap against the DCO bench's 59 %. Cause: where a binary bank's
@@ -395,6 +410,22 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   divider's delay_ps 30.79 against 30.71 ps at tt).
 - **At a 4 ps step the divider bench's 3.6 GHz ring started one ratio late** (its first edges
   raced the chain's start-up; 12 judged intervals in place of 13). That run keeps 2 ps.
+- **The divider's hold (dh, review R18) loses the count at 125 C.** A clock gate stops the
+  first cell and the retiming flop; the TSPC chain keeps its state on dynamic nodes (stage 3
+  where a cell's clock stops low, stages 1 and 2 where it stops high), which leak. Divider bench
+  (signoff sim, 2026-12-21): a 40-period hold counts right at every corner and at ff, 125 C; a
+  13.3 ns hold (the logic's longest, 12 ns, and a tenth) at tt and ff, -40 C, but at ss the
+  interval after it counted 12 for 20 (cell 3's stage-2 node, its clock high, at 0.31 V as the
+  hold ended) and at ff, 125 C the held interval 24 for 16; at ff, 125 C an 8.5 ns hold also
+  failed (outside CI, the same deck). A trial outside the tree with weak keepers on stages 2
+  and 3 of every flop (1-fin RVT, 40 nm) still failed at ss: stage 1 of a cell held with its
+  clock high drifted to 0.32 V and opened stage 2 against its keeper. The gate also added 12 /
+  16 / 9 ps to div_r's delay at tt / ss / ff, which the precharge generator's sampling of
+  div_r half a DCO period later would have to absorb (not simulated). Not fixed, and not in
+  the product: the transistor divider keeps no hold input (the logic's dh, the model's and the
+  event model's divider hold, and the transistor decks run preset starts with dh low); the
+  cells need every dynamic node kept while held (keepers switched by the hold, which then
+  fight no evaluation) (signoff/pending, divider_hold).
 
 ## ICS-DTC, precharge generator, bias
 - **Fine steps 3 % short.** One switch per start signal let the f early switches inject f extra
