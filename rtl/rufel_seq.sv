@@ -299,6 +299,11 @@ module rufel_seq
   logic        clamp_now;
   assign clamp_now = lms_clamp && lms_en
                   && ((state == ST_CALIBRATE) || (state == ST_TRACK) || (state == ST_LOCKED));
+  logic        back;    // ACQUIRE, CALIBRATE or TRACK back to BIAS (below)
+  assign back = (restart || (rail_full && !hold))
+             && ((state == ST_ACQUIRE)
+              || ((state == ST_CALIBRATE) && !clamp_now)
+              || ((state == ST_TRACK) && !clamp_now && !relock_req));
 
   always_comb begin
     n_state   = state;
@@ -346,18 +351,7 @@ module rufel_seq
           end
         end
         ST_ACQUIRE: begin
-          if (restart) begin
-            n_state = ST_BIAS;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
-            n_cal_tmp = 1'b0;
-          end else if (rail_full && !hold) begin
-            n_state = fb1 ? ST_FAILED : ST_BIAS;
-            n_fb    = fb1;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
-            n_cal_tmp = 1'b0;
-          end else if (!hold) begin
+          if (!hold) begin
             n_cnt = cnt + 16'h1;
             if (cnt + 16'h1 >= acq_len) begin
               n_cnt = 16'h0;
@@ -374,17 +368,6 @@ module rufel_seq
           if (clamp_now) begin
             n_state = ST_FAILED;
             n_fc    = 1'b1;
-          end else if (restart) begin
-            n_state = ST_BIAS;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
-            n_cal_tmp = 1'b0;
-          end else if (rail_full && !hold) begin
-            n_state = fb1 ? ST_FAILED : ST_BIAS;
-            n_fb    = fb1;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
-            n_cal_tmp = 1'b0;
           end else if (!hold) begin
             n_cnt = cnt + 16'h1;
             if (cal_last) begin
@@ -405,20 +388,10 @@ module rufel_seq
           if (clamp_now) begin
             n_state = ST_FAILED;
             n_fc    = 1'b1;
-          end else if (restart) begin
-            n_state = ST_BIAS;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
-            n_cal_tmp = 1'b0;
           end else if (relock_req && (force_band || slope_ok)) begin
             n_cnt   = 16'h0;
             n_reacq = 1'b1;
             n_state = force_band ? ST_ACQUIRE : ST_RELOCK;
-          end else if (rail_full && !hold && (state == ST_TRACK)) begin
-            n_state = fb1 ? ST_FAILED : ST_BIAS;
-            n_fb    = fb1;
-            n_cnt   = 16'h0;
-            n_reacq = 1'b0;
           end else if (lost_full && update && slope_ok && !force_band) begin
             n_cnt   = 16'h0;
             n_reacq = 1'b1;
@@ -459,6 +432,16 @@ module rufel_seq
         end
         default: n_state = ST_RESET;
       endcase
+      // back to BIAS from ACQUIRE, CALIBRATE or TRACK (not over a clamp's cal_fail or a
+      // relock): an FCW write before the first lock restarts the cold start; a rail held
+      // RAIL_N updates falls back to the full search, a second time to FAILED (band_fail)
+      if (back) begin
+        n_state   = (rail_full && !restart && fb1) ? ST_FAILED : ST_BIAS;
+        n_fb      = rail_full && !restart && fb1;
+        n_cnt     = 16'h0;
+        n_reacq   = 1'b0;
+        n_cal_tmp = 1'b0;
+      end
     end
   end
 
