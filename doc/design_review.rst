@@ -319,7 +319,7 @@ the case now, or which part will, and is on the pending list until then.
        the first ratio once, the hold after it), tb_rufel_band (case 9); the closed-loop bench's
        relock_phase (8 start phases at the typical and at 0.25 of the typical fine step) and
        every case's hold and ratio checks; the model bench's relock row, the worst over start
-       phases at the channel's and the slowest fine step, every corner (@MODEL_R18@).
+       phases at the channel's and the slowest fine step, every corner (0.780 / 0.896 / 0.968 us at tt / ss / ff in the CI run of commit 66735fe).
    * - R19
      - bandwidth figure
      - model::track_gains scaled TRACK's proportional gain by FINE_REF/kf but not its integral

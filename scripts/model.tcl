@@ -1045,12 +1045,11 @@ proc model::env {name} {
 # frequency a code, the plan's slowest step over the corners (0.7 MHz at 5 GHz) being 1.4e-4
 # (signoff sim at tt, 2026-12-21).
 # The phases: PL_PHASES at the channel's step, PL_SLOW_PHASES at the slowest. Cost (the
-# model bench at tt in make model-cases, 2026-12-21, these settings): a relock run 53 to 76
-# CPU s, 67 s on average (the cold run 159 s), the two alignment runs 6 s each; the 8 + 4
-# runs took relock_cpu_s 809 s and the bench 843 s of wall time (14.1 minutes; 12.6 with the
-# single relock run after a cold start before; an earlier run of these runs with 1.5-code
-# preset gains took 955 s on a busier machine). 8 phases at the slowest step too would add
-# about 230 CPU s, 2 minutes of wall time.
+# model bench at tt in make model-cases, 2026-12-21, PL_LOCK_CYCLES 300): a relock run 53 to 83
+# CPU s, 71 s on average (the cold run 146 s), the two alignment runs 4 to 5 s each; the
+# 8 + 4 runs took relock_cpu_s 862 s and the bench 812 s of wall time (13.5 minutes, with
+# other jobs on the machine; 12.6 with the single relock run after a cold start before).
+# 8 phases at the slowest step too would add about 250 CPU s, 2 minutes of wall time.
 namespace eval model {
     # the model cases' C1 relock edge (scripts/model_cases.tcl): a cold start, then the write
     variable RL_EDGE 950
@@ -1067,7 +1066,11 @@ namespace eval model {
     # the preset start's CTRL edge (its writes on the 15 edges before it: model::preset_writes)
     # and the cycles from it to the relock's write, within which it must have raised its lock
     # flag (before the gains go back on edge W - 6): at tt 162 and 146 cycles after its CTRL
-    # edge at 20.3125 and 16.25 (the model bench in make model-cases, 2026-12-21)
+    # edge at 20.3125 and 16.25; from 146 to 243 at the model cases' R25 starts, where the
+    # error after the release jumped by up to 32 ps (make model-cases at tt, 2026-12-21, with
+    # 210: 22.8125 locked on edge 259, after its write), so scripts/model_cases.tcl sets 300
+    # for its runs; the bench keeps 210 (CI run of commit 66735fe: every relock's preset start
+    # locked in time at every corner)
     variable PL_CTRL_EDGE 16
     variable PL_LOCK_CYCLES 210
     # the preset start's alignment (model::preset_align): the held start's time error over

@@ -3,6 +3,7 @@
 # Run: tclsh tests/test_model_cases.tcl   (exit code 1 on any failure)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root scripts model.tcl]
 source [file join $root scripts model_cases.tcl]
 source [file join $root tests model harness.tcl]
 set cases_dir [file join $here cases]
@@ -119,6 +120,53 @@ check "bench_summary: exit, figures by exact name, a missing one named, unmet ro
     [expr {$bs eq "exit 1, cold_lock_us 3.140, relock_us 0.712, spur_dbc -30.00, no bandwidth_mhz; rows not met: jitter (not measured), spur (missed on the schematic)"}]
 file delete $tmp/b/bench_figures.log
 check "bench_summary: a missing file is said" [string match "no record of it*" [cases::bench_summary $tmp/b]]
+
+# ---- R24 and R25 (review R24, R25): records, misses, channels, decks, the record ----
+set rows [cases::read_results [file join $cases_dir model_cases_r2425.txt]]
+check "read_results: R24 and R25 lines with fcw2 and g_lock" \
+    [expr {[llength $rows] == 4 && [dict get [lindex $rows 0] g_lock] eq "1.00800" && [dict get [lindex $rows 2] fcw2] eq "16.8125"}]
+set old [cases::read_results [file join $cases_dir model_cases_good.txt]]
+check "read_results: a record made before R24 and R25 reads fcw2 and g_lock as -" \
+    [expr {[dict get [lindex $old 0] fcw2] eq "-" && [dict get [lindex $old 0] g_lock] eq "-"}]
+check "misses: R24 with g at lock 0.40 % off meets" [expr {[cases::misses [lindex $rows 0]] eq {}}]
+set m [cases::misses [lindex $rows 1]]
+check "misses: R24 with g at lock 1.50 % off misses, once ($m)" \
+    [expr {[llength $m] == 1 && [string match "g at lock 1.50 % off*" [lindex $m 0]]}]
+check "misses: R24 with g at lock 1.50 % below the right g misses too" \
+    [expr {[llength [cases::misses [dict replace [lindex $rows 1] g_lock 0.98895]]] == 1}]
+check "misses: R24 with no g at lock misses" \
+    [expr {[cases::misses [dict replace [lindex $rows 0] g_lock -]] eq "{no g read at the lock flag}"}]
+check "misses: R25 has no cold start to miss; a met relock meets" [expr {[cases::misses [lindex $rows 2]] eq {}}]
+set m [cases::misses [lindex $rows 3]]
+check "misses: R25 with no relock, band_fail, peak 900 ps before lock (4 reasons: $m)" \
+    [expr {[llength $m] == 4 && [lindex $m 0] eq "no relock" && [lindex $m 1] eq "band_fail"}]
+check "misses: R25 relock 1.2 us misses" \
+    [expr {[cases::misses [dict replace [lindex $rows 2] relock_us 1.200]] eq "{relock 1.200 us > 1.0 us}"}]
+# the R24 channels by a made-up law: Tc(b) = 250 - 3b ps, kT = 24 fs a code. 16 (250 ps): band
+# 0, fine 128 + 0/24 = 128; 17 (235.29 ps): band 5 (235 ps), fine 140.2; 18 (222.22): band 9
+# (223), fine 95.6; 19 (210.53): band 13 (211), fine 108.3; 20 (200): band 17 (199), fine 169.7;
+# so 18 is the lowest fine code and 20 the highest
+set law {per_b0 250e-12 per_b1 -3e-12 per_b2 0.0 kper0 24e-15 kper1 0.0 f_ref 5e9}
+set ch [cases::r24_channels $law {16 17 18 19 20}]
+check "r24_channels: 18 lowest (fine 95.59, band 9), 20 highest (fine 169.67, band 17) ($ch)" \
+    [expr {[lindex $ch 0] == 18 && [near [lindex $ch 1] 95.59 0.01] && [lindex $ch 2] == 9
+           && [lindex $ch 3] == 20 && [near [lindex $ch 4] 169.67 0.01] && [lindex $ch 5] == 17}]
+check "r24_channels: one channel fails" [fails {cases::r24_channels $law {16}}]
+check "selected: names and star patterns" \
+    [expr {[cases::selected r25_lo_iu {r24_* r25_*}] && [cases::selected c1_p0 {c1_p0}] && ![cases::selected c1_p1 {c1_p0 r2_*}]}]
+set t [cases::band_meas "x\nsave en\ntran 4e-12 1e-6 0 4e-12\nlet tend = 1" {mc_a 1e-7} mc_e]
+check "band_meas: the pins saved, measured at a time and at the end (echo with \$&)" \
+    [expr {[string first "save en bd0 bd1 bd2 bd3 bd4 bd5" $t] >= 0 && [string first "meas tran mc_a_bd5 find v(bd5) at=1.000000e-07" $t] >= 0
+           && [string first {echo "mc_e_bd5 = $&mc_x"} $t] >= 0 && [string first "let mc_x = mc_v\[length(mc_v)-1\]" $t] >= 0}]
+check "band_meas: a deck with no tran line fails" [fails {cases::band_meas "save en\n" {mc_a 1e-7}}]
+file mkdir $tmp/r
+file copy -force [file join $cases_dir model_cases_r2425.txt] $tmp/r/cases.txt
+set fh [open $tmp/r/meta.txt w]; puts $fh "corner = tt\nchar_cpu_s = 390.0\nwall_s = 900\nbench = exit 0"; close $fh
+cases::doc $tmp/out4.md $tmp/meta.txt [list $tmp/r]
+set fh [open $tmp/out4.md]; set md4 [read $fh]; close $fh
+check "doc: R25 rows show FCW start -> written, R24 rows g at lock in brackets, misses listed" \
+    [expr {[regexp {\| r25_lo_iu \| 16.0 -> 16.8125 \|[^\n]*\| met \|} $md4] && [regexp {\| r24_top \| 22.0 \| f38 \|[^\n]*\| \(1.00800\) 1.00500 / 1.00401 \|} $md4]
+           && [string first "- miss, tt r24_bot: g at lock 1.50 %" $md4] >= 0 && [string first "- miss, tt r25_hi_iu: no relock" $md4] >= 0}]
 
 file delete -force $tmp
 puts "model_cases tests: $passed passed, $failed failed"

@@ -2,14 +2,15 @@
 
 RUFEL is a bang-bang digital PLL for a system on chip: 4.0 to 6.0 GHz from a 250 MHz
 reference, at 0.7 V +-5 % and -40 to 125 C, on the ASAP7 predictive FinFET kit (pre-layout).
-A first-order MASH modulator swings the divide ratio between 15 and 25; its residue is
+A first-order MASH modulator swings the divide ratio between 16 and 25 (26 with a slip); its residue is
 cancelled by an inverse-constant-slope DTC (ICS-DTC: the charge window is set in whole DCO
 periods, so the delay step is Tdco/128 by construction), whose gain an LMS loop holds. The
 DCO is a three-stage inverter ring with a 6-bit band bank and an 8-bit fine capacitor DAC; the
 divider is a chain of TSPC 2/3 cells; the phase detector a StrongARM with a retiming flop. The
 logic (SystemVerilog) holds the start-up sequencer, the binary band search on a frequency
 counter, the PI loop filter with a stepped gear shift, the DTC gain LMS, lock and loss-of-lock
-detection, relock on a channel change, the modulator, the DTC code path and the registers, and
+detection, relock on a channel change (the integrator preset by the band law and the phase
+realigned on a held divider), the modulator, the DTC code path and the registers, and
 is co-simulated with the transistors in ngspice.
 
 ```
@@ -51,13 +52,13 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 7, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 980317b | transistors |
 | power of the analog blocks in the loop | <= 30 mW | 2.927 mW | tt | loop bench, CI 980317b | transistors |
 | model against transistors on the same phase step: largest difference over the slewing edges, share of the step | <= 20 % | 9.1 % / 8.8 %; ff open (no transistor run there) | tt / ss | loop bench, CI 980317b (the model aimed at the transistor run's divider cycle) | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.144 / 3.128 / 3.136 us | tt / ss / ff | model bench, CI 980317b (channel checked: mean ratio 20.0078; the DCO's end frequency within 0.1 ppm of it) | model |
-| relock after a 5 % FCW step | <= 1 us | 0.712 / 0.776 / 0.792 us | tt / ss / ff | model bench, CI 980317b | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 980317b (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -55.99 / -47.94 / -52.22 dBc | tt / ss / ff | model bench, CI 980317b (the cold run's last 256 reference cycles) | model |
-| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.63 / +0.02 / +0.33 % | tt / ss / ff | model bench, CI 980317b (RB_G read back) | model |
-| logic: closed-loop bench (17 cases around the event model) | 0 failed checks | 8 (six g readings 0.27 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relock_slow: 2 of 32 relocks over 250 cycles at 0.25 and 0.4 of the typical fine step) | - | `make -s -C tests/logic/closed bench`, 2026-12-21 | logic and event model |
-| logic: cold start / relock in the closed-loop bench | 1000 / 250 cycles | 583..935 / 162..242 cycles (typical fine step) | - | the same bench | logic and event model |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI 66735fe (channel checked: mean ratio 20.0078) | model |
+| relock after a 5 % FCW step, the worst over start phases (review R18) | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
+| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
+| logic: closed-loop bench (21 cases around the event model) | 0 failed checks | 17 (11 g readings 0.25 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relocks over 250 cycles: relock_slow 2 of 32, relock_phase 1 of 16 (274 cycles); one relock on the band beside the nearest; the new cases for R18, R24, R25, R26: relock_phase, cal_edge, relock_edge, drift_rail) | - | signoff's logic bench, CI 66735fe (`make -s -C tests/logic/closed bench`) | logic and event model |
+| logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..274 / 178..226 cycles | - | the same bench, case relock_phase | logic and event model |
 | cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md (before the phase-state DCO; not rerun) | model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
 | phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
@@ -86,32 +87,32 @@ doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient 
 
 ### Minutes a bench and corner
 
-Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 980317b, with an
-empty HOME, on 2026-12-21: the whole run 58.2 wall minutes and 312 CPU minutes (SIGNOFF OPEN,
-exit 0, spec 32 of 42, both faults caught), of which the build and the project's own tests about
-4.4, the benches of `signoff run` 44.8 (up to eight jobs at once, the loop and model benches two
-ngspice processes each, so up to 12 processes on 8 cores in the first half), and the planted
-faults 9.0. Wall minutes of each bench's run folder, from its first file to its last.
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 66735fe, with an
+empty HOME, on 2026-12-21: the whole run 58.1 wall minutes (SIGNOFF OPEN, exit 0, spec 32 of
+42, both faults caught; CPU minutes not taken in this run; two ngspice processes of a model-cases
+run outside CI shared the machine throughout), of which the build and the project's own tests
+about 4.4, the benches of `signoff run` 46.2 (up to eight jobs at once, the loop and model
+benches two ngspice processes each), and the planted faults 7.5. Wall minutes of each bench's
+run folder, from its first file to its last.
 
 | bench | tt | ss | ff | threads | note |
 |---|---|---|---|---|---|
-| dco | 17.7 | 16.8 | 19.2 | 1 | tuning curves, every band; a run's step its expected period / 120 |
-| dtc | 31.8 | 32.2 | 41.3 | 1 | 1.5 ps steps at ff: the longest job; KLU and vntol 0.1 mV (10 to 12 % less CPU, bench/dtc.sp) |
-| loop | 43.5 | 44.8 | 14.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff 14.0 in that run (runs that stop at the default tolerance), since commit 3fdab05 it stops before its runs (about 0.1, not yet measured in CI) |
-| model | 12.6 | 12.6 | 11.0 | 2 | the phase-state DCO, steps of 0.25 ps near each crossing |
-| divider | 6.7 | 6.5 | 7.5 | 1 | div_r loaded as the clk_div clock root (R21) |
-| fcnt | 2.1 | 2.2 | 2.4 | 1 | |
-| dco_carry | 3.0 | 3.0 | 2.9 | 1 | review R13 |
-| bbpd | 1.1 | 1.0 | 1.0 | 1 | |
-| outbuf | 0.1 | 0.1 | 0.0 | 1 | |
-| logic | 3.6 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench |
-| faults | 9.0 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff; logic_lms_pairing about 0.1 |
+| dco | 12.7 | 12.8 | 14.3 | 1 | tuning curves, every band; a run's step its expected period / 120 |
+| dtc | 26.4 | 27.3 | 40.6 | 1 | 1.5 ps steps at ff: the longest single job; KLU and vntol 0.1 mV |
+| loop | 42.6 | 42.1 | 0.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff it stops before its runs and says why (signoff/pending lock_corners) |
+| model | 22.3 | 22.9 | 25.5 | 2 | characterisation, the cold run and 12 relocks from a preset lock (R18: 8 start phases, 4 at the slowest fine step); about 14 minutes a corner on a quiet machine (make model-cases' bench run at tt, 2026-12-21) |
+| divider | 7.8 | 7.0 | 6.7 | 1 | div_r loaded as the clk_div clock root (R21) |
+| fcnt | 2.5 | 2.5 | 2.8 | 1 | |
+| dco_carry | 5.2 | 4.5 | 4.6 | 1 | review R13 |
+| bbpd | 1.3 | 1.6 | 2.0 | 1 | |
+| outbuf | 0.1 | 0.1 | 0.1 | 1 | |
+| logic | 9.0 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench (21 cases; about 3 minutes alone) |
+| faults | 7.5 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (its relock runs stop at FAILED); logic_lms_pairing about 0.1 |
 
-Against the CI run of commit a62ff18 (52.7 minutes): the loop bench now runs its ff corner
-into the lead-in (14 minutes on two cores; removed since, see the loop row), its transistor runs
-took 43 to 45 wall minutes for 25 CPU minutes with up to 12 processes on the 8 cores, and the
-model bench's DCO takes short steps near each crossing; the DTC bench's KLU paid back 10 to 12 %.
-The DTC bench at ff and the loop bench are the critical path.
+Against the CI run of commit 980317b (58.2 minutes): the loop bench no longer runs at ff (14
+minutes on two cores), which paid for the model bench's relocks over start phases (about 10
+wall minutes more a corner under load, 2 on a quiet machine) and the closed-loop bench's four
+new cases; the loop bench's two transistor corners remain the critical path (42 to 43 minutes).
 
 ## The closed loop: two runs
 

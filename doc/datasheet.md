@@ -114,11 +114,11 @@ unless marked, from the earlier bench forms.
 | in-loop DCO period (least squares over the lead-in's last 10 ns) and the reference it sets (FCW x Tdco) | 197.453 ps, 249.330 MHz (the reference within 0.2 ppm of FCW times the period) | tt | the same run's lead-in | transistors |
 | analog power in the loop | 2.927 / 1.873 mW | tt / ss | the same runs | transistors |
 | model against transistors on the same phase step: largest course difference over the slewing edges (before either course comes within one proportional step of zero), share of the step | 9.1 % / 8.8 % (5 slewing edges each; both courses cross zero at edge 6 / 7); ff open | tt / ss | loop bench, CI run of commit 980317b (fits from the bench's own runs; the model aimed at the transistor run's divider cycle, same ratios and codes on every compared edge) | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.144 / 3.128 / 3.136 us | tt / ss / ff | model bench, CI run of commit 980317b (channel checked; the phase-state DCO) | model |
-| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.63 / +0.02 / +0.33 % | tt / ss / ff | the same runs | model |
-| relock after a 5 % FCW step (from 20.3125) | 0.712 / 0.776 / 0.792 us | tt / ss / ff | the same runs | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | the same runs (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -55.99 / -47.94 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI run of commit 66735fe (channel checked; the phase-state DCO) | model |
+| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.42 / -1.47 / +0.33 % at the flag; +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | the same runs | model |
+| relock after a 5 % FCW step, the worst over start phases (R18) | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
 | cases C1 (8 start phases: cold start, relock) and R2 (FCW 16.0, 24.0) | C1: 2.63 us, 0.65 to 0.83 us at tt and ss (ff not run); R2: 3.10 to 3.23 us at tt and ff; ss 24.0 band_fail in that record, 3.248 us at band 63 after the band search's mend (one run) | tt / ss / ff | `make model-cases`, doc/model_cases.md (before the phase-state DCO; not rerun) | model |
 | DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
 | DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
@@ -135,11 +135,12 @@ unless marked, from the earlier bench forms.
 | figure | value | run | source |
 |---|---|---|---|
 | cold start to the lock flag | 583 to 935 reference cycles (2.33 to 3.74 us) over the bench's cases | closed-loop bench (`make -s -C tests/logic/closed bench`, 2026-12-21) | logic and event model (typical figures typed in) |
-| relock after an FCW write | 162 to 242 reference cycles | the same bench | logic and event model |
+| relock after an FCW write | 178 to 274 reference cycles from 8 start phases at the typical fine step, 178 to 226 at 0.25 of it (case relock_phase); 178 to 214 in 11 relocks of +-5 % at both ends of the range (relock_edge) | the closed-loop bench in signoff's logic bench, CI run of commit 66735fe | logic and event model |
+| relock by itself after a drift past the fine range | loss, the relock by itself and lock again 240 and 267 cycles after the rail (ramps of 0.55 % at 0.125 ppm a cycle, both rails) | the same bench, case drift_rail | logic and event model |
 | cold starts at FCW 16.0 / 24.0 / 24.99 | 2.86 / 3.23 / 2.78 us, nearest band | the same bench, case R2ends (2026-12-21) | logic and event model |
 | g at the lock flag against the right g | 0.19 to 0.26 % rms at the flag, 0.13 to 0.19 % 250 cycles later; six of the bench's readings outside 0.25 % | the same bench (rms from 25 starts a channel, a copy of the bench outside CI) | logic and event model |
 | tracking gains | beta 1/16 code, alpha 1/512 code: 0.065 ps a decision at 5.08 GHz | rufel_pkg header | logic |
-| failed checks of the closed-loop bench | 8, in 5 of 17 cases (preset, R2ends, C1, R5: g readings; relock_slow: one g reading, 2 of 32 relocks over 250 cycles) | the same bench | logic and event model |
+| failed checks of the closed-loop bench | 17, in 8 of 21 cases (g readings 0.25 to 0.39 % off in preset, R2ends, C1, R5, relock_slow, relock_phase, cal_edge, relock_edge; relock_slow 2 of 32 and relock_phase 1 of 16 relocks over 250 cycles; one relock on the band beside the nearest) | the same bench | logic and event model |
 
 ## Earlier loop figures (previous bench forms)
 

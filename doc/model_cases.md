@@ -1,7 +1,7 @@
-# Model cases C1 and R2 at every corner
+# Model cases C1, R2, R24 and R25 at every corner
 
-Generated; do not edit. Command: `make model-cases MC_FROM=/tmp/h4/from (tt, ss; ff: its header was not in MC_FROM, so that corner failed, then tclsh scripts/model_cases.tcl run ff build/model-cases/ff 'r2_16 r2_24' for the two R2 runs alone, for lack of time)` (scripts/model_cases.tcl),
-on commit d00ad59 (uncommitted changes: Makefile model/model_cosim.sv scripts/model.tcl scripts/model_meas.tcl tests/model/Makefile tests/model/test_meas.tcl scripts/model_cases.tcl tests/cases/model_cases_band.txt tests/cases/model_cases_garbled.txt tests/cases/model_cases_good.txt tests/cases/model_cases_short.txt tests/cases/model_rb_empty.txt tests/cases/model_rb_garbled.txt tests/cases/model_rb_good.txt tests/cases/model_rb_kind.txt tests/cases/model_rb_nan.txt tests/cases/model_rb_nog.txt tests/cases/model_rb_order.txt tests/cases/model_rb_wide.txt tests/logic/tb_check.svh tests/model/tb_model_cosim.sv tests/model/test_readback.tcl tests/test_model_cases.tcl), finished 2026-12-21 03:55 UTC.
+Generated; do not edit. Command: `make model-cases` (scripts/model_cases.tcl),
+on commit 66735fe (uncommitted changes: doc/model_cases.md rtl/rufel_seq.sv scripts/model.tcl scripts/model_cases.tcl tests/test_model_cases.tcl tests/cases/model_cases_r2425.txt), finished 2026-12-21 23:12 UTC.
 
 All figures come from the model (bench/model.sp: Verilog-A DCO, Verilator loop core, the
 logic under Icarus through d_cosim), fitted at each corner to its own transistor runs (model
@@ -9,74 +9,46 @@ bench characterisation from that corner's signoff header and cells). Runs and fi
 described in the header of scripts/model_cases.tcl. C1: cold start at FCW 20.3125 with the
 DCO started K/8 of a reference period late, then a relock to 21.328125 with the divided clock
 stepped K/8 of a period just before the write; e_acq is the time error when ACQUIRE starts.
-R2: cold starts at FCW 16.0 and 24.0. Limits: cold start 4 us, relock 1 us, no cal_fail or
-band_fail, the lock held, peak error over the last 256 reference cycles at most 10 ps (the
-model bench's in-lock bound). One ngspice process a run, two at once, fixed inputs.
+R2: cold starts at FCW 16.0 and 24.0. R24: cold starts at the integer channels nearest to
+the two edges of their band's fine range by the fitted law (phase: the law's fine code);
+g at the lock flag within 1 % of the right g. R25: relocks of about +-5 % from integer and
+fractional channels at both ends of the range, each from a preset lock as the model
+bench's relock row runs them (its CPU includes its alignment run). Limits: cold start 4 us,
+relock 1 us, no cal_fail or band_fail, the lock held, peak error over the last 256
+reference cycles (R25: those after its lock flag, 32 or more) at most 10 ps (the model
+bench's in-lock bound). One ngspice
+process a run, two at once, fixed inputs.
 
 ## tt
 
-Model bench at tt (signoff sim, the source of the header and cells): no record of it (bench.rc missing in /tmp/h4/tree/build/model-cases/tt).
-Characterisation 7.5 CPU minutes; the corner's wall time 37.3 minutes.
+Model bench at tt (signoff sim, the source of the header and cells): exit 1, cold_lock_us 3.268, relock_us 0.776, spur_dbc -54.03, bandwidth_mhz 3.940; rows not met: jitter (not measured), jitter_stretch (not measured).
+Characterisation 5.7 CPU minutes; the corner's wall time 26.5 minutes.
 
-| run | FCW | phase | cold us | relock us | e_acq cold/relock ps | cal_fail | band_fail | lost | band (law) | peak ps | g end / right | CPU min | verdict |
+| run | FCW | phase | cold us | relock us | e_acq cold/relock ps | cal_fail | band_fail | lost | band (law) | peak ps | g (lock) end / right | CPU min | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c1_p0 | 20.3125 | 0/8 | 2.628 | 0.716 | -1145.1 / 306.9 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.69 | 1.00787 / 1.00401 | 3.13 | met |
-| c1_p1 | 20.3125 | 1/8 | 2.628 | 0.712 | -641.0 / 151.8 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.57 | 1.00653 / 1.00401 | 3.30 | met |
-| c1_p2 | 20.3125 | 2/8 | 2.628 | 0.800 | -136.9 / 802.3 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.52 | 1.00867 / 1.00401 | 3.60 | met |
-| c1_p3 | 20.3125 | 3/8 | 2.628 | 0.804 | 214.2 / 1209.0 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.44 | 1.00598 / 1.00401 | 3.67 | met |
-| c1_p4 | 20.3125 | 4/8 | 2.628 | 0.832 | 704.4 / 1301.1 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.15 | 1.00720 / 1.00401 | 3.27 | met |
-| c1_p5 | 20.3125 | 5/8 | 2.632 | 0.784 | 1317.8 / -1471.3 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.73 | 1.00714 / 1.00401 | 3.23 | met |
-| c1_p6 | 20.3125 | 6/8 | 2.628 | 0.716 | 1745.0 / -611.4 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.59 | 1.00665 / 1.00401 | 3.81 | met |
-| c1_p7 | 20.3125 | 7/8 | 2.628 | 0.776 | -1648.9 / -956.8 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.28 | 1.00726 / 1.00401 | 3.82 | met |
-| r2_16 | 16.0 | - | 3.100 | - | -1331.6 / - | 0 | 0 | 0 | 36 (36) | 0.84 | 1.01123 / 1.00401 | 3.56 | met |
-| r2_24 | 24.0 | - | 3.100 | - | 209.0 / - | 0 | 0 | 0 | 52 (52) | 1.91 | 1.00903 / 1.00401 | 3.88 | met |
-
-## ss
-
-Model bench at ss (signoff sim, the source of the header and cells): no record of it (bench.rc missing in /tmp/h4/tree/build/model-cases/ss).
-Characterisation 7.9 CPU minutes; the corner's wall time 31.2 minutes.
-
-| run | FCW | phase | cold us | relock us | e_acq cold/relock ps | cal_fail | band_fail | lost | band (law) | peak ps | g end / right | CPU min | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c1_p0 | 20.3125 | 0/8 | 2.628 | 0.712 | 1741.6 / -1302.1 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.10 | 1.01086 / 1.01035 | 3.08 | met |
-| c1_p1 | 20.3125 | 1/8 | 2.628 | 0.712 | -1589.4 / -962.9 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.48 | 1.01093 / 1.01035 | 3.21 | met |
-| c1_p2 | 20.3125 | 2/8 | 2.628 | 0.744 | -1019.7 / -998.8 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.35 | 1.00897 / 1.01035 | 3.62 | met |
-| c1_p3 | 20.3125 | 3/8 | 2.628 | 0.652 | -572.9 / 50.0 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.18 | 1.01038 / 1.01035 | 3.71 | met |
-| c1_p4 | 20.3125 | 4/8 | 2.628 | 0.648 | -66.7 / 143.6 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.39 | 1.01166 / 1.01035 | 3.11 | met |
-| c1_p5 | 20.3125 | 5/8 | 2.628 | 0.756 | 348.8 / 850.5 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.34 | 1.01062 / 1.01035 | 3.12 | met |
-| c1_p6 | 20.3125 | 6/8 | 2.628 | 0.752 | 774.3 / 881.4 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.52 | 1.00977 / 1.01035 | 2.99 | met |
-| c1_p7 | 20.3125 | 7/8 | 2.628 | 0.772 | 1258.3 / 1713.0 | 0 | 0 | 0 | 60 (60) -> 61 (61) | 2.31 | 1.01166 / 1.01035 | 3.00 | met |
-| r2_16 | 16.0 | - | 3.204 | - | -1398.5 / - | 0 | 0 | 0 | 54 (54) | 0.94 | 1.01227 / 1.01035 | 2.72 | met |
-| r2_24 | 24.0 | - | - | - | - / - | 0 | 1 | 0 | 63 (63) | 2014.74 (before lock) | 1.00000 / 1.01035 | 3.08 | **MISS**: no cold-start lock; band_fail; peak error 2014.74 ps > 10.0 ps; peak window not all after the lock flag |
-
-## ff
-
-Model bench at ff (signoff sim, the source of the header and cells): no record of it (bench.rc missing in /tmp/h4/tree/build/model-cases/ff).
-Characterisation 8.8 CPU minutes; the corner's wall time 10.0 minutes.
-
-| run | FCW | phase | cold us | relock us | e_acq cold/relock ps | cal_fail | band_fail | lost | band (law) | peak ps | g end / right | CPU min | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c1_p0 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p1 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p2 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p3 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p4 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p5 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p6 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| c1_p7 | | | | | | | | | | | | | **NOT RUN**: left out of this run (time) |
-| r2_16 | 16.0 | - | 3.228 | - | 930.5 / - | 0 | 0 | 0 | 1 (1) | 2.96 | 1.00909 / 1.00300 | 2.68 | met |
-| r2_24 | 24.0 | - | 3.140 | - | 1509.5 / - | 0 | 0 | 0 | 29 (29) | 1.16 | 1.00952 / 1.00300 | 2.96 | met |
+| c1_p0 | 20.3125 | 0/8 | 2.628 | 0.712 | -1104.8 / 28.0 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.83 | 1.00897 / 1.00401 | 2.84 | met |
+| c1_p1 | 20.3125 | 1/8 | 2.628 | 0.712 | -599.2 / -89.3 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.75 | 1.00873 / 1.00401 | 2.97 | met |
+| c1_p2 | 20.3125 | 2/8 | 2.628 | 0.712 | -94.7 / -30.9 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.79 | 1.00897 / 1.00401 | 2.99 | met |
+| c1_p3 | 20.3125 | 3/8 | 2.628 | 0.712 | 254.4 / 54.0 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.81 | 1.00909 / 1.00401 | 3.00 | met |
+| c1_p4 | 20.3125 | 4/8 | 2.628 | 0.712 | 746.1 / -16.7 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.77 | 1.00922 / 1.00401 | 2.94 | met |
+| c1_p5 | 20.3125 | 5/8 | 2.628 | 0.712 | 1295.6 / -59.6 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.67 | 1.00946 / 1.00401 | 2.87 | met |
+| c1_p6 | 20.3125 | 6/8 | 2.628 | 0.720 | 1786.9 / -46.4 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.73 | 1.00958 / 1.00401 | 2.92 | met |
+| c1_p7 | 20.3125 | 7/8 | 2.628 | 0.712 | -1608.4 / 18.7 | 0 | 0 | 0 | 46 (46) -> 48 (48) | 2.70 | 1.00989 / 1.00401 | 2.94 | met |
+| r2_16 | 16.0 | - | 3.268 | - | -1311.1 / - | 0 | 0 | 0 | 36 (36) | 1.45 | 1.01160 / 1.00401 | 2.36 | met |
+| r2_24 | 24.0 | - | 3.076 | - | 321.6 / - | 0 | 0 | 0 | 52 (52) | 2.64 | 1.00732 / 1.00401 | 2.99 | met |
+| r24_top | 19.0 | f96 | 3.140 | - | 847.5 / - | 0 | 0 | 0 | 43 (43) | 1.76 | (1.00940) 1.00940 / 1.00401 | 2.69 | met |
+| r24_bot | 24.0 | f198 | 3.076 | - | 321.6 / - | 0 | 0 | 0 | 52 (52) | 2.64 | (1.00732) 1.00732 / 1.00401 | 2.80 | met |
+| r25_lo_iu | 16.0 -> 16.8125 | - | - | 0.712 | - / 92.1 | 0 | 0 | 0 | 36 (36) -> 38 (38) | 3.76 | 1.00714 / 1.00401 | 0.86 | met |
+| r25_lo_fu | 16.25 -> 17.0625 | - | - | 0.776 | - / 346.2 | 0 | 0 | 0 | 37 (37) -> 39 (39) | 3.02 | 1.00775 / 1.00401 | 1.01 | met |
+| r25_lo_id | 17.0 -> 16.1875 | - | - | 0.776 | - / 400.8 | 0 | 0 | 0 | 39 (39) -> 36 (36) | 3.06 | 1.01257 / 1.00401 | 1.05 | met |
+| r25_lo_fd | 16.875 -> 16.03125 | - | - | 0.776 | - / 312.2 | 0 | 0 | 0 | 38 (38) -> 36 (36) | 3.16 | 1.00958 / 1.00401 | 1.14 | met |
+| r25_hi_id | 24.0 -> 22.8125 | - | - | 0.712 | - / -13.7 | 0 | 0 | 0 | 52 (52) -> 50 (50) | 2.97 | 1.00861 / 1.00401 | 1.26 | met |
+| r25_hi_fd | 23.75 -> 22.5625 | - | - | 0.720 | - / 127.3 | 0 | 0 | 0 | 51 (51) -> 50 (50) | 2.84 | 1.00903 / 1.00401 | 1.24 | met |
+| r25_hi_iu | 23.0 -> 24.0 | - | - | 0.712 | - / 8.9 | 0 | 0 | 0 | 50 (50) -> 52 (52) | 2.70 | 1.00403 / 1.00401 | 1.27 | met |
+| r25_hi_fu | 22.8125 -> 23.953125 | - | - | 0.776 | - / 53.7 | 0 | 0 | 0 | 50 (50) -> 51 (51) | 2.63 | 1.00616 / 1.00401 | 1.37 | met |
 
 ## Failures
 
-- miss, ss r2_24: no cold-start lock; band_fail; peak error 2014.74 ps > 10.0 ps; peak window not all after the lock flag
-- not run, ff c1_p0
-- not run, ff c1_p1
-- not run, ff c1_p2
-- not run, ff c1_p3
-- not run, ff c1_p4
-- not run, ff c1_p5
-- not run, ff c1_p6
-- not run, ff c1_p7
+None: every run met its limits.
 
-Runs: 22, 72.6 CPU minutes in the case runs (3.30 a run).
+Runs: 20, 43.5 CPU minutes in the case runs (2.18 a run).
