@@ -71,11 +71,14 @@ dtc-full:
 	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/build/dtc-full ngspice -b dtc_full.sp | tee ../build/dtc-full/run.log
 	tclsh scripts/inl.tcl bench/dtc_4g.txt:inl_pp_ps bench/dtc_6g.txt:inl6_pp_ps
 
-# Cases C1 (cold start and relock from 8 phases across the reference period) and R2 (cold
-# starts at FCW 16.0 and 24.0) on the model at every corner, outside CI: at each corner the
-# model bench through signoff (which writes the corner's header and cells; its figures are
-# kept too), then scripts/model_cases.tcl on them (characterisation, 10 runs, two ngspice
-# processes at once); writes doc/model_cases.md, misses included. Fails if a run could not run.
+# Cases C1 (cold start and relock from 8 phases across the reference period), R2 (cold
+# starts at FCW 16.0 and 24.0), R24 (cold starts by a band's fine-range edges) and R25
+# (relocks of +-5 % at both ends of the range) on the model at every corner
+# (MODEL_CASES_CORNERS), outside CI: at each corner the model bench through signoff (which
+# writes the corner's header and cells; its figures are kept too), then
+# scripts/model_cases.tcl on them (characterisation, 20 runs, two ngspice processes at once;
+# about 40 wall minutes a corner); writes doc/model_cases.md, misses included. Fails if a run
+# could not run.
 # MC_FROM=DIR takes the header, cells and start-up file from an earlier signoff run of the model
 # bench (DIR/spec/model/CORNER/, DIR/spice/.spiceinit) and runs no model bench. MC_RUNS="r2_16
 # c1_p0 ..." runs only those (the others are recorded as left out).

@@ -59,7 +59,7 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
 | logic: closed-loop bench (21 cases around the event model) | 0 failed checks | 17 (11 g readings 0.25 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relocks over 250 cycles: relock_slow 2 of 32, relock_phase 1 of 16 (274 cycles); one relock on the band beside the nearest; the new cases for R18, R24, R25, R26: relock_phase, cal_edge, relock_edge, drift_rail) | - | signoff's logic bench, CI 66735fe (`make -s -C tests/logic/closed bench`) | logic and event model |
 | logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..274 / 178..226 cycles | - | the same bench, case relock_phase | logic and event model |
-| cases C1 (8 start phases, cold start and relock) and R2 (FCW 16.0, 24.0) on the ngspice model | 4 / 1 us | C1: 2.63 us, 0.65..0.83 us at tt and ss (ff not run); R2: 3.10..3.23 us at tt and ff; ss at 24.0 band_fail in that record, 3.248 us after the band search's mend (one run, `scripts/model_cases.tcl run ss DIR r2_24`) | tt / ss / ff | `make model-cases`, doc/model_cases.md (before the phase-state DCO; not rerun) | model |
+| cases C1 (8 start phases, cold start and relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges) and R25 (relocks of +-5 % at both ends of the range) on the ngspice model | 4 / 1 us | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us (g 0.54 / 0.33 % off at lock); R25 0.712 to 0.776 us; ss and ff not rerun (signoff/pending) | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
 | phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
 | divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI 980317b (div_r loaded as the clk_div clock root) | transistors |

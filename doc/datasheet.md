@@ -119,7 +119,7 @@ unless marked, from the earlier bench forms.
 | relock after a 5 % FCW step, the worst over start phases (R18) | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
-| cases C1 (8 start phases: cold start, relock) and R2 (FCW 16.0, 24.0) | C1: 2.63 us, 0.65 to 0.83 us at tt and ss (ff not run); R2: 3.10 to 3.23 us at tt and ff; ss 24.0 band_fail in that record, 3.248 us at band 63 after the band search's mend (one run) | tt / ss / ff | `make model-cases`, doc/model_cases.md (before the phase-state DCO; not rerun) | model |
+| cases C1 (8 start phases: cold start, relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges), R25 (relocks of +-5 % at both ends of the range) | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us; R25 0.712 to 0.776 us; ss and ff not rerun | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
 | DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
 | DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
 | detector threshold in the model's fit (dtc_out through the DTC's own output path) | -1.14 / -1.24 / -1.30 ps | tt / ss / ff | model bench, CI run of commit 980317b (ref_clk and late with their own wire) | transistors |
