@@ -76,6 +76,7 @@ proc margins::table {lims dbl sgl} {
     set out [list "| row | corner | limit | doubled loads | 0.15 fF | margin, doubled | margin, 0.15 fF | move |" \
                   "|---|---|---|---|---|---|---|---|"]
     set one {}
+    set half {}
     set keys [lsort -unique [concat [dict keys $dbl] [dict keys $sgl]]]
     foreach k $keys {
         lassign $k row where
@@ -99,8 +100,12 @@ proc margins::table {lims dbl sgl} {
         if {$ma eq "" || $mb eq ""} { set mv - } else { set mv [format %+.4g [expr {$mb - $ma}]] }
         lappend out [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $row $where [limit_text $lim] \
             {*}$cols {*}$mt $mv]
-        set pa [expr {$ma ne "" && $ma >= 0}]
-        set pb [expr {$mb ne "" && $mb >= 0}]
+        if {$ma eq "" || $mb eq ""} {
+            lappend half "- $row at $where: no figure at [expr {$ma eq {} ? {the doubled loads} : {0.15 fF}}]"
+            continue
+        }
+        set pa [expr {$ma >= 0}]
+        set pb [expr {$mb >= 0}]
         if {$pa != $pb} {
             lappend one "- $row at $where passes at [expr {$pa ? {the doubled loads} : {0.15 fF}}] only"
         }
@@ -111,6 +116,7 @@ proc margins::table {lims dbl sgl} {
     } else {
         lappend out "Every row that passes at one load passes at the other."
     }
+    if {[llength $half]} { lappend out "" "Rows with a figure at one load only:" {*}$half }
     return $out
 }
 

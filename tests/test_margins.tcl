@@ -53,6 +53,8 @@ check {[lsearch $t {- hi at ss passes at 0.15 fF only}] >= 0} "table: a row pass
 check {[lsearch $t {- lo at tt*}] < 0} "table: a row passing at both is not listed"
 set row_o [lsearch -inline $t {| only | tt |*}]
 check {[string match {*| 1 | not measured | * | - | - |} $row_o]} "table: a row measured at one load only says so ($row_o)"
+check {[lsearch $t {- only at tt: no figure at 0.15 fF}] >= 0 && [lsearch $t {- only at tt passes*}] < 0} \
+    "table: a row with a figure at one load is listed as such, not as passing at one load"
 foreach {f what} {margins_garbled.csv "a value that is no number" margins_short.csv "a short line" nosuch.csv "a missing file" margins_garbled_none.csv "a missing file (2)"} {
     check {[catch {margins::values [file join $cases $f]}]} "values: $what fails"
 }

@@ -182,6 +182,25 @@ The DCO's band step (up to 5.3 %) is wider than the plan's 3 %: a binary bank ha
 top band steps, so adjacent bands overlap by more than half. The fine step spans 0.73 to 2.26 MHz an LSB over the
 corners at 5.08 GHz (plan: about 1 MHz), which the per-band proportional gain has to cover.
 
+## Wire-load margins
+
+Sign-off runs with the wire loads doubled (0.30 fF a net at tt) in place of extracted layout;
+`make wire-margins` runs every row's bench at the specification's 0.15 fF a net and writes the
+margins table, row by row and corner by corner, to `doc/margins.md` (generated; this version:
+the CI run of commit 66735fe against a 0.15 fF run on a copy of the tree at commit 7ada21d,
+2026-12-21). What it shows:
+
+- Rows that pass at the doubled loads only: dco_carry_64 at ss (-0.80 ps at 0.15 fF against
+  -0.44 ps), and dco_carry_skew at every corner (the fine bits' drivers are sized for the
+  doubled wire); dco_carry_128 fails at both at ss (-1.56 against -0.94 ps).
+- Rows with no figure at 0.15 fF in signoff's table (signoff writes none for a row when a corner
+  gives none): relock (the model bench's preset starts at ss did not lock before their FCW write,
+  a set-up tuned at the doubled loads; its logs give 0.840 us at tt and 0.968 us at ff), and the
+  loop bench at ss (its transistor run judged no DCO move: 0 fine-code moves, at least 1
+  needed), so lock_corners and model_agreement have no ss figure there either; at tt the loop
+  gives 4.09 ps (5.08 doubled) and agree_pct 17.6 % (9.1 %).
+- fout_min at ff moves the other way, as expected (a lighter load raises the lowest band).
+
 ## Not yet characterised
 
 The loop at ff (its runs stop with "timestep too small" at a reference edge); jitter (the noise budget is not built); the DTC's INL with
