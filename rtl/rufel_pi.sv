@@ -35,7 +35,7 @@ module rufel_pi
     output logic          rail_hi
 );
 
-  localparam logic signed [IW+1:0] I_TOP = {2'b00, 8'd255, {IFB{1'b0}}};  // 255.0
+  localparam logic signed [IW+1:0] I_TOP = {2'b00, TOP_INT};  // 255.0
 
   logic [IFB-1:0] r;  // dither residue, fraction of a code
 

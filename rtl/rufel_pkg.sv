@@ -416,6 +416,7 @@ package rufel_pkg;
   localparam logic [20:0] RST_FCW       = 21'h14_0000;    // 20.0
   localparam logic [5:0]  RST_BAND      = 6'd32;          // mid band
   localparam logic [IW-1:0] MID_INT     = 28'h800_0000;   // 128.0: fine code at mid-scale
+  localparam logic [IW-1:0] TOP_INT     = 28'hFF0_0000;   // 255.0: the integrator's top (rufel_pi)
   localparam logic [IW-1:0] RST_PRESET_INT = MID_INT;
   localparam logic [GW-1:0] RST_G       = 16'h4000;       // 1.0
   // Gear reset values: the header's Gears paragraph (edge step, bandwidth, the shift).

@@ -100,7 +100,7 @@ module rufel_rlpre
   assign k29  = $signed({8'h0, inv}) * 29'sd255;
   assign prod = 59'(n12) * 59'(k29);
   assign i1   = $signed({20'h0, i0}) + 48'(prod_q >>> 12);
-  localparam logic signed [47:0] I_TOP = {20'h0, 8'd255, {IFB{1'b0}}};   // rufel_pi's top
+  localparam logic signed [47:0] I_TOP = {20'h0, TOP_INT};   // rufel_pi's top
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -1284,15 +1284,14 @@ proc model::relock_worst {tags figs} {
         }
     }
     set none {}
-    set best ""
+    set pairs {}
     foreach t $tags {
         if {![dict exists $figs $t]} { error "model::relock_worst: no figure for the run $t" }
         set v [dict get $figs $t]
-        if {$v eq "-"} { lappend none $t; continue }
-        if {$best eq "" || $v > [lindex $best 1]} { set best [list $t $v] }
+        if {$v eq "-"} { lappend none $t } else { lappend pairs $t $v }
     }
     if {[llength $none]} { return [list "" "" $none] }
-    list {*}$best {}
+    list {*}[meas::worst $pairs] {}
 }
 
 # The relock runs' decks. runs: {tag {fcw F fcw2 F2 k K slow S gate {t_ps width_ps}} ...}: a
