@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 CONFIG := signoff/rufel.toml
 
-.PHONY: all build rtl model test own-tests logic-bench signoff pending loop lock-plot dtc-full model-cases wire-margins clean
+.PHONY: all build rtl model test own-tests logic-bench signoff pending loop lock-plot dtc-full model-cases wire-margins reach clean
 
 all: build
 
@@ -27,11 +27,10 @@ own-tests: build
 	tclsh tests/test_loop.tcl
 	tclsh tests/test_model_cases.tcl
 	tclsh tests/test_margins.tcl
-	@mkdir -p build; for m in 1 2; do \
-	    sed 's/ selftest=0$$/ selftest='$$m'/' bench/dco_carry.sp > build/dco_carry_st$$m.sp; \
-	    (cd build && ngspice -b dco_carry_st$$m.sp 2>&1) | grep -qx 'selftest_failures = 0' \
-	    || { echo "dco_carry: the carry measurement's self-test $$m failed"; exit 1; }; \
-	done; echo "dco_carry: the carry measurement's self-tests 1 and 2 passed"
+	tclsh tests/test_reach.tcl
+	tclsh tests/test_dtc_mismatch.tcl
+	tclsh tests/test_carry.tcl
+	tclsh tests/test_headroom.tcl
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 
@@ -121,6 +120,34 @@ model-cases: build
 	echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MC)/meta.txt
 	tclsh scripts/model_cases.tcl doc doc/model_cases.md $(MC)/meta.txt $(MODEL_CASES_CORNERS:%=$(MC)/%)
 	exit $$fail
+
+# The highest DCO frequency the logic puts on the divider and the frequency counter (review X2):
+# scripts/reach.tcl emulates the band search, relocks and tracking on each corner's tuning
+# table (the dco bench's "tune band" lines; REACH_DCO, by default the last signoff run's) and
+# checks the divider and fcnt decks' top clocks against 1.1 times it; fails if one is lower,
+# or if a table is missing or garbled. Rerun it whenever the DCO changes. About 30 s a corner.
+REACH_DCO := build/signoff/rufel/spec/dco
+REACH_CORNERS := tt ss ff
+reach:
+	tclsh scripts/reach.tcl check bench/divider.sp,bench/fcnt.sp 1.1 $(foreach c,$(REACH_CORNERS),$(c)=$(REACH_DCO)/$(c)/run.log)
+
+# Every code 0..128 of the dtc_mismatch bench's worst seed at ss (SEED=N for another) through
+# pg, on transistors, as the DTC bench's own circuit with that seed's mismatch (checked device by
+# device), against the seed's composition; outside CI. Needs the bench's run at ss first
+# (signoff sim signoff/rufel.toml dtc_mismatch --corner ss): its header, cells and worst seed.
+# Two ngspice processes at once (codes from event k0 = 0 and 65), ratio 24 at 4 GHz; about an
+# hour at ss. Writes doc/dtc_mismatch_full.md (generated).
+DTCMM_RUN := build/signoff/rufel.sim.dtc_mismatch/spec/dtc_mismatch/ss
+DTCMM_FULL := build/dtc-mm-full
+.PHONY: dtc-mismatch-full
+dtc-mismatch-full:
+	@test -f $(DTCMM_RUN)/command.log || { echo "dtc-mismatch-full: no bench run at ss in $(DTCMM_RUN)"; exit 1; }
+	seed="$(SEED)"; [ -n "$$seed" ] || seed=$$(sed -n 's/^worst_seed = //p' $(DTCMM_RUN)/command.log)
+	[ -n "$$seed" ] || { echo "dtc-mismatch-full: the bench's run names no worst seed"; exit 1; }
+	rm -rf $(DTCMM_FULL); mkdir -p $(DTCMM_FULL)
+	cp $(DTCMM_RUN)/header.spice $(DTCMM_RUN)/cells.spice $(DTCMM_FULL)/
+	tclsh scripts/dtc_mismatch.tcl full $(DTCMM_FULL) $$seed
+	tclsh scripts/dtc_mismatch.tcl doc $(DTCMM_FULL) doc/dtc_mismatch_full.md
 
 clean:
 	rm -rf build

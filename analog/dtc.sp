@@ -33,7 +33,9 @@
 * about 3 % short. The two pull-down stacks are equal (pch in series with an NMOS held on), so
 * pch_e and pch reach the switches with the same delay; a skew d between them would add a
 * sawtooth of f*d/128 over each coarse step.
-* Every transistor carries delvtrand; every local net carries {cwire}.
+* Every transistor carries delvtrand; every local net carries {cwire}. An instance of m devices
+* (CG1 and its gate) draws one threshold for all m in ngspice, so its sigma is sigvt/sqrt(m), that
+* of the mean of m independent devices.
 .subckt dtc vdd vss vbp pch_e pch in_dtc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
 + th12 th13 th14 dtc_out rst clr xing
 .param Cdtc=220f Ru=600k
@@ -480,20 +482,20 @@ Cw_np15 np15 vss {cwire}
 Cw_gp15 gp15 vss {cwire}
 * ---- CG1: the unit scaled by m = 112 = (K-1)*M, with its own switch, steering NMOS and NAND(in_dtc, vdd)
 * (the NAND scaled by 8, enough for the switch's 112 fins of gate) ----
-Nc1a x1g vbp sc1a vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
-Nc1b x1g vbp sc1b vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
-Nc1c x1g vbp sc1c vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
-Nc1d x1g vbp sc1d vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
+Nc1a x1g vbp sc1a vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
+Nc1b x1g vbp sc1b vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
+Nc1c x1g vbp sc1c vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
+Nc1d x1g vbp sc1d vdd pmos_rvt l=40n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
 Rc1a vdd sc1a {Ru*rscale/112}
 Rc1b vdd sc1b {Ru*rscale/112}
 Rc1c vdd sc1c {Ru*rscale/112}
 Rc1d vdd sc1d {Ru*rscale/112}
-Nsc1 q gc1 x1g vdd pmos_rvt l=20n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
-Nstc1 x1g gc1 vss vss nmos_rvt l=20n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt,1)}
-Ngcp gc1 in_dtc vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)}
-Ngcq gc1 vdd vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)}
-Ngcn gc1 in_dtc nc1 vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)}
-Ngcm nc1 vdd vss vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)}
+Nsc1 q gc1 x1g vdd pmos_rvt l=20n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
+Nstc1 x1g gc1 vss vss nmos_rvt l=20n nfin=1 m=112 delvtrand={mm*agauss(0,sigvt/sqrt(112),1)}
+Ngcp gc1 in_dtc vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt/sqrt(8),1)}
+Ngcq gc1 vdd vdd vdd pmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt/sqrt(8),1)}
+Ngcn gc1 in_dtc nc1 vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt/sqrt(8),1)}
+Ngcm nc1 vdd vss vss nmos_rvt l=20n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt/sqrt(8),1)}
 * ---- reset: rst buffered by two inverters into a wide NMOS (96 low-Vt fins: about 70 ohm at ss,
 * 20 ps with C) that empties C to well under 0.1 mV between the delayed crossing and the
 * next div_r: at 4 GHz, ss, ratio 16, code 0 that window is about 0.3 ns ----

@@ -18,7 +18,10 @@
 * Start-up: while no current flows, Pst (a copy of the mirror) leaves y low on Rsu, so x is
 * high and Nsu pulls the mirror gate b down; once current flows, y rises and Nsu turns off.
 * en = 0 stops the reference: b and vbp go to vdd, a to vss, the start-up is held off.
-* Every transistor carries delvtrand; every local net carries {cwire}.
+* Every transistor carries delvtrand; every local net carries {cwire}. An instance of m devices
+* draws one threshold for all m in ngspice, so its sigma is sigvt/sqrt(m), that of the mean of m
+* independent devices (with sigvt itself, the CG0 current over 10 seeds at ss spread 8.4 to
+* 26.5 uA against 23.1 uA: dtc_mismatch bench, 2026-12-22).
 .subckt iref vdd vss en vbp
 .param Rref=27k Ru=600k Rsu=1Meg Cb=4p
 * enable inverter
@@ -26,7 +29,7 @@ Nep enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
 Nen enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
 * core: N1 diode x1, N2 x8 on Rref; PMOS mirror 1:1, l = 40 nm against channel-length modulation
 N1 a a vss vss nmos_rvt l=40n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
-N2 b a r vss nmos_rvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt,1)}
+N2 b a r vss nmos_rvt l=40n nfin=1 m=8 delvtrand={mm*agauss(0,sigvt/sqrt(8),1)}
 Rr r vss {Rref*rscale}
 NP1 a b vdd vdd pmos_rvt l=40n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
 NP2 b b vdd vdd pmos_rvt l=40n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
@@ -43,11 +46,11 @@ NPoff b en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
 NNoff a enb vss vss nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
 NPvb vbp en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
 * output: N3 = 16 x N1 into the replica of 32 units
-N3 vbp a vss vss nmos_rvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt,1)}
-NR1 vbp vbp s1 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)}
-NR2 vbp vbp s2 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)}
-NR3 vbp vbp s3 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)}
-NR4 vbp vbp s4 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt,1)}
+N3 vbp a vss vss nmos_rvt l=40n nfin=1 m=16 delvtrand={mm*agauss(0,sigvt/sqrt(16),1)}
+NR1 vbp vbp s1 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt/sqrt(32),1)}
+NR2 vbp vbp s2 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt/sqrt(32),1)}
+NR3 vbp vbp s3 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt/sqrt(32),1)}
+NR4 vbp vbp s4 vdd pmos_rvt l=40n nfin=1 m=32 delvtrand={mm*agauss(0,sigvt/sqrt(32),1)}
 Rs1 vdd s1 {Ru*rscale/32}
 Rs2 vdd s2 {Ru*rscale/32}
 Rs3 vdd s3 {Ru*rscale/32}

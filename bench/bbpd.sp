@@ -22,12 +22,23 @@
 *                        (bounded below by the smallest offset tried, 0.05 ps)
 *   skew_ps              offset at the pins at which the decision turns (signed, as above)
 *   tau_ps, meta_window_log10_ps, power_uw (the detector's own supply, 21 cycles)
-*   threshold_found      1 if the two ends of the bisection (-50 and +50 ps at the sources)
+*   threshold_found      1 if the two ends of the bisection (-250 and +250 ps at the sources)
 *                        gave opposite decisions of the right sign; else 0, and the sweep is
 *                        placed around zero offset instead
 * A count keeps 99 and the power 999 unless the sweep reached its end.
 * Sources: a 250 MHz reference with 20 ps edges through 50 ohm and 4 fF of pad and wire;
-* dtc_out from a level source through an inverter pair like the DTC's output stage. Loads:
+* dtc_out from the DTC's own output path: a copy of analog/dtc.sp from its threshold detector's
+* first inverter to dtc_out (sizes equal: the two-inverter threshold detector, the NOR latch set
+* by xing and cleared by clr, the 3-fin inverter into dtc_out, their wire loads) on a ramp of
+* the charge node q at its slope through vdd/2 (128 units of 1.48 uA into 220 fF, 0.86 V/ns, as
+* the model bench's detector deck; 0.7 or 1.4 times that moved its threshold by 0.01 ps at
+* ss), with clr 100 ps after each event's ramp ends. The detector's threshold depends on the
+* shape of dtc_out's edge (its input inverters see the slope): the inverter pair from a 20 ps
+* source that drove dtc_out here before put it at -0.53 ps (tt) and -0.26 ps (ss), the DTC's
+* own path at -1.44 and -1.70 ps (outside CI, 2026-12-21). xing's load in pg is not copied.
+* With this path (signoff sim, 2026-12-22) skew_ps is -1.15 / -1.25 / -1.29 at tt / ss / ff,
+* and at the crossings (outside CI) +0.09 (sc_hi), -0.52 (sc_lo), -1.91 (fh_lo), -1.63 (fh_hi).
+* Loads:
 * ref_clk drives the logic's clock root (an 8-fin inverter and 2 fF of wire), late a flop's
 * input (a 2-fin inverter and 0.5 fF). The drivers and loads have their own supply.
 * Run by hand (typical process, ngspice's default 27 C): ngspice -b bbpd.sp from this folder,
@@ -38,10 +49,13 @@
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1 sigvt=0.015 mm=0
 .include ../analog/bbpd.sp
 
-* timing: first reference edge (centre of its ramp), period, dtc_out high time
-.param t0=400p tper=4n thi=1.8n
+* timing: first reference edge (centre of its ramp), period, q's high time (the ramp starts
+* tq = 0.41 ns before its crossing, so t0 leaves room for the earliest probe edge, 550 ps
+* early: the sweep's warm-up 300 ps before a threshold that may lie 250 ps early)
+.param t0=1000p tper=4n thi=1.8n
+.param qsl=0.86e9 tq={0.5*vdd/qsl} tr={vdd/qsl}
 * ob: offset of the first (probe) edge at the sources; sh: the sources' offset at the threshold
-.param ob=-50p sh=0
+.param ob=-250p sh=0
 * offsets from the threshold, cycles 1..22
 .param o1=-1000p o2=1000p o3=300p o4=-300p o5=-100p o6=100p o7=30p o8=-30p o9=-10p o10=10p o11=3p
 .param o12=-3p o13=-1p o14=1p o15=0.5p o16=-0.5p o17=-0.2p o18=0.2p o19=0.1p o20=-0.1p o21=-0.05p o22=0.05p
@@ -56,37 +70,81 @@ Vref rsrc 0 pulse(0 {vdd} {t0-10p} 20p 20p {tper/2-20p} {tper})
 Rref rsrc ref_in {50*rscale}
 Cref ref_in 0 {4f*cscale}
 
-* DTC level: rises at each offset, falls thi later; 20 ps edges into the output inverter pair
-Vdtc dsrc 0 pwl(0 0
-+ {t0+ob-10p} 0 {t0+ob+10p} {vdd} {t0+ob+thi-10p} {vdd} {t0+ob+thi+10p} 0
-+ {t0+1*tper+sh+o1-10p} 0 {t0+1*tper+sh+o1+10p} {vdd} {t0+1*tper+sh+o1+thi-10p} {vdd} {t0+1*tper+sh+o1+thi+10p} 0
-+ {t0+2*tper+sh+o2-10p} 0 {t0+2*tper+sh+o2+10p} {vdd} {t0+2*tper+sh+o2+thi-10p} {vdd} {t0+2*tper+sh+o2+thi+10p} 0
-+ {t0+3*tper+sh+o3-10p} 0 {t0+3*tper+sh+o3+10p} {vdd} {t0+3*tper+sh+o3+thi-10p} {vdd} {t0+3*tper+sh+o3+thi+10p} 0
-+ {t0+4*tper+sh+o4-10p} 0 {t0+4*tper+sh+o4+10p} {vdd} {t0+4*tper+sh+o4+thi-10p} {vdd} {t0+4*tper+sh+o4+thi+10p} 0
-+ {t0+5*tper+sh+o5-10p} 0 {t0+5*tper+sh+o5+10p} {vdd} {t0+5*tper+sh+o5+thi-10p} {vdd} {t0+5*tper+sh+o5+thi+10p} 0
-+ {t0+6*tper+sh+o6-10p} 0 {t0+6*tper+sh+o6+10p} {vdd} {t0+6*tper+sh+o6+thi-10p} {vdd} {t0+6*tper+sh+o6+thi+10p} 0
-+ {t0+7*tper+sh+o7-10p} 0 {t0+7*tper+sh+o7+10p} {vdd} {t0+7*tper+sh+o7+thi-10p} {vdd} {t0+7*tper+sh+o7+thi+10p} 0
-+ {t0+8*tper+sh+o8-10p} 0 {t0+8*tper+sh+o8+10p} {vdd} {t0+8*tper+sh+o8+thi-10p} {vdd} {t0+8*tper+sh+o8+thi+10p} 0
-+ {t0+9*tper+sh+o9-10p} 0 {t0+9*tper+sh+o9+10p} {vdd} {t0+9*tper+sh+o9+thi-10p} {vdd} {t0+9*tper+sh+o9+thi+10p} 0
-+ {t0+10*tper+sh+o10-10p} 0 {t0+10*tper+sh+o10+10p} {vdd} {t0+10*tper+sh+o10+thi-10p} {vdd} {t0+10*tper+sh+o10+thi+10p} 0
-+ {t0+11*tper+sh+o11-10p} 0 {t0+11*tper+sh+o11+10p} {vdd} {t0+11*tper+sh+o11+thi-10p} {vdd} {t0+11*tper+sh+o11+thi+10p} 0
-+ {t0+12*tper+sh+o12-10p} 0 {t0+12*tper+sh+o12+10p} {vdd} {t0+12*tper+sh+o12+thi-10p} {vdd} {t0+12*tper+sh+o12+thi+10p} 0
-+ {t0+13*tper+sh+o13-10p} 0 {t0+13*tper+sh+o13+10p} {vdd} {t0+13*tper+sh+o13+thi-10p} {vdd} {t0+13*tper+sh+o13+thi+10p} 0
-+ {t0+14*tper+sh+o14-10p} 0 {t0+14*tper+sh+o14+10p} {vdd} {t0+14*tper+sh+o14+thi-10p} {vdd} {t0+14*tper+sh+o14+thi+10p} 0
-+ {t0+15*tper+sh+o15-10p} 0 {t0+15*tper+sh+o15+10p} {vdd} {t0+15*tper+sh+o15+thi-10p} {vdd} {t0+15*tper+sh+o15+thi+10p} 0
-+ {t0+16*tper+sh+o16-10p} 0 {t0+16*tper+sh+o16+10p} {vdd} {t0+16*tper+sh+o16+thi-10p} {vdd} {t0+16*tper+sh+o16+thi+10p} 0
-+ {t0+17*tper+sh+o17-10p} 0 {t0+17*tper+sh+o17+10p} {vdd} {t0+17*tper+sh+o17+thi-10p} {vdd} {t0+17*tper+sh+o17+thi+10p} 0
-+ {t0+18*tper+sh+o18-10p} 0 {t0+18*tper+sh+o18+10p} {vdd} {t0+18*tper+sh+o18+thi-10p} {vdd} {t0+18*tper+sh+o18+thi+10p} 0
-+ {t0+19*tper+sh+o19-10p} 0 {t0+19*tper+sh+o19+10p} {vdd} {t0+19*tper+sh+o19+thi-10p} {vdd} {t0+19*tper+sh+o19+thi+10p} 0
-+ {t0+20*tper+sh+o20-10p} 0 {t0+20*tper+sh+o20+10p} {vdd} {t0+20*tper+sh+o20+thi-10p} {vdd} {t0+20*tper+sh+o20+thi+10p} 0
-+ {t0+21*tper+sh+o21-10p} 0 {t0+21*tper+sh+o21+10p} {vdd} {t0+21*tper+sh+o21+thi-10p} {vdd} {t0+21*tper+sh+o21+thi+10p} 0
-+ {t0+22*tper+sh+o22-10p} 0 {t0+22*tper+sh+o22+10p} {vdd} {t0+22*tper+sh+o22+thi-10p} {vdd} {t0+22*tper+sh+o22+thi+10p} 0
+* the charge node q: at each offset a ramp at qsl through vdd/2, held thi, back to 0 V in 20 ps
+Vq q 0 pwl(0 0
++ {t0+ob-tq} 0 {t0+ob-tq+tr} {vdd} {t0+ob+thi} {vdd} {t0+ob+thi+20p} 0
++ {t0+1*tper+sh+o1-tq} 0 {t0+1*tper+sh+o1-tq+tr} {vdd} {t0+1*tper+sh+o1+thi} {vdd} {t0+1*tper+sh+o1+thi+20p} 0
++ {t0+2*tper+sh+o2-tq} 0 {t0+2*tper+sh+o2-tq+tr} {vdd} {t0+2*tper+sh+o2+thi} {vdd} {t0+2*tper+sh+o2+thi+20p} 0
++ {t0+3*tper+sh+o3-tq} 0 {t0+3*tper+sh+o3-tq+tr} {vdd} {t0+3*tper+sh+o3+thi} {vdd} {t0+3*tper+sh+o3+thi+20p} 0
++ {t0+4*tper+sh+o4-tq} 0 {t0+4*tper+sh+o4-tq+tr} {vdd} {t0+4*tper+sh+o4+thi} {vdd} {t0+4*tper+sh+o4+thi+20p} 0
++ {t0+5*tper+sh+o5-tq} 0 {t0+5*tper+sh+o5-tq+tr} {vdd} {t0+5*tper+sh+o5+thi} {vdd} {t0+5*tper+sh+o5+thi+20p} 0
++ {t0+6*tper+sh+o6-tq} 0 {t0+6*tper+sh+o6-tq+tr} {vdd} {t0+6*tper+sh+o6+thi} {vdd} {t0+6*tper+sh+o6+thi+20p} 0
++ {t0+7*tper+sh+o7-tq} 0 {t0+7*tper+sh+o7-tq+tr} {vdd} {t0+7*tper+sh+o7+thi} {vdd} {t0+7*tper+sh+o7+thi+20p} 0
++ {t0+8*tper+sh+o8-tq} 0 {t0+8*tper+sh+o8-tq+tr} {vdd} {t0+8*tper+sh+o8+thi} {vdd} {t0+8*tper+sh+o8+thi+20p} 0
++ {t0+9*tper+sh+o9-tq} 0 {t0+9*tper+sh+o9-tq+tr} {vdd} {t0+9*tper+sh+o9+thi} {vdd} {t0+9*tper+sh+o9+thi+20p} 0
++ {t0+10*tper+sh+o10-tq} 0 {t0+10*tper+sh+o10-tq+tr} {vdd} {t0+10*tper+sh+o10+thi} {vdd} {t0+10*tper+sh+o10+thi+20p} 0
++ {t0+11*tper+sh+o11-tq} 0 {t0+11*tper+sh+o11-tq+tr} {vdd} {t0+11*tper+sh+o11+thi} {vdd} {t0+11*tper+sh+o11+thi+20p} 0
++ {t0+12*tper+sh+o12-tq} 0 {t0+12*tper+sh+o12-tq+tr} {vdd} {t0+12*tper+sh+o12+thi} {vdd} {t0+12*tper+sh+o12+thi+20p} 0
++ {t0+13*tper+sh+o13-tq} 0 {t0+13*tper+sh+o13-tq+tr} {vdd} {t0+13*tper+sh+o13+thi} {vdd} {t0+13*tper+sh+o13+thi+20p} 0
++ {t0+14*tper+sh+o14-tq} 0 {t0+14*tper+sh+o14-tq+tr} {vdd} {t0+14*tper+sh+o14+thi} {vdd} {t0+14*tper+sh+o14+thi+20p} 0
++ {t0+15*tper+sh+o15-tq} 0 {t0+15*tper+sh+o15-tq+tr} {vdd} {t0+15*tper+sh+o15+thi} {vdd} {t0+15*tper+sh+o15+thi+20p} 0
++ {t0+16*tper+sh+o16-tq} 0 {t0+16*tper+sh+o16-tq+tr} {vdd} {t0+16*tper+sh+o16+thi} {vdd} {t0+16*tper+sh+o16+thi+20p} 0
++ {t0+17*tper+sh+o17-tq} 0 {t0+17*tper+sh+o17-tq+tr} {vdd} {t0+17*tper+sh+o17+thi} {vdd} {t0+17*tper+sh+o17+thi+20p} 0
++ {t0+18*tper+sh+o18-tq} 0 {t0+18*tper+sh+o18-tq+tr} {vdd} {t0+18*tper+sh+o18+thi} {vdd} {t0+18*tper+sh+o18+thi+20p} 0
++ {t0+19*tper+sh+o19-tq} 0 {t0+19*tper+sh+o19-tq+tr} {vdd} {t0+19*tper+sh+o19+thi} {vdd} {t0+19*tper+sh+o19+thi+20p} 0
++ {t0+20*tper+sh+o20-tq} 0 {t0+20*tper+sh+o20-tq+tr} {vdd} {t0+20*tper+sh+o20+thi} {vdd} {t0+20*tper+sh+o20+thi+20p} 0
++ {t0+21*tper+sh+o21-tq} 0 {t0+21*tper+sh+o21-tq+tr} {vdd} {t0+21*tper+sh+o21+thi} {vdd} {t0+21*tper+sh+o21+thi+20p} 0
++ {t0+22*tper+sh+o22-tq} 0 {t0+22*tper+sh+o22-tq+tr} {vdd} {t0+22*tper+sh+o22+thi} {vdd} {t0+22*tper+sh+o22+thi+20p} 0
 + )
-Nd1n d1 dsrc 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
-Nd1p d1 dsrc vdrv vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
-Nd2n dtc_out d1 0 0 nmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}
-Nd2p dtc_out d1 vdrv vdrv pmos_rvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}
-Cd1 d1 0 {cwire}
+* clr clears the output level once at power-up and 100 ps after each event's ramp falls
+Vclr clr 0 pwl(0 {vdd} 200p {vdd} 220p 0
++ {t0+ob+thi+100p} 0 {t0+ob+thi+120p} {vdd} {t0+ob+thi+300p} {vdd} {t0+ob+thi+320p} 0
++ {t0+1*tper+sh+o1+thi+100p} 0 {t0+1*tper+sh+o1+thi+120p} {vdd} {t0+1*tper+sh+o1+thi+300p} {vdd} {t0+1*tper+sh+o1+thi+320p} 0
++ {t0+2*tper+sh+o2+thi+100p} 0 {t0+2*tper+sh+o2+thi+120p} {vdd} {t0+2*tper+sh+o2+thi+300p} {vdd} {t0+2*tper+sh+o2+thi+320p} 0
++ {t0+3*tper+sh+o3+thi+100p} 0 {t0+3*tper+sh+o3+thi+120p} {vdd} {t0+3*tper+sh+o3+thi+300p} {vdd} {t0+3*tper+sh+o3+thi+320p} 0
++ {t0+4*tper+sh+o4+thi+100p} 0 {t0+4*tper+sh+o4+thi+120p} {vdd} {t0+4*tper+sh+o4+thi+300p} {vdd} {t0+4*tper+sh+o4+thi+320p} 0
++ {t0+5*tper+sh+o5+thi+100p} 0 {t0+5*tper+sh+o5+thi+120p} {vdd} {t0+5*tper+sh+o5+thi+300p} {vdd} {t0+5*tper+sh+o5+thi+320p} 0
++ {t0+6*tper+sh+o6+thi+100p} 0 {t0+6*tper+sh+o6+thi+120p} {vdd} {t0+6*tper+sh+o6+thi+300p} {vdd} {t0+6*tper+sh+o6+thi+320p} 0
++ {t0+7*tper+sh+o7+thi+100p} 0 {t0+7*tper+sh+o7+thi+120p} {vdd} {t0+7*tper+sh+o7+thi+300p} {vdd} {t0+7*tper+sh+o7+thi+320p} 0
++ {t0+8*tper+sh+o8+thi+100p} 0 {t0+8*tper+sh+o8+thi+120p} {vdd} {t0+8*tper+sh+o8+thi+300p} {vdd} {t0+8*tper+sh+o8+thi+320p} 0
++ {t0+9*tper+sh+o9+thi+100p} 0 {t0+9*tper+sh+o9+thi+120p} {vdd} {t0+9*tper+sh+o9+thi+300p} {vdd} {t0+9*tper+sh+o9+thi+320p} 0
++ {t0+10*tper+sh+o10+thi+100p} 0 {t0+10*tper+sh+o10+thi+120p} {vdd} {t0+10*tper+sh+o10+thi+300p} {vdd} {t0+10*tper+sh+o10+thi+320p} 0
++ {t0+11*tper+sh+o11+thi+100p} 0 {t0+11*tper+sh+o11+thi+120p} {vdd} {t0+11*tper+sh+o11+thi+300p} {vdd} {t0+11*tper+sh+o11+thi+320p} 0
++ {t0+12*tper+sh+o12+thi+100p} 0 {t0+12*tper+sh+o12+thi+120p} {vdd} {t0+12*tper+sh+o12+thi+300p} {vdd} {t0+12*tper+sh+o12+thi+320p} 0
++ {t0+13*tper+sh+o13+thi+100p} 0 {t0+13*tper+sh+o13+thi+120p} {vdd} {t0+13*tper+sh+o13+thi+300p} {vdd} {t0+13*tper+sh+o13+thi+320p} 0
++ {t0+14*tper+sh+o14+thi+100p} 0 {t0+14*tper+sh+o14+thi+120p} {vdd} {t0+14*tper+sh+o14+thi+300p} {vdd} {t0+14*tper+sh+o14+thi+320p} 0
++ {t0+15*tper+sh+o15+thi+100p} 0 {t0+15*tper+sh+o15+thi+120p} {vdd} {t0+15*tper+sh+o15+thi+300p} {vdd} {t0+15*tper+sh+o15+thi+320p} 0
++ {t0+16*tper+sh+o16+thi+100p} 0 {t0+16*tper+sh+o16+thi+120p} {vdd} {t0+16*tper+sh+o16+thi+300p} {vdd} {t0+16*tper+sh+o16+thi+320p} 0
++ {t0+17*tper+sh+o17+thi+100p} 0 {t0+17*tper+sh+o17+thi+120p} {vdd} {t0+17*tper+sh+o17+thi+300p} {vdd} {t0+17*tper+sh+o17+thi+320p} 0
++ {t0+18*tper+sh+o18+thi+100p} 0 {t0+18*tper+sh+o18+thi+120p} {vdd} {t0+18*tper+sh+o18+thi+300p} {vdd} {t0+18*tper+sh+o18+thi+320p} 0
++ {t0+19*tper+sh+o19+thi+100p} 0 {t0+19*tper+sh+o19+thi+120p} {vdd} {t0+19*tper+sh+o19+thi+300p} {vdd} {t0+19*tper+sh+o19+thi+320p} 0
++ {t0+20*tper+sh+o20+thi+100p} 0 {t0+20*tper+sh+o20+thi+120p} {vdd} {t0+20*tper+sh+o20+thi+300p} {vdd} {t0+20*tper+sh+o20+thi+320p} 0
++ {t0+21*tper+sh+o21+thi+100p} 0 {t0+21*tper+sh+o21+thi+120p} {vdd} {t0+21*tper+sh+o21+thi+300p} {vdd} {t0+21*tper+sh+o21+thi+320p} 0
++ {t0+22*tper+sh+o22+thi+100p} 0 {t0+22*tper+sh+o22+thi+120p} {vdd} {t0+22*tper+sh+o22+thi+300p} {vdd} {t0+22*tper+sh+o22+thi+320p} 0
++ )
+* copy of the DTC's output path (analog/dtc.sp): threshold detector (first inverter equal fins:
+* Vth near vdd/2; the second gives xing), NOR latch set by xing and cleared by clr (ob =
+* not(level)), the 3-fin inverter into dtc_out; on the drivers' supply
+Ni1p xb q vdrv vdrv pmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Ni1n xb q 0 0 nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Ni2p xing xb vdrv vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Ni2n xing xb 0 0 nmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl1p1 ob1 xing vdrv vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl1p2 ob ol ob1 vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl1n1 ob xing 0 0 nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Nl1n2 ob ol 0 0 nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Nl2p1 ol1 clr vdrv vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl2p2 ol ob ol1 vdrv pmos_rvt l=20n nfin=2 delvtrand={mm*agauss(0,sigvt,1)}
+Nl2n1 ol clr 0 0 nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Nl2n2 ol ob 0 0 nmos_rvt l=20n nfin=1 delvtrand={mm*agauss(0,sigvt,1)}
+Nobp dtc_out ob vdrv vdrv pmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}
+Nobn dtc_out ob 0 0 nmos_rvt l=20n nfin=3 delvtrand={mm*agauss(0,sigvt,1)}
+Cwxb xb 0 {cwire}
+Cwxing xing 0 {cwire}
+Cwob ob 0 {cwire}
+Cwol ol 0 {cwire}
+Cwob1 ob1 0 {cwire}
+Cwol1 ol1 0 {cwire}
 Cdtc dtc_out 0 {cwire}
 
 Xdut vdd 0 ref_in dtc_out ref_clk late bbpd
@@ -110,8 +168,8 @@ Clts lts 0 {cwire}
 * run lives in that run's plot and is gone after the next run); measures make their own
 let vh = 0.35
 let vs = 0.7
-let lo = -50e-12
-let hi = 50e-12
+let lo = -250e-12
+let hi = 250e-12
 let o = 0
 let found = 1
 let nbis = 0
@@ -143,33 +201,37 @@ let j = 0
 let allok = 0
 
 * ---- 1. threshold by bisection on the probe edge; first both ends must decide rightly ----
-alterparam ob = -50p
+alterparam ob = -250p
 reset
-tran 0.1p 0.65n 0 1p
+tran 0.1p 1.25n 0 1p
 meas tran vsup find v(vdd) at=0.3n
 let vs = vsup
 let vh = vs/2
-meas tran lqv find v(xdut.lq) at=0.6n
+meas tran lqv find v(xdut.lq) at=1.2n
 if lqv > vh
   let found = 0
 end
-alterparam ob = 50p
+* the sources' skew: offset at the pins less offset at the sources, on this run (dtc_out
+* first: at +250 ps its edge can come after the run's end); dtc_out also rises once as the
+* supply comes up, before the first clr: its edges are counted from 0.3 ns. The path from q
+* to dtc_out is slow at the slow, cold crossing (at -120 ps dtc_out still came 8 ps after
+* ref_clk at ss, -40 C, passives +15 %: no threshold found), so the ends are 250 ps out.
+meas tran dtp0 trig v(ref_clk) val=$&vh rise=1 targ v(dtc_out) val=$&vh rise=1 td=0.3n
+let dpin = dtp0 + 250e-12
+alterparam ob = 250p
 reset
-tran 0.1p 0.65n 0 1p
-meas tran lqv find v(xdut.lq) at=0.6n
+tran 0.1p 1.25n 0 1p
+meas tran lqv find v(xdut.lq) at=1.2n
 if lqv < vh
   let found = 0
 end
-* the sources' skew: offset at the pins less offset at the sources
-meas tran dtp trig v(ref_clk) val=$&vh rise=1 targ v(dtc_out) val=$&vh rise=1
-let dpin = dtp - 50e-12
 if found > 0
   while nbis < 20
     let o = (lo + hi)/2
     alterparam ob = $&o
     reset
-    tran 0.1p 0.65n 0 1p
-    meas tran lqv find v(xdut.lq) at=0.6n
+    tran 0.1p 1.25n 0 1p
+    meas tran lqv find v(xdut.lq) at=1.2n
     if lqv < vh
       let lo = o
     else
@@ -187,7 +249,7 @@ end
 let o = thr + 0.1e-12
 alterparam ob = $&o
 reset
-tran 0.1p 0.65n 0 1p
+tran 0.1p 1.25n 0 1p
 let dx = abs(v(xdut.xa) - v(xdut.xb))
 meas tran tck when v(ref_clk)=$&vh rise=1
 meas tran tdec when dx=$&vh rise=1
@@ -195,7 +257,7 @@ let tdp1 = tdec - tck
 let o = thr + 0.01e-12
 alterparam ob = $&o
 reset
-tran 0.1p 0.65n 0 1p
+tran 0.1p 1.25n 0 1p
 let dx = abs(v(xdut.xa) - v(xdut.xb))
 meas tran tck when v(ref_clk)=$&vh rise=1
 meas tran tdec when dx=$&vh rise=1
@@ -203,14 +265,14 @@ let tdp2 = tdec - tck
 * the threshold at the pins is read here, 0.01 ps from it: the StrongARM's kickback moves the
 * dtc_out edge when the two edges are close (0.15 ps when the pair took dtc_out directly, about
 * 0.01 ps through the detector's data-path inverters)
-meas tran dtp trig v(ref_clk) val=$&vh rise=1 targ v(dtc_out) val=$&vh rise=1
+meas tran dtp trig v(ref_clk) val=$&vh rise=1 targ v(dtc_out) val=$&vh rise=1 td=0.3n
 if found > 0
   let thrpin = dtp - 0.01e-12
 end
 let o = thr - 0.1e-12
 alterparam ob = $&o
 reset
-tran 0.1p 0.65n 0 1p
+tran 0.1p 1.25n 0 1p
 let dx = abs(v(xdut.xa) - v(xdut.xb))
 meas tran tck when v(ref_clk)=$&vh rise=1
 meas tran tdec when dx=$&vh rise=1
@@ -218,7 +280,7 @@ let tdn1 = tdec - tck
 let o = thr - 0.01e-12
 alterparam ob = $&o
 reset
-tran 0.1p 0.65n 0 1p
+tran 0.1p 1.25n 0 1p
 let dx = abs(v(xdut.xa) - v(xdut.xb))
 meas tran tck when v(ref_clk)=$&vh rise=1
 meas tran tdec when dx=$&vh rise=1
@@ -242,10 +304,10 @@ reset
 * points), so resolution_ps reads 0.0524 / 0.0304 / 0.0445 for 0.0522 / 0.0504 / 0.0507, and
 * power_uw 0.06 % lower; the whole bench takes a third of the CPU (54 s for 160 s at tt).
 option chgtol=1e-18
-tran 0.1p 92.3n 0 10p
+tran 0.1p 92.9n 0 10p
 * the counts start from 0 only if the sweep ran to its end (a failed run keeps 99)
 let tend = vecmax(time)
-if tend > 92.2e-9
+if tend > 92.8e-9
   let nerr = 0
   let nfine = 0
 end
@@ -253,7 +315,7 @@ let k = 0
 while k < 22
   let kk = k + 2
   meas tran tck when v(ref_clk)=$&vh rise=$&kk
-  meas tran dtp trig v(ref_clk) val=$&vh rise=$&kk targ v(dtc_out) val=$&vh rise=$&kk
+  meas tran dtp trig v(ref_clk) val=$&vh rise=$&kk targ v(dtc_out) val=$&vh rise=$&kk td=0.3n
   let ts = tck + 3.8e-9
   meas tran lv find v(late) at=$&ts
   let rel = dtp - thrpin
@@ -308,7 +370,7 @@ while k < 22
   let k = k + 1
 end
 meas tran iavg avg i(Vdd) from=$&ta to=$&tb
-if tend > 92.2e-9
+if tend > 92.8e-9
   let pwr = -iavg*vs*1e6
 end
 

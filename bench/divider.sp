@@ -1,4 +1,4 @@
-RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-band clock and at 3.6 GHz
+RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top clock (1.1 x the logic's reach) and at 3.6 GHz
 * The divider (transistors) is clocked by a DCO-like clock: a pulse source (20 ps edges) through
 * two inverters, the second of 4 fins as the DCO's divider tap buffer is assumed to be. Its ratio
 * pins are driven as the logic drives them: a one-hot ring of five flops clocked by the falling
@@ -6,11 +6,26 @@ RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-
 * again, through a converter with 20 ps edges and an inverter pair like codebuf. div_r is loaded
 * by the precharge generator's first flop (a tspc_dff on the same clock), a 4-fin inverter (the
 * generator's latch clock) and the logic's clk_div clock root (an 8-fin inverter, 2 fF of wire).
-* Clocks: the top band of each corner times 1.1, assumed 7.5 GHz at tt and ss and 9 GHz at ff
-* (the deck tells ff by its supply, 0.735 V), then 3.6 GHz (below the lowest band).
+* Clocks: the top clock, 1.1 times the highest DCO frequency that the logic can put on the
+* divider at the corner (its reach: scripts/reach.tcl, `make reach`, on the dco bench's tuning
+* table: the band search's trials, relocks, ALIGN's move and tracking at fine 0), then 3.6 GHz
+* (below the lowest band).
+* Reach from the dco bench (signoff sim, 2026-12-22): tt 8.900 GHz (a relock from the low
+* channels to 6.0 GHz predicts band 62, counted at fine 128), ss 6.194 GHz (band 63 at fine 0), ff
+* 14.959 GHz (a relock clamped to band 63, whose count aliases above 12 GHz: band 63 at fine 0,
+* held with band_fail); at the crossings (the dco bench at sc_lo and fh_lo, signoff sim of
+* scripts/crossings.tcl's configuration, outside CI, 2026-12-22) sc 8.505 GHz and fh
+* 8.693 GHz (relocks from the low channels to bands 63 and 58 at fine 128), the faster
+* passives' of each pair taken for both. The corner comes from what the header sets, so that
+* the crossings (ff's model card at 0.665 V) find theirs: the process from the model card's
+* oxide (eot 1.0 / 1.25 / 0.75 nm in 7nm_TT / SS / FF.pm), the temperature from Rtk's
+* coefficient, the supply from vdd.
+* The divider counted right at every one of them (signoff sim at tt, ss, ff; the crossings
+* outside CI; 2026-12-22).
 * Each run is 162 clock periods from power-up (all nodes at 0 V, supplies ramped in 200 ps; the
-* first div_r edge and the two division cycles after it are the chain's start-up and are not
-* judged), which judges at least five intervals, the five ratios and the changes between them.
+* first div_r edge and the two division cycles after it, and any interval that starts in the
+* first 20 clock periods, are the chain's start-up and are not judged), which judges at least
+* five intervals, the five ratios and the changes between them.
 * Maximum step 2 ps at both clocks, 1 ps at the top clock at ff: with larger steps ASAP7 aborted
 * some runs with a time step too small (3 ps at ff here; 1.5 ps and 2 ps on the fcnt bench at ff,
 * whose clock input is this one). At tt, 3 ps and 4 ps gave the same counts and a delay within
@@ -33,10 +48,18 @@ RUFEL divider bench: ratio counts, pipeline, div_r widths and power, at the top-
 .include ../analog/tspc_dff.sp
 .include ../analog/div23.sp
 .include ../analog/divider.sp
-.param ftop={vdd > 0.72 ? 9e9 : 7.5e9}
-.param fck={ftop}
-.param ncyc=162
-.param tmx={vdd > 0.72 ? 1e-12 : 2e-12}
+* top clocks (Hz), 1.1 x the reach above (`make reach` checks them against the dco bench)
+.csparam ftop_tt = 9.79e9
+.csparam ftop_ss = 6.82e9
+.csparam ftop_ff = 16.46e9
+.csparam ftop_sc = 9.36e9
+.csparam ftop_fh = 9.57e9
+.csparam vddc={vdd}
+.csparam ncyc=162
+.param fck=3.6e9
+* the temperature probe: 1 kohm at 27 C, 1 % a degree
+Vtk tk 0 1
+Rtk tk 0 1k tc1=0.01
 
 .subckt binv vdd vss i o fins=2
 NP o i vdd vdd pmos_lvt l=20n nfin={fins}
@@ -52,9 +75,6 @@ NN o i vss vss nmos_rvt l=20n nfin={fins}
 * give the operating point no unique solution); the divider alone on vdiv, for its power
 Vdd  vdd  0 pwl(0 0 200p {vdd})
 Vdiv vdiv 0 pwl(0 0 200p {vdd})
-* the top-clock run's length, for the control section
-.csparam ttop={ncyc/fck}
-.csparam tmxc={tmx}
 
 * DCO-like clock
 Vck ckp 0 pulse(0 {vdd} {0.5/fck} 20p 20p {0.5/fck-20p} {1/fck})
@@ -113,7 +133,41 @@ Cw4 lkb 0 {cwire}
 .options method=trap
 .control
 set num_threads=1
-tran $&tmxc $&ttop 0 $&tmxc uic
+* the corner (see the header): the top clock and the maximum step, 2 ps (1 ps on ff's model
+* card) and at most a 50th of the period
+op
+let eot = @nmos_lvt[eot]
+let tk = 27 + (1 / (-i(vtk)) / 1000 - 1) / 0.01
+let ft = 0
+let tmx = 2e-12
+if abs(eot - 1e-9) < 0.05e-9
+  let ft = ftop_tt
+end
+if abs(eot - 1.25e-9) < 0.05e-9
+  let ft = ftop_ss
+  if tk < 50
+    let ft = ftop_sc
+  end
+end
+if abs(eot - 0.75e-9) < 0.05e-9
+  let tmx = 1e-12
+  let ft = ftop_ff
+  if vddc < 0.7
+    let ft = ftop_fh
+  end
+end
+if ft = 0
+  echo "divider: no corner for the model card (eot $&eot)"
+  quit 1
+end
+if tmx > 1 / (50 * ft)
+  let tmx = 1 / (50 * ft)
+end
+let ttop = ncyc / ft
+echo "divider: top clock $&ft Hz, eot $&eot, $&tk C, vdd $&vddc V, step $&tmx"
+alterparam fck = $&ft
+reset
+tran $&tmx $&ttop 0 $&tmx uic
 print length(time)
 wrdata divider_top.txt v(ck) v(div_r) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdiv) v(vdd)
 alterparam fck=3.6e9

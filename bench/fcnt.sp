@@ -1,11 +1,30 @@
-RUFEL fcnt bench: Johnson count at the top-band clock, stop with en = 0, restart from zero
+RUFEL fcnt bench: Johnson count at the top clock (1.1 x the logic's reach), stop with en = 0, restart from zero
 * fcnt (transistors) is clocked by a DCO-like clock: a pulse source (20 ps edges) through two
 * inverters, the second of 4 fins as the DCO's tap buffer is assumed to be. en comes from the
 * logic through a codebuf-like inverter pair (a PWL source with 20 ps edges, placed off the
 * clock's edges as an asynchronous signal). Each jc output is loaded by a 1-fin inverter (the
 * logic's synchroniser input) and a local wire.
-* Clock: the top band of each corner times 1.1, assumed 7.5 GHz at tt and ss and 9 GHz at ff (the
-* deck tells ff by its supply, 0.735 V).
+* Clock: 1.1 times the highest DCO frequency that the logic can put on the counter at the corner
+* (its reach: scripts/reach.tcl, `make reach`, on the dco bench's tuning table: the band
+* search's trials and end bands, the relock's counts, and a self-started relock's start at the
+* tracking band's rail).
+* Reach from the dco bench (signoff sim, 2026-12-22): tt 8.900 GHz (a relock from the low
+* channels to 6.0 GHz predicts band 62, counted at fine 128), ss 6.194 GHz (band 63 at fine 0), ff
+* 14.959 GHz (a relock clamped to band 63, whose count aliases above 12 GHz: band 63 at fine 0,
+* held with band_fail); at the crossings (the dco bench at sc_lo and fh_lo, signoff sim of
+* scripts/crossings.tcl's configuration, outside CI, 2026-12-22) sc 8.505 GHz and fh
+* 8.693 GHz (relocks from the low channels to bands 63 and 58 at fine 128), the faster
+* passives' of each pair taken for both. The corner comes from what the header sets, so that
+* the crossings (ff's model card at 0.665 V) find theirs: the process from the model card's
+* oxide (eot 1.0 / 1.25 / 0.75 nm in 7nm_TT / SS / FF.pm), the temperature from Rtk's
+* coefficient, the supply from vdd.
+* At ff the counter does not count at 16.46 GHz (count_errors 26, signoff sim 2026-12-22; right
+* at 13.2, 14.5 and 15.5 GHz, 24 errors at 16.0 GHz, outside CI), so ff's clock is 15.5 GHz:
+* it covers the reach once rufel_pkg's REL_SPAN bounds the relock (8 bands: ff 6.674 GHz; tt
+* 6.987, ss 6.194, sc 7.152, fh 6.798; scripts/reach.tcl on the same tables, 2026-12-22), not
+* the reach without it, where `make reach` fails. The logic misreads the counter from 12 GHz
+* up whatever the transistors do, so the search keeps that bound (design failures record,
+* "Divider and counter at the logic's reach").
 * Sequence (in clock periods T from power-up, all nodes at 0 V, supplies ramped in 200 ps):
 *   en = 1 at 2.3 T, 0 at 68.3 T (more than one 48-cycle wrap), 1 again at 92.6 T, run to 126 T
 *   (room for the first step 10 T after en, the latest the count accepts, and 11 more steps
@@ -30,12 +49,17 @@ RUFEL fcnt bench: Johnson count at the top-band clock, stop with en = 0, restart
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../analog/tspc_dff.sp
 .include ../analog/fcnt.sp
-.param ftop={vdd > 0.72 ? 9e9 : 7.5e9}
-.param fck={ftop}
-.param tck={1/fck}
-.csparam tstop={126/fck}
-.param tmx={vdd > 0.72 ? 1e-12 : 2e-12}
-.csparam tmxc={tmx}
+* top clocks (Hz), 1.1 x the reach above (`make reach` checks them against the dco bench)
+.csparam ftop_tt = 9.79e9
+.csparam ftop_ss = 6.82e9
+.csparam ftop_ff = 15.5e9
+.csparam ftop_sc = 9.36e9
+.csparam ftop_fh = 9.57e9
+.csparam vddc={vdd}
+.param fck=7.5e9
+* the temperature probe: 1 kohm at 27 C, 1 % a degree
+Vtk tk 0 1
+Rtk tk 0 1k tc1=0.01
 
 .subckt binv vdd vss i o fins=2
 NP o i vdd vdd pmos_lvt l=20n nfin={fins}
@@ -52,13 +76,13 @@ Vdd vdd 0 pwl(0 0 200p {vdd})
 Vfc vfc 0 pwl(0 0 200p {vdd})
 
 * DCO-like clock
-Vck ckp 0 pulse(0 {vdd} {0.5*tck} 20p 20p {0.5*tck-20p} {tck})
+Vck ckp 0 pulse(0 {vdd} {0.5/fck} 20p 20p {0.5/fck-20p} {1/fck})
 Xc1 vdd 0 ckp ckb sinv fins=2
 Xc2 vdd 0 ckb ck  binv fins=4
 
 * en from the logic
-Ven enp 0 pwl(0 0 {2.3*tck} 0 {2.3*tck+20p} {vdd} {68.3*tck} {vdd} {68.3*tck+20p} 0
-+ {92.6*tck} 0 {92.6*tck+20p} {vdd})
+Ven enp 0 pwl(0 0 {2.3/fck} 0 {2.3/fck+20p} {vdd} {68.3/fck} {vdd} {68.3/fck+20p} 0
++ {92.6/fck} 0 {92.6/fck+20p} {vdd})
 Xe1 vdd 0 enp enb sinv fins=1
 Xe2 vdd 0 enb en  binv fins=2
 
@@ -98,7 +122,41 @@ Cj11 jc11 0 {cwire}
 .options method=trap
 .control
 set num_threads=1
-tran $&tmxc $&tstop 0 $&tmxc uic
+* the corner (see the header): the clock and the maximum step, 2 ps (1 ps on ff's model card)
+* and at most a 50th of the period
+op
+let eot = @nmos_lvt[eot]
+let tk = 27 + (1 / (-i(vtk)) / 1000 - 1) / 0.01
+let ft = 0
+let tmx = 2e-12
+if abs(eot - 1e-9) < 0.05e-9
+  let ft = ftop_tt
+end
+if abs(eot - 1.25e-9) < 0.05e-9
+  let ft = ftop_ss
+  if tk < 50
+    let ft = ftop_sc
+  end
+end
+if abs(eot - 0.75e-9) < 0.05e-9
+  let tmx = 1e-12
+  let ft = ftop_ff
+  if vddc < 0.7
+    let ft = ftop_fh
+  end
+end
+if ft = 0
+  echo "fcnt: no corner for the model card (eot $&eot)"
+  quit 1
+end
+if tmx > 1 / (50 * ft)
+  let tmx = 1 / (50 * ft)
+end
+let tstop = 126 / ft
+echo "fcnt: clock $&ft Hz, eot $&eot, $&tk C, vdd $&vddc V, step $&tmx"
+alterparam fck = $&ft
+reset
+tran $&tmx $&tstop 0 $&tmx uic
 wrdata fcnt.txt v(ck) v(en) v(jc0) v(jc1) v(jc2) v(jc3) v(jc4) v(jc5) v(jc6) v(jc7) v(jc8) v(jc9) v(jc10) v(jc11) v(xdut.ckj) i(vfc) v(vdd)
 print length(time)
 rusage totiter time

@@ -241,16 +241,13 @@ the case now, or which part will, and is on the pending list until then.
      - One codebuf (rated for 16 loads) drives fn7's 384 switch fins and bd5's 3264: at ss, band
        58, fine 128 -> 127 lands fn7 78 ps after fn0 and moves the DCO edge 4.8 ps.
      - Drivers sized with each bit's weight, or bit delays matched.
-     - Partly met (signoff/pending, review_R13, rufel:spec:dco_carry_128). The fine bits go
-       through codedrv, an inverter pair sized to each bit's load (analog/codedrv.sp, in
-       analog/rufel_analog.sp). The dco_carry bench (bench/dco_carry.sp, rows dco_carry_128,
-       dco_carry_64, dco_carry_skew) steps the fine code through the drivers against a copy held
-       at its code and measures the edge's jump against an ideal change that keeps the phase; its
-       self-tests (known kicks, period changes and skews in both orders, a stopped clock) run in
-       make own-tests. Outside CI (2026-12-21): fn7 within 1.7 / -0.9 / 3.5 ps of fn0 at tt / ss
-       / ff; 64 -> 63 moves the edge -0.26 / -0.47 / -0.14 ps (met); 128 -> 127 -0.51 / -0.94 /
-       -0.30 ps, the DAC's own switching (the same with ideal edges), missed at tt and ss. The
-       band carries are not addressed. Two attempts in doc/failures.md, DCO.
+     - The fine code goes through fdec (decoded and retimed together) and a codedrv a line sized
+       to its load (analog/fdec.sp, analog/codedrv.sp, in analog/rufel_analog.sp); the dco_carry
+       bench (rows dco_carry_128, dco_carry_64, dco_carry_skew at every corner) steps the code
+       through that chain against an ideal change that keeps the phase (R20 for the figures;
+       scripts/carry.tcl with tests/test_carry.tcl): the unary line u7 against f0 (row dco_carry_skew). The band bits keep one codebuf
+       each: a band moves only in the band search and the relock, before the loop acquires, so
+       its kick is not in the locked loop's error.
    * - R14
      - tests that can't fail
      - tests/test_edges.tcl passed with the reference and DTC columns swapped.
@@ -336,7 +333,14 @@ the case now, or which part will, and is on the pending list until then.
      - The fine DAC's major carry switches 255 unit capacitors and kicks the edge -0.51 / -0.94 ps.
      - The top fine bits as unary cells with a driver each; the carry bench after 60 cycles at
        8 phases.
-     - Open (signoff/pending, rufel:spec:dco_carry_128 and review_R20).
+     - Built: the fine DAC's four low bits binary and its top four as 15 unary cells of 16 units,
+       a line each (analog/dco.sp), decoded and retimed on a delayed ref_clk beside the drivers
+       (analog/fdec.sp), a codedrv a line. The dco_carry bench steps the code 60 ring periods
+       after enable, at 8 phases across the period in each direction, through fdec and the drivers
+       against an ideal code change (rows dco_carry_128, dco_carry_64, dco_carry_skew at every
+       corner in CI; scripts/carry.tcl's worst pick has tests/test_carry.tcl). The model's DCO
+       law is fitted at each corner from the transistor DCO through the same ports
+       (bench/model_dco.sp).
    * - R21
      - bench loads
      - rufel_analog gave cwire to every net but div_r, ref_clk, late and jc0..11, and div_r (the
@@ -355,15 +359,23 @@ the case now, or which part will, and is on the pending list until then.
        dropped.
      - Logic built: tb_rufel_slip cases 3 (FCW 24.5: slips up give 25 and 26, never 27) and 4
        (FCW 16.0: no ratio below 16, every request dropped); the closed-loop bench checks every
-       applied ratio in every case (16 to 26 outside the realignment's held interval). The DTC
-       bench's rows of the reset window at ratio 16 are open (signoff/pending, review_R22).
+       applied ratio in every case (16 to 26 outside the realignment's held interval). The dtc
+       bench's rows of the reset window at ratio 16 are open with X1 (signoff/pending
+       review_R22): with the MOS capacitor tried for X1 they read 0.561 ns at ss and 0.381 ns at
+       ss, -40 C (signoff sim, 2026-12-22).
    * - R23
      - datasheet rows without a run
      - The all-code DTC INL came from a deck outside the project; carry rows named a run whose
        figure differed; detector skews through the bench's inverter pair.
      - Every datasheet figure from a named run in the project; the crossings through the DTC's
        own path.
-     - Open (signoff/pending, review_R23 and bbpd_edge).
+     - The all-code INL from the outside deck is gone from the datasheet; the DTC's INL with and
+       without mismatch now comes from the dtc_mismatch bench (composed over every code) and
+       make dtc-mismatch-full (every code of the worst seed through pg); the bbpd bench drives
+       dtc_out through a copy of the DTC's own output stage (bench/bbpd.sp), so bbpd_skew is
+       measured through that path at every corner in CI and at the four crossings (signoff sim,
+       2026-12-22: -1.15 / -1.25 / -1.29 ps at tt / ss / ff, +0.09 / -0.52 / -1.91 / -1.63 ps at
+       sc_hi / sc_lo / fh_lo / fh_hi). The carry rows name the runs that made them (R20).
    * - R24
      - calibration off at a band's edge
      - A cold start at an integer channel near the top of its band's fine range calibrated on a
@@ -395,19 +407,38 @@ the case now, or which part will, and is on the pending list until then.
        and IRQ[5] (tb_rufel_seq case U3, 7 % of drift: loss, the relock by itself, the fallback,
        lock); the closed-loop bench's drift_rail (ramps of 0.55 % at 0.125 ppm a cycle across
        either rail: loss, a relock by itself, lock again 267 and 240 cycles after the rail, no
-       silent run over 210 cycles; make -s -C tests/logic/closed bench, 2026-12-21). The
-       fine range's width (C2) is open (signoff/pending, review_R26 and case_C2_drift).
+       silent run over 210 cycles; make -s -C tests/logic/closed bench, 2026-12-21). The dco
+       bench prints the least drift headroom over channels 4.0 to 6.0 GHz from the band the
+       search takes (row drift_headroom, at least 1.7 % at every corner; scripts/headroom.tcl
+       with tests/test_headroom.tcl). Open (signoff/pending rufel:spec:drift_headroom): a fine
+       unit of 0.32 fF met it (3.72 / 3.24 / 2.16 % at tt / ss / ff, signoff sim, 2026-12-22) but
+       its larger fine step kept the model's preset starts from locking, so the DAC keeps its
+       0.17 fF unit (doc/failures.md, attempt 1). Supply and temperature ramps on the model stay
+       open (case_C2_drift).
    * - X1
      - DTC fails at a crossing
      - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136
        and codes 152 and 175 cross before in_dtc.
      - A bias whose current and C*Vth track over temperature, or a code centre and clamps inside
        what the crossings allow.
-     - Open (signoff/pending, review_X1 and crossings).
+     - Open (signoff/pending review_X1). Attempt 1 (not kept, doc/failures.md, ICS-DTC): a MOS
+       capacitor in place of the ideal C took the passives' spread out of C*Vth, and every code
+       crossed after in_dtc at tt, ss, ff, sc_hi, sc_lo and fh_lo (least margin 123.9 ps at
+       fh_lo; dtc bench, signoff sim, 2026-12-22), but the model bench's relock at ff then missed
+       one start phase at the slowest fine step (no relock within the run) and its worst relock
+       at tt rose from 0.780 to 0.904 us.
    * - X2
      - unsupported datasheet rows
      - The divider and fcnt are called right at the top-band clock from 7.5 and 9 GHz runs, while
        the top band is 10.6 GHz at tt and 16.2 GHz at ff.
      - Bench clocks from the corner's measured band range, or the band search bounded to what
        they count.
-     - Open (signoff/pending, review_X2).
+     - scripts/reach.tcl (make reach, tests/test_reach.tcl) emulates the band search, the
+       relocks, ALIGN and tracking on each corner's dco bench table and gives the highest DCO
+       frequency the logic puts on the divider and counter; a relock predicted more than 8
+       bands away (REL_SPAN) runs the binary search (rtl/rufel_band.sv, tb_rufel_band case
+       6c), which brings the reach from 8.90 / 6.19 / 14.96 GHz to 6.99 / 6.19 / 6.67 GHz at
+       tt / ss / ff (scripts/reach.tcl on the dco bench's tables, signoff sim, 2026-12-22; 7.48 /
+       6.19 / 6.92 GHz on the tables of a wider fine DAC that was tried). The divider and fcnt benches run at 1.1 times the reach without that bound
+       (9.79 / 6.82 / 16.46 GHz; fcnt at ff 15.5 GHz, the highest at which it counts), and at
+       3.6 GHz (signoff sim, 2026-12-22; rows divider_count, fcnt_count in CI).

@@ -27,6 +27,9 @@
 //   neighbour towards the target are counted over 16 cycles; if they bracket the target the
 //   nearer is taken, else the second. A neighbour past 0..63: the end band's fine range is
 //   counted as in the cold search; within it the end band is taken, else fail, the band held.
+// A prediction more than REL_SPAN bands from the found band runs the binary search and
+//   the bracketing walk instead (as go_cold, kf kept): the straight law overshoots on long
+//   jumps, since the band step grows with frequency (review X2).
 // The relock's first window waits REL_SETTLE more edges (the counter was off in TRACK, and
 //   its restart must be out of the count: review R25).
 // law_load (a preset start given PRESET_LAW): found = band, c_found = law_c, slope =
@@ -345,7 +348,17 @@ module rufel_band
           B_DIV: begin
             if (q_bit) rem <= rem - sub;
             q <= q_fin;
-            if (i_div == 3'd0) begin
+            if (i_div == 3'd0 && q_fin > 7'(REL_SPAN)) begin
+              // too far for the band law: the binary search, as go_cold (kf kept)
+              st       <= B_SAR;
+              slope_ok <= 1'b0;
+              i_sar    <= 3'd0;
+              sar      <= 6'd0;
+              bd       <= BAND_FIRST;
+              m_cnt    <= 6'd0;
+              m_sum    <= 10'd0;
+              m_lw     <= lw_of(3'd0);
+            end else if (i_div == 3'd0) begin
               st    <= B_REL1;
               bd    <= bp_wide[5:0];
               m_cnt <= 6'd0;

@@ -465,6 +465,10 @@ package rufel_pkg;
   // ---- band search ----
   localparam logic [5:0] BAND_FIRST = 6'd32;   // first trial of the binary search, BIAS's band
   localparam int SETTLE_MIN = 4;               // edges from a band change to a count window
+  // a relock whose predicted band lies more than REL_SPAN bands from the found one runs the
+  // binary search instead (review X2: the straight band law overshoots on long jumps, up to
+  // bands the counter aliases at ff); a 5 % step is at most 5 bands at the 1.2 % band step
+  localparam int REL_SPAN = 8;
 
 endpackage
 /* verilator lint_on UNUSEDPARAM */

@@ -114,6 +114,25 @@ lassign [run_div $d2] rc out
 check "one long interval: count_errors 1" [expr {[fig $out count_errors] == 1}]
 check "one long interval: latency -1" [expr {[fig $out latency_cycles] == -1}]
 
+# 2b. start-up: short wrong intervals whose edges fall within 20 clock periods of the first
+#     clock edge are not judged (edges 2 and 3 at 10.5 and 15.5 periods, the first with 5 for
+#     20); the same wrong interval starting after 20 periods is an error
+set d2b [file join $tmp startup]; file mkdir $d2b
+set sq2b {15 16 20 20 24 25 15 16 20 24 25}
+set iv2b {3 4 5 20 24 25 15 16 20 24}
+set hs2b {1 1 1 2 2 3 3 2 2 2 3}
+write_div [file join $d2b divider_top.txt] $tck $iv2b $sq2b $hs2b
+file copy -force [file join $d1 divider_low.txt] [file join $d2b divider_low.txt]
+lassign [run_div $d2b] rc out
+check "start-up within 20 periods: count_errors 0" [expr {$rc == 0 && [fig $out count_errors] == 0}]
+set d2c [file join $tmp startup_late]; file mkdir $d2c
+set iv2c {3 4 20 5 24 25 15 16 20 24}
+set sq2c {15 16 20 20 24 25 15 16 20 24 25}
+write_div [file join $d2c divider_top.txt] $tck $iv2c $sq2c $hs2b
+file copy -force [file join $d1 divider_low.txt] [file join $d2c divider_low.txt]
+lassign [run_div $d2c] rc out
+check "a wrong interval after 20 periods: count_errors 1" [expr {$rc == 0 && [fig $out count_errors] == 1}]
+
 # 3. one cycle of pipeline (interval k+1 set by the ratio at edge k): errors, latency 1
 set d3 [file join $tmp pipe]; file mkdir $d3
 set iv3 [concat 17 [lrange $ivals 0 end-1]]

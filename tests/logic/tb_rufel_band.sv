@@ -19,6 +19,8 @@
 //   6. relock: a 5 % FCW step up and down from a found band: the nearer band, within the
 //      cycle budget (8 + 2*(4 + 16) + 2 cycles);
 //   6b. the relock's prediction with a steep slope (40 counts a band), up and down;
+//   6c. a relock whose prediction lies more than REL_SPAN bands away runs the binary search
+//      (review X2), and takes the nearer bracketing band;
 //   9. law_load takes found, count and slope (none with a zero count), self_load found = bd
 //      and the count 16*FCW rounded, nudge_up / nudge_dn move bd by one;
 //   7. the 32-cycle count of the found band (RB_SEARCH) against the model's cycles;
@@ -335,6 +337,35 @@ module tb_rufel_band;
         release u_b.found;
         @(negedge clk);
       end
+    end
+
+    // ---- 6c. a relock predicted more than REL_SPAN bands away runs the binary search (X2) ----
+    begin : far
+      logic [20:0] w;
+      int b_first;
+      table_kind = 1;
+      fscale = 1.0;
+      cold(21'h11_0000, 0.2, "far relock start FCW 17.0");
+      w = 21'h18_0000;                  // FCW 24.0: 4.25 to 6.0 GHz, about 14 bands up
+      fcw = w;
+      ft = ftgt(w);
+      expect_band(ft);
+      pulse_relock();
+      b_first = -1;
+      ncyc = 1;
+      while (!done && !fail && ncyc < 400) begin
+        @(negedge clk);
+        if (b_first < 0 && u_b.st != 4'd3) b_first = int'(bd);   // the first band after B_DIV
+        ncyc++;
+      end
+      check(b_first == int'(BAND_FIRST), $sformatf("far relock: first band %0d, the search's %0d",
+                                                   b_first, BAND_FIRST));
+      check(done && !fail, $sformatf("far relock: done %b fail %b", done, fail));
+      if (exp_tie) check(int'(bd) == exp_lo || int'(bd) == exp_hi,
+                         $sformatf("far relock: bd %0d, bracketing %0d/%0d", bd, exp_lo, exp_hi));
+      else check(int'(bd) == exp_b, $sformatf("far relock to %.4f GHz: bd %0d, expected %0d",
+                                              ft, bd, exp_b));
+      $display("info: far relock FCW 17.0 -> 24.0: band %0d in %0d cycles", bd, ncyc);
     end
 
     // ---- 7. the found band's count against the model ----

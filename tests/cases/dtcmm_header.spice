@@ -1,0 +1,5 @@
+* ss
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1 reltol=1e-3
+.temp 125
+.param vdd=0.665

@@ -5,7 +5,8 @@ reference, at 0.7 V +-5 % and -40 to 125 C, on the ASAP7 predictive FinFET kit (
 A first-order MASH modulator swings the divide ratio between 16 and 25 (26 with a slip); its residue is
 cancelled by an inverse-constant-slope DTC (ICS-DTC: the charge window is set in whole DCO
 periods, so the delay step is Tdco/128 by construction), whose gain an LMS loop holds. The
-DCO is a three-stage inverter ring with a 6-bit band bank and an 8-bit fine capacitor DAC; the
+DCO is a three-stage inverter ring with a 6-bit band bank and an 8-bit fine capacitor DAC (four
+binary bits and 15 unary cells, decoded and retimed beside their drivers); the
 divider is a chain of TSPC 2/3 cells; the phase detector a StrongARM with a retiming flop. The
 logic (SystemVerilog) holds the start-up sequencer, the binary band search on a frequency
 counter, the PI loop filter with a stepped gear shift, the DTC gain LMS, lock and loss-of-lock
@@ -24,7 +25,7 @@ is co-simulated with the transistors in ngspice.
  [dco: ring, band bank, fine DAC] -- ck_div --> [divider 15..25] ------+  DTC code (s, df)  |
       ^ bd[5:0] fn[7:0]      -- ck_pg --> pg, [fcnt: /2 + Johnson] jc  +--------------------+
       +-- ck_out --> [outbuf] --> clk_out (50 fF)      every logic bit -> [codebuf] -> block
-                                                        fn[7:0] -> [codedrv, sized a bit] -> DAC
+                                  fn[7:0] -> [fdec: decode, retime on ref_clk] -> [codedrv a line] -> DAC
 ```
 
 ## Results
@@ -46,7 +47,7 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | least band overlap | >= 10 % | 40.45 % (worst) | ff | dco bench, CI 980317b | transistors |
 | DTC range at 4 GHz | >= 250 ps | 338.50 ps (worst) | ss | dtc bench, CI 980317b | transistors |
 | DTC step at 4 GHz (Tdco/128 = 1.953) | 1.85..2.05 ps (own) | 1.938 to 1.950 ps | all | dtc bench, CI 980317b | transistors |
-| DTC INL, 10 seeds at ss | <= 1.5 ps | open | ss | dtc_mismatch bench, not built | - |
+| DTC INL over 250 ps after gain calibration, worst of 10 fixed mismatch seeds | <= 1.5 ps | 0.728 ps (composed over every code from each seed's unit currents, CG1 and C(V); 0.166 ps without mismatch) | ss | dtc_mismatch bench, signoff sim 2026-12-22 | transistors (short runs) and the ICS law |
 | lock error, last 32 of 80 cycles (settling run) | <= 10 ps | 5.08 / 5.92 ps; ff open (best 4.98 ps, the settling run alone with chgtol 1e-17, outside CI; signoff/pending lock_corners) | tt / ss | loop bench, CI 980317b (PG delays from the corner; ACQUIRE gains scaled by the logic) | behavioural DCO, divider, PG; transistor DTC, bias, detector |
 | transistor run: start, peak, last error over ten cycles | peak <= 10 ps (own) | +6.39, 6.76, -3.16 / +7.59, 7.59, -2.90 ps | tt / ss | loop bench, CI 980317b | transistors |
 | transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 7, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 980317b | transistors |
@@ -64,8 +65,9 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
 | divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI 980317b (div_r loaded as the clk_div clock root) | transistors |
 | output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI 980317b | transistors |
-| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through the code drivers | +-0.5 ps (own) | -0.51 / -0.94 / -0.24 ps (missed at tt and ss) and -0.26 / -0.44 / -0.13 ps | tt / ss / ff | dco_carry bench, CI 980317b | transistors |
-| jitter, flow (route, slack, logic power), DTC INL with mismatch | see limits | open | - | not built yet | - |
+| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through fdec and the code drivers (review R20), the largest of 8 phases across the period in each direction | +-0.5 ps (own) | in CI (build/signoff/rufel) | tt / ss / ff | dco_carry bench | transistors |
+| least drift headroom of the fine code, channels 4.0..6.0 GHz (review R26) | >= 1.7 % (own) | 0.74 / 1.31 / 0.44 % (open: signoff/pending; 3.72 / 3.24 / 2.16 % with a wider fine unit that was tried) | tt / ss / ff | dco bench, signoff sim 2026-12-22 | transistors |
+| jitter, flow (route, slack, logic power) | see limits | open | - | not built yet | - |
 
 The block datasheet, with every corner that was run, is `doc/datasheet.md`.
 
@@ -80,7 +82,13 @@ make test     # what CI runs: build from source, the project's own tests, signof
 `signoff`, the sign-off command of this machine, as a tool: its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stay on `signoff/pending`, a run ends SIGNOFF OPEN.
 Longer sweeps are make targets whose results are recorded: `make dtc-full` (every DTC code,
-about 4 hours); `make model-cases` (cases C1 and R2 on the ngspice model at tt, ss and ff, 3 to
+about 4 hours); `make dtc-mismatch-full` (every code of the dtc_mismatch bench's worst seed
+through pg at ss, about 80 minutes on two cores; it writes doc/dtc_mismatch_full.md, not run on
+this netlist yet); `make reach`
+(the highest DCO frequency the logic puts on the divider and counter, from the dco bench's
+tables); `make wire-margins` (every row at 0.15 fF, doc/margins.md); the crossings by
+`tclsh scripts/crossings.tcl config build/xing` and `signoff sim build/xing/rufel_xing.toml
+BENCH --corner sc_hi` (sc_lo, fh_lo, fh_hi; datasheet, Crossings); `make model-cases` (cases C1 and R2 on the ngspice model at tt, ss and ff, 3 to
 4 CPU minutes a run and 8 a corner's characterisation, about 2 hours on two cores; its record is
 doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient from the last `make loop`
 (matplotlib).

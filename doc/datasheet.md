@@ -63,6 +63,11 @@ KF_PRESET):
 | ACQUIRE | 32 | gear shift restarted from the ACQUIRE gains, g kept; divider slips at a rail, never a ratio below 16 |
 | TRACK to LOCKED | 80 or more | the lock detector's two quiet windows once the gear shift has ended |
 
+A channel change whose predicted band lies more than 8 bands (REL_SPAN) from the band found
+runs the full binary search and bracketing walk in RELOCK instead (about 90 cycles more; in the
+band search's unit bench a relock from FCW 17.0 to 24.0 took 140 cycles against 52): the band law
+is a straight line while the band step grows with frequency, and on long jumps it predicted bands
+the counter cannot read (review X2).
 Budget 1 us (248 cycles, RL_BUDGET): a relock not locked by then sets STATUS[25] and IRQ[4].
 Rails: 64 updates at a rail in ACQUIRE, CALIBRATE or TRACK fall back to the full search; 64
 updates in LOST (a drift past the fine range) start a relock by itself from the current band;
@@ -78,24 +83,68 @@ every corner through `signoff run`; its figures are in `build/signoff/rufel/` an
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | bbpd | decisions of the wrong sign, 0.05 ps to 1 ns from the threshold | 0 | 0 | 0 | bbpd bench |
-| bbpd | threshold at the pins (skew), ps | -0.37 | +0.07 | -0.89 | bbpd bench |
+| bbpd | threshold at the pins (skew), dtc_out through a copy of the DTC's output stage, ps | -1.15 | -1.25 | -1.29 | bbpd bench, signoff sim 2026-12-22 |
 | bbpd | resolution, ps (least offset tried) | 0.050 | 0.049 | 0.050 | bbpd bench |
 | bbpd | power, uW at 250 MHz | 1.16 | 1.08 | 1.30 | bbpd bench |
 | outbuf | duty cycle at 6 GHz into 50 fF, % | 51.07 | 52.22 | 50.51 | outbuf bench |
 | outbuf | power at 6 GHz, mW | 0.225 | 0.222 | 0.230 | outbuf bench |
-| divider | count errors, ratios 15..25 at 7.5 GHz (9 GHz ff) and 3.6 GHz | 0 | 0 | 0 | divider bench |
+| divider | count errors, ratios 15..25 at the top clock (9.79 / 6.82 / 16.46 GHz: 1.1 times the logic's reach without the relock's span bound, Crossings below) and 3.6 GHz | 0 | 0 | 0 | divider bench, signoff sim 2026-12-22 |
 | divider | pipeline (ratio at edge k sets interval k to k+1), cycles | 0 | 0 | 0 | divider bench |
 | divider | power at the top clock, mW | 0.032 | 0.030 | 0.043 | divider bench |
-| dco (drivers) | edge moved by the fine carry 128 -> 127, ps (limit +-0.5) | -0.51 | -0.94 | -0.24 | dco_carry bench, CI run of commit a62ff18 |
-| dco (drivers) | edge moved by the fine carry 64 -> 63, ps | -0.26 | -0.44 | -0.13 | dco_carry bench, the same run |
-| dco (drivers) | fn7's arrival at the DAC less fn0's, ps | 1.70 | -0.88 | 3.49 | dco_carry bench, the same run |
-| fcnt | counter errors at the top-band clock | 0 | 0 | 0 | fcnt bench |
+| dco | lowest / highest frequency, GHz | 2.240 / 9.687 | 1.311 / 6.193 | 3.916 / 14.958 | dco bench, signoff sim 2026-12-22 |
+| dco | fine step at the preset band (5.08 GHz), MHz; power there, mW | 0.904; 2.335 | 1.530; 1.395 | 0.499; 3.913 | the same runs |
+| dco | least band overlap, % of a fine range | 40.6 | 40.6 | 40.5 | the same runs |
+| dco | least drift headroom over channels 4.0..6.0 GHz from the band the search takes, % (row drift_headroom, at least 1.7; open, signoff/pending) | 0.74 (4.06 GHz, band 37) | 1.31 (4.09 GHz, band 54) | 0.44 (4.39 GHz, band 9) | the same runs |
+| dco (fdec, drivers) | edge moved by the fine carry 128 -> 127, the largest of 8 phases across the period in each direction, 60 periods after enable, ps (limit +-0.5) | see CI | see CI | see CI | dco_carry bench in CI (build/signoff/rufel) |
+| dco (fdec, drivers) | edge moved by the fine carry 64 -> 63, ps | see CI | see CI | see CI | the same runs |
+| dco (fdec, drivers) | unary line u7's arrival at the DAC less f0's, ps | see CI | see CI | see CI | the same runs |
+| fdec | the fine lines at the DAC after the logic's edge (retimed; the latency the fine path adds), ps | see CI | see CI | see CI | the same runs |
+| fcnt | counter errors at the top clock (9.79 / 6.82 / 15.5 GHz; ff's 15.5 GHz is the highest at which it counts) | 0 | 0 | 0 | fcnt bench, signoff sim 2026-12-22 |
 | fcnt | DCO cycles a wrap | 48.00 | 48.00 | 48.00 | fcnt bench |
 | fcnt | power running, mW | 0.041 | 0.038 | 0.059 | fcnt bench |
 
-Crossings run once outside CI (not in CI): bbpd skew +1.16 ps at ss, -40 C and -1.24 ps at ff,
-125 C, 0.665 V, with no sign error; outbuf duty 51.34 % and 51.05 % there. Doubled wire loads:
-bbpd skew -0.52 ps at tt; outbuf duty 51.30 % (tt) and 52.99 % (ss).
+DTC mismatch (row dtc_inl, ss): the dtc_mismatch bench draws 10 fixed seeds (ngspice `.option
+seed`, every device's delvtrand; an instance of m devices at sigvt/sqrt(m)), measures each seed's
+16 unit currents I(V), CG1's current, the bias and C(V) in short runs, and composes every code's
+delay by the ICS law; the figure is the worst seed's peak-to-peak INL over the 250 ps range
+(codes 0..128 at 4 GHz) after the least-squares gain and offset: 0.728 ps, seed 3 (seeds 0.17 to
+0.73 ps; 0.166 ps without mismatch, 0.219 ps over 0..175; signoff sim at ss, 2026-12-22). The
+composition leaves out what varies within a coarse step beyond the unit currents (each unit's
+switch charge, the pg's pch_e/pch skew): `make dtc-mismatch-full` runs every code of the worst
+seed through pg on transistors and records the difference in doc/dtc_mismatch_full.md
+(generated); no record on this netlist yet (signoff/pending dtc_mismatch_full).
+
+## Crossings
+
+Each block's shortest bench run once outside CI at the specification's crossings
+(`tclsh scripts/crossings.tcl config build/xing`, then `signoff sim build/xing/rufel_xing.toml
+BENCH --corner X`, 2026-12-22): sc = ss process, 0.665 V, -40 C; fh = ff process, 0.665 V,
+125 C; _hi / _lo the passives (R, C and the wire loads) at +15 / -15 %.
+
+| block | figure | sc_hi | sc_lo | fh_lo | fh_hi |
+|---|---|---|---|---|---|
+| bbpd | threshold at the pins through the DTC's output stage, ps (+-2) | +0.09 | -0.52 | -1.91 | -1.63 |
+| divider | count errors at 9.36 (sc) / 9.57 (fh) GHz and 3.6 GHz; latency | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| fcnt | count errors, wrap | 0, 48 | 0, 48 | 0, 48 | 0, 48 |
+| outbuf | duty at 6 / 4 GHz, % | 51.2..51.7 / 50.8..51.2 over the four | | | |
+
+The DTC fails the crossing fh_lo (review X1): the precharge reaches the threshold before in_dtc
+at the top codes (code 175 466 ps and code 152 109 ps before it; a quick deck of the DTC core
+with ideal controls, 2026-12-22); at sc_hi the code-0 delay grows to about 0.92 ns, which leaves
+the reset a short window at ratio 16. A MOS capacitor for C mended every crossing of the dtc bench
+(every code after in_dtc by 123.9 ps or more; reset window at ratio 16 0.561 ns at ss and 0.381 ns
+at ss, -40 C) but slowed the model's relocks (the worst at tt 0.904 us, one start phase at ff not
+relocked), so it is not in this version (signoff/pending review_X1, review_R22). The DCO and its
+carry at the crossings are not run (signoff/pending crossings).
+
+The logic's reach (review X2): `make reach` emulates the band search, the relocks, ALIGN and
+tracking on each corner's dco bench table and gives the highest DCO frequency the logic puts on
+the divider and the counter for channels 4.0 to 6.0 GHz: 6.99 / 6.19 / 6.67 GHz at tt / ss / ff
+(the dco bench's tables, signoff sim 2026-12-22), with a relock predicted more than
+8 bands from its found band running the full binary search (REL_SPAN): without that bound a relock
+from the low channels to 6.0 GHz predicted band 63 at ff, counted at 14.47 GHz, which the logic
+reads modulo 12 GHz. The divider and counter benches run above that reach. Outside it: a BAND
+register written by hand, and channels above 6.0 GHz (the FCW register allows up to 6.25 GHz).
 
 
 ## Loop figures
@@ -166,7 +215,6 @@ unless marked, from the earlier bench forms.
 | DTC range at 4 GHz | 340.6 / 338.7 / 341.1 ps | tt / ss / ff | dtc bench, outside CI (ss on an earlier form of the deck, same circuits) | transistors |
 | DTC step at 4 GHz | 1.948 / 1.938 / 1.950 ps | tt / ss / ff | dtc bench, outside CI | transistors |
 | DTC INL over its 9 sampled codes, after gain and offset | 0.78 / 0.43 / 0.76 ps | tt / ss / ff | dtc bench, outside CI | transistors |
-| DTC INL over all 176 codes, no mismatch | 0.51 / 0.47 ps | ss / ff | a DTC-and-bias deck outside the project, inputs from sources through inverters | transistors |
 | DTC reset window, ratio 16, code 0, 4 GHz | about 0.3 ns (plan 0.6 ns) | ss | dtc bench, outside CI | transistors |
 | pg / dtc / bias power at 6 GHz | 0.098 / 0.136 / 0.038 mW | tt | dtc bench, outside CI | transistors |
 | bias: vbp and unit current | 0.167 V, 1.48 uA / 0.143 V, 1.49 uA / 0.214 V, 1.44 uA | tt / ss / ff | operating point outside CI | transistors |
@@ -203,6 +251,6 @@ the CI run of commit 66735fe against a 0.15 fF run on a copy of the tree at comm
 
 ## Not yet characterised
 
-The loop at ff (its runs stop with "timestep too small" at a reference edge); jitter (the noise budget is not built); the DTC's INL with
-mismatch (10 fixed seeds at ss) from the dtc_mismatch bench, not built yet; the logic's timing
-and power from the flow bench, not built yet. See `signoff/pending`.
+The loop at ff (its runs stop with "timestep too small" at a reference edge); jitter (the noise
+budget is not built); the logic's timing and power from the flow bench, not built yet. See
+`signoff/pending`.

@@ -469,6 +469,36 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   and vntol 0.1 mV on the same grid, 12 % less CPU at tt and 10 % at ff (each run beside the
   other deck), delays within 0.03 ps. Open: a third less needs the delays to move with the
   grid, which the bench does not yet allow.
+- **The DTC failed at the crossings (review X1, R22); attempt 1, not kept.** tau_th = C*Vth/(16*Iu) held an ideal C
+  (C*cscale) against Iu = dVgs/Rref (1/rscale, rising with temperature). At the corners the two
+  cancel (ss is hot, ff cold); at the crossings they add: with ideal controls the code-0 delay
+  from in_dtc ran from 379 ps (ff, 125 C, 0.665 V, passives -15 %) to 924 ps (ss, -40 C,
+  +15 %), so codes 152 and 175 crossed 109 and 466 ps before in_dtc at the first, and the reset
+  window at ratio 16 shrank at the second (core deck, 2026-12-22). Fix: C is a MOS capacitor
+  (3600 fins of pmos_rvt in inversion, q to vdd), which carries no cscale and whose thinner
+  oxide at ff raises C where Iu is high; the spread falls from 2.44x to 1.47x (467 to 688 ps).
+  The ICS law keeps C(V) out of the linearity. Not taken: a bias flat in temperature (leaves the
+  passives' R*C, 1.83x); unit generators enabled per corner as in the ICS-DTC paper, Section
+  II-E (a control word from the logic and a calibration, new ports). The dtc bench after the fix
+  (signoff sim, 2026-12-22): the top codes cross 124 ps after in_dtc at ff, 125 C, 0.665 V
+  (row dtc_xing_top), the reset window at ratio 16 is 0.56 ns at ss and 0.38 ns at ss, -40 C
+  (rows dtc_reset16, dtc_reset16_cold); range 339 to 341 ps, step 1.935 to 1.951 ps at tt, ss,
+  ff, sc_hi, sc_lo and fh_lo (fh_hi: 336.6 ps, 1.925 ps from its 4 GHz file). Open: the box's
+  two other corners fail, as they did before the fix (core deck, ideal controls, 2026-12-22, new
+  against old): ff, -40 C, 0.665 V, passives +15 % crosses 943 (969) ps after in_dtc at code 0,
+  past its 4 GHz cycle at ratio 16 (the fh_hi run's cold sub-run fails there); ss, 125 C,
+  0.665 V, passives -15 % crosses 262 (215) ps before in_dtc at code 175. The MOS C moves with
+  the process and Iu with R and temperature; a bias that tracks both is still to be designed.
+  Not kept: with the MOS capacitor the model bench's relocks slowed (the worst at tt 0.904 us
+  against 0.780; at ff relock_slow_k0, the slowest fine step at phase 0, did not relock within
+  its run, STATUS's rl_late set), the earlier DCO with it (model bench at tt and ff, signoff sim,
+  2026-12-22). Not traced; a likely cause: the relock's first ratio (RL_A 7.5) was set to centre
+  ACQUIRE's first DTC edge with the earlier DTC's latency, which the MOS capacitor moves (3.78
+  against 3.59 ns at ff, dtc bench). Next: the
+  realignment's constant from the DTC's own latency, then the capacitor again.
+- **The crossing sub-run's kind was lost after its transient.** A vector made between two
+  transients belongs to the first one's plot and is gone after the second (as above): the ss run
+  stopped with "vector xrun is not available". Fix: the sub-run's kind is a shell variable.
 
 ## Closed loop
 - **No operating point for the whole loop.** Gmin and source stepping failed and the transient
@@ -544,6 +574,44 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   maximum step is its expected period / 120 (the preset runs 0.7 ps), chgtol = 1e-18, the
   operating point by source stepping alone (about 70 iterations): 8.9 / 8.8 / 10.0 CPU minutes
   (signoff sim, 2026-12-21), every tune point within 0.02 % of that CI run.
+- **Segmented fine DAC (reviews R20, R26): the decoder sampled too early.** The first cut of
+  fdec sampled the decoded lines 88 ps after ref_clk (six inverters), but the thermometer path
+  (an input inverter, a buffer, a gate of up to four in series) settled later: 8 of 13 codes
+  came out wrong at tt (a quick bench, 2026-12-22). Fix: the gates take the inputs' complements
+  (one stage fewer; the flop passes its input) and the clock two more 40 nm stages: the lines
+  settle 51 / 73 / 38 ps after ref_clk at tt / ss / ff and are sampled at 123 / 190 / 81 ps.
+- **fdec: rising lines 12 ps behind the falling ones.** The slave latches pass a 1 through the
+  PMOS and a 0 through the NMOS, and csb came one stage after cs: every rising line left 12 ps
+  late at tt, against the 5 ps the carry's skew row allows (u7 falls as f0 rises on 128 -> 127).
+  cs from the heavily loaded ckb net then put them 3 ps ahead. Fix: cs and csb both from c6
+  through light stages (a 2-fin inverter into the NAND; an always-on transmission gate into
+  the NOR): u7 less f0 within +-3.1 ps at the DAC at every corner (quick bench).
+- **Retimed lines with the reference stopped.** Flops on ref_clk hold their power-up state while
+  the reference is off, so the loop bench's lead-in (reference off, preset codes) would have run
+  the DCO at an arbitrary fine code. Found by reading the lead-in, before any loop run. Fix:
+  while the DCO's en is low fdec's slave latches are transparent too, so the lines follow the
+  code; en's rise hands them to the clock.
+- **DCO bench at ss: the top band's fine 255 found no 8th edge.** The run stopped at 1.2 x (2nd
+  edge + 6 periods) of band 63's fine 0, but the wider fine range spans 21 % there at ss (6.20 to
+  5.0 GHz), and the missing point left the next runs without a period (TSTOP invalid; signoff
+  sim at ss, 2026-12-22). Fix: 1.4 x.
+- **DCO bench over its time.** With the segmented DAC's 33 more devices and the fine-128 runs
+  (64 more) the tt run took 17.6 CPU minutes (18.7 wall) at 120 steps a cycle. Fix: 90 steps a
+  cycle (45 for the fine-128 runs), at most 2.2 ps. Not enough on a shared machine: 21.5 / 16.2
+  CPU minutes at ss / ff (signoff sim, 2026-12-22), against 8.8 / 10.0 before; still open.
+- **Wider fine units: a 2-fin switch gave less range.** Its drain adds to the floating plate's
+  load: 4.76 against 4.81 % of fine range at ff band 2 (0.30 fF units, sizing runs,
+  2026-12-22). Kept: one fin, 0.32 fF units, Cfix 42 fF.
+- **Carry bench (review R20) over its time, and its last window empty.** With chgtol 1e-18, as
+  the DCO bench runs, the four rings' and the chain's edges each shortened the steps: the tt run
+  had not ended after 20 minutes (signoff sim, 2026-12-22). Fix: every step a 120th of the
+  period (the default charge tolerance; the copies share the time points). That run then ended
+  (14 minutes at tt), but the window after the last step held 2 edges, the pulses on the code
+  bits ran on past the 16 steps (pair b, the shorter period, stepped a 17th time), and the edge
+  times came with 6 digits (0.1 ps at 10 ns: 0.05 ps rms in the fits). Fix: 8 pulses a bit (NP),
+  the run two reference periods past the last step, times as whole ps and a fraction: every
+  carry row met at every corner, in 15.7 / 14.8 / 15.7 minutes at tt / ss / ff (signoff sim,
+  2026-12-22), still over the 10 minutes planned.
 
 ## Settling run
 - **Timestep too small just before a breakpoint.** Round 1 or 2 ps maximum steps landed a time
@@ -760,3 +828,81 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   reference had no such wire, so ref_clk in the loop came 1.36 ps later than the deck said.
   Fix: the buffer-delay deck, the detector bench and the model's detector deck carry ref_clk's
   and late's wire as rufel_analog does.
+
+## Divider and counter at the logic's reach (review X2), detector through the DTC's path
+- **The divider and fcnt benches ran below what the logic puts on them.** They ran at 7.5 GHz
+  (tt, ss) and 9 GHz (ff), called the top band; the band search and relocks reach further
+  (scripts/reach.tcl on the dco bench's tuning tables, signoff sim at tt, ss, ff and at the
+  crossings sc_lo, fh_lo, 2026-12-22): 8.900 GHz at tt, 6.194 at ss, 14.959 at ff, 8.505 at
+  sc_lo, 8.693 at fh_lo. Cause: a relock predicts its band by a straight band law from the
+  cold search's count and slope, and the band step grows from about 2 % at 4 GHz to 5 % at
+  the top, so a relock from the low channels to 6.0 GHz predicts bands up to 62 where 51 or
+  52 holds the channel (tt), and counts them at fine 128 (8.90 GHz); at ff it predicts past 63, the
+  clamp counts band 63 at fine 128 (14.47 GHz), and rufel_jcnt, which takes each cycle's
+  increment modulo 24 Johnson steps, reads it as 2.47 GHz: slow, so the logic counts band
+  63 at fine 0 (aliased too), takes band_fail and holds band 63 with the PI running (fine 0,
+  14.96 GHz). Fix: the benches' top clocks are 1.1 times each corner's reach, taken from
+  what the header sets (model card, temperature, supply), and `make reach` checks them
+  against the dco bench; the bound on the search is open (below).
+- **The counter does not count at ff's reach.** At 16.46 GHz (1.1 x 14.96) the fcnt bench
+  gave count_errors 26 and a wrap of 1.71 cycles at ff (signoff sim, 2026-12-22); it counts
+  right at 13.2, 14.5 and 15.5 GHz and not at 16.0 GHz (24 errors; the same deck at ff,
+  outside CI), so it works to 15.5 GHz. Whatever the transistors do, the logic
+  reads the counter wrongly from 12 GHz up (48 DCO cycles a reference cycle). Not fixed: the
+  band search and the relocks need a bound that keeps the counted DCO under 12 GHz at ff
+  (bands 55..63 at ff have fine 0 above 10.9 GHz, 12 GHz / 1.1), which no single band
+  serves at every corner (ss needs band 63 for 6.0 GHz): a band limit register, or a relock
+  that falls back to the cold search when its prediction lies far from the found band. With
+  such a fallback at 8 bands (REL_SPAN in rufel_pkg) the reach is 6.987 / 6.194 / 6.674 GHz
+  at tt / ss / ff, 7.152 at sc_lo and 6.798 at fh_lo (scripts/reach.tcl, the same tables),
+  which the counter covers at every corner; the fcnt bench runs ff at 15.5 GHz.
+- **At 9.79 GHz the divider bench counted its third interval 12 for 20** (tt): the supplies'
+  200 ps ramp is two clock periods there, and the chain's start-up from all nodes at 0 V
+  lasts into that interval; every later interval counted right. Fix: scripts/count.tcl also
+  leaves out intervals that start within 20 clock periods of the first clock edge.
+- **The detector bench lost its source-skew reading at ss** once dtc_out came through the
+  DTC's output path: the +120 ps probe's dtc_out edge came after the 1.05 ns run's end, so
+  the measure failed and every row of the bench had no value. Fix: the skew is read on the
+  early probe's run, where dtc_out comes first.
+- **No threshold found at the slow, cold crossing** (sc_hi: ss, -40 C, 0.665 V, passives
+  +15 %): the path from the charge node to dtc_out is slow enough there that a probe 120 ps
+  early at the sources still reached the pins 8 ps after ref_clk, so both ends of the
+  bisection decided late (threshold_found 0). Fix: the bisection's ends are 250 ps out, and
+  the first reference edge moved to 1 ns so that the sweep's warm-up edge fits before it.
+- **The relock's band law overshot on long jumps (X2, the bound).** Fix: a relock whose predicted
+  band lies more than REL_SPAN = 8 bands from the found one runs the binary search and the walk
+  instead (rtl/rufel_band.sv; tb_rufel_band case 6c: FCW 17.0 to 24.0 on a geometric table, the
+  right band in 140 cycles, where without the bound the first band counted was 37 and the band
+  taken one off).
+
+## Fine range for drift after lock (review C2, R26): attempts
+- **Attempt 1: a fine unit of 0.32 fF (0.17 before) and Cfix 42 fF (54).** The least drift
+  headroom over the channels 4.0 to 6.0 GHz came to 3.72 / 3.24 / 2.16 % at tt / ss / ff (row
+  drift_headroom met; dco bench, signoff sim, 2026-12-22), with the segmented DAC's carries met
+  too. But the fine step grew 2.6 times at the relock's bands (0.90 to 2.35 MHz at band 46/47,
+  5.08 GHz, tt; KF_PRESET 15 to 39), and the model bench's preset starts at band 47 never locked
+  (the gear shift began at edge 275 against 129, and the lock detector's quiet windows never
+  came through gear 12), so no relock figure at tt, and the spur rose from -54 to -42 dBc
+  (model bench at tt, signoff sim, 2026-12-22). Cause, by two model-bench runs at tt: the wider
+  DCO with the earlier DTC fails the same way; the earlier DCO with the new DTC locks (relock
+  0.904 us, spur -54.75 dBc). The fine code's first-order dither at f_ref moves the phase by up
+  to one code's step a reference period (1.85 ps at 5.08 GHz against 0.7 before), far above
+  TRACK's proportional step: the detector's decisions follow the dither's pattern in runs, and
+  the lock detector's sign-change count (T >= 20 of 64) is not met. Set back to 0.17 fF and
+  54 fF; the segmented DAC and fdec stay (review R20). Next: a finer step with the same range
+  (more fine bits, which the co-simulation vector has no room for today), the fine dither at a
+  higher rate than f_ref, or a smaller band step (a seventh band bit).
+
+## DTC mismatch bench
+- **ngspice's `set rndseed` did not reach agauss in .param expressions** (ngspice 45 here: the
+  draws changed from run to run). Fix: `.option seed=N` in the bench's copy of the header (the
+  first one in a deck wins).
+- **An instance of m devices drew one threshold for all m.** CG1 (m = 112), the capacitor
+  (m = 3600) and the bias's mirror devices (m = 8 to 32) moved as one device each, so the CG0
+  current over 10 seeds at ss spread from 8.4 to 26.5 uA (23.1 uA without mismatch). Fix: their
+  sigma is sigvt/sqrt(m) (analog/dtc.sp, analog/iref.sp). The worst seed's code-0 delay is
+  still 1131 ps at ss (others 419 to 785 ps; signoff sim at ss, 2026-12-22): the bias's
+  single-fin devices (signoff/pending dtc_bias_mismatch).
+- **The full run's edge left its cycle at ratio 16** (seed 3, about 1.15 ns from in_dtc at code
+  54, ss): make dtc-mismatch-full runs the worst seed at ratio 24. A stderr note of ngspice split
+  a printed line of the device check; stderr now goes to its own file.
