@@ -17,7 +17,7 @@
 #                          instead of high, moves codes by 0.05 ps or more: caught at 0.002).
 #   dtcmm_garbled, _short, _no_ib, _no_switch: a non-number, a unit with a point missing, no
 #                          CG1 line, a detector that never switches: each must fail.
-#   dtcmm_cells.sp, dtcmm_dump_*.log: the draws' reading (a device missing or a garbled value
+#   dtcmm_cells.sp, dtcmm_dump_*.txt: the draws' reading (a device missing or a garbled value
 #                          fails) and pinning; dtcmm_header*.spice: the seed option set, and a
 #                          header that sets it twice refused.
 
@@ -107,10 +107,10 @@ foreach bad {dtcmm_garbled.meas dtcmm_short.meas dtcmm_no_ib.meas dtcmm_no_switc
 
 # ---- draws, pinning, header ----
 set cells [slurp [file join $cases dtcmm_cells.sp]]
-set vals [dtcmm::read_dump [slurp [file join $cases dtcmm_dump_good.log]] $cells]
+set vals [dtcmm::read_dump [slurp [file join $cases dtcmm_dump_good.txt]] $cells]
 check "dump: three values read" [expr {[dict size $vals] == 3 && [dict get $vals xdtc.nsw0] == 7.9955905922e-03}]
-check "dump with a device missing fails" [catch {dtcmm::read_dump [slurp [file join $cases dtcmm_dump_missing.log]] $cells}]
-check "dump with a garbled value fails" [catch {dtcmm::read_dump [slurp [file join $cases dtcmm_dump_garbled.log]] $cells}]
+check "dump with a device missing fails" [catch {dtcmm::read_dump [slurp [file join $cases dtcmm_dump_missing.txt]] $cells}]
+check "dump with a garbled value fails" [catch {dtcmm::read_dump [slurp [file join $cases dtcmm_dump_garbled.txt]] $cells}]
 set pin [dtcmm::pinned $cells dtc xdtc $vals]
 check "pinned: each device carries its own drawn value" \
     [expr {[regexp -line {^Nu0a .*delvtrand=-2.394073536e-02$} $pin] && [regexp -line {^Nsw0 .*delvtrand=7.9955905922e-03$} $pin]
