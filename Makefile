@@ -29,8 +29,11 @@ own-tests: build
 	tclsh tests/test_margins.tcl
 	tclsh tests/test_reach.tcl
 	tclsh tests/test_dtc_mismatch.tcl
-	tclsh tests/test_carry.tcl
-	tclsh tests/test_headroom.tcl
+	@mkdir -p build; for m in 1 2; do \
+	    sed 's/ selftest=0$$/ selftest='$$m'/' bench/dco_carry.sp > build/dco_carry_st$$m.sp; \
+	    (cd build && ngspice -b dco_carry_st$$m.sp 2>&1) | grep -qx 'selftest_failures = 0' \
+	    || { echo "dco_carry: the carry measurement's self-test $$m failed"; exit 1; }; \
+	done; echo "dco_carry: the carry measurement's self-tests 1 and 2 passed"
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 

@@ -4,11 +4,7 @@
 * a 6-bit switched-capacitor band bank and an 8-bit fine capacitor DAC; three matched tap buffers
 * on node y3 give ck_div, ck_pg and ck_out in phase.
 *   bd[5:0]  a higher code removes capacitance: the frequency rises.
-*   f[3:0], u[14:0]  the fine code fn[7:0], segmented: f[3:0] = fn[3:0] switch binary cells of
-*            1, 2, 4 and 8 units; u[14:0] is the thermometer of fn[7:4] (u_k = 1 when
-*            fn[7:4] > k), 15 unary cells of 16 units each, one line a cell. A higher code adds
-*            capacitance: the frequency falls (fn 0 fastest, 255 slowest). The decoder and its
-*            retiming flops are analog/fdec.sp (the ports were fn0..fn7 before review R20).
+*   fn[7:0]  a higher code adds capacitance: the frequency falls (fn 0 fastest, 255 slowest).
 *   en       1 runs the ring. 0 cuts stage 1's pull-down (its series NMOS) while a small PMOS
 *            holds y1 high, so the ring rests at y1 high, y2 low, y3 high, draws only leakage
 *            (70 nA, typical), and starts at once with a full swing; the taps' NAND gates hold
@@ -19,22 +15,14 @@
 * Why the band step exceeds 3 % at the top bands: the ring must reach 4.0 GHz or less at the fast
 * corner (lowest band) and 6.0 GHz or more at the slow corner (highest band) with the wire loads
 * doubled, about 4.7 to 1 at typical, with the +-15 % of the capacitors working against it at both
-* ends. A binary capacitor bank spans 1 + 63 r for a top step r, so r is about 5 to 6 %.
-* The fine DAC spans over two top band steps, so adjacent bands overlap by more than half a fine
-* range. It does not yet hold the drift after lock that review R26 asks for (the fine range
-* 3.4 % above the band step): a unit of 0.32 fF did (least headroom 2.16 % at ff), but its fine
-* step, 2.6 times larger at the relock's bands, made the fine code's dither move the phase more
-* than the lock detector's quiet windows allow (doc/failures.md, DCO).
-* Why segmented (review R20): a binary carry 128 -> 127 switches 255 units and kicked the edge
-* by about 2 / 3.7 fs a unit switched (tt / ss); with 15 unary cells of 16 units above 4 binary
-* bits the worst carry (128 -> 127, 64 -> 63: one cell off, 15 units on) switches 31.
+* ends. A binary capacitor bank spans 1 + 63 r for a top step r, so r is about 5 to 6 %. The fine
+* DAC spans over two top band steps, so adjacent bands overlap by more than half a fine range.
 *
 * Devices: lvt throughout. At the fast corner (-40 C) ngspice stops with "timestep too small"
 * unless the step stays under about 0.7 ps; the slvt devices' gate-current model made that worse.
-* Unit cells: each band bit and binary fine bit is 2^k identical unit cells (a capacitor, its
-* switch and its own local net), each unary fine cell 16, simulated as one cell scaled by mu
-* (capacitance, m of the switch and the wire load of the mu local nets). ngspice does not pass a
-* subcircuit's m to OSDI devices, hence mu.
+* Unit cells: each band and fine bit is 2^k identical unit cells (a capacitor, its switch and its
+* own local net), simulated as one cell scaled by mu = 2^k (capacitance, m of the switch and the
+* wire load of the 2^k local nets). ngspice does not pass a subcircuit's m to OSDI devices, hence mu.
 
 * Band unit: ring node y -- Cb -- x -- PMOS switch -- vdd. bd = 0: switch on, x held at vdd, Cb
 * loads the ring. bd = 1: switch off, x floats and only Cb in series with x's own load remains.
@@ -46,11 +34,10 @@ Nsw x g vdd vdd pmos_lvt l=20n nfin=34 m={mu} delvtrand={mm*agauss(0,sigvt,1)}
 Cw x vss {mu*cwire}
 .ends
 
-* Fine unit: ring node y -- Cf -- x -- NMOS switch -- vss. Line = 1: switch on, Cf loads the
-* ring. Line = 0: Cf in series with x's own load Cx (the wire and the switch). A capacitive
-* divider: the step is Cf^2/(Cf + Cx), about 0.09 fF from a 0.17 fF unit, which an isolated
-* 0.1 fF capacitor with a 0.15 fF wire on it could not give. One fin (about 6 kohm on): R*Cf is
-* 1 ps.
+* Fine unit: ring node y -- Cf -- x -- NMOS switch -- vss. fn = 1: switch on, Cf loads the ring.
+* fn = 0: Cf in series with x's own load (the wire and the switch). A capacitive divider: the step
+* is Cf^2/(Cf + Cx), about 0.09 fF from a 0.17 fF unit, which an isolated 0.1 fF capacitor with a
+* 0.15 fF wire on it could not give. One fin (about 6 kohm on): R*Cf is 1 ps.
 .subckt dco_fine_unit y g vdd vss mu=1
 Cf y x {mu*0.17f*cscale}
 Nsw x g vss vss nmos_lvt l=20n nfin=1 m={mu} delvtrand={mm*agauss(0,sigvt,1)}
@@ -60,8 +47,7 @@ Cw x vss {mu*cwire}
 * One ring stage with its banks. es: gate of the series enable NMOS (eni in stage 1, vdd in the
 * others, so that the three stages carry the same stack); eu: gate of the force-up PMOS (eni in
 * stage 1: holds y1 high while the ring is stopped; vdd, off, in the others).
-.subckt dco_stage a y vr vg es eu b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7 u8
-+ u9 u10 u11 u12 u13 u14 vdd vss
+.subckt dco_stage a y vr vg es eu b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
 * inverter: 275 fins at 40 nm run the top-band node (about 150 fF) at 10.6 GHz, typical
 Np y a vr vdd pmos_lvt l=40n nfin=275 delvtrand={mm*agauss(0,sigvt,1)}
 Nn y a s vss nmos_lvt l=40n nfin=275 delvtrand={mm*agauss(0,sigvt,1)}
@@ -79,26 +65,14 @@ Xb2 y b2 vdd vss dco_band_unit mu=4
 Xb3 y b3 vdd vss dco_band_unit mu=8
 Xb4 y b4 vdd vss dco_band_unit mu=16
 Xb5 y b5 vdd vss dco_band_unit mu=32
-* fine DAC: four binary cells, then 15 unary cells of 16 units, one line a cell
 Xf0 y f0 vdd vss dco_fine_unit mu=1
 Xf1 y f1 vdd vss dco_fine_unit mu=2
 Xf2 y f2 vdd vss dco_fine_unit mu=4
 Xf3 y f3 vdd vss dco_fine_unit mu=8
-Xu0 y u0 vdd vss dco_fine_unit mu=16
-Xu1 y u1 vdd vss dco_fine_unit mu=16
-Xu2 y u2 vdd vss dco_fine_unit mu=16
-Xu3 y u3 vdd vss dco_fine_unit mu=16
-Xu4 y u4 vdd vss dco_fine_unit mu=16
-Xu5 y u5 vdd vss dco_fine_unit mu=16
-Xu6 y u6 vdd vss dco_fine_unit mu=16
-Xu7 y u7 vdd vss dco_fine_unit mu=16
-Xu8 y u8 vdd vss dco_fine_unit mu=16
-Xu9 y u9 vdd vss dco_fine_unit mu=16
-Xu10 y u10 vdd vss dco_fine_unit mu=16
-Xu11 y u11 vdd vss dco_fine_unit mu=16
-Xu12 y u12 vdd vss dco_fine_unit mu=16
-Xu13 y u13 vdd vss dco_fine_unit mu=16
-Xu14 y u14 vdd vss dco_fine_unit mu=16
+Xf4 y f4 vdd vss dco_fine_unit mu=16
+Xf5 y f5 vdd vss dco_fine_unit mu=32
+Xf6 y f6 vdd vss dco_fine_unit mu=64
+Xf7 y f7 vdd vss dco_fine_unit mu=128
 .ends
 
 * Tap buffer: NAND(y, en) then an inverter, so ck = y AND en. 4 fins on the ring node keep its
@@ -114,9 +88,7 @@ Co o vss {cwire}
 Cs s vss {cwire}
 .ends
 
-.subckt dco vdd vss en bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11
-+ u12 u13 u14
-+ ck_div ck_pg ck_out
+.subckt dco vdd vss en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck_div ck_pg ck_out
 * enable buffer: 4 fins on en, then a 32-fin inverter that drives the gate of the stage-1 series
 * NMOS (550 fins) and the taps; the ring's 2nd edge comes about 200 ps after en rises
 Ne1p enx en vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*agauss(0,sigvt,1)}
@@ -135,15 +107,9 @@ Cdec vr vg {2p*cscale}
 Cvr vr vss {cwire}
 Cvg vg vss {cwire}
 * the ring: stage 1 carries the enable
-X1 y3 y1 vr vg eni eni bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7
-+ u8 u9 u10 u11 u12 u13 u14
-+ vdd vss dco_stage
-X2 y1 y2 vr vg vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7
-+ u8 u9 u10 u11 u12 u13 u14
-+ vdd vss dco_stage
-X3 y2 y3 vr vg vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7
-+ u8 u9 u10 u11 u12 u13 u14
-+ vdd vss dco_stage
+X1 y3 y1 vr vg eni eni bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vdd vss dco_stage
+X2 y1 y2 vr vg vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vdd vss dco_stage
+X3 y2 y3 vr vg vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vdd vss dco_stage
 * three matched taps on one node, so that ck_div, ck_pg and ck_out are in phase (the pg samples
 * div_r on ck_pg); their 1.5 fF of NAND inputs on y3 is 1 % of the node, so the stages stay alike
 Xt1 y3 eni ck_div vdd vss dco_tap

@@ -15,20 +15,6 @@
 *                            of four bands (the tuning-curve plot draws that line)
 *   failed_points            measurements that found no edge (must be 0; figures print "failed")
 * and a line "tune band B fine N f_ghz F" for each point, which the tuning-curve plot reads.
-* Drift headroom (review R26): the deck also runs fine 128 of every band (the band search's
-* counts are taken there) and writes dco_tune.txt, a line "band fine f_hz" for fine 0, 128 and
-* 255 of every band; the bench's post, scripts/headroom.tcl, prints from it
-*   drift_headroom_min_pct   over the channels 4.0 to 6.0 GHz (10 MHz apart), from the band the
-*                            band search takes (rtl/rufel_band.sv), the least of (f(fine 0) - f)
-*                            and (f - f(fine 255)), as % of f; and the channel and band where
-*                            it occurs (drift_headroom_ghz, drift_headroom_band)
-* (and "centre band B fine 128 f_ghz F" lines, apart from the plot's). The fine-128 runs serve
-* the band choice alone (the headroom itself is read at fine 0 and 255), so they run at half
-* the steps a cycle of the others (spc / 2: 45, at most hsmax) and stop 1.05 x (2nd edge + 6
-* periods) of the band's fine 255, its slowest point: a third more points for about a sixth
-* more time.
-* The fine code drives the DAC's segmented lines (analog/dco.sp): f0..f3 the binary bits of
-* fine, u0..u14 its thermometer (u_k = 1 when floor(fine / 16) > k), each from a DC level.
 *
 * Each point: en rises at 20 ps through 1 kohm, the codes sit on DC levels through 1 kohm, and
 * the frequency is taken over 6 cycles of ck_out from its 2nd rising edge. A run stops at
@@ -38,24 +24,21 @@
 * floating switch nodes take tens of cycles to reach their levels, and the top band's period
 * grows by 0.25 % from cycles 2-5 to cycles 2-8 (typical corner; 1.1 % from cycle 3 to cycle
 * 55); every figure is this window's, so the window stays as it is.
-* Time step: each run's maximum step is its expected period / 90 (spc), taken from the band
-* above (a shorter period), so that every run has 90 steps or more a cycle, and at most 2.2 ps
-* (hsmax): the edges scale with the period (a slower band is a larger load on the same
-* inverters), and so does the trap rule's error in the period. Beside a fixed 0.7 ps step,
-* band 0 and band 31 at the slow corner ran 0.025 % slow at 100 steps a cycle and 0.007 % slow
-* at 200 (1.5 times the Newton iterations of 100); the error is common to a band's fine codes,
-* so its fine range keeps it to about 0.001 %. 90 (120 before review R20) pays for the
-* segmented DAC's 33 more devices and the fine-128 runs; at 2.2 ps every run of the fast
-* corner went through (signoff sim at ff, 2026-12-22). A first, coarse run of band 63 (fine 0,
-* the fastest point) gives the period for the first step. The three preset runs keep a 0.7 ps
-* step (280 a cycle): kdco is the difference of two frequencies 0.3 % (fast corner) to 0.9 %
-* (slow) apart, so a 1e-5 difference in their period errors is 0.3 % of it at the fast corner (at
-* 120 steps a cycle there, kdco came 0.27 % below that of the earlier fixed 0.7 ps step).
-* chgtol = 1e-18: ngspice's default charge tolerance, 1e-14 C, is above every node charge of this
-* kit, so its truncation-error control never shortened a step and every step was the maximum
-* step; with 1e-18 it shortens the steps on the edges. With the default, a fixed 1 ps step
-* stopped some runs at the fast corner ("timestep too small"); with 1e-18 every run there went
-* through, at up to 2.1 ps (band 0).
+* Time step: each run's maximum step is its expected period / 120 (spc), taken from the band
+* above (a shorter period), so that every run has 120 steps or more a cycle: the edges scale
+* with the period (a slower band is a larger load on the same inverters), and so does the trap
+* rule's error in the period. Beside a fixed 0.7 ps step, band 0 and band 31 at the slow corner
+* ran 0.025 % slow at 100 steps a cycle and 0.007 % slow at 200 (1.5 times the Newton
+* iterations of 100). A first, coarse run of band 63 (fine 0, the fastest point) gives the
+* period for the first step. The three preset runs keep a 0.7 ps step (280 a cycle): kdco is
+* the difference of two frequencies 0.3 % (fast corner) to 0.9 % (slow) apart, so a 1e-5
+* difference in their period errors is 0.3 % of it at the fast corner (at 120 steps a cycle
+* there, kdco came 0.27 % below that of the earlier fixed 0.7 ps step).
+* chgtol = 1e-18: ngspice's default charge tolerance, 1e-14 C, is above every node charge of
+* this kit, so its truncation-error control never shortened a step and every step was the
+* maximum step; with 1e-18 it shortens the steps on the edges. With the default, a fixed 1 ps
+* step stopped some runs at the fast corner ("timestep too small"); with 1e-18 every run there
+* went through, at up to 2.1 ps (band 0).
 * Operating point: source stepping alone (noopiter, gminsteps=0) finds it in about 70 Newton
 * iterations, where the default (a direct try, then dynamic gmin stepping) took about 1100 a
 * run; the two agreed within 1 uV at the ring, supply and switch nodes compared (typical, three
@@ -69,7 +52,6 @@
 .param vdd=0.7 cwire=0.15f rscale=1 cscale=1 sigvt=0.015 mm=0
 .param band=63 fine=0
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
-.func th(c, k) {floor(c/16) > k ? 1 : 0}
 * see the time step above
 .option chgtol=1e-18 noopiter gminsteps=0
 
@@ -92,47 +74,24 @@ Vb4 bd4_s 0 {vdd*bit(band,4)}
 Rb4 bd4_s bd4 1k
 Vb5 bd5_s 0 {vdd*bit(band,5)}
 Rb5 bd5_s bd5 1k
-Vf0 f0_s 0 {vdd*bit(fine,0)}
-Rf0 f0_s f0 1k
-Vf1 f1_s 0 {vdd*bit(fine,1)}
-Rf1 f1_s f1 1k
-Vf2 f2_s 0 {vdd*bit(fine,2)}
-Rf2 f2_s f2 1k
-Vf3 f3_s 0 {vdd*bit(fine,3)}
-Rf3 f3_s f3 1k
-Vu0 u0_s 0 {vdd*th(fine,0)}
-Ru0 u0_s u0 1k
-Vu1 u1_s 0 {vdd*th(fine,1)}
-Ru1 u1_s u1 1k
-Vu2 u2_s 0 {vdd*th(fine,2)}
-Ru2 u2_s u2 1k
-Vu3 u3_s 0 {vdd*th(fine,3)}
-Ru3 u3_s u3 1k
-Vu4 u4_s 0 {vdd*th(fine,4)}
-Ru4 u4_s u4 1k
-Vu5 u5_s 0 {vdd*th(fine,5)}
-Ru5 u5_s u5 1k
-Vu6 u6_s 0 {vdd*th(fine,6)}
-Ru6 u6_s u6 1k
-Vu7 u7_s 0 {vdd*th(fine,7)}
-Ru7 u7_s u7 1k
-Vu8 u8_s 0 {vdd*th(fine,8)}
-Ru8 u8_s u8 1k
-Vu9 u9_s 0 {vdd*th(fine,9)}
-Ru9 u9_s u9 1k
-Vu10 u10_s 0 {vdd*th(fine,10)}
-Ru10 u10_s u10 1k
-Vu11 u11_s 0 {vdd*th(fine,11)}
-Ru11 u11_s u11 1k
-Vu12 u12_s 0 {vdd*th(fine,12)}
-Ru12 u12_s u12 1k
-Vu13 u13_s 0 {vdd*th(fine,13)}
-Ru13 u13_s u13 1k
-Vu14 u14_s 0 {vdd*th(fine,14)}
-Ru14 u14_s u14 1k
+Vf0 fn0_s 0 {vdd*bit(fine,0)}
+Rf0 fn0_s fn0 1k
+Vf1 fn1_s 0 {vdd*bit(fine,1)}
+Rf1 fn1_s fn1 1k
+Vf2 fn2_s 0 {vdd*bit(fine,2)}
+Rf2 fn2_s fn2 1k
+Vf3 fn3_s 0 {vdd*bit(fine,3)}
+Rf3 fn3_s fn3 1k
+Vf4 fn4_s 0 {vdd*bit(fine,4)}
+Rf4 fn4_s fn4 1k
+Vf5 fn5_s 0 {vdd*bit(fine,5)}
+Rf5 fn5_s fn5 1k
+Vf6 fn6_s 0 {vdd*bit(fine,6)}
+Rf6 fn6_s fn6 1k
+Vf7 fn7_s 0 {vdd*bit(fine,7)}
+Rf7 fn7_s fn7 1k
 
-Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
-+ u13 u14 ck_div ck_pg ck_out dco
+Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck_div ck_pg ck_out dco
 
 * ck_div: a divider input, two inverters (4 and 8 fins) and the next cell's 2 fF
 Nd1p d1 ck_div vddl vddl pmos_lvt l=20n nfin=4
@@ -161,11 +120,9 @@ set noaskquit
 let vh = @vdd[dc] / 2
 let ftarget = 5.078125e9
 * steps a cycle, at least (the maximum step is the run's expected period / spc)
-let spc = 90
-let hsmax = 2.2e-12
+let spc = 120
 let fhi = vector(64) * 0
 let flo = vector(64) * 0
-let fmid = vector(64) * 0
 * st: 0 failed points, 1 period fine 0, 2 period fine 255, 3 start fine 0, 4 start fine 255,
 *     5 worst 1/f-line error (%)
 let st = vector(6) * 0
@@ -188,8 +145,7 @@ if ta_probe > 0 & tb_probe > ta_probe
   let st[3] = ta_probe
 end
 * ---- fine 0 (fhi) and fine 255 (flo) of every band, from the top band down; each run stops at
-* 1.1 x (2nd edge + 6 periods) of the band above (band 63 at fine 255: 1.4 x, of its fine 0, as
-* the top band's fine range reaches 21 % at ss) ----
+* 1.1 x (2nd edge + 6 periods) of the band above (band 63 at fine 255: 1.2 x, of its fine 0) ----
 foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alterparam band = $b
   alterparam fine = 0
@@ -199,9 +155,6 @@ foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 4
   if st[1] > 0
     let tstop = 1.1 * (st[3] + 6 * st[1])
     let hs = st[1] / spc
-  end
-  if hs > hsmax
-    let hs = hsmax
   end
   tran $&hs $&tstop
   let ta_h$b = -1
@@ -219,14 +172,11 @@ foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 4
   echo "tune band $b fine 0 f_ghz $&fg"
   alterparam fine = 255
   reset
-  let tstop = 1.4 * (st[3] + 6 * st[1])
+  let tstop = 1.2 * (st[3] + 6 * st[1])
   let hs = st[1] / spc
   if st[2] > 0
     let tstop = 1.1 * (st[4] + 6 * st[2])
     let hs = st[2] / spc
-  end
-  if hs > hsmax
-    let hs = hsmax
   end
   tran $&hs $&tstop
   let ta_l$b = -1
@@ -242,37 +192,6 @@ foreach b 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 4
   end
   let fg = flo[$b] / 1e9
   echo "tune band $b fine 255 f_ghz $&fg"
-  alterparam fine = 128
-  reset
-  let tstop = 1.05 * (st[4] + 6 * st[2])
-  let hs = 2 * st[1] / spc
-  if hs > hsmax
-    let hs = hsmax
-  end
-  tran $&hs $&tstop
-  let ta_c$b = -1
-  let tb_c$b = -1
-  meas tran ta_c$b when v(ck_out)=$&vh rise=2
-  meas tran tb_c$b when v(ck_out)=$&vh rise=8
-  if ta_c$b > 0 & tb_c$b > ta_c$b
-    let fmid[$b] = 6 / (tb_c$b - ta_c$b)
-  else
-    let st[0] = st[0] + 1
-  end
-  let fg = fmid[$b] / 1e9
-  echo "centre band $b fine 128 f_ghz $&fg"
-end
-* ---- the tuning table for the drift headroom (scripts/headroom.tcl): fine 0, 128, 255 ----
-echo "# band fine f_hz (bench/dco.sp)" > dco_tune.txt
-let k = 0
-while k < 64
-  let f0k = fhi[k]
-  let f1k = fmid[k]
-  let f2k = flo[k]
-  echo "$&k 0 $&f0k" >> dco_tune.txt
-  echo "$&k 128 $&f1k" >> dco_tune.txt
-  echo "$&k 255 $&f2k" >> dco_tune.txt
-  let k = k + 1
 end
 * ---- preset for 5.078125 GHz: the band that holds it nearest the middle of its fine range,
 * the fine code from two codes 32 apart around the estimate (1/f linear in the fine code);
@@ -368,9 +287,6 @@ foreach b 0 21 42 63
     reset
     let tstop = 80e-12 + 8.4 * 1.1 / flo[$b]
     let hs = 1 / (fhi[$b] * spc)
-    if hs > hsmax
-      let hs = hsmax
-    end
     tran $&hs $&tstop
     let ta_m$n$b = -1
     let tb_m$n$b = -1

@@ -13,8 +13,6 @@ RUFEL model bench: the transistor DCO at a few band and fine codes (characterisa
 * script fails on it).
 .param mm=0 band=32 fine=128
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
-* the DAC's lines (analog/dco.sp): f0..f3 the binary bits, u0..u14 the thermometer of fine / 16
-.func th(c, k) {floor(c/16) > k ? 1 : 0}
 Vdd vdd 0 {vdd}
 Vld vddl 0 {vdd}
 Ven en_s 0 pwl(0 0 20p 0 40p {vdd})
@@ -31,46 +29,23 @@ Rb2 bd2_s bd2 1k
 Rb3 bd3_s bd3 1k
 Rb4 bd4_s bd4 1k
 Rb5 bd5_s bd5 1k
-Vf0 f0_s 0 {vdd*bit(fine,0)}
-Vf1 f1_s 0 {vdd*bit(fine,1)}
-Vf2 f2_s 0 {vdd*bit(fine,2)}
-Vf3 f3_s 0 {vdd*bit(fine,3)}
-Vu0 u0_s 0 {vdd*th(fine,0)}
-Vu1 u1_s 0 {vdd*th(fine,1)}
-Vu2 u2_s 0 {vdd*th(fine,2)}
-Vu3 u3_s 0 {vdd*th(fine,3)}
-Vu4 u4_s 0 {vdd*th(fine,4)}
-Vu5 u5_s 0 {vdd*th(fine,5)}
-Vu6 u6_s 0 {vdd*th(fine,6)}
-Vu7 u7_s 0 {vdd*th(fine,7)}
-Vu8 u8_s 0 {vdd*th(fine,8)}
-Vu9 u9_s 0 {vdd*th(fine,9)}
-Vu10 u10_s 0 {vdd*th(fine,10)}
-Vu11 u11_s 0 {vdd*th(fine,11)}
-Vu12 u12_s 0 {vdd*th(fine,12)}
-Vu13 u13_s 0 {vdd*th(fine,13)}
-Vu14 u14_s 0 {vdd*th(fine,14)}
-Rf0 f0_s f0 1k
-Rf1 f1_s f1 1k
-Rf2 f2_s f2 1k
-Rf3 f3_s f3 1k
-Ru0 u0_s u0 1k
-Ru1 u1_s u1 1k
-Ru2 u2_s u2 1k
-Ru3 u3_s u3 1k
-Ru4 u4_s u4 1k
-Ru5 u5_s u5 1k
-Ru6 u6_s u6 1k
-Ru7 u7_s u7 1k
-Ru8 u8_s u8 1k
-Ru9 u9_s u9 1k
-Ru10 u10_s u10 1k
-Ru11 u11_s u11 1k
-Ru12 u12_s u12 1k
-Ru13 u13_s u13 1k
-Ru14 u14_s u14 1k
-Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
-+ u13 u14 ck_div ck_pg ck_out dco
+Vf0 fn0_s 0 {vdd*bit(fine,0)}
+Vf1 fn1_s 0 {vdd*bit(fine,1)}
+Vf2 fn2_s 0 {vdd*bit(fine,2)}
+Vf3 fn3_s 0 {vdd*bit(fine,3)}
+Vf4 fn4_s 0 {vdd*bit(fine,4)}
+Vf5 fn5_s 0 {vdd*bit(fine,5)}
+Vf6 fn6_s 0 {vdd*bit(fine,6)}
+Vf7 fn7_s 0 {vdd*bit(fine,7)}
+Rf0 fn0_s fn0 1k
+Rf1 fn1_s fn1 1k
+Rf2 fn2_s fn2 1k
+Rf3 fn3_s fn3 1k
+Rf4 fn4_s fn4 1k
+Rf5 fn5_s fn5 1k
+Rf6 fn6_s fn6 1k
+Rf7 fn7_s fn7 1k
+Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck_div ck_pg ck_out dco
 * ck_div: a divider input; ck_pg: flop clock pins; ck_out: the output buffer's first inverter
 Nd1p d1 ck_div vddl vddl pmos_lvt l=20n nfin=4
 Nd1n d1 ck_div 0 0 nmos_lvt l=20n nfin=4

@@ -241,13 +241,16 @@ the case now, or which part will, and is on the pending list until then.
      - One codebuf (rated for 16 loads) drives fn7's 384 switch fins and bd5's 3264: at ss, band
        58, fine 128 -> 127 lands fn7 78 ps after fn0 and moves the DCO edge 4.8 ps.
      - Drivers sized with each bit's weight, or bit delays matched.
-     - The fine code goes through fdec (decoded and retimed together) and a codedrv a line sized
-       to its load (analog/fdec.sp, analog/codedrv.sp, in analog/rufel_analog.sp); the dco_carry
-       bench (rows dco_carry_128, dco_carry_64, dco_carry_skew at every corner) steps the code
-       through that chain against an ideal change that keeps the phase (R20 for the figures;
-       scripts/carry.tcl with tests/test_carry.tcl): the unary line u7 against f0 (row dco_carry_skew). The band bits keep one codebuf
-       each: a band moves only in the band search and the relock, before the loop acquires, so
-       its kick is not in the locked loop's error.
+     - Partly met (signoff/pending, review_R13, rufel:spec:dco_carry_128). The fine bits go
+       through codedrv, an inverter pair sized to each bit's load (analog/codedrv.sp, in
+       analog/rufel_analog.sp). The dco_carry bench (bench/dco_carry.sp, rows dco_carry_128,
+       dco_carry_64, dco_carry_skew) steps the fine code through the drivers against a copy held
+       at its code and measures the edge's jump against an ideal change that keeps the phase; its
+       self-tests (known kicks, period changes and skews in both orders, a stopped clock) run in
+       make own-tests. Outside CI (2026-12-21): fn7 within 1.7 / -0.9 / 3.5 ps of fn0 at tt / ss
+       / ff; 64 -> 63 moves the edge -0.26 / -0.47 / -0.14 ps (met); 128 -> 127 -0.51 / -0.94 /
+       -0.30 ps, the DAC's own switching (the same with ideal edges), missed at tt and ss. The
+       band carries are not addressed. Two attempts in doc/failures.md, DCO.
    * - R14
      - tests that can't fail
      - tests/test_edges.tcl passed with the reference and DTC columns swapped.
@@ -333,14 +336,11 @@ the case now, or which part will, and is on the pending list until then.
      - The fine DAC's major carry switches 255 unit capacitors and kicks the edge -0.51 / -0.94 ps.
      - The top fine bits as unary cells with a driver each; the carry bench after 60 cycles at
        8 phases.
-     - Built: the fine DAC's four low bits binary and its top four as 15 unary cells of 16 units,
-       a line each (analog/dco.sp), decoded and retimed on a delayed ref_clk beside the drivers
-       (analog/fdec.sp), a codedrv a line. The dco_carry bench steps the code 60 ring periods
-       after enable, at 8 phases across the period in each direction, through fdec and the drivers
-       against an ideal code change (rows dco_carry_128, dco_carry_64, dco_carry_skew at every
-       corner in CI; scripts/carry.tcl's worst pick has tests/test_carry.tcl). The model's DCO
-       law is fitted at each corner from the transistor DCO through the same ports
-       (bench/model_dco.sp).
+     - Open (signoff/pending, rufel:spec:dco_carry_128 and review_R20). Attempt (not kept,
+       doc/failures.md, Fine range for drift after lock): 15 unary cells of 16 units with a
+       retimed decoder (fdec) met the carry rows on the dco_carry bench (CI run of commit 76732e3:
+       128 -> 127 -0.075 / -0.118 / -0.042 ps at tt / ss / ff), but the transistor loop's
+       lead-in, with the reference off, ran the DCO at the code fdec held at power-up.
    * - R21
      - bench loads
      - rufel_analog gave cwire to every net but div_r, ref_clk, late and jc0..11, and div_r (the
@@ -407,14 +407,12 @@ the case now, or which part will, and is on the pending list until then.
        and IRQ[5] (tb_rufel_seq case U3, 7 % of drift: loss, the relock by itself, the fallback,
        lock); the closed-loop bench's drift_rail (ramps of 0.55 % at 0.125 ppm a cycle across
        either rail: loss, a relock by itself, lock again 267 and 240 cycles after the rail, no
-       silent run over 210 cycles; make -s -C tests/logic/closed bench, 2026-12-21). The dco
-       bench prints the least drift headroom over channels 4.0 to 6.0 GHz from the band the
-       search takes (row drift_headroom, at least 1.7 % at every corner; scripts/headroom.tcl
-       with tests/test_headroom.tcl). Open (signoff/pending rufel:spec:drift_headroom): a fine
-       unit of 0.32 fF met it (3.72 / 3.24 / 2.16 % at tt / ss / ff, signoff sim, 2026-12-22) but
-       its larger fine step kept the model's preset starts from locking, so the DAC keeps its
-       0.17 fF unit (doc/failures.md, attempt 1). Supply and temperature ramps on the model stay
-       open (case_C2_drift).
+       silent run over 210 cycles; make -s -C tests/logic/closed bench, 2026-12-21). The fine
+       range's width (C2) is open (signoff/pending review_R26): a fine unit of 0.32 fF met a
+       drift-headroom row of the dco bench (3.72 / 3.24 / 2.16 % at tt / ss / ff, signoff sim,
+       2026-12-22) but its larger fine step kept the model's preset starts from locking
+       (doc/failures.md, attempt 1). Supply and temperature ramps on the model stay open
+       (case_C2_drift).
    * - X1
      - DTC fails at a crossing
      - ff, 125 C, 0.665 V, passives -15 %, 4 GHz: the precharge reaches the threshold at code 136

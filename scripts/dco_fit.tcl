@@ -34,15 +34,10 @@ Ren en_s en 1k}
     for {set k 0} {$k < 6} {incr k} {
         puts $fh "Vb$k bd${k}_s 0 {vdd*bit($band,$k)}\nRb$k bd${k}_s bd$k 1k"
     }
-    # the DAC's lines (analog/dco.sp): f0..f3 the binary bits, u0..u14 the thermometer of fine / 16
-    for {set k 0} {$k < 4} {incr k} {
-        puts $fh "Vf$k f${k}_s 0 {vdd*bit($fine,$k)}\nRf$k f${k}_s f$k 1k"
+    for {set k 0} {$k < 8} {incr k} {
+        puts $fh "Vf$k fn${k}_s 0 {vdd*bit($fine,$k)}\nRf$k fn${k}_s fn$k 1k"
     }
-    for {set k 0} {$k < 15} {incr k} {
-        puts $fh "Vu$k u${k}_s 0 [expr {int(floor($fine / 16.0)) > $k ? {{vdd}} : 0}]\nRu$k u${k}_s u$k 1k"
-    }
-    puts $fh {Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 f0 f1 f2 f3 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
-+ u13 u14 ck_div ck_pg ck_out dco
+    puts $fh {Xdco vdd 0 en bd0 bd1 bd2 bd3 bd4 bd5 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 ck_div ck_pg ck_out dco
 * ck_div: a divider input; ck_pg: flop clock pins; ck_out: the output buffer's first inverter
 Nd1p d1 ck_div vddl vddl pmos_lvt l=20n nfin=4
 Nd1n d1 ck_div 0 0 nmos_lvt l=20n nfin=4

@@ -5,8 +5,7 @@ reference, at 0.7 V +-5 % and -40 to 125 C, on the ASAP7 predictive FinFET kit (
 A first-order MASH modulator swings the divide ratio between 16 and 25 (26 with a slip); its residue is
 cancelled by an inverse-constant-slope DTC (ICS-DTC: the charge window is set in whole DCO
 periods, so the delay step is Tdco/128 by construction), whose gain an LMS loop holds. The
-DCO is a three-stage inverter ring with a 6-bit band bank and an 8-bit fine capacitor DAC (four
-binary bits and 15 unary cells, decoded and retimed beside their drivers); the
+DCO is a three-stage inverter ring with a 6-bit band bank and an 8-bit fine capacitor DAC; the
 divider is a chain of TSPC 2/3 cells; the phase detector a StrongARM with a retiming flop. The
 logic (SystemVerilog) holds the start-up sequencer, the binary band search on a frequency
 counter, the PI loop filter with a stepped gear shift, the DTC gain LMS, lock and loss-of-lock
@@ -25,7 +24,7 @@ is co-simulated with the transistors in ngspice.
  [dco: ring, band bank, fine DAC] -- ck_div --> [divider 15..25] ------+  DTC code (s, df)  |
       ^ bd[5:0] fn[7:0]      -- ck_pg --> pg, [fcnt: /2 + Johnson] jc  +--------------------+
       +-- ck_out --> [outbuf] --> clk_out (50 fF)      every logic bit -> [codebuf] -> block
-                                  fn[7:0] -> [fdec: decode, retime on ref_clk] -> [codedrv a line] -> DAC
+                                                        fn[7:0] -> [codedrv, sized a bit] -> DAC
 ```
 
 ## Results
@@ -65,8 +64,7 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
 | divider count errors, ratios 15..25 | 0 (own) | 0 | all | divider bench, CI 980317b (div_r loaded as the clk_div clock root) | transistors |
 | output duty cycle at 6 GHz / 4 GHz | 45..55 % (own) | 50.53..52.99 / 50.35..51.93 % | all | outbuf bench, CI 980317b | transistors |
-| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through fdec and the code drivers (review R20), the largest of 8 phases across the period in each direction | +-0.5 ps (own) | in CI (build/signoff/rufel) | tt / ss / ff | dco_carry bench | transistors |
-| least drift headroom of the fine code, channels 4.0..6.0 GHz (review R26) | >= 1.7 % (own) | 0.74 / 1.31 / 0.44 % (open: signoff/pending; 3.72 / 3.24 / 2.16 % with a wider fine unit that was tried) | tt / ss / ff | dco bench, signoff sim 2026-12-22 | transistors |
+| DCO edge moved by the fine carry 128 -> 127 / 64 -> 63 through the code drivers | +-0.5 ps (own) | -0.51 / -0.94 / -0.24 ps (missed at tt and ss) and -0.26 / -0.44 / -0.13 ps | tt / ss / ff | dco_carry bench, CI 980317b | transistors |
 | jitter, flow (route, slack, logic power) | see limits | open | - | not built yet | - |
 
 The block datasheet, with every corner that was run, is `doc/datasheet.md`.
@@ -115,7 +113,15 @@ run folder, from its first file to its last.
 | bbpd | 1.3 | 1.6 | 2.0 | 1 | |
 | outbuf | 0.1 | 0.1 | 0.1 | 1 | |
 | logic | 9.0 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench (21 cases; about 3 minutes alone) |
-| faults | 7.5 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (its relock runs stop at FAILED); logic_lms_pairing about 0.1 |
+| faults | 7.5 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (its relock runs stop at FAILED); logic_lms_pairing about 0.1; bbpd_latch_swap (since 2026-12-22, not in this run) reruns the bbpd bench at tt, ss and ff, about 2 minutes each |
+
+A later `.ci/run` on a clean clone of commit 76732e3 (2026-12-22, empty HOME) ended SIGNOFF FAIL
+(the loop's transistor run at tt with the segmented fine DAC, and the model's cold start at ff;
+the commit after it takes that DAC out again, doc/failures.md): its benches' wall minutes, with
+up to eight jobs at once, were dco 21.2 / 29.5 / 19.8 (the DAC's fine-128 runs), dco_carry 19.1 /
+17.9 / 18.2 (its segmented form), dtc 19.0 / 19.0 / 28.3, dtc_mismatch 3.6 (ss only), divider
+5.4 / 5.9 / 4.9, fcnt 1.5 / 1.5 / 1.6, bbpd 2.2 / 2.0 / 2.5, model 14.1 / 15.3 / 17.5, loop 41.5 /
+39.1, logic 5.6 at tt / ss / ff. The commit after it was not run through CI here.
 
 Against the CI run of commit 980317b (58.2 minutes): the loop bench no longer runs at ff (14
 minutes on two cores), which paid for the model bench's relocks over start phases (about 10

@@ -91,14 +91,9 @@ every corner through `signoff run`; its figures are in `build/signoff/rufel/` an
 | divider | count errors, ratios 15..25 at the top clock (9.79 / 6.82 / 16.46 GHz: 1.1 times the logic's reach without the relock's span bound, Crossings below) and 3.6 GHz | 0 | 0 | 0 | divider bench, signoff sim 2026-12-22 |
 | divider | pipeline (ratio at edge k sets interval k to k+1), cycles | 0 | 0 | 0 | divider bench |
 | divider | power at the top clock, mW | 0.032 | 0.030 | 0.043 | divider bench |
-| dco | lowest / highest frequency, GHz | 2.240 / 9.687 | 1.311 / 6.193 | 3.916 / 14.958 | dco bench, signoff sim 2026-12-22 |
-| dco | fine step at the preset band (5.08 GHz), MHz; power there, mW | 0.904; 2.335 | 1.530; 1.395 | 0.499; 3.913 | the same runs |
-| dco | least band overlap, % of a fine range | 40.6 | 40.6 | 40.5 | the same runs |
-| dco | least drift headroom over channels 4.0..6.0 GHz from the band the search takes, % (row drift_headroom, at least 1.7; open, signoff/pending) | 0.74 (4.06 GHz, band 37) | 1.31 (4.09 GHz, band 54) | 0.44 (4.39 GHz, band 9) | the same runs |
-| dco (fdec, drivers) | edge moved by the fine carry 128 -> 127, the largest of 8 phases across the period in each direction, 60 periods after enable, ps (limit +-0.5) | see CI | see CI | see CI | dco_carry bench in CI (build/signoff/rufel) |
-| dco (fdec, drivers) | edge moved by the fine carry 64 -> 63, ps | see CI | see CI | see CI | the same runs |
-| dco (fdec, drivers) | unary line u7's arrival at the DAC less f0's, ps | see CI | see CI | see CI | the same runs |
-| fdec | the fine lines at the DAC after the logic's edge (retimed; the latency the fine path adds), ps | see CI | see CI | see CI | the same runs |
+| dco (drivers) | edge moved by the fine carry 128 -> 127, ps (limit +-0.5) | -0.51 | -0.94 | -0.24 | dco_carry bench, CI run of commit a62ff18 |
+| dco (drivers) | edge moved by the fine carry 64 -> 63, ps | -0.26 | -0.44 | -0.13 | dco_carry bench, the same run |
+| dco (drivers) | fn7's arrival at the DAC less fn0's, ps | 1.70 | -0.88 | 3.49 | dco_carry bench, the same run |
 | fcnt | counter errors at the top clock (9.79 / 6.82 / 15.5 GHz; ff's 15.5 GHz is the highest at which it counts) | 0 | 0 | 0 | fcnt bench, signoff sim 2026-12-22 |
 | fcnt | DCO cycles a wrap | 48.00 | 48.00 | 48.00 | fcnt bench |
 | fcnt | power running, mW | 0.041 | 0.038 | 0.059 | fcnt bench |
@@ -135,7 +130,7 @@ the reset a short window at ratio 16. A MOS capacitor for C mended every crossin
 (every code after in_dtc by 123.9 ps or more; reset window at ratio 16 0.561 ns at ss and 0.381 ns
 at ss, -40 C) but slowed the model's relocks (the worst at tt 0.904 us, one start phase at ff not
 relocked), so it is not in this version (signoff/pending review_X1, review_R22). The DCO and its
-carry at the crossings are not run (signoff/pending crossings).
+carry bench were not run at the crossings (signoff/pending crossings).
 
 The logic's reach (review X2): `make reach` emulates the band search, the relocks, ALIGN and
 tracking on each corner's dco bench table and gives the highest DCO frequency the logic puts on

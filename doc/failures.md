@@ -889,7 +889,7 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   to one code's step a reference period (1.85 ps at 5.08 GHz against 0.7 before), far above
   TRACK's proportional step: the detector's decisions follow the dither's pattern in runs, and
   the lock detector's sign-change count (T >= 20 of 64) is not met. Set back to 0.17 fF and
-  54 fF; the segmented DAC and fdec stay (review R20). Next: a finer step with the same range
+  54 fF. Next: a finer step with the same range
   (more fine bits, which the co-simulation vector has no room for today), the fine dither at a
   higher rate than f_ref, or a smaller band step (a seventh band bit).
 
@@ -906,3 +906,14 @@ Each entry: what failed, why, and what changed. Newest last within each block.
 - **The full run's edge left its cycle at ratio 16** (seed 3, about 1.15 ns from in_dtc at code
   54, ss): make dtc-mismatch-full runs the worst seed at ratio 24. A stderr note of ngspice split
   a printed line of the device check; stderr now goes to its own file.
+- **The segmented DAC and fdec (review R20) taken out: the transistor loop's lead-in.** With 15
+  unary cells of 16 units and fdec retiming the 19 lines on ref_clk, the carry bench met its rows
+  (CI run of commit 76732e3: 128 -> 127 -0.075 / -0.118 / -0.042 ps, 64 -> 63 -0.045 / -0.117 /
+  +0.056 ps at tt / ss / ff, 60 periods after enable, 8 phases each way), but in that run the loop bench's
+  transistor run at tt drifted 108 ps a reference cycle (7 to 1071 ps in ten cycles): the
+  lead-in runs the DCO with the reference off, fdec's flops held the code of the moment en rose
+  rather than the preset, and the reference the bench sets from the lead-in's DCO period came
+  out 256.39 MHz for 250. Taken out with the dco_carry bench's new form (the earlier DCO, codedrv
+  and bench are back; the attempt is kept outside the tree for the next one). Next: the fine
+  lines following the code until the first reference edge after en (or the lead-in clocking
+  fdec once), then the loop bench's transistor run before the carry rows.
