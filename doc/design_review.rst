@@ -375,7 +375,9 @@ the case now, or which part will, and is on the pending list until then.
        dtc_out through a copy of the DTC's own output stage (bench/bbpd.sp), so bbpd_skew is
        measured through that path at every corner in CI and at the four crossings (signoff sim,
        2026-12-22: -1.15 / -1.25 / -1.29 ps at tt / ss / ff, +0.09 / -0.52 / -1.91 / -1.63 ps at
-       sc_hi / sc_lo / fh_lo / fh_hi). The carry rows name the runs that made them (R20).
+       sc_hi / sc_lo / fh_lo / fh_hi). Open: the datasheet's carry rows name the CI run of commit
+       a62ff18 (ff -0.24 ps) while a later run outside CI gave -0.30 ps (signoff/pending
+       review_R23).
    * - R24
      - calibration off at a band's edge
      - A cold start at an integer channel near the top of its band's fine range calibrated on a
