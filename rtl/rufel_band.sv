@@ -147,6 +147,18 @@ module rufel_band
     endcase
   endfunction
 
+  // the binary search's first trial (go_cold, and a relock too far for the band law)
+  task automatic start_sar();
+    st       <= B_SAR;
+    slope_ok <= 1'b0;
+    i_sar    <= 3'd0;
+    sar      <= 6'd0;
+    bd       <= BAND_FIRST;
+    m_cnt    <= 6'd0;
+    m_sum    <= 10'd0;
+    m_lw     <= lw_of(3'd0);
+  endtask
+
   // the nearer of a bracketing pair (lo slow, hi not) to the target t (Q.16)
   function automatic logic pick_hi(input logic [9:0] c_lo, input logic [9:0] c_hi,
                                    input logic [25:0] t);
@@ -236,17 +248,10 @@ module rufel_band
         fcnt_en <= 1'b0;
         fine_on <= 1'b0;
       end else if (go_cold) begin
-        st       <= B_SAR;
         fcnt_en  <= 1'b1;
-        slope_ok <= 1'b0;
         kf_ok    <= 1'b0;
         fine_on  <= 1'b0;
-        i_sar    <= 3'd0;
-        sar      <= 6'd0;
-        bd       <= BAND_FIRST;
-        m_cnt    <= 6'd0;
-        m_sum    <= 10'd0;
-        m_lw     <= lw_of(3'd0);
+        start_sar();
       end else if (law_load) begin
         found    <= band;
         c_found  <= law_c;
@@ -350,14 +355,7 @@ module rufel_band
             q <= q_fin;
             if (i_div == 3'd0 && q_fin > 7'(REL_SPAN)) begin
               // too far for the band law: the binary search, as go_cold (kf kept)
-              st       <= B_SAR;
-              slope_ok <= 1'b0;
-              i_sar    <= 3'd0;
-              sar      <= 6'd0;
-              bd       <= BAND_FIRST;
-              m_cnt    <= 6'd0;
-              m_sum    <= 10'd0;
-              m_lw     <= lw_of(3'd0);
+              start_sar();
             end else if (i_div == 3'd0) begin
               st    <= B_REL1;
               bd    <= bp_wide[5:0];
