@@ -19,7 +19,7 @@
 // holds that domain in reset through the first two, and a write there is lost;
 // ADDR and DATA in hex; a ':' since d_cosim's argument list reads a '=' as an expression).
 // One write a cycle at most; the register port is idle otherwise. The logic keeps its own
-// reset values (rufel_pkg); RATIO_LAT = 0 for the transistor divider's latency 0.
+// reset values (rufel_pkg) and its own parameter defaults, as a chip team instantiates it.
 // Each write is printed ("model_cosim write ADDR DATA at edge CYCLE") and a missing or
 // garbled entry stops the run with $fatal.
 //
@@ -46,10 +46,7 @@
 
 module model_cosim
   import rufel_pkg::*;
-#(
-    parameter int RATIO_LAT = 0,
-    parameter int CODE_LAT  = 1
-) (
+(
     input  logic [15:0] din,
     output logic [31:0] dout
 );
@@ -134,10 +131,7 @@ module model_cosim
   logic [3:0] s, df;
   logic fcnt_en, dco_en, bias_en, lock, irq, dh;
 
-  rufel_logic #(
-      .RATIO_LAT(RATIO_LAT),
-      .CODE_LAT (CODE_LAT)
-  ) u_logic (
+  rufel_logic u_logic (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .late(late), .jc(jc),
       .addr(addr), .wdata(wdata), .wr(wr), .rdata(rdata),
       .bd(bd), .fn(fn), .ratio(ratio), .s(s), .df(df),

@@ -52,7 +52,9 @@
 #    20.3125 and at 16.25 (the slowest fine step), the divided clock moved to start phases
 #    across the reference period before each (relock_k<k>_us, relock_slow_k<k>_us; relock_us
 #    the worst, review R18); the spur (spur_dbc) from the cold run's last two modulator
-#    periods, after its own calibration, with this corner's DTC INL in the model. A run whose
+#    periods, after its own calibration, with this corner's DTC INL in the model; a second
+#    cold start at the fractional channel FCW_FRAC (frac_err_pp_ps: the DTC's cancellation of
+#    a residue that steps 5/16 of a DCO period an edge). A run whose
 #    loop never reports lock prints no figure for its row. A run ends early once its outcome
 #    is known (the logic in FAILED; a relock run locked long enough for its channel check)
 #    and says so.
@@ -562,10 +564,12 @@ proc model::phase_step {fitted start integrator tdco step_ps cycles {dir ""} {ai
 # ---- characterisation (step 1) ----
 
 # The channels the bench uses: the spur's near-integer channel (cold start and spur), a
-# fractional one for the relock run, and the lowest and highest for the bandwidth.
+# fractional one for the relock run and the second cold start (the residue's cancellation),
+# and the lowest and highest for the bandwidth.
 namespace eval model {
     variable FCW_SPUR   [expr {20 + 1.0 / 128}]
     variable FCW_RELOCK 20.3125
+    variable FCW_FRAC   20.3125
     variable FCW_LO     16.0
     variable FCW_HI     24.0
     variable DTC_CODES  {0 175 88}
@@ -1010,6 +1014,13 @@ proc model::env {name} {
 #           temporary fraction, g kept, this corner's DTC INL in the model): the DCO's phase
 #           over the run's last two modulator periods (256 reference cycles), which must start
 #           after the lock flag's rise and hold the time error within 10 ps -> spur_dbc
+#   frac    the same cold start at FCW_FRAC = 20.3125 (residue steps of 5/16 of a DCO period,
+#           a modulator period of 16 cycles), to COLD_SPAN after the CTRL edge: the time error
+#           at the detector, t(dtc_out) - t(ref_clk), over the run's last FRAC_WINDOW
+#           reference cycles, which must start after its lock flag's rise -> frac_err_pp_ps
+#           (its span), frac_err_peak_ps, frac_lock_us and the readback's frac_g_*. With the
+#           DTC's code paired to the wrong divider edge (a ratio latency in the logic that the
+#           divider does not have) the residue is left in: about one DCO period pk-pk
 #   relock  relocks from a preset lock, from start phases across the reference period and at
 #           the slowest fine step too (review R18): the logic's preset start at FCW_RELOCK with
 #           its relock armed (model::preset_writes: the fitted law's band, fine code, g, kf
@@ -1062,6 +1073,8 @@ namespace eval model {
     # check's window: 128 divider intervals at 21.328125, 32 at 17.0625) and RELOCK_MARGIN
     variable COLD_HOLD 0
     variable RELOCK_MARGIN 32
+    # the frac run's window: 16 modulator periods of FCW_FRAC
+    variable FRAC_WINDOW 256
     variable FCW_SLOW 16.25
     # the preset start's CTRL edge (its writes on the 15 edges before it: model::preset_writes)
     # and the cycles from it to the relock's write, within which it must have raised its lock
@@ -1363,9 +1376,12 @@ proc model::loop_figures {fitted dir} {
     variable PL_CTRL_EDGE
     variable PL_LOCK_CYCLES
     variable HOLD_BEFORE
+    variable FCW_FRAC
     set t_ctrl [edge_time $CTRL_EDGE]
     lassign [with_readback [with_stop [cold_deck $fitted $dir cold $FCW_SPUR [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
                                 $COLD_HOLD 1] $dir cold] ctext clog crb
+    lassign [with_readback [with_stop [cold_deck $fitted $dir frac $FCW_FRAC [expr {$t_ctrl * 1e-12 + $COLD_SPAN}]] \
+                                $COLD_HOLD 1] $dir frac] ftext flog frb
     # each pair's preset start brought to the reference's phase (model::preset_align)
     set al [preset_align $fitted $dir [list relock_align $FCW_RELOCK relock_slow_align $FCW_SLOW]]
     set acpu 0.0
@@ -1399,19 +1415,38 @@ proc model::loop_figures {fitted dir} {
     if {[dict get $ps kdco] >= [dict get $pc kdco]} {
         error "model: the slow pair's band [dict get $ps band] steps [format %.4f [expr {[dict get $ps kdco] / 1e6}]] MHz a code, not below the channel's [format %.4f [expr {[dict get $pc kdco] / 1e6}]]"
     }
-    set decks [list cold [list $ctext $clog]]
-    set rbs [dict create cold $crb]
+    set decks [list cold [list $ctext $clog] frac [list $ftext $flog]]
+    set rbs [dict create cold $crb frac $frb]
     foreach {t d} $rdecks {
         lassign $d text log rb
         lappend decks $t [list $text $log]
         dict set rbs $t $rb
     }
     puts "# runs: model loop (bench/model.sp): cold start at FCW [format %.6f $FCW_SPUR] (cold), the spur from its\
-          last two modulator periods; relocks from a preset start (CTRL on edge $PL_CTRL_EDGE) at FCW $FCW_RELOCK\
+          last two modulator periods; cold start at FCW [format %.6f $FCW_FRAC] (frac); relocks from a preset start (CTRL on edge $PL_CTRL_EDGE) at FCW $FCW_RELOCK\
           and $FCW_SLOW, FCW x 1.05 written on edge [expr {$PL_CTRL_EDGE + $PL_LOCK_CYCLES}], the divided clock moved k/8 of\
           the reference period from edge [expr {$PL_CTRL_EDGE + $PL_LOCK_CYCLES - $HOLD_BEFORE}]: [join [dict keys $specs] {, }]"
     set res [run_decks $dir $decks]
     loop_report $fitted $res $rbs $specs $acpu
+}
+
+# The least and greatest time error t(dtc_out) - t(ref_clk) (ps) over a record's last n
+# reference edges (its R lines {k t_ref t_dtc}), which must come after t_from (ps): {lo hi}.
+# Fails on fewer than n edges or a window that starts before t_from.
+proc model::err_window {rec n t_from} {
+    set r [dict get $rec R]
+    if {[llength $r] < $n} { error "[llength $r] reference edges, fewer than the window's $n" }
+    set r [lrange $r end-[expr {$n - 1}] end]
+    set first [lindex $r 0 1]
+    if {$first < $t_from} { error "the window starts at $first ps, before the lock flag at $t_from ps" }
+    set lo 1e30; set hi -1e30
+    foreach x $r {
+        lassign $x k tr td
+        set e [expr {$td - $tr}]
+        if {$e < $lo} { set lo $e }
+        if {$e > $hi} { set hi $e }
+    }
+    list $lo $hi
 }
 
 # The figures of the cold and relock runs (model::loop_figures) from their results {tag
@@ -1420,16 +1455,18 @@ proc model::loop_figures {fitted dir} {
 proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
     variable FREF
     variable FCW_SPUR
+    variable FCW_FRAC
+    variable FRAC_WINDOW
     variable CTRL_EDGE
     variable PL_CTRL_EDGE
     set t_ctrl [edge_time $CTRL_EDGE]
     set cpu $acpu
     set rcpu $acpu
-    foreach t [concat cold [dict keys $specs]] {
+    foreach t [concat cold frac [dict keys $specs]] {
         if {![dict exists $res $t]} { error "model: no result for the run $t" }
         lassign [dict get $res $t] - c tend why
         set cpu [expr {$cpu + $c}]
-        if {$t ne "cold"} { set rcpu [expr {$rcpu + $c}] }
+        if {$t ni {cold frac}} { set rcpu [expr {$rcpu + $c}] }
         puts [format "%s_cpu_s = %.1f" $t $c]
         if {$why eq ""} {
             puts [format "# %s: ran to its end, %.3f us" $t [expr {$tend * 1e6}]]
@@ -1443,13 +1480,14 @@ proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
     # channel, or too short to tell, gives no figure
     set per [meas::mash_period $FCW_SPUR]
     set chan(cold) [channel_try cold [lindex [dict get $res cold] 0] $FCW_SPUR [expr {2 * $per}]]
+    set chan(frac) [channel_try frac [lindex [dict get $res frac] 0] $FCW_FRAC [chan_n $FCW_FRAC]]
     # the DCO's mean frequency over the same windows against the channel, FCW x fref: the
     # divider keeps the FCW's ratios whatever the loop does, so a run whose DCO ends off its
     # channel (a band whose fine range misses it) shows here and not in the ratio (the model
     # bench at ff in the working tree of 2026-12-21, signoff sim: relock +55473.7 ppm, its
     # band 26 in place of 22, cold 0.0; its relock deck rerun with the quadrature DCO of
     # commit a62ff18: -0.06)
-    set fend [list cold $FCW_SPUR [expr {2 * $per}]]
+    set fend [list cold $FCW_SPUR [expr {2 * $per}] frac $FCW_FRAC [chan_n $FCW_FRAC]]
     # each relock run at its channel after the write, and before it (the preset start, up to
     # the write's edge)
     dict for {t s} $specs {
@@ -1483,6 +1521,29 @@ proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
         puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
     }
     readback_figures cold [dict get $rbs cold] $fitted [expr {$cold_ok ? $t_lock : {}}]
+    # the fractional cold start: lock, then the time error's span at the detector
+    set rec [lindex [dict get $res frac] 0]
+    set t_flock ""
+    if {!$chan(frac)} {
+        puts "# frac: the run is not at its channel: no frac_err_pp_ps"
+    } elseif {[catch {meas::lock_time $rec $t_ctrl} lk]} {
+        puts "# frac: $lk (run to [format %.3f [expr {[lindex [dict get $res frac] 2] * 1e6 - $t_ctrl / 1e6}]] us after the CTRL edge): no frac_err_pp_ps"
+    } else {
+        set t_flock [expr {$t_ctrl + $lk}]
+        puts "# frac: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge"
+        puts [format "frac_lock_us = %.3f" [expr {$lk / 1e6}]]
+        if {[catch {err_window $rec $FRAC_WINDOW $t_flock} ew]} {
+            puts "# frac: $ew: no frac_err_pp_ps"
+        } else {
+            lassign $ew lo hi
+            puts "# frac: the time error at the detector over the last $FRAC_WINDOW reference cycles, after the lock flag"
+            puts [format "frac_err_min_ps = %.2f" $lo]
+            puts [format "frac_err_max_ps = %.2f" $hi]
+            puts [format "frac_err_peak_ps = %.2f" [expr {max(abs($lo), abs($hi))}]]
+            puts [format "frac_err_pp_ps = %.2f" [expr {$hi - $lo}]]
+        }
+    }
+    readback_figures frac [dict get $rbs frac] $fitted $t_flock
     # relocks: each run's preset lock (the flag's first rise after its CTRL edge), its figure,
     # then the worst
     set t_pctrl [edge_time $PL_CTRL_EDGE]
