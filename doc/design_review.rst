@@ -201,6 +201,11 @@ the case now, or which part will, and is on the pending list until then.
        loss.
      - tb_rufel_lockdet (no loss over 200k noisy decisions or coin flips; loss 88 decisions
        after a 5 % jump with the loop held); closed-loop bench case L5 (passes).
+   * - L6
+     - breaks fractional lock
+     - rufel_logic shipped RATIO_LAT = 1; the divider has latency 0.
+     - Default RATIO_LAT = 0; benches run the default.
+     - Model bench row model_frac_residue (cold start at FCW 20.3125, logic as shipped).
    * - R10
      - lock figure not earned
      - The ten-cycle transistor run judged only each decision's sign: an inverted fine path ran

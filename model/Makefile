@@ -22,11 +22,10 @@ BLOCKS      := div_beh pgdtc_beh bbpd_beh pg_beh loop_core
 all: $(B)/dco_va.osdi $(BLOCKS:%=$(B)/%.so) logic
 
 # The logic as d_cosim runs it in bench/loop_beh.sp (Icarus), by rtl/Makefile's recipe: LOAD = 0,
-# RATIO_LAT = 0 (div_beh has the transistor divider's latency 0),
 # the presets as the registers' reset values (FCW 20.3125, band 29, integrator 131.6888 codes,
 # ACQUIRE 3/2 and 3/32 codes for 60 updates, TRACK 3/32 and 3/64 codes). Always rebuilt: its
 # parameters are not in any file that make could compare.
-LOGIC_P := -Prufel_cosim.LOAD=0 -Prufel_cosim.RATIO_LAT=0 -Prufel_cosim.FCW=1331200 -Prufel_cosim.BAND=29 \
+LOGIC_P := -Prufel_cosim.LOAD=0 -Prufel_cosim.FCW=1331200 -Prufel_cosim.BAND=29 \
   -Prufel_cosim.PRESET_INT=138085719 -Prufel_cosim.ACQ_BETA=1572864 \
   -Prufel_cosim.ACQ_ALPHA=98304 -Prufel_cosim.TRK_BETA=98304 -Prufel_cosim.TRK_ALPHA=49152 \
   -Prufel_cosim.ACQ_CYCLES=60

@@ -7,7 +7,7 @@
 // DCO-edge aligned (the bridges add a fixed few picoseconds, like a retiming flop's clock to
 // output). As the transistor divider (divider bench, latency_cycles = 0), the ratio sampled on
 // div_r rising edge k sets the number of DCO cycles from edge k to edge k+1; plusarg +lat=1
-// gives the older pipeline of one cycle (edge k+1 to k+2, the ratio waiting in r_next), for a
+// gives a pipeline of one cycle (edge k+1 to k+2, the ratio waiting in r_next), for a
 // deck whose logic is built with RATIO_LAT = 1. Ratios below 8 count 8, the bottom of the
 // chain's range. div_r stays high for `hi` DCO cycles (plusarg +hi=, default 3; the contract
 // asks at least 2 high and 4 low).

@@ -125,7 +125,7 @@ $(BUILD)/vl/rufel_cosim.so: $(COSIM_SRC) $(BUILD)/.spiceinit
 # ---- checks ----
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module rufel_logic $(LOGIC_SRC)
-	$(VERILATOR) --lint-only -Wall --top-module rufel_logic -GRATIO_LAT=0 $(LOGIC_SRC)
+	$(VERILATOR) --lint-only -Wall --top-module rufel_logic -GRATIO_LAT=1 $(LOGIC_SRC)
 	$(VERILATOR) --lint-only -Wall --top-module rufel_logic -GRATIO_LAT=0 -GCODE_LAT=2 \
 	  $(LOGIC_SRC)
 	$(VERILATOR) --lint-only -Wall --top-module rufel_logic -GRATIO_LAT=2 $(LOGIC_SRC)

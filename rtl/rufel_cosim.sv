@@ -86,7 +86,7 @@ module rufel_cosim
     parameter logic [31:0] FINE_CFG   = {6'h0, RST_KF_PRESET, 6'h0, RST_FINE_REF},
     parameter logic [31:0] CTRL       = 32'h0000_0005,  // run + preset
     parameter int LOAD      = 1,  // 1: the register loader; 0: the values are reset values
-    parameter int RATIO_LAT = 1,
+    parameter int RATIO_LAT = 0,
     parameter int CODE_LAT  = 1
 ) (
     input  logic [15:0] din,

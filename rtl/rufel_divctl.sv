@@ -17,14 +17,13 @@
 //
 // Latencies (block contract, timing between the clock domains):
 //   RATIO_LAT: the divider's ratio sampled on rising edge k sets the interval from edge
-//              k + RATIO_LAT to edge k + RATIO_LAT + 1 (1 for the extended-range divider;
-//              0 if the divider's ratio sets the interval k to k + 1).
+//              k + RATIO_LAT to edge k + RATIO_LAT + 1 (0: rufel_analog's divider, whose
+//              ratio sets the interval k to k + 1; 1 for a divider with a cycle of pipeline).
 //   CODE_LAT:  s, df sampled on rising edge k set the DTC code of edge k + CODE_LAT (1).
 // Values leaving the falling edge after edge m are sampled on rising edge m + 1, so they
 // must be N[m + RATIO_LAT + 2] and code[m + CODE_LAT + 1]: the modulator runs
-// D = RATIO_LAT + 1 - CODE_LAT steps ahead of the code (D = 1 by default: the ratio leaves
-// with the new carry, the code with the previous step's acc). A negative D delays the
-// ratio instead.
+// D = RATIO_LAT + 1 - CODE_LAT steps ahead of the code (D = 0 by default: the ratio and the
+// code of the same edge leave together). A negative D delays the ratio instead.
 // acc_out leaves with s and df: the acc (Q0.16) of the code they carry, for the LMS's
 // pairing on the clk_ref side (rufel_lms).
 // Slips (rufel_slip, the phase capture): a step of the gray count slip_dn lowers one ratio
@@ -48,7 +47,7 @@
 module rufel_divctl
   import rufel_pkg::*;
 #(
-    parameter int RATIO_LAT = 1,
+    parameter int RATIO_LAT = 0,
     parameter int CODE_LAT  = 1,
     parameter logic [4:0] RATIO_RST = RST_FCW[20:16]  // ratio at reset: FCW's integer part
 ) (

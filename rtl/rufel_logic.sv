@@ -52,7 +52,7 @@
 module rufel_logic
   import rufel_pkg::*;
 #(
-    parameter int RATIO_LAT = 1,                 // see rufel_divctl
+    parameter int RATIO_LAT = 0,                 // see rufel_divctl
     parameter int CODE_LAT  = 1,                 // see rufel_divctl
     parameter int PAIR_LAT  = CODE_LAT + 2,      // see rufel_lms and rufel_pkg's header
     parameter logic [GW-1:0] G_MIN = G_MIN_Q,    // g clamps, Q2.14 (0.75)

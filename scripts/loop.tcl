@@ -205,8 +205,7 @@ proc logic_scaled {x fine_ref kf xmax} {
 }
 
 # The logic's image through rtl/Makefile's vvp recipe (loopbeh::build_logic), in a folder of its
-# own for each run: the preset codes, gains and CTRL register, RATIO_LAT = 0 (the transistor
-# divider loads the ratio sampled at the edge that starts the interval), and FINE_CFG = FINE_REF
+# own for each run: the preset codes, gains and CTRL register, and FINE_CFG = FINE_REF
 # | kf << 16 (the header's FINE_CFG). kf: the count the channel's band gives at this corner,
 # (f(fine 0) - f(fine 255)) * 16 / 250 MHz rounded (model::preset_kf), from step 1's two runs at
 # fine c0 and c1 through the law that step 4 fits (dco_fit::law: the period linear in the code),
@@ -222,7 +221,7 @@ proc compile_logic {run ctrl band fine} {
     puts "logic_kf = $ACQ_KF"
     puts [format "acq_beta_applied = %.7f" $ACQ_BETA_APPLIED]
     puts [format "acq_alpha_applied = %.7f" $ACQ_ALPHA_APPLIED]
-    loopbeh::build_logic $run [list RATIO_LAT 0 CTRL $ctrl \
+    loopbeh::build_logic $run [list CTRL $ctrl \
         FCW [q $FCW 16 32] BAND $band PRESET_INT [q $fine 20 32] G [q $G 14 32] \
         ACQ_BETA [q $ACQ_BETA 20 32] ACQ_ALPHA [q $ACQ_ALPHA 20 32] ACQ_CYCLES $ACQ_CYCLES \
         FINE_CFG [expr {$FINE_REF | ($ACQ_KF << 16)}]]

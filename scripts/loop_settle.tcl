@@ -35,8 +35,8 @@
 #    the transistor pg, DTC and bias clocked at the channel's period), printed as settle_pg_*;
 #    the same run prints the DTC's delay at its three codes (dtc_point), which the loop bench's
 #    model comparison reads from its log (scripts/loop.tcl, step 4; settle::dtc_points_from).
-# 2. The logic's image (rtl/Makefile's vvp recipe, LOAD = 0, RATIO_LAT = 0 as in the
-#    transistor run: both dividers have latency 0) with FCW, band, preset fine code, g and the
+# 2. The logic's image (rtl/Makefile's vvp recipe, LOAD = 0; both dividers have latency 0,
+#    as the logic's RATIO_LAT) with FCW, band, preset fine code, g and the
 #    ACQUIRE gains as reset values.
 # 3. Set-up runs to just past the start edge (reference edge 2, whose decision the first PI
 #    update takes). Each gives the DCO's mean period over edges 25..85 (before the loop moves
@@ -505,9 +505,9 @@ proc settle::main {argv} {
     set cpu_setup [expr {$cpu_setup + $cpu_pg}]
 
     # ---- 2: the logic ----
-    # RATIO_LAT 0: the behavioural divider (model/div_beh.v) counts the ratio sampled at the
-    # edge that starts the interval, as the transistor divider does (latency 0); the transistor
-    # run builds the same logic. FINE_CFG as the transistor run's (scripts/loop.tcl,
+    # The behavioural divider (model/div_beh.v) counts the ratio sampled at the edge that
+    # starts the interval, as the transistor divider does (latency 0, the logic's RATIO_LAT);
+    # the transistor run builds the same logic. FINE_CFG as the transistor run's (scripts/loop.tcl,
     # compile_logic), so that the logic applies the same ACQUIRE gains: FINE_REF the model's
     # (model::FINE_REF) and KF_PRESET model::preset_kf of the transistor DCO's law (the period
     # linear in the code) through the preset point, -f0 at -fine with -kdco Hz a code there.
@@ -519,7 +519,7 @@ proc settle::main {argv} {
     set kf [model::preset_kf [dict create per_b0 [expr {1.0 / $opt(-f0) + $kt * (128.0 - $opt(-fine))}] \
                                   per_b1 0.0 per_b2 0.0 kper0 $kt kper1 0.0 f_ref $opt(-f0)] $opt(-band)]
     puts "settle_logic_kf = $kf"
-    set vvp [loopbeh::build_logic [file join $run rtl] [list RATIO_LAT 0 \
+    set vvp [loopbeh::build_logic [file join $run rtl] [list \
         FCW [scan [loopbeh::fcw_hex $opt(-fcw)] %x] BAND $opt(-band) \
         PRESET_INT [scan [loopbeh::q20 $opt(-fine)] %x] \
         G [expr {round($opt(-g) * 16384.0)}] \

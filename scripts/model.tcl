@@ -35,7 +35,7 @@
 # leaves in model::last_phase_step the CPU, the set-up's DCO error (ppm), the run's divider
 # cycles (model::phase_cycles: fall index, ratio, DTC code, edges) and the cycle of each
 # compared edge (falls); it fails if edge 0 is not on the aimed cycle. The modulator and the
-# code pipeline are running before edge 0 either way; the logic (LOAD = 0, RATIO_LAT = 0)
+# code pipeline are running before edge 0 either way; the logic (LOAD = 0)
 # holds its clock-reference side in reset until the reference comes, so its first PI update
 # is on reference edge 2 (rtl/rufel_cosim.sv), as in the transistor run.
 #
@@ -114,14 +114,14 @@ proc model::q {x frac bits} {
     return $v
 }
 
-# The logic's image (rtl/Makefile's vvp recipe), LOAD = 0 (presets as reset values) and
-# RATIO_LAT = 0 (the divider's latency 0); params as rufel_cosim's parameters.
+# The logic's image (rtl/Makefile's vvp recipe), LOAD = 0 (presets as reset values); params
+# as rufel_cosim's parameters.
 proc model::build_logic {dir params} {
     variable root
     set vvp [file join $dir rufel_cosim.vvp]
     file mkdir $dir
     file delete -force $vvp
-    set flags "-g2012 -Wall -Prufel_cosim.LOAD=0 -Prufel_cosim.RATIO_LAT=0"
+    set flags "-g2012 -Wall -Prufel_cosim.LOAD=0"
     foreach {k v} $params { append flags " -Prufel_cosim.$k=$v" }
     if {[catch {exec make -s -C [file join $root rtl] vvp BUILD=$dir IVFLAGS=$flags 2>@1} out]} {
         error "model: building the logic failed: $out"

@@ -11,8 +11,9 @@ RUFEL logic co-simulation smoke deck: rufel_cosim in its preset form (LOAD = 0) 
 *   12 ns (in reset): bd 17, fn 100, ratio 20, code 88, dco_en 0
 *   20 ns (after ref edge 2): fn 100, dco_en 0
 *   22 ns (after ref edge 3, late 0): fn 101 = floor(100 + 1 + 0.75), dco_en 1
-*   18.3 ns (before div edge 3): code 88; 19.6 ns: code 164 = floor(88 + 64*1.2) (acc 0);
-*   23.6 ns: code 117 = floor(88 + 28.8 + 0.8) (acc 0.3125, the first residue 0.8)
+*   18.3 ns (before div edge 3): code 88; 19.6 ns: code 116 = floor(88 + 28.8) (acc 0.3125,
+*   the code of the acc the step leaves, the default latencies; residue 0.8); 23.6 ns: code
+*   69 = floor(88 - 19.2 + 0.8) (acc 0.625)
 *   then fn rises under late = 0, falls by 20 under late = 1, rises by 20 after; ratio
 *   takes 20 and 21; fcnt_en, lock, irq stay 0.
 * Prints each figure as "name = value" and "failures = N".
@@ -63,8 +64,9 @@ if p_fn_e3 <> 101 | p_dco_e3 <> 1
   echo FAIL: ref_clk edge 3 is not the first PI update (fn 101) with dco_en 1
   let nfail = nfail + 1
 end
-if p_code_d2 <> 88 | p_code_d3 <> 164 | p_code_d4 <> 117
-  echo FAIL: the DTC code does not follow the MASH from div_r falling edge 3 (88, 164, 117)
+* (within 0.01: the sum of the bits over vdd gives 115.99999999999999 for 116)
+if abs(p_code_d2 - 88) > 0.01 | abs(p_code_d3 - 116) > 0.01 | abs(p_code_d4 - 69) > 0.01
+  echo FAIL: the DTC code does not follow the MASH from div_r falling edge 3 (88, 116, 69)
   let nfail = nfail + 1
 end
 if p_fn_early1 < 105

@@ -24,15 +24,15 @@ module tb_rufel_logic;
   logic [31:0] wdata = 32'h0;
 
   // ------------------------------------------------------------------ devices
-  // 0: default latencies (ratio k -> interval k+1..k+2, code k -> edge k+1)
-  // 1: RATIO_LAT = 0; 2: RATIO_LAT = 2; 3: RATIO_LAT = 0, CODE_LAT = 2 (ratio delayed)
+  // 0: default latencies (ratio k -> interval k..k+1, code k -> edge k+1)
+  // 1: RATIO_LAT = 1; 2: RATIO_LAT = 2; 3: RATIO_LAT = 0, CODE_LAT = 2 (ratio delayed)
   // 4: default latencies, g clamps opened to 0..3.99 to reach the code clamps
   localparam int NI = 5;
   function automatic int rlat(input int i);
     case (i)
-      1, 3: return 0;
+      1: return 1;
       2: return 2;
-      default: return 1;
+      default: return 0;
     endcase
   endfunction
   function automatic int clat(input int i);
@@ -51,7 +51,7 @@ module tb_rufel_logic;
       .bd(bd0), .fn(fn0), .ratio(ratio0), .s(s0), .df(df0), .fcnt_en(fcnt_en0),
       .dco_en(dco_en0), .bias_en(bias_en0), .lock(lock0), .irq(irq0)
   );
-  rufel_logic #(.RATIO_LAT(0)) dut1 (
+  rufel_logic #(.RATIO_LAT(1)) dut1 (
       .clk_ref, .clk_div, .rst_n, .late, .jc, .addr, .wdata, .wr, .rdata(),
       .bd(), .fn(), .ratio(ratio1), .s(s1), .df(df1), .fcnt_en(), .dco_en(), .bias_en(),
       .lock(), .irq()
@@ -485,9 +485,9 @@ module tb_rufel_logic;
                    fcws[f], rlat(d), clat(d), pp);
         end
         // the model is sharp: the default device read with the wrong latencies fails
-        pp = edge_pp(0, 0, 1, 1200, fcws[f], 1.0);
+        pp = edge_pp(0, 1, 1, 1200, fcws[f], 1.0);
         check(pp > 0.2, $sformatf("FCW %f: wrong ratio latency shows %f pp", fcws[f], pp));
-        pp = edge_pp(0, 1, 2, 1200, fcws[f], 1.0);
+        pp = edge_pp(0, 0, 2, 1200, fcws[f], 1.0);
         check(pp > 0.2, $sformatf("FCW %f: wrong code latency shows %f pp", fcws[f], pp));
       end
       // g = 1.1 scales the correction: err + (g - 1)*E stays flat, err alone does not
@@ -495,10 +495,10 @@ module tb_rufel_logic;
       wreg(A_G, 32'h0000_4666);
       settle(30);
       record(1200);
-      pp = edge_pp(0, 1, 1, 1200, 20.0 + 40503.0 / 65536.0, 18022.0 / 16384.0);
+      pp = edge_pp(0, 0, 1, 1200, 20.0 + 40503.0 / 65536.0, 18022.0 / 16384.0);
       check(pp < 2.0 / 128.0 + 1e-9, $sformatf("g 1.1: scaled edge error %f pp", pp));
       $display("info: FCW 20.6180267 g 1.0999756: edge error less (g - 1)*E %.5f Tdco pp", pp);
-      pp = edge_pp(0, 1, 1, 1200, 20.0 + 40503.0 / 65536.0, 1.0);
+      pp = edge_pp(0, 0, 1, 1200, 20.0 + 40503.0 / 65536.0, 1.0);
       check(pp > 0.08, $sformatf("g 1.1: unscaled model shows %f pp", pp));
     end
 

@@ -2,9 +2,9 @@
 // the acc leaving clk_div with each code (rufel_divctl), its crossing to clk_ref and the
 // LMS's delay line. The clocks have the phase of lock: div_r rises 0.3 ns after each
 // reference edge (its DTC crossing lands 3.7 ns later, on the next reference edge) and
-// falls 0.5 ns after it. The analog side is an edge model with the default latencies: the
-// code sampled on div_r rise k is edge k+1's, the ratio sampled on rise k sets the interval
-// from edge k+1 to k+2, and edge j's time error at the detector, in DCO periods, is
+// falls 0.5 ns after it. The analog side is an edge model with the default latencies (the
+// IP's pg and divider): the code sampled on div_r rise k is edge k+1's, the ratio sampled on
+// rise k sets the interval from edge k to k+1, and edge j's time error at the detector, in DCO periods, is
 //   err_j = E_j - gd*code_j/128,   E_j = sum of the ratios so far - j*FCW
 // (a higher code shortens the DTC delay; gd is the DTC's true gain, g*gd = 1 is right).
 // Edge j is compared with reference edge j and its decision late_j = (err_j - c + n > 0),
@@ -63,7 +63,7 @@ module tb_rufel_pair;
   int  seed = 3;
   localparam int NR = 8;
   int  code_s[ND][NR];     // code sampled on div rise k (edge k+1's), ring by k
-  int  ratio_s[ND][NR];    // ratio sampled on div rise k (interval k+1 -> k+2)
+  int  ratio_s[ND][NR];    // ratio sampled on div rise k (interval k -> k+1)
   real e_acc[ND];          // E_j
   real c_srv[ND];
   int  k = 0;              // div rise index
@@ -94,7 +94,7 @@ module tb_rufel_pair;
     j = k - 1;
     if (model_on) begin
       for (int d = 0; d < ND; d++) begin
-        e_acc[d] = e_acc[d] + real'(ratio_s[d][(j - 2 + NR) % NR]) - fcw_r;
+        e_acc[d] = e_acc[d] + real'(ratio_s[d][(j - 1 + NR) % NR]) - fcw_r;
         err = e_acc[d] - gd * real'(code_s[d][(j - 1 + NR) % NR]) / 128.0;
         nz = real'($dist_normal(seed, 0, 1000)) / 1000.0 * 0.01;
         late[d] = (err - c_srv[d] + nz > 0.0);

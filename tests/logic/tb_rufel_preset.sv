@@ -130,8 +130,8 @@ module tb_rufel_preset
     m_upd++;
   endtask
 
-  // MASH-1 and DTC code model (rufel_divctl header), default latencies: the step taken on a
-  // falling edge sends N = int + carry(acc + frac) and the code of the acc before the step,
+  // MASH-1 and DTC code model (rufel_divctl header), default latencies (D = 0): the step taken
+  // on a falling edge sends N = int + carry(acc + frac) and the code of the acc it leaves,
   //   x = 88 + 128*g*(1/2 - acc) = 88 + G*(32768 - A)/2^23  (g = G/2^14, acc = A/2^16),
   //   code = clip(floor(x + rq), 0, 175), rq = frac(x + rq), in units of 2^-23.
   int     m_acc, m_ratio, m_code;
@@ -149,11 +149,11 @@ module tb_rufel_preset
     int sum;
     sum     = m_acc + FRAC_E;
     m_ratio = INT_E + sum / 65536;
+    m_acc   = sum % 65536;
     x       = (longint'(88) <<< 23) + longint'(G_E) * longint'(32768 - m_acc) + m_rq;
     cf      = x >>> 23;                     // floor
     m_rq    = x - (cf <<< 23);
     m_code  = (cf < 0) ? 0 : (cf > 175) ? 175 : int'(cf);
-    m_acc   = sum % 65536;
   endtask
 
   // ------------------------------------------------------------------ edge-by-edge checks

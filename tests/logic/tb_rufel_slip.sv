@@ -15,7 +15,7 @@
 //   4. the bottom, FCW 16 + 0: no dn slip is applied (15 would close the DTC's reset window,
 //      R22): no ratio below 16, every request dropped, the sum 16*N;
 //   5. realignment (R18): rl_req with x1 = 9.0 at FCW 20 gives one edge of ratio 9, then
-//      dh_div rises RATIO_LAT + 1 (2) falling edges after it, for one edge (this bench's
+//      dh_div rises RATIO_LAT + 1 (1, at rufel_divctl's default) falling edges after it, for one edge (this bench's
 //      div_r runs on); at FCW 20 + 3/4 one edge of ratio 9 too.
 // Prints "failures = N" and "slip: N passed, N failed".
 `timescale 1ns / 1ps
@@ -255,8 +255,8 @@ module tb_rufel_slip;
         if (dh_div) begin ndh++; if (kdh < 0) kdh = k; end
       end
       rl_req = 1'b0;
-      check(n9 == 1 && ndh == 1 && kdh == k9 + 2,
-            $sformatf("5: edges of ratio 9: %0d (1), dh_div edges %0d (1), %0d edges after n1 (2)",
+      check(n9 == 1 && ndh == 1 && kdh == k9 + 1,
+            $sformatf("5: edges of ratio 9: %0d (1), dh_div edges %0d (1), %0d edges after n1 (1)",
                       n9, ndh, kdh - k9));
     end
     repeat (12) @(negedge clk_div);

@@ -69,7 +69,7 @@ module tb_closed;
   wire  [3:0]  s, df;
   wire         fcnt_en, dco_en, bias_en, lock, irq, dh;
 
-  rufel_logic #(.RATIO_LAT(0), .CODE_LAT(1)) dut (
+  rufel_logic dut (
       .clk_ref(ref_clk), .clk_div(div_r), .rst_n, .late, .jc, .addr, .wdata, .wr, .rdata,
       .bd, .fn, .ratio, .s, .df, .fcnt_en, .dco_en, .bias_en, .lock, .irq, .dh
   );

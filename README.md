@@ -56,6 +56,7 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | relock after a 5 % FCW step, the worst over start phases (review R18) | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
+| time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.38 / 3.33 / 3.30 ps (lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg) | tt / ss / ff | model bench, signoff sim 2026-12-22 | model |
 | g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
 | logic: closed-loop bench (21 cases around the event model) | 0 failed checks | 17 (11 g readings 0.25 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relocks over 250 cycles: relock_slow 2 of 32, relock_phase 1 of 16 (274 cycles); one relock on the band beside the nearest; the new cases for R18, R24, R25, R26: relock_phase, cal_edge, relock_edge, drift_rail) | - | signoff's logic bench, CI 66735fe (`make -s -C tests/logic/closed bench`) | logic and event model |
 | logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..274 / 178..226 cycles | - | the same bench, case relock_phase | logic and event model |
@@ -138,7 +139,7 @@ the other):
 - the settling run: behavioural oscillator, divider (latency 0, as the transistor divider) and
   precharge generator, fitted at that corner to the transistor DCO (band, fine code and Hz per
   LSB measured in the same bench), with the DTC, its bias and the phase detector as transistors
-  and the logic co-simulated with the same RATIO_LAT as the transistor run, from preset codes and
+  and the logic co-simulated as built (the transistor run's logic too), from preset codes and
   a +40 ps phase error, about 80 reference cycles: lock_err_ps, settle_ns;
 - the transistor run: every analog block as transistors (`analog/rufel_analog.sp`, every logic
   bit through a codebuf, the fine code through codedrv), the logic co-simulated, one ngspice run: a 27 ns lead-in with the
@@ -182,8 +183,10 @@ D(c) = d0 - kg*c*Tdco/128 + inl(c), the detector's threshold and delays), fits t
 loop (a Verilog-A DCO whose state is its phase, d(phase)/dt = f(band, fine), so that the
 trapezoidal rule is exact for a constant frequency at any step, with a time point just past each
 rising crossing; one Verilator core for divider, PG and ICS-DTC, detector and frequency counter;
-and the chip's RTL through d_cosim) and runs a cold start (its last 256 reference
-cycles, after the chip's own calibration, give the spur), a relock and the linearised tracking loop. It prints the fitted numbers beside the laws.
+and the chip's RTL through d_cosim, with its own parameter defaults) and runs a cold start (its
+last 256 reference cycles, after the chip's own calibration, give the spur), a second cold start
+at the fractional channel FCW 20.3125 (the time error left at the detector), relocks and the
+linearised tracking loop. It prints the fitted numbers beside the laws.
 `tests/logic/closed` closes the logic's loops around the same equations written as an
 event-driven SystemVerilog model (`model/sv/`) with typed-in typical figures, for the logic's
 bench (cases L1..L5, C1, C3, R2, R5, cold start, relock, relock at a slow fine step, calibrations that can't succeed).

@@ -64,11 +64,11 @@ once, leaves first.
   half a DCO period after the next div_r edge, and empties the DTC capacitor meanwhile; clr (pg to
   dtc) is tap 4, which ends the dtc_out level.
 - The logic therefore runs the modulator ahead. With N[j] the count of DCO cycles that ends on
-  edge j (so edge j comes early by acc[j]*Tdco), ratio N[j] is presented after the falling edge
-  of edge j-3 and code[j] after the falling edge of edge j-2: the ratio leaves one step before
-  the code of the same edge. These are parameters of rufel_logic (RATIO_LAT = 1, CODE_LAT = 1);
-  a divider whose ratio set the interval from edge k to k+1 would take RATIO_LAT = 0, and then
-  both leave after the falling edge of edge j-2.
+  edge j (so edge j comes early by acc[j]*Tdco), ratio N[j] and code[j] are both presented after
+  the falling edge of edge j-2. These are parameters of rufel_logic, and its defaults are this
+  IP's: RATIO_LAT = 0 (the divider above, latency 0) and CODE_LAT = 1 (pg). A divider with one
+  cycle of pipeline would take RATIO_LAT = 1, and its ratio would then leave one step before the
+  code.
 - Reference domain (`clk_ref` = ref_clk from the bbpd's buffer): `late` is retimed on the falling
   edge of ref_clk in the bbpd; the logic samples it on the rising edge and updates fn, bd there.
 - dtc_out is a level for the detector: it rises at the DTC edge and stays high for about half a

@@ -127,6 +127,19 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   66735fe. The row is met, with 3 % of margin at ff's slowest step; the relock's preset there
   rests on the locked point's accuracy. Next: the law's counts over longer windows (kf and the
   band step over 128 cycles at the cold start).
+- **The shipped logic's RATIO_LAT = 1 against a divider with latency 0.** rufel_logic and
+  rufel_cosim defaulted RATIO_LAT to 1, the pipeline of a divider that this IP does not have
+  (rufel_analog's divider: latency 0, divider bench), while every bench that ran the logic set
+  RATIO_LAT = 0 by hand, so none ran the logic as a chip team gets it. Each DTC code then met
+  the residue of the wrong divider edge. Shown on the model bench's frac run (a cold start at FCW
+  20.3125, the logic as shipped, tt, on commit 81f8728's logic in a scratch copy, 2026-12-22):
+  the lock flag rose at 2.628 us while the time error at the detector spanned 197.63 ps pk-pk
+  (-6.56 to +191.07 ps) over the last 256 cycles, g 3.76 % low at the flag; the same bench's
+  relock set-up stopped (its preset start drifted 200 ps in 16 edges). Fix: the defaults are 0
+  in rufel_logic, rufel_cosim and rufel_divctl, the benches' overrides are gone (model/Makefile,
+  scripts/model.tcl, loop.tcl, loop_settle.tcl, tb_closed.sv, model_cosim.sv), and the unit
+  benches' edge models follow the new defaults. The frac run's row model_frac_residue: 3.38 /
+  3.33 / 3.30 ps at tt / ss / ff (signoff sim, 2026-12-22), the other model rows unchanged.
 
 ## Closed-loop logic bench
 - **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
