@@ -133,8 +133,10 @@
 // Polarity: a higher band code raises the DCO frequency, a higher fine code lowers it.
 //
 // Cold start (what a chip team writes, in this order, one write a cycle, loop stopped):
-//   1. FCW (the channel), and only if the defaults do not suit: ACQ_BETA, ACQ_ALPHA,
-//      TRK_BETA, TRK_ALPHA, ACQ_CYCLES, LMS_CFG, LOCK_CFG, SEQ_CFG, FINE_CFG, G (the LMS's
+//   1. FCW (the channel); FINE_CFG = 0x0000000E (FINE_REF 14 for the reset gains: at its
+//      reset value 0 the gains are not scaled by the band's fine step, and the tracking
+//      bandwidth then exceeds 5 MHz); and only if the defaults do not suit: ACQ_BETA,
+//      ACQ_ALPHA, TRK_BETA, TRK_ALPHA, ACQ_CYCLES, LMS_CFG, LOCK_CFG, SEQ_CFG, G (the LMS's
 //      start);
 //   2. CTRL = 0x31 (run, lms_en, irq_en; no preset, no force_band), last;
 //   3. wait for irq (or poll STATUS): lock = 1 (state LOCKED), or band_fail / cal_fail
@@ -193,7 +195,7 @@
 //   FAILED       band_fail or cal_fail (g reached 0.75 or 1.35): lock = 0 for good, PI
 //                goes on with the TRACK gains, LMS stopped, band held. run 0 -> 1, or an
 //                FCW write (the cold start again from BIAS, g from G), leaves it.
-//   Cold start to the lock flag, typical: 64 + 132 + 128 + 256 + 1 = 581 edges (2.3 us)
+//   Cold start to the lock flag, typical: 64 + 206 + 128 + 256 + 1 = 655 edges (2.6 us)
 //   when the loop is quiet and the shift ended by the end of CALIBRATE; near an integer add
 //   the second ACQUIRE (32), its shift and the detector's 80 decisions. Measured with the
 //   register defaults and writes of FCW (and G) and CTRL only, in the closed-loop bench

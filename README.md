@@ -53,8 +53,8 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | power of the analog blocks in the loop | <= 30 mW | 2.927 mW | tt | loop bench, CI 980317b | transistors |
 | model against transistors on the same phase step: largest difference over the slewing edges, share of the step | <= 20 % | 9.1 % / 8.8 %; ff open (no transistor run there) | tt / ss | loop bench, CI 980317b (the model aimed at the transistor run's divider cycle) | model and transistors |
 | cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI 66735fe (channel checked: mean ratio 20.0078) | model |
-| relock after a 5 % FCW step, the worst over start phases (review R18) | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
+| relock after a 5 % FCW step, the worst over start phases (review R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock at ff is failing | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
 | time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.38 / 3.33 / 3.30 ps (lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg) | tt / ss / ff | model bench, signoff sim 2026-12-22 | model |
 | g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
@@ -107,7 +107,7 @@ run folder, from its first file to its last.
 | dco | 12.7 | 12.8 | 14.3 | 1 | tuning curves, every band; a run's step its expected period / 120 |
 | dtc | 26.4 | 27.3 | 40.6 | 1 | 1.5 ps steps at ff: the longest single job; KLU and vntol 0.1 mV |
 | loop | 42.6 | 42.1 | 0.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff it stops before its runs and says why (signoff/pending lock_corners) |
-| model | 22.3 | 22.9 | 25.5 | 2 | characterisation, the cold run and 12 relocks from a preset lock (R18: 8 start phases, 4 at the slowest fine step); about 14 minutes a corner on a quiet machine (make model-cases' bench run at tt, 2026-12-21) |
+| model | 22.3 | 22.9 | 25.5 | 2 | characterisation, the cold run and 12 relocks from a preset lock (R18: 8 start phases, 4 at the slowest fine step); about 14 minutes a corner on a quiet machine (make model-cases' bench run at tt, 2026-12-21); since 2026-12-22 a second cold run (frac, about 100 CPU s; not in this run): 8.0 / 8.1 / 9.0 wall minutes with the three corners run at once on 8 cores (signoff sim) |
 | divider | 7.8 | 7.0 | 6.7 | 1 | div_r loaded as the clk_div clock root (R21) |
 | fcnt | 2.5 | 2.5 | 2.8 | 1 | |
 | dco_carry | 5.2 | 4.5 | 4.6 | 1 | review R13 |

@@ -34,7 +34,7 @@ produces is also written to `build/signoff/rufel/` by each run.
 | 0x0C | LOCK_CFG | RW | 0x0C142010 | lock detector thresholds (64-decision windows) |
 | 0x0D | SEQ_CFG | RW | 0x32206440 | BIAS cycles, band settle, gear stage length, ACQUIRE after a relock, windows for lock and loss |
 | 0x0E | IRQ | W1C | 0 | [0] lock rose, [1] lock lost, [2] band_fail, [3] cal_fail, [4] a relock missed its budget, [5] a fallback or relock by itself |
-| 0x0F | FINE_CFG | RW | 0 | [9:0] FINE_REF (gain scaling by the measured fine step), [25:16] KF_PRESET |
+| 0x0F | FINE_CFG | RW | 0 | [9:0] FINE_REF: 14 for the reset gains (0 leaves the gains unscaled, and the tracking bandwidth then exceeds 5 MHz), [25:16] KF_PRESET |
 | 0x10 | STATUS | RO | - | [3:0] state, [4] lock, [5] lost, [6] band_fail, [7] cal_fail, [8]/[9] integrator rail low/high, [10] TRACK gains, [11] LMS held, [12] relock armed, [13] calibration fraction, [14] gear shift, [15] LMS slew, [19:16] gear stage, [24:20] LMS mu, [25] rl_late, [26] self |
 | 0x11..0x16 | RB_CODES, RB_INT, RB_G, RB_SEARCH, RB_SLOPE, RB_FINE | RO | - | readback: band and fine code, integrator, g, the search's band, count and slope, kf and r |
 | 0x17 | RELOCK_CFG | RW | 0x3E402D3C | [7:0] RL_A 7.5 and [15:8] RL_B 0.176 DCO periods: the realignment's first ratio N1 = round(2*FCW - RL_A - RL_B*FCW); [23:16] RAIL_N 64: updates at a rail before the fallback, updates in LOST before a relock by itself; [31:24] RL_BUDGET 62: 248 reference cycles |
@@ -45,11 +45,11 @@ States (STATUS[3:0]): 0 RESET, 1 BIAS, 2 BAND_SEARCH, 3 ACQUIRE, 4 CALIBRATE, 5 
 
 ## Start-up and relock
 
-Cold start (loop stopped, one write a cycle): FCW, then CTRL = 0x31; wait for irq: lock
-(LOCKED), or band_fail / cal_fail (FAILED). In reference cycles (4 ns) with the defaults: BIAS
-64, band search about 132 (206 with FINE_CFG), ACQUIRE 128, CALIBRATE 256 LMS updates (at
-most 384 cycles), then TRACK until the lock detector's two quiet windows: 581 cycles (2.3 us)
-at best. Near an integer channel ACQUIRE and CALIBRATE run on n + 1/8 or n - 1/8, the side the
+Cold start (loop stopped, one write a cycle): FCW, FINE_CFG = 0x0000000E (FINE_REF 14), then
+CTRL = 0x31; wait for irq: lock (LOCKED), or band_fail / cal_fail (FAILED). In reference cycles
+(4 ns) with the other registers at their defaults: BIAS 64, band search about 206 (the band's
+fine step counted for FINE_CFG), ACQUIRE 128, CALIBRATE 256 LMS updates (at most 384 cycles),
+then TRACK until the lock detector's two quiet windows: 655 cycles (2.6 us) at best. Near an integer channel ACQUIRE and CALIBRATE run on n + 1/8 or n - 1/8, the side the
 band's fine range holds, then ACQUIRE again (32) on the channel. An FCW write before the first
 lock restarts the cold start.
 
@@ -59,7 +59,7 @@ KF_PRESET):
 | step | reference cycles | what |
 |---|---|---|
 | RELOCK | 52 | band predicted from the band law (7), the predicted band counted (4 + 4 + 16), its neighbour towards the target (4 + 16); the nearer taken |
-| ALIGN | about 12 | integrator preset from the last locked point by the band law (a preset off the band's fine range moves the band once); the divider held after a div_r (pin dh) and released on a reference edge at least two cycles later, its first ratio from RELOCK_CFG so that the DTC edge lands on a reference edge within about a DCO period |
+| ALIGN | about 12 | integrator preset from the last locked point by the band law (a preset off the band's fine range moves the band once); the divider held after a div_r (pin dh; the transistor divider has no hold yet, signoff/pending divider_hold) and released on a reference edge at least two cycles later, its first ratio from RELOCK_CFG so that the DTC edge lands on a reference edge within about a DCO period |
 | ACQUIRE | 32 | gear shift restarted from the ACQUIRE gains, g kept; divider slips at a rail, never a ratio below 16 |
 | TRACK to LOCKED | 80 or more | the lock detector's two quiet windows once the gear shift has ended |
 
@@ -160,8 +160,8 @@ unless marked, from the earlier bench forms.
 | model against transistors on the same phase step: largest course difference over the slewing edges (before either course comes within one proportional step of zero), share of the step | 9.1 % / 8.8 % (5 slewing edges each; both courses cross zero at edge 6 / 7); ff open | tt / ss | loop bench, CI run of commit 980317b (fits from the bench's own runs; the model aimed at the transistor run's divider cycle, same ratios and codes on every compared edge) | model and transistors |
 | cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI run of commit 66735fe (channel checked; the phase-state DCO) | model |
 | g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.42 / -1.47 / +0.33 % at the flag; +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | the same runs | model |
-| relock after a 5 % FCW step, the worst over start phases (R18) | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
+| relock after a 5 % FCW step, the worst over start phases (R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock at ff is failing | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
 | time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic with its own parameter defaults), pk-pk over the last 256 reference cycles | 3.38 / 3.33 / 3.30 ps (-2.90..+0.48 / -2.87..+0.46 / -2.90..+0.39 ps); lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg | tt / ss / ff | model bench, signoff sim 2026-12-22 (the frac run) | model |
 | cases C1 (8 start phases: cold start, relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges), R25 (relocks of +-5 % at both ends of the range) | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us; R25 0.712 to 0.776 us; ss and ff not rerun | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
@@ -239,7 +239,9 @@ the CI run of commit 66735fe against a 0.15 fF run on a copy of the tree at comm
   doubled wire); dco_carry_128 fails at both at ss (-1.56 against -0.94 ps).
 - Rows with no figure at 0.15 fF in signoff's table (signoff writes none for a row when a corner
   gives none): relock (the model bench's preset starts at ss did not lock before their FCW write,
-  a set-up tuned at the doubled loads; its logs give 0.840 us at tt and 0.968 us at ff), and the
+  a set-up tuned at the doubled loads; its logs give 0.840 us at tt and 0.968 us at ff, with the
+  model's holding divider; with the divider as built, which has no hold, relock at 0.15 fF is
+  failing at ff, not only unmeasured: signoff/pending relock_no_hold), and the
   loop bench at ss (its transistor run judged no DCO move: 0 fine-code moves, at least 1
   needed), so lock_corners and model_agreement have no ss figure there either; at tt the loop
   gives 4.09 ps (5.08 doubled) and agree_pct 17.6 % (9.1 %).
