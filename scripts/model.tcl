@@ -1016,8 +1016,9 @@ proc model::env {name} {
 #           after the lock flag's rise and hold the time error within 10 ps -> spur_dbc
 #   frac    the same cold start at FCW_FRAC = 20.3125 (residue steps of 5/16 of a DCO period,
 #           a modulator period of 16 cycles), to COLD_SPAN after the CTRL edge: the time error
-#           at the detector, t(dtc_out) - t(ref_clk), over the run's last FRAC_WINDOW
-#           reference cycles, which must start after its lock flag's rise -> frac_err_pp_ps
+#           at the detector, t(dtc_out) - t(ref_clk), over the run's last FRAC_PERIODS
+#           modulator periods (256 reference cycles; meas::lock_window), which must start
+#           after its lock flag's rise -> frac_err_pp_ps
 #           (its span), frac_err_peak_ps, frac_lock_us and the readback's frac_g_*. With the
 #           DTC's code paired to the wrong divider edge (a ratio latency in the logic that the
 #           divider does not have) the residue is left in: about one DCO period pk-pk
@@ -1073,8 +1074,8 @@ namespace eval model {
     # check's window: 128 divider intervals at 21.328125, 32 at 17.0625) and RELOCK_MARGIN
     variable COLD_HOLD 0
     variable RELOCK_MARGIN 32
-    # the frac run's window: 16 modulator periods of FCW_FRAC
-    variable FRAC_WINDOW 256
+    # the frac run's window: 16 modulator periods of FCW_FRAC (256 reference cycles)
+    variable FRAC_PERIODS 16
     variable FCW_SLOW 16.25
     # the preset start's CTRL edge (its writes on the 15 edges before it: model::preset_writes)
     # and the cycles from it to the relock's write, within which it must have raised its lock
@@ -1430,23 +1431,22 @@ proc model::loop_figures {fitted dir} {
     loop_report $fitted $res $rbs $specs $acpu
 }
 
-# The least and greatest time error t(dtc_out) - t(ref_clk) (ps) over a record's last n
-# reference edges (its R lines {k t_ref t_dtc}), which must come after t_from (ps): {lo hi}.
-# Fails on fewer than n edges or a window that starts before t_from.
-proc model::err_window {rec n t_from} {
-    set r [dict get $rec R]
-    if {[llength $r] < $n} { error "[llength $r] reference edges, fewer than the window's $n" }
-    set r [lrange $r end-[expr {$n - 1}] end]
-    set first [lindex $r 0 1]
-    if {$first < $t_from} { error "the window starts at $first ps, before the lock flag at $t_from ps" }
-    set lo 1e30; set hi -1e30
-    foreach x $r {
-        lassign $x k tr td
-        set e [expr {$td - $tr}]
-        if {$e < $lo} { set lo $e }
-        if {$e > $hi} { set hi $e }
+# A cold run's lock flag (model::loop_report): the time (ps) of its last rise after t_ctrl
+# (ps), printed as <tag>_lock_us (us after t_ctrl); "" with a line saying why there is no
+# <figure> when the run is not at its channel (chan_ok 0) or its flag never stayed up.
+proc model::cold_lock {tag res chan_ok t_ctrl figure} {
+    set rec [lindex [dict get $res $tag] 0]
+    if {!$chan_ok} {
+        puts "# $tag: the run is not at its channel: no $figure"
+        return ""
     }
-    list $lo $hi
+    if {[catch {meas::lock_time $rec $t_ctrl} lk]} {
+        puts "# $tag: $lk (run to [format %.3f [expr {[lindex [dict get $res $tag] 2] * 1e6 - $t_ctrl / 1e6}]] us after the CTRL edge): no $figure"
+        return ""
+    }
+    puts "# $tag: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge"
+    puts [format "%s_lock_us = %.3f" $tag [expr {$lk / 1e6}]]
+    expr {$t_ctrl + $lk}
 }
 
 # The figures of the cold and relock runs (model::loop_figures) from their results {tag
@@ -1456,7 +1456,7 @@ proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
     variable FREF
     variable FCW_SPUR
     variable FCW_FRAC
-    variable FRAC_WINDOW
+    variable FRAC_PERIODS
     variable CTRL_EDGE
     variable PL_CTRL_EDGE
     set t_ctrl [edge_time $CTRL_EDGE]
@@ -1508,38 +1508,22 @@ proc model::loop_report {fitted res rbs specs {acpu 0.0}} {
         }
     }
     # cold start
-    set rec [lindex [dict get $res cold] 0]
-    set cold_ok 0
-    if {!$chan(cold)} {
-        puts "# cold: the run is not at its channel: no cold_lock_us"
-    } elseif {[catch {meas::lock_time $rec $t_ctrl} lk]} {
-        puts "# cold: $lk (run to [format %.3f [expr {[lindex [dict get $res cold] 2] * 1e6 - $t_ctrl / 1e6}]] us after the CTRL edge): no cold_lock_us"
-    } else {
-        set cold_ok 1
-        set t_lock [expr {$t_ctrl + $lk}]
-        puts "# cold: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge (cold run)"
-        puts [format "cold_lock_us = %.3f" [expr {$lk / 1e6}]]
-    }
-    readback_figures cold [dict get $rbs cold] $fitted [expr {$cold_ok ? $t_lock : {}}]
-    # the fractional cold start: lock, then the time error's span at the detector
-    set rec [lindex [dict get $res frac] 0]
-    set t_flock ""
-    if {!$chan(frac)} {
-        puts "# frac: the run is not at its channel: no frac_err_pp_ps"
-    } elseif {[catch {meas::lock_time $rec $t_ctrl} lk]} {
-        puts "# frac: $lk (run to [format %.3f [expr {[lindex [dict get $res frac] 2] * 1e6 - $t_ctrl / 1e6}]] us after the CTRL edge): no frac_err_pp_ps"
-    } else {
-        set t_flock [expr {$t_ctrl + $lk}]
-        puts "# frac: the lock flag rose [format %.3f [expr {$lk / 1e6}]] us after the CTRL edge"
-        puts [format "frac_lock_us = %.3f" [expr {$lk / 1e6}]]
-        if {[catch {err_window $rec $FRAC_WINDOW $t_flock} ew]} {
-            puts "# frac: $ew: no frac_err_pp_ps"
+    set t_lock [cold_lock cold $res $chan(cold) $t_ctrl cold_lock_us]
+    set cold_ok [expr {$t_lock ne ""}]
+    readback_figures cold [dict get $rbs cold] $fitted $t_lock
+    # the fractional cold start: lock, then the time error's span at the detector over its
+    # last FRAC_PERIODS modulator periods
+    set t_flock [cold_lock frac $res $chan(frac) $t_ctrl frac_err_pp_ps]
+    if {$t_flock ne ""} {
+        set fper [meas::mash_period $FCW_FRAC]
+        if {[catch {meas::lock_window [lindex [dict get $res frac] 0] $FRAC_PERIODS $fper $t_flock} win]} {
+            puts "# frac: $win: no frac_err_pp_ps"
         } else {
-            lassign $ew lo hi
-            puts "# frac: the time error at the detector over the last $FRAC_WINDOW reference cycles, after the lock flag"
+            lassign $win - pk lo hi
+            puts "# frac: the time error at the detector over the last [expr {$FRAC_PERIODS * $fper}] reference cycles, after the lock flag"
             puts [format "frac_err_min_ps = %.2f" $lo]
             puts [format "frac_err_max_ps = %.2f" $hi]
-            puts [format "frac_err_peak_ps = %.2f" [expr {max(abs($lo), abs($hi))}]]
+            puts [format "frac_err_peak_ps = %.2f" $pk]
             puts [format "frac_err_pp_ps = %.2f" [expr {$hi - $lo}]]
         }
     }

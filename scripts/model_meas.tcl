@@ -7,10 +7,11 @@
 #                                to the end of the run; fails if it never rose after t0 or
 #                                fell again
 #   meas::lock_window rec nper per t_from   the last nper modulator periods (per reference
-#                                cycles each) of a run: {D edges peak_ps}, the last nper*per+1
-#                                divider edges and the peak |time error| over the last
-#                                nper*per reference edges; fails if the window starts before
-#                                t_from (ps) or the run is too short
+#                                cycles each) of a run: {D edges peak_ps lo_ps hi_ps}, the last
+#                                nper*per+1 divider edges, and the peak |time error|, the least
+#                                and the greatest time error over the last nper*per reference
+#                                edges; fails if the window starts before t_from (ps) or the run
+#                                is too short
 #   meas::spur rec fcw fref      the fractional spurs of the DCO's phase from the divider
 #                                edges' times: {dbc_worst fm_hz_worst dbc_fundamental}
 #   meas::bandwidth kdco f0 beta alpha sigma fref   -3 dB frequency (Hz) of the linearised
@@ -115,11 +116,16 @@ proc meas::lock_window {rec nper per t_from} {
     set first [expr {min([lindex $d 0 1], [lindex $r 0 1])}]
     if {$first < $t_from} { error "meas: the window starts at $first ps, before $t_from ps" }
     set pk 0.0
+    set lo 1e30
+    set hi -1e30
     foreach x $r {
         lassign $x k tr td
-        if {abs($td - $tr) > $pk} { set pk [expr {abs($td - $tr)}] }
+        set e [expr {$td - $tr}]
+        if {abs($e) > $pk} { set pk [expr {abs($e)}] }
+        if {$e < $lo} { set lo $e }
+        if {$e > $hi} { set hi $e }
     }
-    list $d $pk
+    list $d $pk $lo $hi
 }
 
 # Fractional spurs. At divider edge k (DCO edge n_k, time t_k) the DCO's time error is

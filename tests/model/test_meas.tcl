@@ -42,10 +42,12 @@ for {set k 0} {$k < 10} {incr k} {
 }
 for {set k 0} {$k < 11} {incr k} { lappend D [list [expr {20 * $k}] [expr {900 + 4000 * $k}]] }
 set wr [dict create R $R D $D L {}]
-lassign [meas::lock_window $wr 2 3 0] wd wpk
+lassign [meas::lock_window $wr 2 3 0] wd wpk wlo whi
 check "lock window: the last 7 divider edges (from edge 80 at 16900 ps)" \
     [expr {[llength $wd] == 7 && [lindex $wd 0 0] == 80 && [near [lindex $wd 0 1] 16900 1e-9]}]
 check [format "lock window: peak |error| of the last 6 reference edges, 3 ps (%.2f)" $wpk] [near $wpk 3 1e-9]
+check [format "lock window: least and greatest error of the last 6, -3 and 2 ps (%.2f, %.2f)" $wlo $whi] \
+    [expr {[near $wlo -3 1e-9] && [near $whi 2 1e-9]}]
 lassign [meas::lock_window $wr 3 3 0] wd9 wpk9
 check [format "lock window: three periods reach back to edge 1 (-15 ps): peak 15 ps (%.2f)" $wpk9] [near $wpk9 15 1e-9]
 check "lock window: a window that starts before t_from fails" [fails {meas::lock_window $wr 2 3 20000}]
