@@ -206,6 +206,13 @@ the case now, or which part will, and is on the pending list until then.
      - rufel_logic shipped RATIO_LAT = 1; the divider has latency 0.
      - Default RATIO_LAT = 0; benches run the default.
      - Model bench row model_frac_residue (cold start at FCW 20.3125, logic as shipped).
+   * - L7
+     - late or falling lock near an integer
+     - With FINE_CFG and a larger fine step: a gear stage's count wrapped (the shift never
+       ended), the tail rang, and the lock detector read the loop's settling as a loss.
+     - Count compared one bit wider; tail beta twice TRACK's; LOCK_CFG quiet 32, loss 56 or T 8.
+     - tb_rufel_gear case G; tb_rufel_lockdet at the reset values; closed-loop bench case
+       fine_big.
    * - R10
      - lock figure not earned
      - The ten-cycle transistor run judged only each decision's sign: an inverted fine path ran

@@ -83,7 +83,7 @@ preset_p = -P rufel_cosim.LOAD=0 $(foreach v,$(1),-P "rufel_cosim.$(v)" -P "tb_r
 UNITS := band lms lockdet gear bscale slip seq pair seqrst
 band_SRC    := rufel_pkg.sv rufel_jcnt.sv rufel_band.sv
 lms_SRC     := rufel_pkg.sv rufel_lms.sv
-lockdet_SRC := rufel_lockdet.sv
+lockdet_SRC := rufel_pkg.sv rufel_lockdet.sv
 gear_SRC    := rufel_pkg.sv rufel_gear.sv
 bscale_SRC  := $(COSIM_SRC)
 slip_SRC    := rufel_pkg.sv rufel_sync2.sv rufel_slip.sv rufel_divctl.sv

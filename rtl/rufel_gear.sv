@@ -4,20 +4,28 @@
 //
 // Gears: 0 ACQUIRE (stage k = 0: ACQ_BETA, ACQ_ALPHA), 1 the shift (stages k = 1, 2, ...),
 // 2 TRACK (beta_trk, the per-band TRACK proportional gain, and TRK_ALPHA). In stage k
-//   beta(k)  = max(ACQ_BETA >> k, beta_trk)       proportional: halved a stage
+//   beta(k)  = max(ACQ_BETA >> k, 2*beta_trk)     proportional: halved a stage, held at
+//                                                  twice the TRACK value in the tail
 //   alpha(k) = ACQ_ALPHA >> k                      integral: halved a stage, so that the
 //                                                  stage's time constant beta/alpha stays
 //                                                  that of ACQUIRE while beta halves
 // and the shift ends (TRACK gains) at the first k with ACQ_BETA >> k <= beta_trk and
-// ACQ_ALPHA >> k <= TRK_ALPHA (or at k = 15). Stages with beta(k) = beta_trk are the tail:
-// only alpha still halves there, towards the TRACK gear's slower integrator.
+// ACQ_ALPHA >> k <= TRK_ALPHA (or at k = 15). Stages with ACQ_BETA >> k <= beta_trk are the
+// tail (output tail): only alpha still halves there, towards the TRACK gear's slower
+// integrator, with beta at 2*beta_trk, so that beta/alpha is 8 and 16 in the last two
+// stages at the reset gains against 4 and 8 with beta at the TRACK value: the tail then rang
+// (a time error swinging 3 to 4 ps, the integrator up to 3.5 TRACK steps off when the shift
+// ended) and the lock flag came late or fell after it rose (closed-loop bench's event
+// model, near-integer cold starts with FINE_CFG; doc/failures.md, Logic).
 // When a stage ends (d = the last 8 decisions, +1 for late = 0, S their sum, T the sign
 // changes between them; counted on PI updates only, so hold freezes the shift):
 //   k = 0       at the first update with 8 decisions in the stage, |S| <= 2, T >= 2: the
 //               phase is captured (a slewing loop gives runs of equal decisions) and the
 //               integrator is within about beta/4 of the frequency
 //   k >= 1      after len updates in the stage (3*len in the tail), once |S| <= 4
-//               (a stage is held while the loop slews)
+//               (a stage is held while the loop slews; the stage's update count saturates at
+//               63 and is compared one bit wider, so a stage held longer still ends: with
+//               the count's 6-bit sum, 63 + 1 wrapped to 0 and such a stage never ended)
 //   back        a run of 8 equal decisions (|S| = 8, 8 decisions in the stage) in a stage
 //               k >= 1 before the tail steps back to k - 1: the stage lost the phase (in the
 //               tail the step is below the detector's noise, where such runs are chance)
@@ -44,6 +52,7 @@ module rufel_gear
     output logic [IW-1:0] beta,
     output logic [IW-1:0] alpha,
     output logic [3:0]    k,
+    output logic          tail,       // shifting, in a tail stage
     output logic          busy        // shifting (gear 0 or 1); 0: TRACK gains
 );
 
@@ -55,9 +64,12 @@ module rufel_gear
   logic [IW-1:0] b_k, a_k;
   assign b_k = acq_beta >> k;
   assign a_k = acq_alpha >> k;
-  logic tail;          // beta at the TRACK floor
-  assign tail  = (b_k <= beta_trk);
-  assign beta  = (!busy || tail) ? beta_trk : b_k;
+  // the tail: the stages whose halved beta would reach the TRACK value; they hold beta at
+  // twice it (b_floor) while alpha halves
+  logic [IW-1:0] b_floor;
+  assign b_floor = {beta_trk[IW-2:0], 1'b0};
+  assign tail  = busy && (b_k <= beta_trk);
+  assign beta  = !busy ? beta_trk : (b_k <= b_floor) ? b_floor : b_k;
   assign alpha = !busy ? trk_alpha : a_k;
 
   // statistics with this update's decision
@@ -85,7 +97,7 @@ module rufel_gear
 
   logic step, back, last;
   assign step = (k == 4'd0) ? (full && s_le2 && t_ge2)
-                            : ((c + 6'd1 >= len_k) && s_le4);
+                            : (({1'b0, c} + 7'd1 >= {1'b0, len_k}) && s_le4);
   assign back = (k != 4'd0) && !tail && full && s_eq8;
   // the stage after this one is TRACK
   assign last = (((acq_beta >> (k + 4'd1)) <= beta_trk) && ((acq_alpha >> (k + 4'd1)) <= trk_alpha))

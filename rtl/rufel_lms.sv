@@ -43,8 +43,7 @@
 //          update (2^-8: 0.2 of g in about 50 updates when the decisions follow the
 //          residue), so a right g beyond a clamp takes g to the clamp in CALIBRATE.
 //          A block counts only updates with slew_wait low (the caller: the PI gear shift
-//          with its proportional step above the TRACK value, for at most the first half of
-//          CALIBRATE): the loop's own phase steps then randomise the decisions and end the
+//          before its tail stages, for at most the first half of CALIBRATE): the loop's own phase steps then randomise the decisions and end the
 //          slew with g still far off. (Tried in the closed-loop bench and dropped: a count
 //          of the signs alone, and |ws| against the sum of |acc - m| (its reach): with g
 //          25 to 40 % off the loop drifts, most decisions are "late" and both read a

@@ -2,19 +2,32 @@
 //
 // Statistics of the decisions d = +1 (late = 0) / -1 (late = 1) over a window of the last
 // 64 decisions, sliding every 16 (four blocks of 16):
-//   S = sum of d                     a random walk: mean 0, sd 8 (what a loop in lock gives
-//                                    at worst; a bang-bang limit cycle gives less)
+//   S = sum of d                     a random walk: mean 0, sd 8. A loop in lock whose
+//                                    integrator is still a frequency error e off (e below
+//                                    the proportional step beta, so the phase is held) gives
+//                                    a mean of 64*e/beta: |S| up to about 48 for a hundred
+//                                    cycles after the gear shift at the TRACK gains, while
+//                                    the time error stays within +-5 ps; a loop that can't
+//                                    hold its phase (e >= beta: slewing) gives |S| near 64
 //   T = number of sign changes       64 pairs, each a change with probability 1/2 when
-//       (each decision against the   random: mean 32, sd 4; a loop in lock changes sign at
-//        one before it)              least as often (limit cycle); a slewing loop almost
-//                                    never; a loop held 5 % off beats at f_ref/20: runs of
-//                                    about 10 equal decisions, T about 6, with S near 0
-// quiet window: |S| <= q_s and T >= q_t and no integrator rail in it (16 = 2 sd, 20 = 3 sd)
-// loud window:  |S| >= l_s or T <= l_t or a rail in it                 (32 = 4 sd, 12 = 5 sd)
+//       (each decision against the   random: mean 32, sd 4; with a share p of one sign
+//        one before it)              about 128*p*(1 - p) (T 12 at |S| 52); a slewing loop
+//                                    almost never changes; a loop held 5 % off beats at
+//                                    f_ref/20: runs of about 10 equal decisions, T about 6,
+//                                    with S near 0
+// quiet window: |S| <= q_s and T >= q_t and no integrator rail in it
+// loud window:  |S| >= l_s or T <= l_t or a rail in it
+// Reset values (LOCK_CFG, rufel_pkg): quiet |S| <= 32 (the frequency error at most half the
+// proportional step) and T >= 20; loud |S| >= 56 (7 of 8 decisions one way: the phase is
+// not held) or T <= 8 (a beat). The values before, quiet 16 and loud |S| >= 32 or T <= 12,
+// flagged a loss in 50 of 1080 near-integer cold starts of the closed-loop bench's event
+// model with FINE_CFG and the fine step 1 to 2 times its typical (the loop working off its
+// residual frequency error after the shift, time error within +-5 ps) and put the lock flag
+// late in 22 of them (doc/failures.md, Logic).
 // quiet_ok: the last n_lock windows were quiet; loud_ok: the last n_loss windows were loud.
 // Between the two lies the hysteresis: a window neither quiet nor loud clears both runs.
-// A random walk makes a loud window with probability about 1e-4 (|S| >= 32: 6e-5; T <= 12:
-// 3e-6), so three loud windows in a row, with the windows' overlap, are rarer still.
+// A random walk makes a loud window with probability below 1e-9 at the reset values (|S| >=
+// 56 is 7 sd; T <= 8 is 6 sd).
 // The first verdict comes after 64 decisions, then one every 16.
 // clear: drops the window and both runs (the caller clears while ACQUIRE runs). en: this
 // edge's late is a decision of the loop (one a reference cycle).

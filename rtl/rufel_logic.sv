@@ -176,7 +176,8 @@ module rufel_logic
   logic          lms_load, lms_run, lms_mean_en, lms_clamp;
   logic [4:0]    mu_now;
   logic          lms_slew, lms_wait, lms_used, lms_settle;
-  logic          shift_coarse;   // the gear shift runs with beta above the TRACK value
+  logic          shift_coarse;   // the gear shift runs, not yet in its tail stages
+  logic          gear_tail;
   logic [15:0]   acc_div;
 
   logic rail, fine_meas, gear_clear;   // port expressions as named nets
@@ -445,10 +446,11 @@ module rufel_logic
       .beta     (gear_beta),
       .alpha    (gear_alpha),
       .k        (gear_k),
+      .tail     (gear_tail),
       .busy     (shift_busy)
   );
 
-  assign shift_coarse = shift_busy && (gear_beta != beta_trk);
+  assign shift_coarse = shift_busy && !gear_tail;
 
   // ---- divider slips in the phase capture (ACQUIRE, gear stage 0, after a cold start) ----
   logic [2:0] slip_dn, slip_up;

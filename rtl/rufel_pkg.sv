@@ -53,10 +53,11 @@
 //                                     shift of the running mean of acc (2^-6: about 64
 //                                     cycles), [31:20] CALIBRATE length, LMS updates taken
 //                                     (256; at most 1.5 times as many reference cycles)
-// 0x0C  LOCK_CFG    RW   0x0C142010   lock detector thresholds, over a window of 64
+// 0x0C  LOCK_CFG    RW   0x08143820   lock detector thresholds, over a window of 64
 //                                     decisions (S = sum of +-1 decisions, T = number of
-//                                     sign changes): [5:0] quiet: |S| <= 16, [21:16] quiet:
-//                                     T >= 20, [13:8] loss: |S| >= 32, [29:24] loss: T <= 12
+//                                     sign changes): [5:0] quiet: |S| <= 32, [21:16] quiet:
+//                                     T >= 20, [13:8] loss: |S| >= 56, [29:24] loss: T <= 8
+//                                     (why: rufel_lockdet)
 // 0x0D  SEQ_CFG     RW   0x32206440   [7:0] BIAS cycles (64), [11:8] band settle cycles
 //                                     before each count window (4; below 4 counts as 4),
 //                                     [15:12] gear shift stage length, PI updates (6; the
@@ -229,9 +230,12 @@
 //   frequency (the limit cycle) and the phase within about 3*beta*kt: TRACK (1/16 code)
 //   can hold neither. Each shift stage halves beta and alpha (beta/alpha = 8: the
 //   integrator's time constant 8 decisions, 6 updates a stage), so each stage starts within
-//   the capture range of the one before; the last stages (the tail) keep beta at the
-//   TRACK value and halve alpha only, towards the TRACK ratio 32 (18 updates a stage, as
-//   the integrator's time constant grows). Stage 0 is left only once the phase is
+//   the capture range of the one before; the last stages (the tail: those whose halved
+//   beta would reach the TRACK value) hold beta at twice the TRACK value and halve alpha
+//   only, towards the TRACK ratio 32 (18 updates a stage, as the integrator's time
+//   constant grows); then the TRACK gains. (With beta at the TRACK value in the tail, beta
+//   over alpha was 16 and 8 there, the tail rang, and the shift ended with the integrator
+//   up to 3.5 TRACK steps off: doc/failures.md, Logic.) Stage 0 is left only once the phase is
 //   captured (balanced decisions), a stage waits while the loop slews, and 8 equal
 //   decisions step back one stage: the capture time depends on the start phase.
 //   ACQUIRE reset gains 64 and 8 codes: the phase captured in about 20 to 50 decisions
@@ -428,7 +432,7 @@ package rufel_pkg;
   localparam logic [IW-1:0] RST_TRK_ALPHA = 28'h000_0800;  // 1/512 code
   localparam logic [15:0] RST_ACQ_CYCLES = 16'd128;
   localparam logic [31:0] RST_LMS_CFG   = 32'h1006_0E66;  // mu 2^-6 .. 2^-14, stage 8, mean 2^-6, 256
-  localparam logic [31:0] RST_LOCK_CFG  = 32'h0C14_2010;  // |S| <= 16, T >= 20; |S| >= 32, T <= 12
+  localparam logic [31:0] RST_LOCK_CFG  = 32'h0814_3820;  // |S| <= 32, T >= 20; |S| >= 56, T <= 8
   localparam logic [31:0] RST_SEQ_CFG   = 32'h3220_6440;  // bias 64, settle 4, stage 6, reacq 32, 2, 3
   localparam logic [9:0]  RST_FINE_REF  = 10'd0;          // no fine-step measurement
   localparam logic [9:0]  RST_KF_PRESET = 10'd0;          // no preset fine step

@@ -62,8 +62,8 @@
 // through CALIBRATE and TRACK until it ends.
 // g at a clamp (LMS at_clamp) in CALIBRATE, TRACK or LOCKED -> FAILED with cal_fail; so does
 // the end of CALIBRATE with the LMS still in its slew stage (lms_slew: g still moving one
-// way). lms_wait holds the LMS's slew test off while the gear shift's proportional step is
-// above the TRACK value (shift_coarse), in CALIBRATE for its first half at most.
+// way). lms_wait holds the LMS's slew test off while the gear shift runs before its tail
+// stages (shift_coarse), in CALIBRATE for its first half at most.
 // hold freezes the PI, the ACQUIRE and CALIBRATE counters and the LMS; not the band search,
 // nor the lock detector, which sees every decision in CALIBRATE, TRACK, LOCKED and LOST and
 // is cleared in every other state (its first verdict comes 64 decisions after ACQUIRE).
@@ -141,7 +141,7 @@ module rufel_seq
     input  logic          lms_slew,    // the LMS gear's slew stage (g far from right)
     input  logic          lms_used,    // the LMS took an update this edge (rufel_lms)
     output logic          lms_wait,    // the LMS's slew blocks wait (the gear shift runs)
-    input  logic          shift_coarse, // the gear shift runs, beta above the TRACK value
+    input  logic          shift_coarse, // the gear shift runs, not yet in its tail stages
     output logic          lms_load,
     output logic          lms_run,
     output logic          lms_mean_en,
@@ -261,8 +261,8 @@ module rufel_seq
   logic cal_last;
   assign cal_last = (ccnt + {15'h0, lms_used} >= cal_len)
                  || (cnt + 16'h1 >= cal_len + (cal_len >> 1));
-  // the slew waits while the gear shift's proportional step is above the TRACK value, in
-  // CALIBRATE for its first half at most
+  // the slew waits while the gear shift runs before its tail stages, in CALIBRATE for its
+  // first half at most
   assign lms_wait    = shift_coarse && !((state == ST_CALIBRATE) && (cnt >= (cal_len >> 1)));
 
   logic bias_last, relock_req, armed, restart, rail_full, late_now;

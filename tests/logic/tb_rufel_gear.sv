@@ -4,12 +4,15 @@
 //   A. reset and clear: TRACK gains, busy 0; start: stage 0 with the ACQUIRE gains
 //   B. stage 0 is held through a slewing run (all decisions late) however long, and left on
 //      the first update whose last 8 decisions are balanced (|S| <= 2, T >= 2), not before
-//   C. stages 1..10 halve beta and alpha, each after 6 updates of alternating decisions;
-//      the tail (beta at 1/16) lasts 18 updates a stage and only alpha halves; after
-//      stage 11 the TRACK gains, busy 0: 6*10 + 18*2 updates after stage 0
+//   C. stages 1..9 halve beta and alpha, each after 6 updates of alternating decisions;
+//      the tail (stages 10 and 11, where halving would bring beta to 1/16) lasts 18
+//      updates a stage, holds beta at twice the TRACK value (1/8) and only alpha halves;
+//      after stage 11 the TRACK gains, busy 0: 6*9 + 18*2 updates after stage 1
 //   D. a stage is held while |S| > 4 over the last 8 decisions (6 of them equal)
 //   E. 8 equal decisions in a stage before the tail step back one stage; not in the tail
 //   F. no update (hold): nothing moves
+//   G. a tail stage held more than 63 updates (its update count saturates at 63) still
+//      steps once its last 8 decisions are balanced
 // Prints "FAIL ..." a failed check, "failures = N" and "gear: N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -23,11 +26,11 @@ module tb_rufel_gear;
   logic [3:0]    len = 4'd6;
   logic [IW-1:0] beta, alpha;
   logic [3:0]    k;
-  logic          busy;
+  logic          tail, busy;
 
   rufel_gear dut (
       .clk, .rst_n, .start, .clear, .update, .late, .acq_beta, .acq_alpha, .beta_trk,
-      .trk_alpha, .len, .beta, .alpha, .k, .busy
+      .trk_alpha, .len, .beta, .alpha, .k, .tail, .busy
   );
 
   always #2 clk = ~clk;
@@ -52,13 +55,13 @@ module tb_rufel_gear;
     start = 1'b0;
   endtask
 
-  // stage k's gains from the register values
+  // stage k's gains from the register values: beta no lower than twice the TRACK value
   function automatic bit gains_are(input int kk);
     logic [IW-1:0] b, a;
     b = acq_beta >> kk;
     a = acq_alpha >> kk;
-    if (b <= beta_trk) b = beta_trk;
-    return (beta == b) && (alpha == a);
+    if (b <= 2 * beta_trk) b = 2 * beta_trk;
+    return (beta == b) && (alpha == a) && (tail == ((acq_beta >> kk) <= beta_trk));
   endfunction
 
   int n;
@@ -96,8 +99,8 @@ module tb_rufel_gear;
         break;
       end
     end
-    // stage 1 started above; stages 1..9 (beta 32 .. 1/8) 6 updates each, stage 10
-    // (beta 1/16 = floor) and 11 are the tail at 18 each
+    // stage 1 started above; stages 1..9 (beta 32 .. 1/8) 6 updates each, stages 10 and
+    // 11 (halved beta 1/16 and 1/32: held at 1/8) are the tail at 18 each
     check(!busy && n == 6 * 9 + 18 * 2,
           $sformatf("C: TRACK gains after %0d updates from stage 1 (%0d)", n, 6 * 9 + 18 * 2));
     check(beta == beta_trk && alpha == trk_alpha, "C: TRACK gains at the end");
@@ -123,13 +126,27 @@ module tb_rufel_gear;
       upd(n[0]);
       n++;
     end
-    check(k == 4'd10 && beta == beta_trk, $sformatf("E: tail stage 10 reached (k %0d)", k));
+    check(k == 4'd10 && tail && beta == 2 * beta_trk,
+          $sformatf("E: tail stage 10 reached, beta twice the TRACK value (k %0d, beta %h)", k,
+                    beta));
     for (int i = 0; i < 12; i++) upd(1'b1);
     check(k == 4'd10, $sformatf("E: no step back in the tail (k %0d)", k));
 
+    // ---- G: held 70 updates more (one-sided), then balanced: steps ----
+    for (int i = 0; i < 70; i++) upd(1'b1);
+    check(k == 4'd10, $sformatf("G: tail stage held through 82 one-sided updates (k %0d)", k));
+    n = 0;
+    while (k == 4'd10 && n < 20) begin
+      upd(n[0]);
+      n++;
+    end
+    // the last 8 hold 8-m late plus m alternating (as in B): balanced (|S| <= 4) at m = 3
+    check(k == 4'd11 && n == 3,
+          $sformatf("G: tail stage left after %0d balanced updates past 63 (k %0d; 3)", n, k));
+
     // ---- F: no update: nothing moves; clear: TRACK gains ----
     repeat (50) @(posedge clk);
-    check(k == 4'd10 && busy, "F: no update, no change");
+    check(k == 4'd11 && busy, "F: no update, no change");
     @(negedge clk);
     clear = 1'b1;
     @(posedge clk);

@@ -1,6 +1,7 @@
 // Unit bench of the lock detector (rufel_lockdet), review case L5, with the register
-// defaults (quiet |S| <= 16 and T >= 20, loud |S| >= 32 or T <= 12, lock after 2 quiet
-// windows, loss after 3 loud ones; 64-decision window sliding every 16). Decision streams:
+// defaults (LOCK_CFG and SEQ_CFG's reset values: quiet |S| <= 32 and T >= 20, loud |S| >= 56
+// or T <= 8, lock after 2 quiet windows, loss after 3 loud ones; 64-decision window sliding
+// every 16). Decision streams:
 //   1. timing: the first verdict on the 64th decision after clear, then one every 16;
 //      quiet_ok on the 80th decision of a quiet stream, not before;
 //   2. a bang-bang loop in lock with noise (x <- x + 0.05 - 0.3*d, late = x + n > 0, n of sd
@@ -10,15 +11,17 @@
 //   3. a bang-bang limit cycle (late 1, 1, 0, 0, ...): quiet;
 //   4. a slewing loop (late = 1 always): loss within 64 + 2*16 = 96 decisions, never quiet;
 //   5. a loop held 5 % off frequency (phase +0.05 period a cycle, late in the half period
-//      after the reference): runs of 10, balanced; loss within 96 decisions, never quiet;
+//      after the reference): runs of 10, balanced; loss on the third window wholly after the
+//      jump (104 decisions), never quiet;
 //   6. a railed loop 8 % off (beats, balanced decisions, rail set): loss, never quiet;
-//   7. hysteresis: decisions biased to |S| about 24 (between 16 and 32) after a lock: neither
-//      verdict, so quiet_ok drops (no window quiet) and loud_ok stays 0;
+//   7. hysteresis: decisions biased to |S| about 40 (between 32 and 56, T about 24) after a
+//      lock: neither verdict, so quiet_ok drops (no window quiet) and loud_ok stays 0;
 //   8. clear drops both verdicts at once.
 // Prints "failures = N" and "lockdet: N passed, N failed".
 `timescale 1ns / 1ps
 
 module tb_rufel_lockdet;
+  import rufel_pkg::*;
 
   logic clk = 1'b0;
   always #2.0 clk = ~clk;
@@ -28,7 +31,8 @@ module tb_rufel_lockdet;
 
   rufel_lockdet u (
       .clk, .rst_n, .clear, .en, .late, .rail,
-      .q_s(6'd16), .q_t(6'd20), .l_s(6'd32), .l_t(6'd12), .n_lock(4'd2), .n_loss(4'd3),
+      .q_s(RST_LOCK_CFG[5:0]), .q_t(RST_LOCK_CFG[21:16]), .l_s(RST_LOCK_CFG[13:8]),
+      .l_t(RST_LOCK_CFG[29:24]), .n_lock(RST_SEQ_CFG[27:24]), .n_loss(RST_SEQ_CFG[31:28]),
       .quiet_ok, .loud_ok, .verdict
   );
 
@@ -116,8 +120,11 @@ module tb_rufel_lockdet;
       ph = ph - $floor(ph);
       dec(ph < 0.5, 1'b0);
     end
-    check(first_l > 0 && first_l <= 96, $sformatf("5 %% off: loss from decision %0d (<= 96)",
-                                                  first_l));
+    // loss on the third window wholly after the jump (T <= 8 needs a window of beats): the
+    // jump after decision 200, windows judged every 16 decisions, the first such window
+    // judged 72 decisions after the jump, the third 104
+    check(first_l > 0 && first_l <= 104, $sformatf("5 %% off: loss from decision %0d (<= 104)",
+                                                   first_l));
     check(!quiet_ok && loud_ok, "5 % off: loud, not quiet");
     $display("info: 5 %% off with the loop held: loss verdict %0d decisions after the jump",
              first_l);
@@ -136,12 +143,12 @@ module tb_rufel_lockdet;
     restart();
     for (int i = 0; i < 200; i++) dec(i[1], 1'b0);
     counts_reset();
-    // period 16: L E L E L E L E L E then six L (late = 1 is L): S = 4*(5 - 11) = -24 a
-    // window, T about 40
-    for (int i = 0; i < 400; i++) dec((i % 16) >= 10 || (i % 2) == 0, 1'b0);
+    // period 16: L E L E L E then ten L (late = 1 is L): S = 4*(3 - 13) = -40 a window,
+    // T = 4*6 = 24
+    for (int i = 0; i < 400; i++) dec((i % 16) >= 6 || (i % 2) == 0, 1'b0);
     check(nl == 0, $sformatf("biased decisions: loss verdicts on %0d (none)", nl));
     check(!quiet_ok, "biased decisions: no longer quiet");
-    check(u.ws < -8'sd16 && u.ws > -8'sd32, $sformatf("the biased stream's S %0d (-17..-31)", u.ws));
+    check(u.ws < -8'sd32 && u.ws > -8'sd56, $sformatf("the biased stream's S %0d (-33..-55)", u.ws));
 
     // ---- 8. clear ----
     restart();

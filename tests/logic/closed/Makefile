@@ -30,7 +30,7 @@ endif
 
 SRC   := $(addprefix $(RTL)/,$(LOGIC_SRC)) $(ROOT)/model/sv/rufel_loop_model.sv tb_closed.sv
 CASES := measure preset cold relock L1 L2 L3 R2 R2ends L4 L5 C1 C3 R5 calfail relock_slow \
-         calfail_low relock_phase cal_edge relock_edge drift_rail
+         calfail_low relock_phase cal_edge relock_edge drift_rail fine_big
 
 .PHONY: bench case clean
 

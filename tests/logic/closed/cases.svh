@@ -1059,6 +1059,72 @@ endtask
 
 `include "measure.svh"
 
+// fine_big (review L7): the start-up the datasheet gives (FCW, FINE_CFG = 14, CTRL), with the
+// fine step 1.0 and 2.0 times the event model's typical 1.318 MHz a code at 5.08 GHz (kf 21 to
+// 60 over these channels: r = 14/kf from 0.66 down to 0.23). The model bench's fit at the
+// specification's 0.15 fF a net gives 1.27 MHz a code at tt and 2.16 MHz at ss at its 5 GHz
+// band, against 0.86 and 1.40 at the doubled loads (signoff sim, 2026-12-23), so these two
+// steps bracket 0.15 fF at tt and ss. Near an integer the loop locks on the calibration
+// fraction, moves to the channel and acquires again (FCW 20 + 1/1024, 24.0, 24 - 1/1024,
+// at the detector jitters 1.0, 1.2 and 0.716 ps); each is judged as a cold start (lock within
+// 4 us, held, time error, frequency, g, flags) and then watched FB_HOLD cycles more with the
+// lock held (no loss flagged in a loop whose time error stays bounded). Then two relocks of
+// 5 %, written FB_WAIT cycles after a cold start's lock (20.3125 -> 19.345238 and 23.5 ->
+// 22.380952), within 1 us, held. Seeds 271 on, fixed.
+localparam int FB_HOLD = 2000;
+localparam int FB_WAIT = 53;
+task automatic fb_setup(input real fs, input real sg, input int sd);
+  setup_model(KD_TT, 1.0, sd);
+  m.sig_ps = sg;
+  m.fstep  = fs;
+  m.retune();
+endtask
+task automatic case_fine_big();
+  real fs[2], fc[3], sg[3], rl0[2], rl1[2], g;
+  bit  held;
+  int  n, took;
+  fs[0] = 1.0;  fs[1] = 2.0;
+  fc[0] = 20.0 + 1.0 / 1024.0;  fc[1] = 24.0;  fc[2] = 24.0 - 1.0 / 1024.0;
+  sg[0] = 1.0;  sg[1] = 1.2;  sg[2] = 0.716;
+  rl0[0] = 20.3125;  rl1[0] = 20.3125 / 1.05;
+  rl0[1] = 23.5;     rl1[1] = 23.5 / 1.05;
+  n = 0;
+  for (int i = 0; i < 2; i++)
+    for (int j = 0; j < 3; j++) begin
+      fb_setup(fs[i], sg[j], 271 + n);
+      n++;
+      begin_sub($sformatf("fstep%.1f,fcw%.6f,sig%.3f", fs[i], fc[j], sg[j]));
+      wreg(A_FINE_CFG, 32'd14);
+      cold_judged(fc[j], 0.0, g);
+      if (g > 0.0) begin
+        watch(FB_HOLD, held);
+        check(held && !ever_lost, $sformatf("lock not held over %0d cycles more (lost %0d)",
+                                            FB_HOLD, ever_lost));
+        check(err_max <= ERR_MAX_PS, $sformatf("time error %.2f ps over %0d cycles more",
+                                               err_max, FB_HOLD));
+        $display("info %s/%s: %0d cycles more: held %0d, peak time error %.3f ps", case_name,
+                 sub, FB_HOLD, held, err_max);
+      end
+      judge_flags("fine_big", 0);
+    end
+  for (int i = 0; i < 2; i++)
+    for (int j = 0; j < 2; j++) begin
+      fb_setup(fs[i], sg[j], 271 + n);
+      n++;
+      begin_sub($sformatf("fstep%.1f,relock%.4f->%.4f,sig%.3f", fs[i], rl0[j], rl1[j], sg[j]));
+      wreg(A_FINE_CFG, 32'd14);
+      cold_start(rl0[j], 0.0, COLD_MAX, took);
+      check(took > 0, $sformatf("cold start at FCW %.6f: no lock within %0d cycles", rl0[j],
+                                COLD_MAX));
+      if (took > 0) begin
+        repeat (FB_WAIT) @(posedge ref_clk);
+        read_g(g);
+        relock_to(rl1[j], g, $sformatf("relock %0d cycles after the lock", FB_WAIT));
+      end
+      judge_flags("fine_big relock", 0);
+    end
+endtask
+
 task automatic run_case(input string name);
   // an if chain: Icarus mis-compares strings in a case statement
   if (name == "measure") case_measure();
@@ -1082,6 +1148,7 @@ task automatic run_case(input string name);
   else if (name == "cal_edge") case_cal_edge();
   else if (name == "relock_edge") case_relock_edge();
   else if (name == "drift_rail") case_drift_rail();
+  else if (name == "fine_big") case_fine_big();
   else begin
     sub = "-";
     check(0, "no such case");

@@ -58,8 +58,8 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
 | time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.38 / 3.33 / 3.30 ps (lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg) | tt / ss / ff | model bench, CI 32fb52f (the same in signoff sim runs of the working tree, 2026-12-22) | model |
 | g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
-| logic: closed-loop bench (21 cases around the event model) | 0 failed checks | 17 (11 g readings 0.25 to 0.39 % off, tolerance 0.25 %, the LMS at its statistical bound; relocks over 250 cycles: relock_slow 2 of 32, relock_phase 1 of 16 (274 cycles); one relock on the band beside the nearest; the new cases for R18, R24, R25, R26: relock_phase, cal_edge, relock_edge, drift_rail) | - | signoff's logic bench, CI 66735fe (`make -s -C tests/logic/closed bench`) | logic and event model |
-| logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..274 / 178..226 cycles | - | the same bench, case relock_phase | logic and event model |
+| logic: closed-loop bench (22 cases around the event model) | 0 failed checks | 19 (13 g readings 0.25 to 0.58 % off, tolerance 0.25 %, the LMS at its statistical bound, and a move of 0.30 % through a relock; relocks over 250 cycles: relock_slow 1 of 32, fine_big 1 of 4; one relock on the band beside the nearest; L1 from g = 0.90 ends in cal_fail, signoff/pending lms_far_g) | - | signoff's logic bench (`make -s logic-bench`, 2026-12-23) | logic and event model |
+| logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..194 / 178..210 cycles | - | the same bench, case relock_phase | logic and event model |
 | cases C1 (8 start phases, cold start and relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges) and R25 (relocks of +-5 % at both ends of the range) on the ngspice model | 4 / 1 us | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us (g 0.54 / 0.33 % off at lock); R25 0.712 to 0.776 us; ss and ff not rerun (signoff/pending) | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
 | logic: unit benches, unknown outputs after reset | 0 / 0 | 0 / 0 | - | `make -C rtl test` (Icarus, Verilator, Yosys) | logic |
 | phase detector threshold at the pins | +-2 ps (own) | -0.25 / +0.21 / -0.76 ps at tt / ss / ff (driven by an inverter pair; with the DTC's own output path -1.14 ps at tt in the loop bench's detector deck, signoff/pending bbpd_edge) | all | bbpd bench, CI 980317b (ref_clk and late with their own wire) | transistors |
@@ -113,7 +113,7 @@ minutes of each bench's run folder, from its first file to its last.
 | dco_carry | 1.6 | 1.6 | 1.5 | 1 | review R13 |
 | bbpd | 1.5 | 1.2 | 1.2 | 1 | dtc_out through a copy of the DTC's output stage |
 | outbuf | 0.0 | 0.0 | 0.0 | 1 | under 0.05 minutes |
-| logic | 3.4 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench (21 cases) |
+| logic | 3.4 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench (22 cases) |
 | faults | 4.8 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (4.8; its runs stop at FAILED); bbpd_latch_swap reruns the bbpd bench at tt, ss and ff (0.7); logic_lms_pairing under 0.1 |
 
 The loop bench's two transistor corners remain the critical path (18 to 19 minutes); the CI run

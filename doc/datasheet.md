@@ -31,7 +31,7 @@ produces is also written to `build/signoff/rufel/` by each run.
 | 0x06..0x09 | ACQ_BETA, ACQ_ALPHA, TRK_BETA, TRK_ALPHA | RW | 64, 8, 1/16, 1/512 codes | loop filter gains, Q8.20 codes |
 | 0x0A | ACQ_CYCLES | RW | 128 | ACQUIRE's length after a start |
 | 0x0B | LMS_CFG | RW | 0x10060E66 | the LMS's mu gear and CALIBRATE's length (256 updates) |
-| 0x0C | LOCK_CFG | RW | 0x0C142010 | lock detector thresholds (64-decision windows) |
+| 0x0C | LOCK_CFG | RW | 0x08143820 | lock detector thresholds over 64-decision windows (S the sum of the +-1 decisions, T the sign changes): [5:0] quiet \|S\| <= 32, [21:16] quiet T >= 20, [13:8] loss \|S\| >= 56, [29:24] loss T <= 8 |
 | 0x0D | SEQ_CFG | RW | 0x32206440 | BIAS cycles, band settle, gear stage length, ACQUIRE after a relock, windows for lock and loss |
 | 0x0E | IRQ | W1C | 0 | [0] lock rose, [1] lock lost, [2] band_fail, [3] cal_fail, [4] a relock missed its budget, [5] a fallback or relock by itself |
 | 0x0F | FINE_CFG | RW | 0 | [9:0] FINE_REF: 14 for the reset gains (0 leaves the gains unscaled, and the tracking bandwidth then exceeds 5 MHz), [25:16] KF_PRESET |
@@ -179,13 +179,14 @@ unless marked, from the earlier bench forms.
 
 | figure | value | run | source |
 |---|---|---|---|
-| cold start to the lock flag | 583 to 935 reference cycles (2.33 to 3.74 us) over the bench's cases | closed-loop bench (`make -s -C tests/logic/closed bench`, 2026-12-21) | logic and event model (typical figures typed in) |
-| relock after an FCW write | 178 to 274 reference cycles from 8 start phases at the typical fine step, 178 to 226 at 0.25 of it (case relock_phase); 178 to 214 in 11 relocks of +-5 % at both ends of the range (relock_edge) | the closed-loop bench in signoff's logic bench, CI run of commit 66735fe | logic and event model |
-| relock by itself after a drift past the fine range | loss, the relock by itself and lock again 240 and 267 cycles after the rail (ramps of 0.55 % at 0.125 ppm a cycle, both rails) | the same bench, case drift_rail | logic and event model |
-| cold starts at FCW 16.0 / 24.0 / 24.99 | 2.86 / 3.23 / 2.78 us, nearest band | the same bench, case R2ends (2026-12-21) | logic and event model |
+| cold start to the lock flag | 583 to 931 reference cycles (2.33 to 3.72 us) over the bench's cases | closed-loop bench (`make -s logic-bench`, 2026-12-23) | logic and event model (typical figures typed in) |
+| relock after an FCW write | 178 to 194 reference cycles from 8 start phases at the typical fine step, 178 to 210 at 0.25 of it (case relock_phase); 178 to 214 in 11 relocks of +-5 % at both ends of the range (relock_edge) | the same bench | logic and event model |
+| relock by itself after a drift past the fine range | loss, the relock by itself and lock again 219 and 256 cycles after the rail (ramps of 0.55 % at 0.125 ppm a cycle, both rails) | the same bench, case drift_rail | logic and event model |
+| cold starts at FCW 16.0 / 24.0 / 24.99 | 2.80 / 2.78 / 2.78 us, nearest band | the same bench, case R2ends | logic and event model |
+| near-integer cold starts with FINE_CFG = 14 and the fine step 1 and 2 times the event model's typical (FCW 20 + 1/1024, 24.0, 24 - 1/1024) | 3.13 to 3.22 us, lock held 2000 cycles more; relocks of 5 % written 53 cycles after the lock: 178 cycles in 3 of 4, one over 250 | the same bench, case fine_big | logic and event model |
 | g at the lock flag against the right g | 0.19 to 0.26 % rms at the flag, 0.13 to 0.19 % 250 cycles later; six of the bench's readings outside 0.25 % | the same bench (rms from 25 starts a channel, a copy of the bench outside CI) | logic and event model |
 | tracking gains | beta 1/16 code, alpha 1/512 code: 0.065 ps a decision at 5.08 GHz | rufel_pkg header | logic |
-| failed checks of the closed-loop bench | 17, in 8 of 21 cases (g readings 0.25 to 0.39 % off in preset, R2ends, C1, R5, relock_slow, relock_phase, cal_edge, relock_edge; relock_slow 2 of 32 and relock_phase 1 of 16 relocks over 250 cycles; one relock on the band beside the nearest) | the same bench | logic and event model |
+| failed checks of the closed-loop bench | 19, in 10 of 22 cases (g readings 0.25 to 0.58 % off in preset, R2ends, C1, R5, relock_slow, relock_phase, cal_edge, relock_edge, fine_big, and a move of 0.30 % through a relock; relock_slow 1 of 32 and fine_big 1 of 4 relocks over 250 cycles; one relock on the band beside the nearest; L1 from g = 0.90 ends in cal_fail: signoff/pending lms_far_g) | the same bench | logic and event model |
 
 ## Earlier loop figures (previous bench forms)
 

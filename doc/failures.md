@@ -140,6 +140,56 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   scripts/model.tcl, loop.tcl, loop_settle.tcl, tb_closed.sv, model_cosim.sv), and the unit
   benches' edge models follow the new defaults. The frac run's row model_frac_residue: 3.38 /
   3.33 / 3.30 ps at tt / ss / ff (signoff sim, 2026-12-22), the other model rows unchanged.
+- **Near an integer channel the lock flag came late or fell, with the datasheet's start-up
+  (FINE_REF 14) and a larger fine step.** The specification's 0.15 fF a net gives a fine step
+  above the doubled loads' (the model bench's fit at its 5 GHz band: 1.27 and 2.16 MHz a code at
+  tt and ss, against 0.86 and 1.40 at the doubled loads; signoff sim, 2026-12-23), so the logic
+  scales its gains down (r = FINE_REF/kf below 1). Shown on the closed-loop bench's event model in a sweep outside the bench (the datasheet's
+  cold start FCW, FINE_CFG = 14, CTRL; the fine step 0.67, 1 and 2 times the model's typical, kf
+  9 to 60; detector jitter 0.716, 1.0 and 1.2 ps; FCW 20 + 1/1024, 24.0, 24 - 1/1024 and 16.0;
+  30 seeds: 1080 cold starts, each watched 3000 cycles; 2026-12-23): on the logic before this
+  change 8 never locked, 21 locked after 4 us (up to 1137 cycles), in 47 the flag fell after it
+  rose, 2 ended in cal_fail; and of 192 relocks of 5 % written 50 to 61 cycles after a cold
+  start's lock (20.3125 to x1.05 and /1.05, 16.25 to x1.05, 23.5 to /1.05; fine step 1 and 2;
+  the model's divider holds) 25 took over 250 cycles (up to 370). Three causes, each read in
+  the runs' traces:
+  - rufel_gear's stage count saturates at 63, and `c + 1` in 6 bits wrapped to 0, so a stage
+    that waited more than 63 updates for balanced decisions never ended: the shift stayed in
+    its last tail stage and LOCKED, which waits for the shift's end, never came (the 8).
+    Fix: the compare one bit wider; tb_rufel_gear case G (fails on the 6-bit sum).
+  - The tail stages kept beta at the TRACK value while alpha halved (beta/alpha 4 and 8 in the
+    last two): they rang, the time error swinging 3 to 4 ps, and the shift ended with the
+    integrator up to 3.5 TRACK steps off, which TRACK worked off over 100 to 400 cycles. Fix:
+    the tail holds beta at twice the TRACK value (beta/alpha 8 and 16). The LMS's slew test
+    waits while the shift runs before its tail (shift_coarse from the gear's tail output, not
+    from beta against the TRACK value, which the tail's beta no longer equals).
+  - The lock detector read that work as a loss: |S| >= 32 or T <= 12 over 64 decisions is a
+    frequency error of half the proportional step, which a locked loop holds with its time
+    error within +-5 ps; and the quiet test |S| <= 16 waited for a quarter of it. Fix:
+    LOCK_CFG's reset value 0x08143820, quiet |S| <= 32 and T >= 20, loud |S| >= 56 or T <= 8
+    (the phase not held, or a beat); tb_rufel_lockdet runs the reset values (a 5 % beat is now
+    flagged 104 decisions after the jump, against 88).
+  After (the same sweep on this change): none failed to lock, 2 locked after 4 us (up to 1073
+  cycles), no flag fell, 2 cal_fail; relocks 4 of 192 over 250 cycles (up to 306). On 648
+  fractional starts (20.3125, 22.71, 17.3, 20 + 1/128, 21.4, 18.5, 12 seeds) 0 against 8 late,
+  falling or unlocked, and 1 against 3 cal_fail. The closed-loop bench's case fine_big keeps
+  ten of these runs (six near-integer cold starts held 2000 cycles more, two relocks at each
+  fine step). Tried in the same sweep and not kept (each against the sweep with the same
+  detector): no tail (the shift ending when beta reaches the TRACK value): 128 falls and 45 late
+  against 50 and 25; tail stages twice as long: 24 late against 22; a second-order delta-sigma on
+  the fine code's fraction: 65 falls against 50; TRK_ALPHA halved: 10 late against 5; the
+  integrator preset by the band law at the move off the calibration fraction, the shift restarted
+  at stage 3 to 5 (720 starts): 14 to 22 late against 17 (the FCW reaches the divider some
+  cycles after the preset: a 100 to 150 ps phase step at the move). The
+  model bench on this change at tt / ss / ff (signoff sim, 2026-12-23): cold start 3.092 /
+  3.076 / 3.128 us (3.268 / 3.308 / 3.136 before, CI run of commit 6a580bc), relock 0.840 /
+  0.896 / 0.968 us (0.780 / 0.896 / 0.968), bandwidth 3.940 / 3.823 / 3.907 MHz (the same),
+  spur -53.87 / -47.72 / -51.40 dBc (-54.03 / -48.89 / -52.22), frac residue 3.50 / 3.30 /
+  3.34 ps (3.38 / 3.33 / 3.30); at 0.15 fF
+  (the lock's corners with cwire halved) cold start 3.084 us at tt and 3.332 us at ss against
+  3.204 and 3.460 us before, relock 0.840 us at tt (ss: no relock figure, before and after).
+  Left (signoff/pending fine_big_sweep): the 2 late starts, the 4 slow relocks, and cal_fail
+  from a far g (lms_far_g).
 
 ## Closed-loop logic bench
 - **Band law not the DCO's.** The event model first put a 5.3 % step at the 31 -> 32 carry and
