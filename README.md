@@ -53,7 +53,7 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | power of the analog blocks in the loop | <= 30 mW | 2.927 mW | tt | loop bench, CI 980317b | transistors |
 | model against transistors on the same phase step: largest difference over the slewing edges, share of the step | <= 20 % | 9.1 % / 8.8 %; ff open (no transistor run there) | tt / ss | loop bench, CI 980317b (the model aimed at the transistor run's divider cycle) | model and transistors |
 | cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI 66735fe (channel checked: mean ratio 20.0078) | model |
-| relock after a 5 % FCW step, the worst over start phases (review R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock at ff is failing | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
+| relock after a 5 % FCW step, the worst over start phases (review R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
 | time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.38 / 3.33 / 3.30 ps (lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg) | tt / ss / ff | model bench, CI 32fb52f (the same in signoff sim runs of the working tree, 2026-12-22) | model |

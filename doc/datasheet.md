@@ -160,7 +160,7 @@ unless marked, from the earlier bench forms.
 | model against transistors on the same phase step: largest course difference over the slewing edges (before either course comes within one proportional step of zero), share of the step | 9.1 % / 8.8 % (5 slewing edges each; both courses cross zero at edge 6 / 7); ff open | tt / ss | loop bench, CI run of commit 980317b (fits from the bench's own runs; the model aimed at the transistor run's divider cycle, same ratios and codes on every compared edge) | model and transistors |
 | cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI run of commit 66735fe (channel checked; the phase-state DCO) | model |
 | g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.42 / -1.47 / +0.33 % at the flag; +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | the same runs | model |
-| relock after a 5 % FCW step, the worst over start phases (R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock at ff is failing | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
+| relock after a 5 % FCW step, the worst over start phases (R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
 | tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
 | spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
 | time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic with its own parameter defaults), pk-pk over the last 256 reference cycles | 3.38 / 3.33 / 3.30 ps (-2.90..+0.48 / -2.87..+0.46 / -2.90..+0.39 ps); lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg | tt / ss / ff | model bench, CI run of commit 32fb52f (the frac run) | model |
@@ -241,8 +241,8 @@ the CI run of commit 66735fe against a 0.15 fF run on a copy of the tree at comm
 - Rows with no figure at 0.15 fF in signoff's table (signoff writes none for a row when a corner
   gives none): relock (the model bench's preset starts at ss did not lock before their FCW write,
   a set-up tuned at the doubled loads; its logs give 0.840 us at tt and 0.968 us at ff, with the
-  model's holding divider; with the divider as built, which has no hold, relock at 0.15 fF is
-  failing at ff, not only unmeasured: signoff/pending relock_no_hold), and the
+  model's holding divider; relock at 0.15 fF is failing with the divider as built, which has
+  no hold, not only unmeasured: signoff/pending relock_no_hold), and the
   loop bench at ss (its transistor run judged no DCO move: 0 fine-code moves, at least 1
   needed), so lock_corners and model_agreement have no ss figure there either; at tt the loop
   gives 4.09 ps (5.08 doubled) and agree_pct 17.6 % (9.1 %).
