@@ -52,12 +52,12 @@ row at every corner, and its report in `build/signoff/rufel/` governs.
 | transistor run: count, sign, direction and filter-law errors | 0 (own) | 0 of 11, 0 of 7, 0 of 2, 0 of 9 / 0 of 11, 0 of 7, 0 of 2, 0 of 9 | tt / ss | loop bench, CI 980317b | transistors |
 | power of the analog blocks in the loop | <= 30 mW | 2.927 mW | tt | loop bench, CI 980317b | transistors |
 | model against transistors on the same phase step: largest difference over the slewing edges, share of the step | <= 20 % | 9.1 % / 8.8 %; ff open (no transistor run there) | tt / ss | loop bench, CI 980317b (the model aimed at the transistor run's divider cycle) | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI 66735fe (channel checked: mean ratio 20.0078) | model |
-| relock after a 5 % FCW step, the worst over start phases (review R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | <= 1 us | 0.780 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 66735fe: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 66735fe (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | model bench, CI 66735fe (the cold run's last 256 reference cycles) | model |
-| time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.38 / 3.33 / 3.30 ps (lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg) | tt / ss / ff | model bench, CI 32fb52f (the same in signoff sim runs of the working tree, 2026-12-22) | model |
-| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.42 / -1.47 / +0.33 % at the flag, +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | model bench, CI 66735fe (RB_G read back; ss's cold start now calibrates on the fraction below its integer, the side its band holds, R24) | model |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | <= 4 us | 3.092 / 3.076 / 3.128 us | tt / ss / ff | model bench, CI 17ff24c (channel checked: mean ratio 20.0078) | model |
+| relock after a 5 % FCW step, the worst over start phases (review R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | <= 1 us | 0.840 / 0.896 / 0.968 us | tt / ss / ff | model bench, CI 17ff24c: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at FCW 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.728 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.840 / 0.712 to 0.716 / 0.712 to 0.968 us; the worst at tt and ff) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | <= 5 MHz | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI 17ff24c (linearised loop, both TRACK gains as the logic scales them; the worse of the detector jitter estimated, 0.716 ps, and seen, 1.2 ps: 2.644 / 2.576 / 2.624 MHz at 1.2 ps) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration | <= -35 dBc (stretch -40) | -53.87 / -47.72 / -51.40 dBc | tt / ss / ff | model bench, CI 17ff24c (the cold run's last 256 reference cycles) | model |
+| time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic as shipped), pk-pk over the last 256 reference cycles | <= 10 ps (own) | 3.50 / 3.30 / 3.34 ps (lock flag at 2.628 us; g at the flag +0.48 / -0.06 / +0.53 % of 1/kg) | tt / ss / ff | model bench, CI 17ff24c | model |
+| g at the lock flag against the fitted DTC law's 1/kg | (0.25 % in tracking, plan) | +0.56 / +0.34 / +0.45 % at the flag, +0.53 / +0.10 / +0.60 % at the run's end | tt / ss / ff | model bench, CI 17ff24c (RB_G read back; ss's cold start calibrates on the fraction below its integer, the side its band holds, R24) | model |
 | logic: closed-loop bench (22 cases around the event model) | 0 failed checks | 19 (13 g readings 0.25 to 0.58 % off, tolerance 0.25 %, the LMS at its statistical bound, and a move of 0.30 % through a relock; relocks over 250 cycles: relock_slow 1 of 32, fine_big 1 of 4; one relock on the band beside the nearest; L1 from g = 0.90 ends in cal_fail, signoff/pending lms_far_g) | - | signoff's logic bench (`make -s logic-bench`, 2026-12-23) | logic and event model |
 | logic: relock from 8 start phases in the closed-loop bench, typical / 0.25 of typical fine step | 250 cycles | 178..194 / 178..210 cycles | - | the same bench, case relock_phase | logic and event model |
 | cases C1 (8 start phases, cold start and relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges) and R25 (relocks of +-5 % at both ends of the range) on the ngspice model | 4 / 1 us | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us (g 0.54 / 0.33 % off at lock); R25 0.712 to 0.776 us; ss and ff not rerun (signoff/pending) | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
@@ -94,30 +94,30 @@ doc/model_cases.md, generated by it). `make lock-plot` draws the lock transient 
 
 ### Minutes a bench and corner
 
-Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 6a580bc, with an
-empty HOME, on 2026-12-22, nothing else running: the whole run 26.5 wall minutes (SIGNOFF OPEN,
-exit 0, spec 34 of 43, the three faults caught), of which the benches of `signoff run` 19.3 (up
+Measured on this machine (8 cores) in `.ci/run` on a clean clone of commit 17ff24c, with an
+empty HOME, on 2026-12-23, nothing else running: the whole run 26.7 wall minutes (SIGNOFF OPEN,
+exit 0, spec 34 of 43, the three faults caught), of which the benches of `signoff run` 19.1 (up
 to eight jobs at once, the loop and model benches two ngspice processes each) and the planted
-faults 4.8 (signoff's own figures), the build, the project's own tests and the rest 2.4. Wall
+faults 4.6 (signoff's own figures), the build, the project's own tests and the rest 3.0. Wall
 minutes of each bench's run folder, from its first file to its last.
 
 | bench | tt | ss | ff | threads | note |
 |---|---|---|---|---|---|
-| dco | 5.1 | 4.7 | 5.7 | 1 | tuning curves, every band; a run's step its expected period / 120 |
-| dtc | 11.0 | 11.5 | 16.8 | 1 | 1.5 ps steps at ff: the longest single job; KLU and vntol 0.1 mV |
-| dtc_mismatch | - | 1.6 | - | 1 | ss only (10 fixed seeds, short runs); tt and ff print skipped_corner |
-| loop | 18.5 | 17.7 | 0.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff it stops before its runs and says why (signoff/pending lock_corners) |
-| model | 9.6 | 9.5 | 10.8 | 2 | characterisation, two cold runs (FCW 20 + 1/128 and the fractional 20.3125) and 12 relocks from a preset lock (R18: 8 start phases, 4 at the slowest fine step) |
-| divider | 2.6 | 2.6 | 2.3 | 1 | div_r loaded as the clk_div clock root (R21); top clock 1.1 times the logic's reach |
-| fcnt | 0.7 | 0.7 | 0.7 | 1 | |
-| dco_carry | 1.6 | 1.6 | 1.5 | 1 | review R13 |
-| bbpd | 1.5 | 1.2 | 1.2 | 1 | dtc_out through a copy of the DTC's output stage |
-| outbuf | 0.0 | 0.0 | 0.0 | 1 | under 0.05 minutes |
+| dco | 5.4 | 5.3 | 6.0 | 1 | tuning curves, every band; a run's step its expected period / 120 |
+| dtc | 11.2 | 11.8 | 17.3 | 1 | 1.5 ps steps at ff: the longest single job; KLU and vntol 0.1 mV |
+| dtc_mismatch | - | 1.8 | - | 1 | ss only (10 fixed seeds, short runs); tt and ff print skipped_corner |
+| loop | 18.4 | 17.3 | 0.0 | 2 | settling run with the PG deck of its corner (R11), transistor run, model comparison; at ff it stops before its runs and says why (signoff/pending lock_corners) |
+| model | 9.1 | 9.0 | 10.5 | 2 | characterisation, two cold runs (FCW 20 + 1/128 and the fractional 20.3125) and 12 relocks from a preset lock (R18: 8 start phases, 4 at the slowest fine step) |
+| divider | 2.6 | 2.7 | 2.5 | 1 | div_r loaded as the clk_div clock root (R21); top clock 1.1 times the logic's reach |
+| fcnt | 0.7 | 0.8 | 0.8 | 1 | |
+| dco_carry | 1.4 | 1.5 | 1.5 | 1 | review R13 |
+| bbpd | 1.3 | 1.2 | 1.0 | 1 | dtc_out through a copy of the DTC's output stage |
+| outbuf | 0.1 | 0.0 | 0.0 | 1 | under 0.1 minutes |
 | logic | 3.4 (no corners) | - | - | 1 | unit benches, reset test, closed-loop bench (22 cases) |
-| faults | 4.8 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (4.8; its runs stop at FAILED); bbpd_latch_swap reruns the bbpd bench at tt, ss and ff (0.7); logic_lms_pairing under 0.1 |
+| faults | 4.6 | - | - | 2 a corner | dtc_cg1_k5 reruns the model bench at tt, ss and ff (its runs stop at FAILED); bbpd_latch_swap reruns the bbpd bench at tt, ss and ff; logic_lms_pairing under 0.1 (signoff's figure for the three: 273 s) |
 
-The loop bench's two transistor corners remain the critical path (18 to 19 minutes); the CI run
-of commit 32fb52f, the one before, took 27.4 minutes with the same benches. Earlier runs on
+The loop bench's two transistor corners remain the critical path (17 to 19 minutes); the CI runs
+of commits 6a580bc and 32fb52f, before, took 26.5 and 27.4 minutes with the same benches. Earlier runs on
 this machine took longer: the CI run of commit 66735fe 58.1
 minutes (loop 42.6 / 42.1, with a model-cases run outside CI sharing the machine), that of
 commit 76732e3 64 minutes (a segmented fine DAC since taken out).

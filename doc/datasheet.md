@@ -158,12 +158,12 @@ unless marked, from the earlier bench forms.
 | in-loop DCO period (least squares over the lead-in's last 10 ns) and the reference it sets (FCW x Tdco) | 197.453 ps, 249.330 MHz (the reference within 0.2 ppm of FCW times the period) | tt | the same run's lead-in | transistors |
 | analog power in the loop | 2.927 / 1.873 mW | tt / ss | the same runs | transistors |
 | model against transistors on the same phase step: largest course difference over the slewing edges (before either course comes within one proportional step of zero), share of the step | 9.1 % / 8.8 % (5 slewing edges each; both courses cross zero at edge 6 / 7); ff open | tt / ss | loop bench, CI run of commit 980317b (fits from the bench's own runs; the model aimed at the transistor run's divider cycle, same ratios and codes on every compared edge) | model and transistors |
-| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.268 / 3.308 / 3.136 us | tt / ss / ff | model bench, CI run of commit 66735fe (channel checked; the phase-state DCO) | model |
-| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.42 / -1.47 / +0.33 % at the flag; +0.53 / +0.05 / +0.52 % at the run's end | tt / ss / ff | the same runs | model |
-| relock after a 5 % FCW step, the worst over start phases (R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | 0.780 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.776 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.780 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
-| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b and 66735fe, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
-| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -54.03 / -48.89 / -52.22 dBc | tt / ss / ff | the same runs, the cold run's last 256 reference cycles | model |
-| time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic with its own parameter defaults), pk-pk over the last 256 reference cycles | 3.38 / 3.33 / 3.30 ps (-2.90..+0.48 / -2.87..+0.46 / -2.90..+0.39 ps); lock flag at 2.628 us; g at the flag +0.60 / +0.05 / +0.44 % of 1/kg | tt / ss / ff | model bench, CI run of commit 32fb52f (the frac run) | model |
+| cold start to the lock flag (band search, calibration), FCW 20 + 1/128 | 3.092 / 3.076 / 3.128 us | tt / ss / ff | model bench, CI run of commit 17ff24c (channel checked; the phase-state DCO) | model |
+| g at the lock flag against the fitted DTC law's 1/kg (RB_G read back) | +0.56 / +0.34 / +0.45 % at the flag; +0.53 / +0.10 / +0.60 % at the run's end | tt / ss / ff | the same runs | model |
+| relock after a 5 % FCW step, the worst over start phases (R18), with the model's divider holding on dh, which rufel_analog's divider does not have (signoff/pending divider_hold); with the divider as built, relock is failing at every corner | 0.840 / 0.896 / 0.968 us | tt / ss / ff | the same runs: 12 relocks a corner from a preset lock given the band law, 8 start phases across the reference period at 20.3125 x 1.05 (0.712 to 0.776 / 0.712 to 0.896 / 0.712 to 0.728 us) and 4 at the slowest fine step's pair 16.25 x 1.05 (0.720 to 0.840 / 0.712 to 0.716 / 0.712 to 0.968 us) | model |
+| tracking bandwidth, worse of the 4.0 and 6.0 GHz bands, FINE_REF 14 | 3.940 / 3.823 / 3.907 MHz | tt / ss / ff | model bench, CI runs of commits 980317b, 66735fe and 17ff24c, the same figures (linearised loop, both TRACK gains as the logic scales them; the worse of the detector-input jitter estimated from the plan's budget terms, 0.716 ps rms, and the 1.2 ps the logic's bench sees: 2.644 / 2.576 / 2.624 MHz at 1.2 ps; no .noise run) | model |
+| spur at FCW 20 + 1/128 after the cold start's own calibration (worst tone; fundamental) | -53.87 / -47.72 / -51.40 dBc | tt / ss / ff | model bench, CI run of commit 17ff24c, the cold run's last 256 reference cycles | model |
+| time error at the detector after lock at the fractional channel FCW 20.3125 (cold start, the logic with its own parameter defaults), pk-pk over the last 256 reference cycles | 3.50 / 3.30 / 3.34 ps (-2.93..+0.57 / -2.84..+0.46 / -2.98..+0.36 ps); lock flag at 2.628 us; g at the flag +0.48 / -0.06 / +0.53 % of 1/kg | tt / ss / ff | model bench, CI run of commit 17ff24c (the frac run) | model |
 | cases C1 (8 start phases: cold start, relock), R2 (FCW 16.0, 24.0), R24 (cold starts by a band's fine-range edges), R25 (relocks of +-5 % at both ends of the range) | all 20 met at tt: C1 cold 2.628 us, relock 0.712 to 0.720 us; R2 3.268 / 3.076 us; R24 3.140 / 3.076 us; R25 0.712 to 0.776 us; ss and ff not rerun | tt | `make model-cases MODEL_CASES_CORNERS=tt`, doc/model_cases.md (generated, 2026-12-21) | model |
 | DCO law fit error at its measured points | 0.08 / 0.16 % | tt / ss | model bench, sim | model against transistors |
 | DTC gain ratio and INL (codes 0, 88, 175) in the model's fit | 0.996, 0.20 ps / 0.990, 0.014 ps | tt / ss | model bench, sim | transistors |
