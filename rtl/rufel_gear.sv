@@ -65,9 +65,9 @@ module rufel_gear
   assign b_k = acq_beta >> k;
   assign a_k = acq_alpha >> k;
   // the tail: the stages whose halved beta would reach the TRACK value; they hold beta at
-  // twice it (b_floor) while alpha halves
+  // twice it (b_floor, saturated at the field's top) while alpha halves
   logic [IW-1:0] b_floor;
-  assign b_floor = {beta_trk[IW-2:0], 1'b0};
+  assign b_floor = beta_trk[IW-1] ? {IW{1'b1}} : {beta_trk[IW-2:0], 1'b0};
   assign tail  = busy && (b_k <= beta_trk);
   assign beta  = !busy ? beta_trk : (b_k <= b_floor) ? b_floor : b_k;
   assign alpha = !busy ? trk_alpha : a_k;
