@@ -173,8 +173,8 @@ Each entry: what failed, why, and what changed. Newest last within each block.
   cycles), no flag fell, 2 cal_fail; relocks 4 of 192 over 250 cycles (up to 306). On 648
   fractional starts (20.3125, 22.71, 17.3, 20 + 1/128, 21.4, 18.5, 12 seeds) 0 against 8 late,
   falling or unlocked, and 1 against 3 cal_fail. The closed-loop bench's case fine_big keeps
-  ten of these runs (six near-integer cold starts held 2000 cycles more, two relocks at each
-  fine step). Tried in the same sweep and not kept (each against the sweep with the same
+  ten runs of this kind on its own seeds (six near-integer cold starts held 2000 cycles more,
+  two relocks at each fine step). Tried in the same sweep and not kept (each against the sweep with the same
   detector): no tail (the shift ending when beta reaches the TRACK value): 128 falls and 45 late
   against 50 and 25; tail stages twice as long: 24 late against 22; a second-order delta-sigma on
   the fine code's fraction: 65 falls against 50; TRK_ALPHA halved: 10 late against 5; the
